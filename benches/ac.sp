@@ -1,0 +1,55 @@
+*-------------------------------------------------------------------------------
+* ac.sp    channel frequency response at every gain code
+*-------------------------------------------------------------------------------
+
+.include ../design/pga_channel.spice
+
+.param vdd=1.2 code=0
+
+* supply and bench current
+vdd    vdd  0    {vdd}
+ibias  vdd  ibias 100u
+
+* mixer model: 50 ohm and 0.5 pF a side, behind the mixer's own dc block
+vsp    srcp 0    dc 0 ac 0.5
+vsn    srcn 0    dc 0 ac 0.5 180
+rsp    srcp mixp 50
+rsn    srcn mixn 50
+csp    mixp 0    0.5p
+csn    mixn 0    0.5p
+cbp    mixp inp  50p
+cbn    mixn inn  50p
+
+* code pins, static levels through 1 kohm
+vc0    c0   0    {vdd*(code-2*floor(code/2))}
+vc1    c1   0    {vdd*(floor(code/2)-2*floor(code/4))}
+vc2    c2   0    {vdd*(floor(code/4)-2*floor(code/8))}
+vc3    c3   0    {vdd*floor(code/8)}
+rc0    c0   code0 1k
+rc1    c1   code1 1k
+rc2    c2   code2 1k
+rc3    c3   code3 1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+
+* 50 ohm loads behind dc blocks; 100 nF adds 16 kHz to the lower corner
+cop    outp loadp 100n
+con    outn loadn 100n
+rlp    loadp 0   50
+rln    loadn 0   50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set ext = .txt
+foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  ac dec 40 100k 5g
+  let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+  wrdata ac_code$code$ext h
+  destroy all
+end
+.endc
+
+.end

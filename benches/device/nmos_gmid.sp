@@ -1,0 +1,46 @@
+* nmos_gmid.sp    sg13_lv_nmos gm/Id, fT and capacitance sweep
+*-------------------------------------------------------------------------------
+* Run by measure/devices.py, which writes header.spice (corner models,
+* temperature) and the parameters lch and vds into the run folder.
+
+.include header.spice
+
+.param finger=2u fingers=10
+vg  g 0 dc 0.5 ac 0
+vd  d 0 dc {vds} ac 0
+xm1 d g 0 0 sg13_lv_nmos w={finger*fingers} l={lch} ng={fingers}
+
+.control
+set num_threads=1
+let width = 20e-6
+let freq = 100e6
+foreach vgs 0.40 0.45 0.50 0.525 0.55 0.575 0.60 0.625 0.65 0.70 0.75 0.80
+  alter vg dc=$vgs
+
+  * drain current and gm from the operating point
+  op
+  let id = @n.xm1.nsg13_lv_nmos[ids]
+  let gm = @n.xm1.nsg13_lv_nmos[gm]
+  let vdsat = @n.xm1.nsg13_lv_nmos[vdss]
+
+  * gate drive: Cgg and Cgd
+  alter vg ac=1
+  ac lin 1 $&freq $&freq
+  let cgg = -imag(i(vg))/(2*pi*freq)
+  let cgd = imag(i(vd))/(2*pi*freq)
+  alter vg ac=0
+
+  * drain drive: Cdd
+  alter vd ac=1
+  ac lin 1 $&freq $&freq
+  let cdd = -imag(i(vd))/(2*pi*freq)
+  alter vd ac=0
+
+  let jd = op1.id/width
+  let gmid = op1.gm/op1.id
+  let ft = op1.gm/(2*pi*ac1.cgg)
+  echo point vgs=$vgs jd=$&jd gmid=$&gmid ft=$&ft cgg=$&ac1.cgg cgd=$&ac1.cgd cdd=$&ac2.cdd vdsat=$&op1.vdsat id=$&op1.id
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,30 @@
+*-------------------------------------------------------------------------------
+* pga_channel.spice    one PGA channel, top level
+*-------------------------------------------------------------------------------
+
+.include pga_stage1.spice
+.include pga_stage.spice
+.include pga_coupling.spice
+.include pga_output.spice
+.include pga_bias.spice
+.include ../build/pga_decoder.spice
+
+.subckt pga_channel inp inn outp outn code0 code1 code2 code3 ibias vdd vss
+
+* gain code
+xdec   code0 code1 code2 code3 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++      vdd vss pga_decoder
+
+* bias
+xbias  ibias vbn_gain vcm_gain vbn_out vcm_out vdd vss pga_bias
+
+* signal path
+xs1    inp  inn  o1p  o1n  t1  t2  t3  t4  t5  vcm_gain vbn_gain vdd vss pga_stage1
+xc1    o1p  o1n  i2p  i2n  vss pga_coupling
+xs2    i2p  i2n  o2p  o2n  t6  t7  t8  t9  t10 vcm_gain vbn_gain vdd vss pga_stage
+xc2    o2p  o2n  i3p  i3n  vss pga_coupling
+xs3    i3p  i3n  o3p  o3n  t11 t12 t13 t14 t15 vcm_gain vbn_gain vdd vss pga_stage
+xc3    o3p  o3n  i4p  i4n  vss pga_coupling
+xout   i4p  i4n  outp outn vcm_out vbn_out vdd vss pga_output
+
+.ends pga_channel

@@ -1,0 +1,47 @@
+// -----------------------------------------------------------------------------
+// pga_decoder.sv    binary to thermometer gain decoder
+// -----------------------------------------------------------------------------
+//
+// Combinational, no clock, no reset. Output t_k is 1 when code >= k, k = 1..15,
+// so the number of ones on t1..t15 equals the 4-bit code.
+//
+// The ports are scalars on purpose: the synthesised SPICE subcircuit keeps the
+// declaration order, giving
+//   .subckt pga_decoder code0 code1 code2 code3 t1 .. t15 vdd vss
+// (code0 is the LSB; vdd and vss are added by the netlist generator).
+
+module pga_decoder (
+  input  logic code0,   // LSB
+  input  logic code1,
+  input  logic code2,
+  input  logic code3,   // MSB
+  output logic t1,
+  output logic t2,
+  output logic t3,
+  output logic t4,
+  output logic t5,
+  output logic t6,
+  output logic t7,
+  output logic t8,
+  output logic t9,
+  output logic t10,
+  output logic t11,
+  output logic t12,
+  output logic t13,
+  output logic t14,
+  output logic t15
+);
+
+  logic [3:0]  code;
+  logic [15:1] therm;
+
+  assign code = {code3, code2, code1, code0};
+
+  // t_k = (code >= k); both sides unsigned and 5 bits wide, so no wrap.
+  for (genvar k = 1; k <= 15; k++) begin : g_therm
+    assign therm[k] = ({1'b0, code} >= 5'(k));
+  end
+
+  assign {t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1} = therm;
+
+endmodule

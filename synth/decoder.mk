@@ -1,0 +1,51 @@
+# -----------------------------------------------------------------------------
+# decoder.mk    gain decoder RTL to standard-cell SPICE netlist
+# -----------------------------------------------------------------------------
+#
+# From the project root, on its own or included by the top Makefile:
+#   make -f synth/decoder.mk decoder
+# Needs PDK_ROOT (the IHP kit), yosys (read_slang built in) and python3.
+
+DECODER_TOP       := pga_decoder
+DECODER_RTL       := rtl/pga_decoder.sv
+DECODER_SCRIPT    := synth/pga_decoder.tcl
+DECODER_GEN       := synth/json2spice.py
+DECODER_MK        := synth/decoder.mk
+DECODER_JSON      := build/pga_decoder.json
+DECODER_STAT      := build/pga_decoder.stat
+DECODER_LOG       := build/pga_decoder.yosys.log
+DECODER_SPICE     := build/pga_decoder.spice
+DECODER_KIT_SPICE  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+YOSYS   ?= yosys
+PYTHON3 ?= python3
+
+# Keep the includer's default goal: this fragment must not take it over.
+decoder_saved_goal := $(.DEFAULT_GOAL)
+
+.PHONY: decoder decoder-clean
+
+decoder: $(DECODER_SPICE)
+
+# abc hangs with a long TMPDIR or with TERM unset or dumb: pin both.
+$(DECODER_JSON): $(DECODER_RTL) $(DECODER_SCRIPT) $(DECODER_MK)
+	@test -n "$(PDK_ROOT)" || { echo "$(DECODER_MK): PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TERM=xterm DECODER_RTL=$(DECODER_RTL) DECODER_JSON=$@.tmp \
+	  DECODER_STAT=$(DECODER_STAT) \
+	  $(YOSYS) -q -l $(DECODER_LOG) -c $(DECODER_SCRIPT)
+	@mv -f $@.tmp $@
+
+$(DECODER_SPICE): $(DECODER_JSON) $(DECODER_GEN)
+	@test -n "$(PDK_ROOT)" || { echo "$(DECODER_MK): PDK_ROOT is not set" >&2; exit 1; }
+	$(PYTHON3) $(DECODER_GEN) --top $(DECODER_TOP) --json $< \
+	  --kit-spice $(DECODER_KIT_SPICE) --source $(DECODER_RTL) \
+	  --made-by "make -f $(DECODER_MK) decoder" -o $@
+
+decoder-clean:
+	rm -f $(DECODER_JSON) $(DECODER_JSON).tmp $(DECODER_STAT) $(DECODER_LOG) \
+	  $(DECODER_SPICE) $(DECODER_SPICE).tmp
+
+ifneq ($(words $(MAKEFILE_LIST)),1)
+.DEFAULT_GOAL := $(decoder_saved_goal)
+endif

@@ -1,0 +1,151 @@
+# -----------------------------------------------------------------------------
+# test_decoder_netlist.py    ngspice check of the synthesised gain decoder
+# -----------------------------------------------------------------------------
+"""The generated standard-cell netlist decodes every code at the typical corner.
+
+Builds build/pga_decoder.spice with `make -f synth/decoder.mk decoder` (a no-op
+when it is up to date), then runs one ngspice operating point holding sixteen
+decoder instances, one per code, with the code bits driven from DC sources at
+0 V and 1.2 V. Every t_k must be above 0.9*vdd when code >= k and below
+0.1*vdd otherwise. A missing tool, netlist or value fails the test.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build" / "pga_decoder.spice"
+MAKE_CMD = ["make", "-f", "synth/decoder.mk", "decoder"]
+PDK = "ihp-sg13g2"
+VDD = 1.2
+TEMP = 27
+CODES = range(16)
+TAPS = range(1, 16)
+PORTS = ([f"code{b}" for b in range(4)] + [f"t{k}" for k in TAPS]
+         + ["vdd", "vss"])
+NGSPICE_TIMEOUT = 300
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    if not (Path(root) / PDK).is_dir():
+        pytest.fail(f"kit {PDK} not found under PDK_ROOT={root}")
+    return Path(root)
+
+
+def node(code, name):
+    return f"c{code}_{name}"
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    pdk_root()
+    if shutil.which("make") is None:
+        pytest.fail("make not found on PATH")
+    env = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
+    run = subprocess.run(MAKE_CMD, cwd=ROOT, env=env, capture_output=True,
+                         text=True, timeout=NGSPICE_TIMEOUT)
+    if run.returncode != 0:
+        pytest.fail(f"{' '.join(MAKE_CMD)} failed ({run.returncode}):\n"
+                    f"{run.stdout}\n{run.stderr}")
+    if not NETLIST.is_file():
+        pytest.fail(f"netlist {NETLIST} missing after {' '.join(MAKE_CMD)}")
+    return NETLIST
+
+
+def deck_text(root, netlist_path):
+    models = root / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    cells = root / PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lines = [
+        "* pga_decoder netlist: all 16 codes, typical corner",
+        f".lib {models} mos_tt",
+        f".include {cells}",
+        f".include {netlist_path}",
+        f".temp {TEMP}",
+        f"Vvdd vdd 0 {VDD}",
+        "Vvss vss 0 0",
+    ]
+    for code in CODES:
+        for bit in range(4):
+            level = VDD if (code >> bit) & 1 else 0
+            lines.append(f"Vc{code}b{bit} {node(code, f'code{bit}')} 0 {level}")
+        nodes = [node(code, f"code{b}") for b in range(4)]
+        nodes += [node(code, f"t{k}") for k in TAPS]
+        lines.append(f"Xdec{code} {' '.join(nodes)} vdd vss pga_decoder")
+    lines += [".control", "op"]
+    lines += [f"print v({node(code, f't{k}')})" for code in CODES for k in TAPS]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def levels(netlist, tmp_path_factory):
+    """{(code, k): volts} from one ngspice operating point."""
+    root = pdk_root()
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice not found on PATH")
+    run_dir = tmp_path_factory.mktemp("decoder_ngspice")
+    kit_init = root / PDK / "libs.tech/ngspice/.spiceinit"
+    if not kit_init.is_file():
+        pytest.fail(f"kit .spiceinit missing: {kit_init}")
+    shutil.copyfile(kit_init, run_dir / ".spiceinit")
+    with open(run_dir / ".spiceinit", "a", encoding="utf-8") as init:
+        init.write("\nset num_threads=1\n")
+    (run_dir / "decoder.cir").write_text(deck_text(root, netlist.resolve()),
+                                         encoding="utf-8")
+    env = dict(os.environ, PDK_ROOT=str(root), PDK=PDK)
+    run = subprocess.run([ngspice, "-b", "decoder.cir"], cwd=run_dir, env=env,
+                         capture_output=True, text=True,
+                         timeout=NGSPICE_TIMEOUT)
+    (run_dir / "ngspice.log").write_text(run.stdout + run.stderr,
+                                         encoding="utf-8")
+    if run.returncode != 0:
+        pytest.fail(f"ngspice exited {run.returncode}; log in "
+                    f"{run_dir / 'ngspice.log'}:\n{run.stdout[-3000:]}"
+                    f"\n{run.stderr[-3000:]}")
+    found = {}
+    pattern = re.compile(r"^\s*v\(c(\d+)_t(\d+)\)\s*=\s*(\S+)\s*$",
+                         re.IGNORECASE)
+    for line in run.stdout.splitlines():
+        match = pattern.match(line)
+        if match:
+            found[(int(match[1]), int(match[2]))] = float(match[3])
+    missing = [(c, k) for c in CODES for k in TAPS if (c, k) not in found]
+    if missing:
+        pytest.fail(f"{len(missing)} values missing from ngspice output, "
+                    f"first {missing[:5]}; log in {run_dir / 'ngspice.log'}")
+    return found
+
+
+def test_header_and_ports(netlist):
+    text = netlist.read_text(encoding="utf-8")
+    head = "\n".join(text.splitlines()[:8]).lower()
+    for needed in ("generated", "do not edit", "make -f synth/decoder.mk decoder",
+                   "rtl/pga_decoder.sv"):
+        assert needed in head, f"header lacks {needed!r}"
+    subckts = [l.split() for l in text.splitlines()
+               if l.lower().startswith(".subckt")]
+    assert subckts == [[".subckt", "pga_decoder", *PORTS]]
+    assert "sg13_lv_nmos" not in text, "kit cell netlists must not be copied in"
+
+
+@pytest.mark.parametrize("code", CODES)
+def test_code_decodes(levels, code):
+    wrong = []
+    for k in TAPS:
+        volts = levels[(code, k)]
+        if code >= k:
+            ok = volts > 0.9 * VDD
+        else:
+            ok = volts < 0.1 * VDD
+        if not ok:
+            wrong.append(f"t{k}={volts:.4g} V (want {'high' if code >= k else 'low'})")
+    assert not wrong, f"code {code}: " + ", ".join(wrong)
