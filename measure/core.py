@@ -168,6 +168,21 @@ def _finite(values):
 # ------------------------------------------------------------------------------
 
 def third_harmonic(time, volts, tone_hz, cycles):
+    first, third = harmonics(time, volts, tone_hz, cycles, (1, 3))
+    if first == 0 or third == 0:
+        raise MeasureError("fundamental or third harmonic is exactly zero")
+    return 20.0 * math.log10(third / first), first
+
+
+def tone_amplitude(time, volts, tone_hz, cycles):
+    amplitude, = harmonics(time, volts, tone_hz, cycles, (1,))
+    if amplitude == 0:
+        raise MeasureError("the tone is exactly zero")
+    return amplitude
+
+
+def harmonics(time, volts, tone_hz, cycles, orders):
+    """Peak amplitudes of the tone's harmonics over whole cycles at the end of the record."""
     time = np.asarray(time, dtype=float)
     volts = np.asarray(volts, dtype=float)
     if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
@@ -198,8 +213,4 @@ def third_harmonic(time, volts, tone_hz, cycles):
     samples = np.interp(grid, time, volts)
 
     phase = 2.0 * np.pi * cycles * np.arange(count) / count
-    first_amplitude = 2.0 / count * abs(np.sum(samples * np.exp(-1j * phase)))
-    third_amplitude = 2.0 / count * abs(np.sum(samples * np.exp(-3j * phase)))
-    if first_amplitude == 0 or third_amplitude == 0:
-        raise MeasureError("fundamental or third harmonic is exactly zero")
-    return 20.0 * math.log10(third_amplitude / first_amplitude), float(first_amplitude)
+    return [float(2.0 / count * abs(np.sum(samples * np.exp(-1j * order * phase)))) for order in orders]

@@ -11,7 +11,7 @@ ENDS = (("bottom", 0), ("top", 15))
 def measure():
     folder = signoff_dir()
     settings, problems = {}, []
-    for name, kind in (("HD3_TONE_HZ", float), ("HD3_CYCLES", int)):
+    for name, kind in (("TONE_HZ", float), ("CYCLES", int)):
         try:
             settings[name] = setting(name, kind)
         except MeasureError as error:
@@ -27,7 +27,7 @@ def measure():
     if problems:
         raise MeasureError("\n".join(problems))
 
-    tone_hz, cycles = settings["HD3_TONE_HZ"], settings["HD3_CYCLES"]
+    tone_hz, cycles = settings["TONE_HZ"], settings["CYCLES"]
     hd3, swing = {}, {}
     for end, code in ENDS:
         try:

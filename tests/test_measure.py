@@ -332,7 +332,7 @@ def test_ngspice_tone_file():
 
 def run_post(module, folder, **settings):
     env = {name: value for name, value in os.environ.items()
-           if name not in ("SIGNOFF_DIR", "HD3_TONE_HZ", "HD3_CYCLES")}
+           if name not in ("SIGNOFF_DIR", "TONE_HZ", "CYCLES")}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
     env.update(settings)
@@ -413,7 +413,7 @@ def test_ac_script_without_run_folder():
     assert_failed(run_post("measure.ac", None), "SIGNOFF_DIR")
 
 
-HD3_SETTINGS = {"HD3_TONE_HZ": "20e6", "HD3_CYCLES": "10"}
+HD3_SETTINGS = {"TONE_HZ": "20e6", "CYCLES": "10"}
 
 
 @pytest.fixture
@@ -452,5 +452,5 @@ def test_hd3_script_needs_settings(tran_folder, name):
 
 
 def test_hd3_script_too_few_cycles(tran_folder):
-    settings = dict(HD3_SETTINGS, HD3_CYCLES="50")
+    settings = dict(HD3_SETTINGS, CYCLES="50")
     assert_failed(run_post("measure.hd3", tran_folder, **settings), "tran_code00.txt")

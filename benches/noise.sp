@@ -1,0 +1,56 @@
+*-------------------------------------------------------------------------------
+* noise.sp    input-referred noise at the top code
+*-------------------------------------------------------------------------------
+
+.include ../design/pga_channel.spice
+
+.param vdd=1.2
+
+* supply and bench current
+vdd    vdd  0    {vdd}
+ibias  vdd  ibias 100u
+
+* mixer model; its resistors are left noiseless, as the limit excludes the source
+vsp    srcp 0    dc 0 ac 0.5
+vsn    srcn 0    dc 0 ac 0.5 180
+rsp    srcp mixp 50 noisy=0
+rsn    srcn mixn 50 noisy=0
+csp    mixp 0    0.5p
+csn    mixn 0    0.5p
+cbp    mixp inp  50p
+cbn    mixn inn  50p
+
+* code 15
+vc     c    0    {vdd}
+rc0    c    code0 1k
+rc1    c    code1 1k
+rc2    c    code2 1k
+rc3    c    code3 1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+
+cop    outp loadp 100n
+con    outn loadn 100n
+rlp    loadp 0   50
+rln    loadn 0   50
+
+.control
+* gain from the stage-1 input at 10 MHz
+ac lin 1 10meg 10meg
+let gain = mag((v(loadp) - v(loadn)) / (v(inp) - v(inn)))
+let gain_top_db = db(gain)
+print gain_top_db
+
+* output noise over a 200 kHz band centred on 10 MHz
+* The summary plot holds each device's rms noise over the band, which the
+* post script turns into input-referred densities.
+let band = 200e3
+print gain band > noise_gain.txt
+noise v(loadp, loadn) vsp lin 3 9.9meg 10.1meg 1
+print all > noise_terms.txt
+setplot noise1
+let vn_in_nv = 1e9 * onoise_spectrum[1] / ac1.gain
+print vn_in_nv
+.endc
+
+.end

@@ -1,0 +1,64 @@
+*-------------------------------------------------------------------------------
+* powerup.sp    whole channel from a supply ramp, code 15
+*-------------------------------------------------------------------------------
+
+.include ../design/pga_channel.spice
+
+.param vdd=1.2 amp=1m tone=10meg
+.param ton=5u tramp=200n
+
+* supply ramp and bench current
+vdd    vdd  0    pwl(0 0 1u {vdd})
+ibias  vdd  ibias 100u
+
+* mixer model, 10 MHz tone from 5 us, ramped in over two cycles
+* The 10 pF dc block charges through the 70 kohm gate bias in 0.7 us; the
+* 50 pF of the other benches would still be settling at the idle window.
+vsp    srcp 0    dc 0
+vsn    srcn 0    dc 0
+bsp    tonep srcp v = {amp/2} * sin(2*pi*{tone}*(time-{ton})) * min(max(time-{ton}, 0)/{tramp}, 1)
+bsn    tonen srcn v = {-amp/2} * sin(2*pi*{tone}*(time-{ton})) * min(max(time-{ton}, 0)/{tramp}, 1)
+rsp    tonep mixp 50
+rsn    tonen mixn 50
+csp    mixp 0    0.5p
+csn    mixn 0    0.5p
+cbp    mixp inp  10p
+cbn    mixn inn  10p
+
+* code 15, asserted at 1.5 us with 200 ps edges through 1 kohm
+vc     c    0    pwl(0 0 1.5u 0 1.5002u {vdd})
+rc0    c    code0 1k
+rc1    c    code1 1k
+rc2    c    code2 1k
+rc3    c    code3 1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+
+* 4.7 nF blocks settle in 0.5 us, so their charging current is gone from the
+* idle window, and still cost under 0.01 dB at 10 MHz
+cop    outp loadp 4.7n
+con    outn loadn 4.7n
+rlp    loadp 0   50
+rln    loadn 0   50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save loadp loadn inp inn vdd i(vdd)
+tran 0.5n 6.2u 0 0.5n
+
+* idle supply power, bench current included, 4 to 5 us
+let supply = -i(vdd) * v(vdd)
+meas tran power_w avg supply from=4u to=5u
+let power_mw = 1e3 * power_w
+print power_mw
+
+* tone records for the post script, the last eight cycles from 5.4 us
+let vload = v(loadp) - v(loadn)
+let vin = v(inp) - v(inn)
+linearize vload vin
+wrdata powerup_load.txt vload
+wrdata powerup_input.txt vin
+.endc
+
+.end
