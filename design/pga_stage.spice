@@ -61,9 +61,8 @@ xrd5a  sp   a5   vss rppd w=20u l=1.32u                 $ 21 ohm halves, 26 um2
 xs5    a5   g5   b5  vss sg13_lv_nmos w=224u l=0.13u ng=112  $ 4.6 ohm on, 10%: a 5% switch doubles the source-node load
 xrd5b  b5   sn   vss rppd w=20u l=1.32u
 
-* neutralisation, about 0.45 fF/um of pair width
-* Slightly under the pair's Cgd, because over-neutralising widened the spread
-* of bandwidth over codes.
+* neutralisation, 0.45 fF/um of pair width, the pair's own Cgd
+* Over-neutralising by a quarter widened the spread of bandwidth over codes.
 xcnp   outp inn  cap_cmim w=7.75u l=7.75u               $ 90 fF
 xcnn   outn inp  cap_cmim w=7.75u l=7.75u
 xcbp   outp vss  cparasitic c=1.3f                      $ bottom plates on the drains

@@ -10,6 +10,7 @@ import numpy as np
 CODES              = 16
 HALF_POWER_DB      = 10.0 * math.log10(2.0)
 MIN_POINTS_PER_HD3 = 20
+TONE_FLOOR         = 1e-9
 
 
 class MeasureError(Exception):
@@ -176,8 +177,9 @@ def third_harmonic(time, volts, tone_hz, cycles):
 
 def tone_amplitude(time, volts, tone_hz, cycles):
     amplitude, = harmonics(time, volts, tone_hz, cycles, (1,))
-    if amplitude == 0:
-        raise MeasureError("the tone is exactly zero")
+    # A record with no tone leaves rounding noise in the bin, not an exact zero
+    if amplitude <= TONE_FLOOR * np.max(np.abs(volts)):
+        raise MeasureError(f"no tone at {tone_hz:g} Hz: its amplitude is zero to rounding")
     return amplitude
 
 

@@ -28,9 +28,12 @@ def read_values(path):
         if not match:
             raise MeasureError(f"{path}:{number}: not 'name = value': '{line.strip()}'")
         try:
-            values[match[1]] = float(match[2])
+            value = float(match[2])
         except ValueError:
-            raise MeasureError(f"{path}:{number}: '{match[2]}' is not a number") from None
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: '{match[2]}' is not a finite number")
+        values[match[1]] = value
     return values
 
 
@@ -56,8 +59,8 @@ def measure():
         if name not in table:
             raise MeasureError(f"{name} is missing")
     gain, band = setup["gain"], setup["band"]
-    if gain <= 0 or band <= 0:
-        raise MeasureError("gain and band must be positive")
+    if gain <= 0 or band <= 0 or terms["onoise_total"] <= 0:
+        raise MeasureError("gain, band and onoise_total must be positive")
 
     ranked = contributors(terms, gain, band)
     shown = ranked[:SHOWN]

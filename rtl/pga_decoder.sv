@@ -1,15 +1,9 @@
-// -----------------------------------------------------------------------------
-// pga_decoder.sv    binary to thermometer gain decoder
-// -----------------------------------------------------------------------------
-//
-// Combinational, no clock, no reset. Output t_k is 1 when code >= k, k = 1..15,
-// so the number of ones on t1..t15 equals the 4-bit code.
-//
-// The ports are scalars on purpose: the synthesised SPICE subcircuit keeps the
-// declaration order, giving
-//   .subckt pga_decoder code0 code1 code2 code3 t1 .. t15 vdd vss
-// (code0 is the LSB; vdd and vss are added by the netlist generator).
+// ------------------------------------------------------------------------------
+// rtl/pga_decoder.sv    binary to thermometer gain decoder
+// ------------------------------------------------------------------------------
 
+// Keep the ports scalar and in this order, because the generated SPICE
+// subcircuit takes its pin order from the declaration.
 module pga_decoder (
   input  logic code0,   // LSB
   input  logic code1,
@@ -37,7 +31,7 @@ module pga_decoder (
 
   assign code = {code3, code2, code1, code0};
 
-  // t_k = (code >= k); both sides unsigned and 5 bits wide, so no wrap.
+  // Tap k high when code >= k
   for (genvar k = 1; k <= 15; k++) begin : g_therm
     assign therm[k] = ({1'b0, code} >= 5'(k));
   end

@@ -1,11 +1,8 @@
-# -----------------------------------------------------------------------------
-# decoder.mk    gain decoder RTL to standard-cell SPICE netlist
-# -----------------------------------------------------------------------------
-#
-# From the project root, on its own or included by the top Makefile:
-#   make -f synth/decoder.mk decoder
-# Needs PDK_ROOT (the IHP kit), yosys (read_slang built in) and python3.
+# ------------------------------------------------------------------------------
+# synth/decoder.mk    gain decoder RTL to standard-cell SPICE netlist
+# ------------------------------------------------------------------------------
 
+# Sources and outputs
 DECODER_TOP       := pga_decoder
 DECODER_RTL       := rtl/pga_decoder.sv
 DECODER_SCRIPT    := synth/pga_decoder.tcl
@@ -17,17 +14,20 @@ DECODER_LOG       := build/pga_decoder.yosys.log
 DECODER_SPICE     := build/pga_decoder.spice
 DECODER_KIT_SPICE  = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+# Tools
 YOSYS   ?= yosys
 PYTHON3 ?= python3
 
-# Keep the includer's default goal: this fragment must not take it over.
+# The first rule below would become the default goal of an including
+# Makefile, so the includer's goal is saved here and restored at the end.
 decoder_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: decoder decoder-clean
 
 decoder: $(DECODER_SPICE)
 
-# abc hangs with a long TMPDIR or with TERM unset or dumb: pin both.
+# TMPDIR and TERM are pinned because abc hangs with a long TMPDIR or with
+# TERM unset or dumb.
 $(DECODER_JSON): $(DECODER_RTL) $(DECODER_SCRIPT) $(DECODER_MK)
 	@test -n "$(PDK_ROOT)" || { echo "$(DECODER_MK): PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
@@ -36,6 +36,7 @@ $(DECODER_JSON): $(DECODER_RTL) $(DECODER_SCRIPT) $(DECODER_MK)
 	  $(YOSYS) -q -l $(DECODER_LOG) -c $(DECODER_SCRIPT)
 	@mv -f $@.tmp $@
 
+# SPICE netlist
 $(DECODER_SPICE): $(DECODER_JSON) $(DECODER_GEN)
 	@test -n "$(PDK_ROOT)" || { echo "$(DECODER_MK): PDK_ROOT is not set" >&2; exit 1; }
 	$(PYTHON3) $(DECODER_GEN) --top $(DECODER_TOP) --json $< \
@@ -46,6 +47,7 @@ decoder-clean:
 	rm -f $(DECODER_JSON) $(DECODER_JSON).tmp $(DECODER_STAT) $(DECODER_LOG) \
 	  $(DECODER_SPICE) $(DECODER_SPICE).tmp
 
+# Restore the includer's goal
 ifneq ($(words $(MAKEFILE_LIST)),1)
 .DEFAULT_GOAL := $(decoder_saved_goal)
 endif

@@ -1,17 +1,7 @@
 #!/usr/bin/env python3
-# -----------------------------------------------------------------------------
-# json2spice.py    Yosys JSON netlist to standard-cell SPICE subcircuit
-# -----------------------------------------------------------------------------
-"""Write a Yosys JSON netlist of kit standard cells as one SPICE subcircuit.
-
-The subcircuit's ports are the top module's ports in declaration order,
-followed by the supply ports (vdd vss by default). Each cell instance lists
-its pins in the order of the kit's own .subckt line, read from the kit's
-SPICE file, with the cell's VDD and VSS tied to the supply ports. The kit's
-cell netlists are not copied in: the simulator loads them itself.
-
-Standard library only.
-"""
+# ------------------------------------------------------------------------------
+# synth/json2spice.py    Yosys JSON netlist to standard-cell SPICE subcircuit
+# ------------------------------------------------------------------------------
 
 import argparse
 import json
@@ -21,22 +11,25 @@ import shlex
 import sys
 from pathlib import Path
 
-# Cells with no logic function: never written out.
+DESCRIPTION   = "Write a Yosys JSON netlist of kit standard cells as one SPICE subcircuit."
 PHYSICAL_ONLY = re.compile(r"^sg13g2_(fill|decap|antenna)", re.IGNORECASE)
-# The kit cells' supply pins, in the kit's spelling.
-SUPPLY_PINS = ("VDD", "VSS")
-# What a SPICE node or instance name may safely hold.
-SAFE_NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+SUPPLY_PINS   = ("VDD", "VSS")
+SAFE_NAME     = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 class NetlistError(Exception):
-    """The JSON netlist cannot be written as asked."""
+    pass
 
+
+# ------------------------------------------------------------------------------
+# Kit pins and top module
+# ------------------------------------------------------------------------------
 
 def read_kit_pins(path):
-    """Map each .subckt name in the kit SPICE file to its pin list."""
     pins = {}
     logical = []
+
+    # Continuation lines joined
     with open(path, encoding="utf-8", errors="replace") as handle:
         for raw in handle:
             line = raw.rstrip("\n")
@@ -44,10 +37,11 @@ def read_kit_pins(path):
                 logical[-1] += " " + line[1:]
             else:
                 logical.append(line)
+
+    # Pin lists without parameters
     for line in logical:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
-            # Drop any parameter assignments after the pins.
             pins[words[1]] = [w for w in words[2:] if "=" not in w]
     if not pins:
         raise NetlistError(f"no .subckt found in {path}")
@@ -55,7 +49,6 @@ def read_kit_pins(path):
 
 
 def pick_top(modules, wanted):
-    """The module to write: the one named, else the one marked top."""
     if wanted:
         if wanted not in modules:
             raise NetlistError(f"module {wanted!r} not in the JSON netlist")
@@ -68,7 +61,6 @@ def pick_top(modules, wanted):
 
 
 def shown_path(path):
-    """A path for the header: relative to cwd, or under $PDK_ROOT."""
     path = os.path.abspath(path)
     pdk_root = os.environ.get("PDK_ROOT")
     if pdk_root:
@@ -79,9 +71,12 @@ def shown_path(path):
     return path if rel.startswith("..") else rel
 
 
+# ------------------------------------------------------------------------------
+# Subcircuit
+# ------------------------------------------------------------------------------
+
 def build_subckt(module, kit_pins, vdd, vss):
-    """Return (port names, instance lines, cell counts, skipped count)."""
-    # Ports, in declaration order; scalars only, each its own net.
+    # Scalar ports in declaration order
     port_names = []
     bit_to_net = {}
     for name, port in module["ports"].items():
@@ -103,6 +98,7 @@ def build_subckt(module, kit_pins, vdd, vss):
         bit_to_net[bit] = name
         port_names.append(name)
 
+    # Internal nets, clear of port names
     taken = {n.lower() for n in port_names} | {vdd.lower(), vss.lower()}
 
     def net_of(bit, where):
@@ -117,6 +113,7 @@ def build_subckt(module, kit_pins, vdd, vss):
             bit_to_net[bit] = name
         return bit_to_net[bit]
 
+    # Instances in kit pin order
     lines = []
     counts = {}
     skipped = 0
@@ -158,8 +155,12 @@ def build_subckt(module, kit_pins, vdd, vss):
     return port_names, lines, counts, skipped
 
 
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--json", required=True, help="Yosys write_json output")
     parser.add_argument("--kit-spice", required=True,
                         help="the kit's standard-cell SPICE file (pin orders)")
@@ -173,6 +174,7 @@ def main(argv=None):
     parser.add_argument("-o", "--output", required=True, help="SPICE file to write")
     args = parser.parse_args(argv)
 
+    # Netlist
     try:
         with open(args.json, encoding="utf-8") as handle:
             design = json.load(handle)
@@ -184,6 +186,7 @@ def main(argv=None):
         print(f"json2spice: error: {err}", file=sys.stderr)
         return 1
 
+    # Header
     out_name = os.path.basename(args.output)
     argv_shown = shlex.join(["python3", shown_path(sys.argv[0])]
                             + [shown_path(a) if os.path.exists(a) else a
@@ -205,6 +208,8 @@ def main(argv=None):
     ]
     if skipped:
         text.append(f"* Left out:     {skipped} fill/decap/antenna cells")
+
+    # Subcircuit
     text += [
         "",
         f".subckt {top} {' '.join(ports)} {args.vdd} {args.vss}",
@@ -213,6 +218,7 @@ def main(argv=None):
         "",
     ]
 
+    # Output through a temporary file
     out = Path(args.output)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")

@@ -1,14 +1,6 @@
-# -----------------------------------------------------------------------------
-# test_decoder_netlist.py    ngspice check of the synthesised gain decoder
-# -----------------------------------------------------------------------------
-"""The generated standard-cell netlist decodes every code at the typical corner.
-
-Builds build/pga_decoder.spice with `make -f synth/decoder.mk decoder` (a no-op
-when it is up to date), then runs one ngspice operating point holding sixteen
-decoder instances, one per code, with the code bits driven from DC sources at
-0 V and 1.2 V. Every t_k must be above 0.9*vdd when code >= k and below
-0.1*vdd otherwise. A missing tool, netlist or value fails the test.
-"""
+# ------------------------------------------------------------------------------
+# tests/test_decoder_netlist.py    ngspice check of the synthesised gain decoder
+# ------------------------------------------------------------------------------
 
 import os
 import re
@@ -18,18 +10,22 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build" / "pga_decoder.spice"
-MAKE_CMD = ["make", "-f", "synth/decoder.mk", "decoder"]
-PDK = "ihp-sg13g2"
-VDD = 1.2
-TEMP = 27
-CODES = range(16)
-TAPS = range(1, 16)
-PORTS = ([f"code{b}" for b in range(4)] + [f"t{k}" for k in TAPS]
-         + ["vdd", "vss"])
+ROOT            = Path(__file__).resolve().parents[1]
+NETLIST         = ROOT / "build" / "pga_decoder.spice"
+MAKE_CMD        = ["make", "-f", "synth/decoder.mk", "decoder"]
+PDK             = "ihp-sg13g2"
+VDD             = 1.2
+TEMP            = 27
+CODES           = range(16)
+TAPS            = range(1, 16)
+PORTS           = ([f"code{b}" for b in range(4)] + [f"t{k}" for k in TAPS]
+                   + ["vdd", "vss"])
 NGSPICE_TIMEOUT = 300
 
+
+# ------------------------------------------------------------------------------
+# Netlist and operating point
+# ------------------------------------------------------------------------------
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
@@ -72,6 +68,7 @@ def deck_text(root, netlist_path):
         f"Vvdd vdd 0 {VDD}",
         "Vvss vss 0 0",
     ]
+    # Code bits from DC sources
     for code in CODES:
         for bit in range(4):
             level = VDD if (code >> bit) & 1 else 0
@@ -85,9 +82,9 @@ def deck_text(root, netlist_path):
     return "\n".join(lines)
 
 
+# One operating point of sixteen decoders, one per code
 @pytest.fixture(scope="module")
 def levels(netlist, tmp_path_factory):
-    """{(code, k): volts} from one ngspice operating point."""
     root = pdk_root()
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -96,9 +93,13 @@ def levels(netlist, tmp_path_factory):
     kit_init = root / PDK / "libs.tech/ngspice/.spiceinit"
     if not kit_init.is_file():
         pytest.fail(f"kit .spiceinit missing: {kit_init}")
+
+    # Kit settings, single-threaded
     shutil.copyfile(kit_init, run_dir / ".spiceinit")
     with open(run_dir / ".spiceinit", "a", encoding="utf-8") as init:
         init.write("\nset num_threads=1\n")
+
+    # Run
     (run_dir / "decoder.cir").write_text(deck_text(root, netlist.resolve()),
                                          encoding="utf-8")
     env = dict(os.environ, PDK_ROOT=str(root), PDK=PDK)
@@ -111,6 +112,8 @@ def levels(netlist, tmp_path_factory):
         pytest.fail(f"ngspice exited {run.returncode}; log in "
                     f"{run_dir / 'ngspice.log'}:\n{run.stdout[-3000:]}"
                     f"\n{run.stderr[-3000:]}")
+
+    # Tap voltages by code
     found = {}
     pattern = re.compile(r"^\s*v\(c(\d+)_t(\d+)\)\s*=\s*(\S+)\s*$",
                          re.IGNORECASE)
@@ -124,6 +127,10 @@ def levels(netlist, tmp_path_factory):
                     f"first {missing[:5]}; log in {run_dir / 'ngspice.log'}")
     return found
 
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
 
 def test_header_and_ports(netlist):
     text = netlist.read_text(encoding="utf-8")

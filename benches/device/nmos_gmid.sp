@@ -14,7 +14,7 @@ xm1 d g 0 0 sg13_lv_nmos w={finger*fingers} l={lch} ng={fingers}
 set num_threads=1
 let width = 20e-6
 let freq = 100e6
-foreach vgs 0.40 0.45 0.50 0.525 0.55 0.575 0.60 0.625 0.65 0.70 0.75 0.80
+foreach vgs 0.30 0.35 0.40 0.45 0.50 0.525 0.55 0.575 0.60 0.625 0.65 0.70 0.75 0.80
   alter vg dc=$vgs
 
   * drain current and gm from the operating point
@@ -23,23 +23,26 @@ foreach vgs 0.40 0.45 0.50 0.525 0.55 0.575 0.60 0.625 0.65 0.70 0.75 0.80
   let gm = @n.xm1.nsg13_lv_nmos[gm]
   let vdsat = @n.xm1.nsg13_lv_nmos[vdss]
 
-  * gate drive: Cgg and Cgd
+  * gate drive: Cgg
   alter vg ac=1
   ac lin 1 $&freq $&freq
   let cgg = -imag(i(vg))/(2*pi*freq)
-  let cgd = imag(i(vd))/(2*pi*freq)
   alter vg ac=0
 
-  * drain drive: Cdd
+  * drain drive: Cgd and Cdd
+  * Read Cgd from the gate current with the drain driven. The drain current under
+  * gate drive gives Cdg, which adds the intrinsic transcapacitance and reads
+  * about 30 % high near 10 uA/um.
   alter vd ac=1
   ac lin 1 $&freq $&freq
+  let cgd = imag(i(vg))/(2*pi*freq)
   let cdd = -imag(i(vd))/(2*pi*freq)
   alter vd ac=0
 
   let jd = op1.id/width
   let gmid = op1.gm/op1.id
   let ft = op1.gm/(2*pi*ac1.cgg)
-  echo point vgs=$vgs jd=$&jd gmid=$&gmid ft=$&ft cgg=$&ac1.cgg cgd=$&ac1.cgd cdd=$&ac2.cdd vdsat=$&op1.vdsat id=$&op1.id
+  echo point vgs=$vgs jd=$&jd gmid=$&gmid ft=$&ft cgg=$&ac1.cgg cgd=$&ac2.cgd cdd=$&ac2.cdd vdsat=$&op1.vdsat id=$&op1.id
   destroy all
 end
 .endc

@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, benches and tests of the PGA channel
+# ------------------------------------------------------------------------------
+
+PYTHON3 ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/pga.toml
+
+.PHONY: all typical unit test clean
+
+all: decoder
+
+include synth/decoder.mk
+include devices.mk
+
+# ------------------------------------------------------------------------------
+# Main job: every bench at the typical corner, then the results table
+# ------------------------------------------------------------------------------
+
+typical: decoder
+	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch --corner tt
+	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch/spec/table.md
+
+# ------------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off
+# ------------------------------------------------------------------------------
+
+unit: decoder
+	$(PYTHON3) -m pytest -q tests
+
+test: unit
+	$(SIGNOFF) run $(CONFIG)
+
+clean: decoder-clean
+	rm -rf build
