@@ -1,0 +1,135 @@
+=============================
+Design Review of the PGA Plan
+=============================
+
+1 Findings
+==========
+
+Table 1 holds every finding against the plan: R1 to R8 from the first review
+of the plan, R9 to R12 found while the first transistor cut was built, and
+R13 and R14 from a second reading of the plan. Each figure names the bench
+and corner that gave it, from `signoff sim signoff/pga.toml BENCH --corner C`
+on the schematics of this revision. Corners are those of the specification
+(tt, ss_hot, ss_cold, ff_cold) and the project's own ss_hot_res_bcs (slow
+transistors, 1.08 V, 85 C, res bcs).
+
+.. list-table:: Table 1. Findings, fixes and the runs that cover them
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Node capacitances far above the first budget: at 10 uA/um the pair has
+       fT of 16.5 GHz and Cgg of 1.25 fF/um, and Cgd alone is 0.45 fF/um, so
+       S2's input and S1's drain exceed the first estimates.
+     - serious
+     - Poles rebuilt from the device table. S2 and S3 neutralised at exactly
+       their Cgd (0.45 fF/um). S1 is not neutralised, because its input is
+       the port the gain is taken from and its Miller load falls on the
+       source. Output pair at 20 uA/um. MIM bottom plates on the drains.
+     - ac.bw_min_mhz 514.5 at ss_cold, 535.7 at ss_hot, 580.7 at tt
+   * - R2
+     - Source swing at code 0 left out of the headroom stack, so the pairs
+       leave saturation at ss_hot and 1.08 V.
+     - serious
+     - Stack balanced through the gain replica (0.27 V under the pairs'
+       sources). The first bias did leave the pairs 13 to 27 mV short at
+       ss_hot (note: pairs out of saturation at ss_hot).
+     - hd3 at ss_hot: smallest Vds - Vdsat 17 mV (S3 tail, code 0),
+       hd3_bottom_dbc -48.8, hd3_top_dbc -49.6
+   * - R3
+     - Split-tail noise term four times too large.
+     - serious
+     - Formula corrected in the plan. Tails at L 0.26 um and 7.2 uA/um.
+     - noise.vn_in_nv 1.96 at tt, 2.25 at ss_hot, with each device's share
+       printed
+   * - R4
+     - Top-code gain budget without coupling dividers or switch loss, and gm
+       that does not track rppd.
+     - serious
+     - Dividers and switches are in the simulated stages. The top code is
+       aimed at 33.7 dB at tt, because the top setting follows gm (R9).
+     - ac.gain_top_db 31.7 at ss_hot, powerup.gain_top_db 31.7 at ss_hot,
+       30.0 at ss_hot_res_bcs
+   * - R5
+     - Source-node zero and off-switch junctions lift the low codes.
+     - serious
+     - Source nodes kept small (tails at L 0.26 um, the largest switch at 10%
+       of its segment to halve its junctions). Neutralisation at Cgd, since a
+       quarter more widened the spread.
+     - ac.bw_ratio 1.10 at tt, 1.19 at ss_hot, 1.10 at ff_cold
+   * - R6
+     - Matching budget at the edge of a 30-sample estimate, and the kit's
+       2 nm length draw ignored.
+     - serious
+     - Every gain-setting rppd is 4 um wide and 20 um2 or more, pairs are
+       four instances a side, and the common tail reference was enlarged
+       (R11). The 200-seed make target is not built yet and stands in the
+       pending list.
+     - mismatch.gain_diff_db sigma 0.108 over 30 samples at tt
+   * - R7
+     - Lower corner at the hot end of res bcs.
+     - minor
+     - rhigh of 70 kohm and couplings of 5 pF (0.45 MHz each at tt).
+     - ac.f_low_max_mhz 1.09 at ss_hot_res_bcs, 0.98 at ff_cold
+   * - R8
+     - CPU time of the longest runs.
+     - minor
+     - hd3 and powerup start from the operating point or a short ramp and keep
+       whole cycles. A deck runs in 0.5 to 2.5 minutes at a corner.
+     - wall time of one whole sign-off run, in the README
+   * - R9
+     - The top setting is set by 1/gm, not degeneration: the calibrated
+       stages reach 11.7 dB only at n of 0.34, because sg13_lv_nmos has
+       gm/gds of 12 to 14 at every length from 0.13 to 0.25 um. The top code
+       then moves 0.058 dB for 1% of tail current.
+     - serious
+     - None within the 1.08 V headroom. The gain target absorbs the spread,
+       and the tail reference is sized for the current sensitivity (R11).
+       A constant-gm bias is left for a reviewed architecture change (note:
+       top setting).
+     - ac.gain_top_db 31.7 at ss_hot to 37.0 at ss_cold
+   * - R10
+     - The split tails' output resistance (about 1 V / Id at 0.22 V)
+       shunts the array, so the hand-sized array gave 7 dB of range a stage
+       and a plain diode reference gave 17% less tail current.
+     - serious
+     - Array conductances sized by chain simulation, tails included.
+       Low-voltage cascode reference on a pair replica (note: tail output
+       resistance).
+     - ac.step_min_db 1.80 at ss_hot, ac.step_max_db 2.18 at ss_cold
+   * - R11
+     - Every tail copies one reference, so its offset moves the whole
+       channel's gain: sigma of the difference was 0.455 dB with 7 reference
+       fingers.
+     - serious
+     - 112 reference fingers at 1.6 mA, long input mirror and PMOS copies,
+       gain replica at 200 uA (note: gain mismatch, three tries).
+     - mismatch.gain_diff_db sigma 0.108 at tt
+   * - R12
+     - Gear integration at reltol 1e-4 stalls the code-15 transient at
+       ss_cold, so the hd3 bench timed out after 30 minutes.
+     - minor
+     - Trapezoidal integration for every run; at tt the hd3 figures agree
+       with gear to 0.001 dB (note: gear stall).
+     - hd3 at ss_cold in 2.5 minutes: -50.7 and -51.4 dBc
+   * - R13
+     - Top-code gain at the crossing of slow transistors, 85 C and res bcs,
+       which no locked corner simulates.
+     - serious
+     - The crossing is a standing corner of the project's configuration
+       (ss_hot_res_bcs) with its own row, gain_top_crossed.
+     - ac.gain_top_db 30.0 at ss_hot_res_bcs
+   * - R14
+     - Mirror inputs of L >= 1 um against tails of 0.26 um, so the threshold
+       difference between lengths moves every tail over process and
+       temperature.
+     - serious
+     - The reference fingers are the tails' own 2 um, 0.26 um finger, in 28
+       separate instances.
+     - ac.step_min_db and gain_top_db over all five corners; hd3 margins at
+       ss_hot
