@@ -1,13 +1,14 @@
-=============================
-Design Review of the PGA Plan
-=============================
+======================================
+Design Review of the PGA Architecture
+======================================
 
 1 Findings
 ==========
 
-Table 1 holds every finding against the plan: R1 to R8 from the first review
-of the plan, R9 to R12 found while the first transistor cut was built, and
-R13 and R14 from a second reading of the plan. Each figure names the bench
+Table 1 holds every finding against the ImprovedFlatBandPGA architecture:
+R1 to R8 from its first review (Design review of the plan, table of findings),
+R9 to R12 found while the first transistor cut was built, and R13 and R14 from
+a second reading of the architecture. Each figure names the bench
 and corner that gave it, from `signoff sim signoff/pga.toml BENCH --corner C`
 on the schematics of this revision. Corners are those of the specification
 (tt, ss_hot, ss_cold, ff_cold) and the project's own ss_hot_res_bcs (slow
@@ -44,7 +45,7 @@ transistors, 1.08 V, 85 C, res bcs).
    * - R3
      - Split-tail noise term four times too large.
      - serious
-     - Formula corrected in the plan. Tails at L 0.26 um and 7.2 uA/um.
+     - Formula corrected in the architecture, section 4.4. Tails at L 0.26 um and 7.2 uA/um.
      - noise.vn_in_nv 1.96 at tt, 2.25 at ss_hot, with each device's share
        printed
    * - R4

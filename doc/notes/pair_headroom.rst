@@ -25,4 +25,4 @@ The replica now runs at the pairs' own 10 uA/um (200 uA, 20 um) from a long
 PMOS copy, on 0.27 V. Both changes went in together and were not separated.
 At ss_hot every pair and tail then keeps 17 mV or more over the window, and
 hd3 is -48.8 dBc at code 0 and -49.6 dBc at code 15. The margins stay thin,
-as the plan's review expected (finding R2).
+as the first review of the architecture expected (finding R2).

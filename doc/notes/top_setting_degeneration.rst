@@ -5,7 +5,7 @@ Top setting is set by 1/gm more than by degeneration
 Failure
 =======
 
-The plan expected a degeneration factor n = gm Rdeg / 2 of about 1.1 at
+The architecture (section 3) expected a degeneration factor n = gm Rdeg / 2 of about 1.1 at
 setting 5. The calibrated stages reach the 11.7 dB that the top code needs
 only at n of about 0.34 (Rdeg = 27 ohm against 1/gm = 39 ohm), so the top
 code follows gm and the pairs' output resistance. The gain spread over the

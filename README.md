@@ -16,7 +16,43 @@ bandwidth follows the load poles and not the code.
 
 ## 1 Results
 
-RESULTS_TABLE
+Table 1 is signoff's results table (spec/table.md) from the whole
+`signoff run signoff/pga.toml` that `.ci/run` made in a fresh clone of revision
+b62c99a. Every figure comes from the schematics, with estimated wire loads and
+no extracted layout, and the Where column gives the corner of the worst value.
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs),
+ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs)
+and the project's own ss_hot_res_bcs (1.08 V, 85 C, slow transistors, res bcs).
+Rows without a figure have no bench yet and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 30.041 | dB | ss_hot_res_bcs | 30.041 | 36.975 | met on the schematic |
+| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.783 | dB | ss_hot_res_bcs | 1.783 | 2.064 | met on the schematic |
+| largest of the 15 steps at 10 MHz | at most 2.5 | 2.1787 | dB | ss_cold | 1.8345 | 2.1787 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 514.55 | MHz | ss_cold | 514.55 | 652.23 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.187 |  | ss_hot | 1.0952 | 1.187 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.0861 | MHz | ss_hot_res_bcs | 0.49306 | 1.0861 | met on the schematic |
+| bandwidth_stretch | at least 700 | 514.55 | MHz | ss_cold | 514.55 | 652.23 | missed on the schematic (stretch) |
+| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.2963 | nV/rtHz | ss_hot_res_bcs | 1.6667 | 2.2963 | met on the schematic |
+| noise_stretch | at most 3.5 | 2.2963 | nV/rtHz | ss_hot_res_bcs | 1.6667 | 2.2963 | met on the schematic (stretch) |
+| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -48.835 | dBc | ss_hot | -56.494 | -48.835 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.551 | dBc | ss_hot | -54.759 | -49.551 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.10783 | dB | tt, sigma of 30 samples | 0.10783 | 0.10783 | met on the schematic |
+| one channel from vdd, the bench current included | at most 40 | 36.231 | mW | tt | 36.231 | 36.231 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 33.684 | dB | tt | 33.684 | 33.684 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 30.026 | dB | ss_hot_res_bcs | 30.026 | 37.052 | met on the schematic |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 |  | dB |  |  |  | not measured |
+| mismatches of the self-checking bench against its reference model, every code and code change | at most 0 |  |  |  |  |  | not measured |
+| outputs left unknown after power-up with any code, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| logic_slack_slow | at least 0 |  | ns |  |  |  | not measured |
+| logic_slack_fast | at least 0 |  | ns |  |  |  | not measured |
+| logic_route | at most 0 |  |  |  |  |  | not measured |
+| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 30.041 | dB | ss_hot_res_bcs | 30.041 | 30.041 | met on the schematic |
+
+That run took 6 minutes of wall time on 8 cores (324 s for the benches over
+every corner and mismatch sample, 34 s for the planted fault), and the whole
+`.ci/run` took 392 s. Its verdict was SIGNOFF OPEN.
 
 ## 2 Use
 
@@ -30,7 +66,8 @@ then the whole sign-off over every corner, mismatch and planted fault:
 
     make test
 
-`.ci/run` installs what the project uses and runs `make test`.
+`.ci/run` installs what the project uses and runs `make test`. The device table
+in doc/ that the stages are sized from is rebuilt by `make device-table`.
 
 ## 3 Tools
 
