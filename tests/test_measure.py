@@ -3,26 +3,20 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
+from postrun import ROOT, assert_failed, figure_lines, run_post
 
 from measure.core import (MeasureError, gain_db, gain_steps, largest,
                           lower_corner_hz, max_over_min, read_ac,
                           read_transient, read_wrdata, smallest,
                           third_harmonic, upper_corner_hz)
 
-ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "measure"
 REFERENCE = 10e6
 SWEEP     = np.logspace(5, 10, 101)
 TONE      = 20e6
-FIGURE    = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
 
 
 # ------------------------------------------------------------------------------
@@ -330,28 +324,8 @@ def test_ngspice_tone_file():
 # Post scripts
 # ------------------------------------------------------------------------------
 
-def run_post(module, folder, **settings):
-    env = {name: value for name, value in os.environ.items()
-           if name not in ("SIGNOFF_DIR", "TONE_HZ", "CYCLES")}
-    if folder is not None:
-        env["SIGNOFF_DIR"] = str(folder)
-    env.update(settings)
-    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=120)
-
-
 def figures_of(result):
-    assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    matches = [FIGURE.match(line) for line in lines]
-    assert all(matches), lines
-    return {match[1]: float(match[2]) for match in matches}
-
-
-def assert_failed(result, file_name):
-    assert result.returncode != 0
-    assert not any(" = " in line for line in result.stdout.splitlines())
-    assert file_name in result.stderr
+    return dict(figure_lines(result))
 
 
 def ac_corners(code):
