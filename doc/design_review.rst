@@ -41,7 +41,8 @@ transistors, 1.08 V, 85 C, res bcs).
        sources). The first bias did leave the pairs 13 to 27 mV short at
        ss_hot (note: pairs out of saturation at ss_hot).
      - hd3 at ss_hot: smallest Vds - Vdsat 17 mV (S3 tail, code 0),
-       hd3_bottom_dbc -48.8, hd3_top_dbc -49.6
+       hd3_bottom_dbc -48.8, hd3_top_dbc -49.6; at ss_hot_res_bcs the S3
+       tail dips 9 mV under Vdsat, with hd3_bottom_dbc -56.3
    * - R3
      - Split-tail noise term four times too large.
      - serious

@@ -24,5 +24,8 @@ Fix
 The replica now runs at the pairs' own 10 uA/um (200 uA, 20 um) from a long
 PMOS copy, on 0.27 V. Both changes went in together and were not separated.
 At ss_hot every pair and tail then keeps 17 mV or more over the window, and
-hd3 is -48.8 dBc at code 0 and -49.6 dBc at code 15. The margins stay thin,
-as the first review of the architecture expected (finding R2).
+hd3 is -48.8 dBc at code 0 and -49.6 dBc at code 15. In the CI run the smallest
+margins are 60 mV at tt, 55 mV at ss_cold and 78 mV at ff_cold, but at the
+project's ss_hot_res_bcs crossing the S3 tail dips 9 mV under Vdsat at the
+code-0 peaks, with HD3 still at -56.3 dBc there. The margins stay thin, as the
+first review of the architecture expected (finding R2).
