@@ -20,20 +20,16 @@ xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 
 * split tails, 140 units of the bias finger (2 um, L 0.26 um, 14.3 uA) a side
-xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20    $ 20 units each, 2.0 mA a side
-xt1b   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1c   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1d   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1e   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1f   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1g   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2a   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2b   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2c   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2d   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2e   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2f   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2g   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
+* Four instances a side, so each side's tails can be split evenly around the
+* pair's centroid in the layout.
+xt1a   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35    $ 35 units each, 2.0 mA a side
+xt1b   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt1c   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt1d   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt2a   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt2b   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt2c   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt2d   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
 
 * gate bias
 xrbp   vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, sets the input pins' dc level
@@ -60,13 +56,5 @@ xrd4b  b4   sn   vss rppd w=10u l=2.48u
 xrd5a  sp   a5   vss rppd w=20u l=1.44u                 $ 22 ohm halves, 29 um2
 xs5    a5   g5   b5  vss sg13_lv_nmos w=210u l=0.13u ng=105  $ 4.9 ohm on, 10%: a 5% switch doubles the source-node load
 xrd5b  b5   sn   vss rppd w=20u l=1.44u
-
-* estimated wire loads
-xwop   outp vss cparasitic c=15f
-xwon   outn vss cparasitic c=15f
-xwsp   sp   vss cparasitic c=10f
-xwsn   sn   vss cparasitic c=10f
-xwip   inp  vss cparasitic c=10f
-xwin   inn  vss cparasitic c=10f
 
 .ends pga_stage1
