@@ -9,7 +9,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-ibias  vdd  ibias 100u
+ibias  ibias 0    100u
 
 * mixer model, tone ramped in over two cycles from the operating point
 vsp    srcp 0    dc 0 ac 0.5

@@ -9,8 +9,8 @@
 vdd    vdd  0    {vdd}
 
 * two channels, each with its own bench current, source and load
-ibias1 vdd  ibias1 100u
-ibias2 vdd  ibias2 100u
+ibias1 ibias1 0   100u
+ibias2 ibias2 0   100u
 
 vsp    srcp 0    dc 0 ac 0.5
 vsn    srcn 0    dc 0 ac 0.5 180

@@ -8,7 +8,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-ibias  vdd  ibias 100u
+ibias  ibias 0    100u
 
 * mixer model; its resistors are left noiseless, as the limit excludes the source
 vsp    srcp 0    dc 0 ac 0.5

@@ -8,8 +8,10 @@
 .param ton=5u tramp=200n
 
 * supply ramp and bench current
+* The bench sink is drawn with a 0.1 V knee, as an nmos mirror would be, so
+* it cannot pull the pin below ground while the supply is still low.
 vdd    vdd  0    pwl(0 0 1u {vdd})
-ibias  vdd  ibias 100u
+bibias ibias 0    i = 100u * min(1, max(v(ibias), 0) / 0.1)
 
 * mixer model, 10 MHz tone from 5 us, ramped in over two cycles
 * The 10 pF dc block charges through the 70 kohm gate bias in 0.7 us; the

@@ -4,24 +4,21 @@
 
 .subckt pga_bias ibias vbn_gain vcm_gain vbn_out vcm_out vdd vss
 
-* bench current input, long devices in strong inversion
-xmin   ibias ibias vss vss sg13_lv_nmos w=16u l=4u ng=8   $ 64 um2, 0.5 mV of offset at gm/Id 4
-xmcp   pb   ibias vss vss sg13_lv_nmos w=16u l=4u ng=8
-
-* pmos distribution
-xmp0   pb   pb   vdd vdd sg13_lv_pmos w=32u l=2u ng=16    $ 100 uA diode, 64 um2
-xmpr   nref pb   vdd vdd sg13_lv_pmos w=512u l=2u ng=256  $ x16: 1.6 mA into the tail reference
-xmpv   vcm_gain pb vdd vdd sg13_lv_pmos w=64u l=2u ng=32  $ 200 uA, so the replica can be large
-xmpo   vcm_out  pb vdd vdd sg13_lv_pmos w=32u l=2u ng=16  $ 100 uA
+* bench current, drawn out of the pmos input by an external sink
+* The cascode gates sit 0.15 V under the mirror gates, so every mirror device
+* keeps Vsd = Vsg + 0.15 V - Vsg(cascode) and the copies need no nmos flip.
+xmp0   pp0  pbg   vdd vdd sg13_lv_pmos w=64u l=2u ng=32     $ 100 uA, 128 um2 at gm/Id near 7
+xcp0   pbg  ibias pp0 vdd sg13_lv_pmos w=64u l=0.3u ng=32
+xrp    pbg  ibias vss rppd w=2u l=11.5u                     $ 1.5 kohm
+xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=1536u l=2u ng=768  $ x24: 2.4 mA into the tail reference
+xcpr   nref ibias ppr vdd sg13_lv_pmos w=1536u l=0.3u ng=768
 
 * tail reference: low-voltage cascode mirror input
-* Every tail copies these 112 fingers, so their offset moves the whole chain's
-* gain (0.06 dB for 1% of current); 1.6 mA buys the finger count that holds
-* the channel near 0.07 dB. xmc is a gain-pair replica on vcm_gain, so the
-* fingers sit at the tails' drain voltage and their 1 V/Id output resistance
-* does not skew the ratio.
-xmc    nref vcm_gain ref vss sg13_lv_nmos w=160u l=0.13u ng=80  $ 1.6 mA at the pairs' 10 uA/um
-xmr00  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4   $ the tails' 2 um, 0.26 um finger, 14.3 uA each
+* Every tail copies these 192 fingers, so their offset moves the whole
+* chain's gain. xmc is a gain-pair replica on vcm_gain, so the fingers sit at
+* the tails' drain voltage, which their 1 V/Id output resistance needs.
+xmc    nref vcm_gain ref vss sg13_lv_nmos w=276u l=0.13u ng=138 $ 2.4 mA at the pairs' 8.75 uA/um
+xmr00  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4   $ the tails' 2 um, 0.26 um finger, 12.5 uA each
 xmr01  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr02  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr03  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
@@ -49,6 +46,26 @@ xmr24  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr25  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr26  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr27  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr28  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr29  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr30  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr31  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr32  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr33  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr34  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr35  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr36  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr37  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr38  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr39  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr40  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr41  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr42  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr43  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr44  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr45  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr46  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr47  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 
 * tail gate lines, filtered
 xrfg   nref vbn_gain vss rppd w=1u l=19.1u            $ 5 kohm
@@ -56,16 +73,27 @@ xcfg   vbn_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, 16 MHz with 5 kohm
 xrfo   nref vbn_out  vss rppd w=1u l=19.1u
 xcfo   vbn_out  vss cap_cmim w=36.5u l=36.5u
 
-* gain-stage common mode: pair replica stacked on 0.27 V
-* The diode-connected replica sits at a higher drain voltage than the pairs,
-* so DIBL puts the pairs' sources 15 to 35 mV under its source.
-xmv    vcm_gain vcm_gain xg vss sg13_lv_nmos w=20u l=0.13u ng=10  $ the pairs' 10 uA/um
-xrx    xg   vss  vss rppd w=4u l=20.3u                $ 1.34 kohm, 0.27 V at 200 uA
-xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
+* source level of every pair: a fixed share of vdd
+* The level sits near 0.23 V at 1.08 V, where the tails and the pairs share
+* the little headroom there is, and stays low enough at 1.32 V for xmc to
+* hold the reference fingers at the tails' drain voltage. The replica
+* current adds only 0.08 V on the 300 ohm divider, so rppd moves it by 8 mV.
+xrga   vdd  mid  vss rppd w=4u l=32.5u                $ 2.11 kohm
+xrgb   mid  vss  vss rppd w=4u l=5.4u                 $ 350 ohm
 
-* output-stage common mode
-xmvo   vcm_out vcm_out xo vss sg13_lv_nmos w=6u l=0.13u ng=3    $ about 17 uA/um, the output pair's density
-xrxo   xo   vss  vss rppd w=2u l=22.9u                $ 3.0 kohm
+* pair replicas on the source level
+* Five instances of the pairs' finger, so a replica offset, which moves
+* every pair's drain-source voltage and with it the gain, stays near 2 mV.
+xmpv   vcm_gain pbg vdd vdd sg13_lv_pmos w=112u l=2u ng=56  $ 175 uA, the gain pairs' 8.75 uA/um
+xmv0   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmv4   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
+xmpo   vcm_out  pbg vdd vdd sg13_lv_pmos w=44u l=2u ng=22   $ 68.8 uA, the output pair's 17.5 uA/um
+xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmvo1  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u
 
 .ends pga_bias
