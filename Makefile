@@ -12,6 +12,7 @@ all: decoder
 
 include synth/decoder.mk
 include devices.mk
+include mismatch.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table

@@ -1,0 +1,3 @@
+* run at ff_cold
+.option seed=4 method=trap reltol=1e-4
+.end
