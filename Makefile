@@ -13,6 +13,7 @@ all: decoder
 include synth/decoder.mk
 include devices.mk
 include mismatch.mk
+include crossings.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table

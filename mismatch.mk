@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 #
 # From the project root, on its own or included by the top Makefile:
-#   make mismatch-200 [MISMATCH_WORST=ff_cold] [MISMATCH_SAMPLES=200] [MISMATCH_JOBS=2]
+#   make mismatch-200
 
 MISMATCH_MK      := mismatch.mk
 MISMATCH_MODULE  := measure.mismatch200

@@ -1,0 +1,74 @@
+# ------------------------------------------------------------------------------
+# crossings.mk    crossed-corner runs and their record outside CI
+# ------------------------------------------------------------------------------
+#
+# From the project root, on its own or included by the top Makefile:
+#   make crossings
+
+CROSSINGS_MK     := crossings.mk
+CROSSINGS_MODULE := measure.crossings
+CROSSINGS_LIST   := benches/crossings.toml
+CROSSINGS_BUILD  := build/crossings
+CROSSINGS_DOC    := doc/crossings.rst
+CROSSING_CONFIGS ?= signoff/pga.toml
+CROSSING_BENCHES ?= ac hd3
+CROSSING_NAMES   ?=
+CROSSING_JOBS    ?= 2
+
+SIGNOFF ?= signoff
+PYTHON3 ?= python3
+
+crossings_saved_goal := $(.DEFAULT_GOAL)
+
+ifndef DECODER_MK
+include synth/decoder.mk
+endif
+
+crossings_made_by = $(strip make crossings \
+  $(if $(filter-out ac hd3,$(CROSSING_BENCHES))$(filter-out $(CROSSING_BENCHES),ac hd3),CROSSING_BENCHES="$(CROSSING_BENCHES)") \
+  $(if $(filter-out signoff/pga.toml,$(CROSSING_CONFIGS))$(filter-out $(CROSSING_CONFIGS),signoff/pga.toml),CROSSING_CONFIGS="$(CROSSING_CONFIGS)") \
+  $(if $(CROSSING_NAMES),CROSSING_NAMES="$(CROSSING_NAMES)"))
+
+crossings_plan = $(PYTHON3) -m $(CROSSINGS_MODULE) $(1) --list $(CROSSINGS_LIST) \
+  --build $(CROSSINGS_BUILD) --benches "$(CROSSING_BENCHES)" --names "$(CROSSING_NAMES)" \
+  --made-by '$(crossings_made_by)' $(CROSSING_CONFIGS)
+
+# A run is CONFIG_STEM/CROSSING under $(CROSSINGS_BUILD)
+crossing_command = $(SIGNOFF) sim $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/crossings.toml \
+  $(strip $(file < $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/benches)) \
+  --corner $(notdir $(1)) -j 1 --out $(CROSSINGS_BUILD)/$(1)
+
+.PHONY: crossings crossing-runs crossings-clean crossings-force
+
+# ------------------------------------------------------------------------------
+# Configurations, runs, record
+# ------------------------------------------------------------------------------
+
+crossings: $(DECODER_SPICE)
+	$(call crossings_plan,configure)
+	for config in $$(cat $(CROSSINGS_BUILD)/configs); do $(SIGNOFF) validate $$config || exit 1; done
+	$(MAKE) --no-print-directory -f $(CROSSINGS_MK) -j $(CROSSING_JOBS) crossing-runs \
+	  CROSSING_RUNS="$$(cat $(CROSSINGS_BUILD)/runs)"
+	$(call crossings_plan,page) -o $(CROSSINGS_DOC)
+
+crossing-runs: $(foreach run,$(CROSSING_RUNS),$(CROSSINGS_BUILD)/$(run).status)
+
+# signoff sim exits 1 when a row is missed or a run fails, so its status is
+# kept for the page to report instead of stopping the other runs.
+$(CROSSINGS_BUILD)/%.status: crossings-force
+	@rm -f $@ $@.tmp
+	@echo '$(call crossing_command,$*)' > $(CROSSINGS_BUILD)/$*.cmd
+	@echo '$(call crossing_command,$*)'
+	@( $(call crossing_command,$*); echo $$? > $@.tmp ) > $(CROSSINGS_BUILD)/$*.log 2>&1
+	@mv $@.tmp $@
+	@echo "$*: signoff exited with $$(cat $@), log in $(CROSSINGS_BUILD)/$*.log"
+
+crossings-force:
+
+# The page itself is committed by whoever records the final design.
+crossings-clean:
+	rm -rf $(CROSSINGS_BUILD)
+
+ifneq ($(crossings_saved_goal),)
+.DEFAULT_GOAL := $(crossings_saved_goal)
+endif

@@ -1,0 +1,272 @@
+# ------------------------------------------------------------------------------
+# tests/test_crossings.py    crossing plan, configurations and record page
+# ------------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+from postrun import ROOT
+
+from measure.core import MeasureError
+from measure.crossings import configure, make_plan, read_crossings, smallest_margin
+
+CASES   = ROOT / "tests" / "cases" / "crossings"
+LIST    = "tests/cases/crossings/crossings.toml"
+CONFIG  = "tests/cases/crossings/case.toml"
+OTHER   = "tests/cases/crossings/other.toml"
+PROJECT = ROOT / "benches" / "crossings.toml"
+
+
+def plan(names=(), benches=("ac", "hd3"), configs=(CONFIG,)):
+    return make_plan(ROOT / LIST, list(configs), list(benches), list(names), ROOT)
+
+
+def states(plans):
+    return [(plan.stem, entry.crossing.name, entry.state, entry.covered_by)
+            for plan in plans for entry in plan.entries]
+
+
+# ------------------------------------------------------------------------------
+# Crossing list
+# ------------------------------------------------------------------------------
+
+def test_project_list():
+    crossings = read_crossings(PROJECT)
+    assert len(crossings) == 15
+    assert all(crossing.vdd == 1.08 and crossing.hbt == crossing.cap for crossing in crossings)
+    settings = {(crossing.process, crossing.temp, crossing.res, crossing.cap) for crossing in crossings}
+    assert len(settings) == 15
+    assert ("ss", -40, "wcs", "wcs") not in settings
+    for process, temp in (("ff", 85), ("tt", -40), ("tt", 85)):
+        assert sum(1 for item in settings if item[:2] == (process, temp)) == 4
+
+
+@pytest.mark.parametrize("old, new", [('res     = "bcs"', 'res     = "typ"'),
+                                      ('process = "tt"', 'process = "xx"'),
+                                      ('vdd     = 1.08', 'vdd     = "1.08"'),
+                                      ('name    = "tt_hot_rbcw"', 'name    = "ff_hot_rwcw"'),
+                                      ('cap     = "wcs"', 'hbt     = "wcs"')])
+def test_bad_list_fails(tmp_path, old, new):
+    text = (ROOT / LIST).read_text()
+    assert old in text
+    path = tmp_path / "crossings.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasureError):
+        read_crossings(path)
+
+
+# ------------------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------------------
+
+def test_crossing_of_a_standing_corner_is_covered():
+    assert states(plan()) == [("case", "ss_cold_rbcb", "run", ""),
+                              ("case", "ff_hot_rwcw", "covered", "ff_hot_low"),
+                              ("case", "tt_hot_rbcw", "run", "")]
+
+
+def test_names_narrow_the_runs():
+    assert states(plan(names=["tt_hot_rbcw"])) == [("case", "ss_cold_rbcb", "left out", ""),
+                                                   ("case", "ff_hot_rwcw", "covered", "ff_hot_low"),
+                                                   ("case", "tt_hot_rbcw", "run", "")]
+
+
+def test_each_configuration_runs_its_own_benches():
+    plans = plan(benches=["ac", "bias"], configs=[CONFIG, OTHER])
+    assert [(item.stem, item.benches) for item in plans] == [("case", ("ac",)), ("other", ("bias",))]
+    assert [entry.state for entry in plans[1].entries] == ["run", "run", "run"]
+
+
+def test_configuration_without_a_listed_bench_runs_nothing():
+    plans = plan(benches=["ac"], configs=[CONFIG, OTHER])
+    assert [entry.state for entry in plans[1].entries] == ["no bench"] * 3
+
+
+@pytest.mark.parametrize("names, benches", [(["nokit_crossing"], ["ac"]),
+                                            ([], ["nobench"]),
+                                            ([], [])])
+def test_unknown_name_or_bench_fails(names, benches):
+    with pytest.raises(MeasureError):
+        plan(names=names, benches=benches)
+
+
+def test_corner_name_taken_with_other_settings_fails(tmp_path):
+    text = (ROOT / LIST).read_text().replace('"ss_cold_rbcb"', '"ff_hot_low"')
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="other settings"):
+        make_plan(path, [CONFIG], ["ac"], [], ROOT)
+
+
+def test_generated_configuration(tmp_path):
+    build = tmp_path / "crossings"
+    configure(plan(), build, LIST, "make crossings")
+    data = tomllib.loads((build / "case" / "crossings.toml").read_text())
+    assert data["include"] == CONFIG
+    assert [corner["name"] for corner in data["corner"]] == ["ss_cold_rbcb", "tt_hot_rbcw"]
+    assert data["corner"][1] == {"name": "tt_hot_rbcw", "process": "tt", "vdd": 1.08, "temp": 85,
+                                 "res": "bcs", "cap": "wcs", "hbt": "wcs"}
+    assert (build / "runs").read_text().split() == ["case/ss_cold_rbcb", "case/tt_hot_rbcw"]
+    assert (build / "case" / "benches").read_text().split() == ["ac", "hd3"]
+
+
+# ------------------------------------------------------------------------------
+# Smallest margin
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("figures", [{"margin_s1_tailp_code00": 0.065, "margin_s3_tailn_code15": 0.021},
+                                     {"margin_s3_tailn_code15": 0.021, "margin_s1_tailp_code00": 0.065}])
+def test_smallest_margin_in_either_order(figures):
+    assert smallest_margin(figures) == ("s3_tailn", "15", 0.021)
+
+
+@pytest.mark.parametrize("figures", [{"margin_out_pairp": -0.004, "margin_s2_pairn_code00": 0.1},
+                                     {"margin_s2_pairn_code00": 0.1, "margin_out_pairp": -0.004}])
+def test_negative_margin_without_code(figures):
+    assert smallest_margin(figures) == ("out_pairp", "", -0.004)
+
+
+def test_no_margin_figures():
+    assert smallest_margin({"hd3_top_dbc": -50.0}) is None
+
+
+# ------------------------------------------------------------------------------
+# Page
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def build(tmp_path):
+    folder = tmp_path / "build"
+    shutil.copytree(CASES / "build", folder)
+    return folder
+
+
+def generate(build, output, names=""):
+    return subprocess.run([sys.executable, "-m", "measure.crossings", "page", "--list", LIST,
+                           "--build", str(build), "--benches", "ac hd3", "--names", names,
+                           "--made-by", "make crossings", "-o", str(output), CONFIG],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def table_rows(text, number):
+    lines = text.split(f".. table:: Table {number}.")[1].splitlines()
+    rules = [index for index, line in enumerate(lines) if line.strip().startswith("===")]
+    return [line.split() for line in lines[rules[1] + 1:rules[2]]]
+
+
+EXPECTED = [
+    "case ss_cold_rbcb ac gain_top_db 27.500 dB at least 28 missed",
+    "case ss_cold_rbcb ac bw_min_mhz 512.20 MHz at least 450 met",
+    "case ss_cold_rbcb ac bw_min_mhz 512.20 MHz at least 700 missed (stretch)",
+    "case ss_cold_rbcb hd3 every row - - - failed: ngspice: doAnalyses: TRAN: Timestep too small; "
+    "see build/crossings/case/ss_cold_rbcb/spec/hd3/ss_cold_rbcb/run.log",
+    "case tt_hot_rbcw ac gain_top_db 29.300 dB at least 28 met",
+    "case tt_hot_rbcw ac bw_min_mhz 645.93 MHz at least 450 met",
+    "case tt_hot_rbcw ac bw_min_mhz 645.93 MHz at least 700 missed (stretch)",
+    "case tt_hot_rbcw hd3 hd3_top_dbc -50.250 dBc at most -40 met",
+    "case tt_hot_rbcw hd3 smallest margin -9.000 mV none at s3_tailn, code 00",
+]
+
+
+def test_known_page(build, tmp_path):
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output)
+
+    # The failed hd3 run is written on the page, then reported
+    assert result.returncode == 1
+    assert "case/ss_cold_rbcb" in result.stderr and "written" in result.stderr
+    text = output.read_text()
+    assert text.splitlines()[0] == ".. Generated by measure/crossings.py through 'make crossings'."
+    assert [" ".join(cells) for cells in table_rows(text, 3)] == EXPECTED
+
+    runs = [" ".join(cells) for cells in table_rows(text, 2)]
+    assert runs[1] == "case ff_hot_rwcw ac hd3 covered by the CI run of corner ff_hot_low"
+    assert runs[2].endswith("--corner tt_hot_rbcw -j 1 --out build/crossings/case/tt_hot_rbcw")
+
+
+def test_clean_run_exits_zero(build, tmp_path):
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 0, result.stderr
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    assert rows == EXPECTED[4:]
+    assert " ".join(table_rows(output.read_text(), 2)[0]) == \
+        "case ss_cold_rbcb ac hd3 not run, left out by CROSSING_NAMES"
+
+
+def test_margin_pick_follows_the_values(build, tmp_path):
+    log = build / "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log"
+    text = log.read_text()
+    log.write_text(text.replace("-9.000000e-03", " 9.000000e-03"))
+    output = tmp_path / "crossings.rst"
+    assert generate(build, output, names="tt_hot_rbcw").returncode == 0
+    assert " ".join(table_rows(output.read_text(), 3)[-1]) == \
+        "case tt_hot_rbcw hd3 smallest margin -4.000 mV none at out_tailp, code 15"
+
+
+@pytest.mark.parametrize("missing", ["case/tt_hot_rbcw.status",
+                                     "case/tt_hot_rbcw.log",
+                                     "case/tt_hot_rbcw.cmd",
+                                     "case/tt_hot_rbcw/spec/values.csv",
+                                     "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log"])
+def test_missing_run_file_fails(build, tmp_path, missing):
+    (build / missing).unlink()
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+    assert not output.exists()
+
+
+def test_missing_run_folder_fails(build, tmp_path):
+    shutil.rmtree(build / "case")
+    result = generate(build, tmp_path / "crossings.rst")
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr
+
+
+@pytest.mark.parametrize("path, old, new", [
+    ("case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log", "margin_s1_tailp_code00=  6.494748e-02",
+     "margin_s1_tailp_code00=  6.494x48e-02"),
+    ("case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log", "margin_s1_tailp_code00=  6.494748e-02",
+     "margin_s1_tailp_code00 failed"),
+    ("case/tt_hot_rbcw/spec/values.csv", "hd3_top,tt_hot_rbcw,-50.25", "hd3_top,tt_hot_rbcw,-50.2.5"),
+    ("case/tt_hot_rbcw.log", "row gain_top, met on the schematic:", "row gain_top met on the schematic"),
+    ("case/tt_hot_rbcw.log", "row gain_top, met on", "row gain_top, pending on"),
+    ("case/tt_hot_rbcw.log", "hd3 tt_hot_rbcw: margin", "hd3 tt_hot_rbcw: (margin"),
+    ("case/tt_hot_rbcw.status", "0", "zero"),
+])
+def test_garbled_line_fails(build, tmp_path, path, old, new):
+    text = (build / path).read_text()
+    assert old in text
+    (build / path).write_text(text.replace(old, new))
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 1
+    assert result.stderr.startswith("error:") and "written" not in result.stderr
+    assert not output.exists()
+
+
+def test_row_without_verdict_fails(build, tmp_path):
+    log = build / "case/tt_hot_rbcw.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("row hd3_top,")))
+    result = generate(build, tmp_path / "crossings.rst", names="tt_hot_rbcw")
+    assert result.returncode == 1
+    assert "no verdict on row hd3_top" in result.stderr
+
+
+def test_signoff_error_is_a_failed_run(build, tmp_path):
+    (build / "case/tt_hot_rbcw.status").write_text("2\n")
+    (build / "case/tt_hot_rbcw.log").write_text("SIGNOFF ERROR: no corner tt_hot_rbcw\n")
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 1
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    assert rows == ["case tt_hot_rbcw ac every row - - - failed: signoff exited with 2: "
+                    "SIGNOFF ERROR: no corner tt_hot_rbcw",
+                    "case tt_hot_rbcw hd3 every row - - - failed: signoff exited with 2: "
+                    "SIGNOFF ERROR: no corner tt_hot_rbcw"]

@@ -69,6 +69,16 @@ then the whole sign-off over every corner, mismatch and planted fault:
 `.ci/run` installs what the project uses and runs `make test`. The device table
 in doc/ that the stages are sized from is rebuilt by `make device-table`.
 
+Two records are made outside CI, each into a generated page in doc/.
+`make mismatch-200` draws 200 seeded mismatch samples at tt and at
+MISMATCH_WORST (ff_cold by default) and writes the sigma of the gain difference
+with its 90% chi-square interval to doc/mismatch_200.rst. `make crossings` runs
+the benches of CROSSING_BENCHES (ac and hd3 by default) once at each crossed
+corner of benches/crossings.toml and writes the locked rows and the smallest
+Vds - Vdsat margin of every run to doc/crossings.rst. A crossing whose settings
+are already a corner of the configuration is not run again. The make variables
+of both targets are the ?= settings at the top of mismatch.mk and crossings.mk.
+
 ## 3 Tools
 
 The project needs the sign-off command `signoff`, which judges the benches
