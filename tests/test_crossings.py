@@ -140,7 +140,7 @@ def test_no_margin_figures():
 @pytest.fixture
 def build(tmp_path):
     folder = tmp_path / "build"
-    shutil.copytree(CASES / "build", folder)
+    shutil.copytree(CASES / "runs", folder)
     return folder
 
 
