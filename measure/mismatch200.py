@@ -186,6 +186,9 @@ def main():
     try:
         if options.samples < 2:
             raise MeasureError(f"--samples {options.samples}: at least 2 are needed")
+        names = [run.name for run in options.runs]
+        if len(set(names)) != len(names):
+            raise MeasureError(f"a corner is given twice: {' '.join(names)}")
         row = locked_row(options.config, options.row)
         corners = [read_corner(run, row, options.samples) for run in options.runs]
         write_page(options.output, page(row, corners, options.made_by))

@@ -183,11 +183,11 @@ def test_signoff_error_exit_fails(runs, row):
 # Page
 # ------------------------------------------------------------------------------
 
-def generate(runs, output, samples=4):
+def generate(runs, output, samples=4, corners=("tt", "ff_cold")):
     return subprocess.run([sys.executable, "-m", "measure.mismatch200", "--config", str(CONFIG),
                            "--row", "gain_mismatch", "--samples", str(samples),
                            "--made-by", "make mismatch-200 MISMATCH_SAMPLES=4", "-o", str(output),
-                           str(runs / "tt"), str(runs / "ff_cold")],
+                           *(str(runs / corner) for corner in corners)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -211,4 +211,12 @@ def test_failure_writes_no_page(runs, tmp_path):
     result = generate(runs, output)
     assert result.returncode == 1
     assert "ff_cold_sample_2" in result.stderr
+    assert not output.exists()
+
+
+def test_corner_given_twice_fails(runs, tmp_path):
+    output = tmp_path / "mismatch.rst"
+    result = generate(runs, output, corners=("tt", "tt"))
+    assert result.returncode == 1
+    assert "twice" in result.stderr
     assert not output.exists()
