@@ -12,6 +12,7 @@ all: decoder
 
 include synth/decoder.mk
 include devices.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
@@ -28,8 +29,9 @@ typical: decoder
 unit: decoder
 	$(PYTHON3) -m pytest -q tests
 
-test: unit
+test: unit layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pga_stage1.toml
 
-clean: decoder-clean
+clean: decoder-clean layout-clean
 	rm -rf build

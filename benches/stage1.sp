@@ -1,0 +1,70 @@
+*-------------------------------------------------------------------------------
+* stage1.sp    stage 1 alone, bandwidth at each of its six settings
+*-------------------------------------------------------------------------------
+
+.include ../design/pga_stage1.spice
+.include ../design/pga_bias.spice
+.include ../design/pga_coupling.spice
+.include ../design/pga_stage.spice
+
+.param vdd=1.2 setting=0
+
+* supply and bench current
+vdd    vdd  0    {vdd}
+ibias  vdd  ibias 100u
+
+* mixer model: 50 ohm and 0.5 pF a side, behind the mixer's own dc block
+vsp    srcp 0    dc 0 ac 0.5
+vsn    srcn 0    dc 0 ac 0.5 180
+rsp    srcp mixp 50
+rsn    srcn mixn 50
+csp    mixp 0    0.5p
+csn    mixn 0    0.5p
+cbp    mixp inp  50p
+cbn    mixn inn  50p
+
+* thermometer lines, setting k turns g1 to gk on, static levels through 1 kohm
+vg1    l1   0    {vdd*min(1, max(0, setting))}
+vg2    l2   0    {vdd*min(1, max(0, setting-1))}
+vg3    l3   0    {vdd*min(1, max(0, setting-2))}
+vg4    l4   0    {vdd*min(1, max(0, setting-3))}
+vg5    l5   0    {vdd*min(1, max(0, setting-4))}
+rg1    l1   g1   1k
+rg2    l2   g2   1k
+rg3    l3   g3   1k
+rg4    l4   g4   1k
+rg5    l5   g5   1k
+
+xbias  ibias vbn_gain vcm_gain vbn_out vcm_out vdd 0 pga_bias
+xdut   inp inn o1p o1n g1 g2 g3 g4 g5 vcm_gain vbn_gain vdd 0 pga_stage1
+
+* load: interstage coupling and S2 at setting 0, S2's outputs on its own loads
+xc1    o1p  o1n  i2p  i2n  0 pga_coupling
+xs2    i2p  i2n  o2p  o2n  0 0 0 0 0 vcm_gain vbn_gain vdd 0 pga_stage
+
+.control
+set num_threads=1
+set bwlist = ( )
+foreach setting 0 1 2 3 4 5
+  alterparam setting = $setting
+  reset
+  save inp inn o1p o1n
+  ac dec 40 100k 20g
+  let hdb = db((v(o1p) - v(o1n)) / (v(inp) - v(inn)))
+  meas ac gain10 find hdb at=10meg
+  let corner = gain10 - 3
+  meas ac fhigh when hdb=corner fall=1 from=10meg
+  let bw = fhigh / 1e6
+  echo "gain_s{$setting}_db = $&gain10"
+  echo "bw_s{$setting}_mhz = $&bw"
+  set bwlist = ( $bwlist $&bw )
+  destroy all
+end
+
+* smallest bandwidth over the settings
+compose bws values $bwlist
+let bw_min_mhz = vecmin(bws)
+print bw_min_mhz
+.endc
+
+.end

@@ -1,0 +1,514 @@
+# ------------------------------------------------------------------------------
+# pga_stage1.py    drawn stage 1 of the PGA channel
+# ------------------------------------------------------------------------------
+
+import os
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Devices, sizes as in design/pga_stage1.spice
+# ------------------------------------------------------------------------------
+
+DEVICE_TABLE = """
+xrlp    rppd   5u     5.31u   -
+xrln    rppd   5u     5.31u   -
+pair    nmos   50u    0.13u   25
+tail    nmos   70u    0.26u   35
+dummy   nmos   4u     0.13u   2
+xrbp    rhigh  1u     50u     -
+xrbn    rhigh  1u     50u     -
+xrd0    rppd   5u     4.08u   -
+xrd1    rppd   4u     5.80u   -
+xs1     nmos   24u    0.13u   12
+xrd2    rppd   5u     4.58u   -
+xs2     nmos   38u    0.13u   19
+xrd3    rppd   8u     4.23u   -
+xs3     nmos   66u    0.13u   33
+xrd4    rppd   10u    2.48u   -
+xs4     nmos   138u   0.13u   69
+xrd5    rppd   20u    1.44u   -
+xs5     nmos   210u   0.13u   105
+"""
+
+DEVICES = {}
+for line in DEVICE_TABLE.strip().splitlines():
+    name, kind, width, length, fingers = line.split()
+    DEVICES[name] = (kind, width, length, fingers)
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
+VIA = {0: CONT, 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+VIA_SIZE = {0: 0.16, 1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19}
+VIA_PITCH = {0: 0.36, 1: 0.48, 2: 0.48, 3: 0.48, 4: 0.48}
+LABEL = 25
+GRID = 0.005
+
+# Current density, SG13G2 Process Specification Rev. 1.2, section 2.15
+# Maximum Current Densities: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
+# Via1 to Via4 0.4 mA a via, Cont 0.3 mA. Each side's 2 mA therefore runs on
+# Metal4 and Metal5 of 1.2 um or more, and every 0.5 mA branch has a 0.8 um
+# riser with at least two vias a level.
+WIDE = 1.2
+RISER = 0.8
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("pga_stage1")
+library = db.Library.library_by_name("SG13_dev", "sg13g2")
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(layout.layer(*layer)).insert(box)
+    return box
+
+
+def fill(cell, level, box):
+    """An array of cuts of one via level, centred in box."""
+    size, pitch = VIA_SIZE[level], VIA_PITCH[level]
+    columns = int((box.width() - size) / pitch + 1e-6) + 1
+    rows = int((box.height() - size) / pitch + 1e-6) + 1
+    if box.width() < size - 1e-6 or box.height() < size - 1e-6:
+        raise ValueError(f"no room for a via {level} in {box}")
+    x0 = box.center().x - (columns - 1) * pitch / 2
+    y0 = box.center().y - (rows - 1) * pitch / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = x0 + column * pitch, y0 + row * pitch
+            rect(cell, VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, box, low, high):
+    """Metal low to high on box, with vias between, enclosed by 0.05 um."""
+    for level in range(low, high + 1):
+        rect(cell, METAL[level], box.left, box.bottom, box.right, box.top)
+    for level in range(low, high):
+        fill(cell, level, box.enlarged(-0.05, -0.05))
+
+
+def joint(cell, level, lower, upper):
+    """Vias of one level where two boxes overlap."""
+    fill(cell, level, (lower & upper).enlarged(-0.05, -0.05))
+
+
+def pcell(name, **parameters):
+    variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), parameters)
+    return layout.cell(variant)
+
+
+def shapes(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.merged().each()), key=lambda b: (b.left, b.bottom))
+
+
+def label(text, level, box):
+    point = box.center()
+    top.shapes(layout.layer(METAL[level][0], LABEL)).insert(db.DText(text, snap(point.x), snap(point.y)))
+
+
+# ------------------------------------------------------------------------------
+# MOS unit: PCell, gate strap below, drain comb and source fingers above
+# ------------------------------------------------------------------------------
+
+class Unit:
+    """A transistor and its local wiring, with its bars in local units."""
+
+    def __init__(self, name, dummy=False):
+        kind, width, length, fingers = DEVICES[name]
+        device = pcell(kind, w=width, l=length, ng=fingers)
+        self.cell = layout.create_cell(f"unit_{name}")
+        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        cell = self.cell
+
+        strips = [b for b in shapes(device, METAL[1])]
+        gates = [b for b in shapes(device, POLY)]
+        activ = shapes(device, ACTIV)[0]
+        self.width = activ.width()
+        top_edge = activ.top
+
+        # gate strap
+        first, last = gates[0].center().x, gates[-1].center().x
+        rect(cell, POLY, gates[0].left - 0.16, -0.50, gates[-1].right + 0.16, -0.18)
+        for gate in gates:
+            x = gate.center().x
+            rect(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
+        gate_bar = db.DBox(snap(first - 0.13), -0.62, snap(last + 0.13), -0.24)
+        rect(cell, METAL[1], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
+
+        even, odd = strips[0::2], strips[1::2]
+        if dummy:
+            # Every strip and the gate go to one strap beside the device.
+            strap = db.DBox(snap(self.width + 0.25), -0.62, snap(self.width + 0.75), top_edge + 1.50)
+            for strip in strips:
+                rect(cell, METAL[1], strip.left, top_edge, strip.right, top_edge + 0.40)
+            rect(cell, METAL[1], strips[0].left, top_edge + 0.40, strap.right, top_edge + 1.50)
+            rect(cell, METAL[1], gate_bar.left, gate_bar.bottom, strap.right, gate_bar.top)
+            rect(cell, METAL[1], strap.left, strap.bottom, strap.right, strap.top)
+            self.strap = strap
+            return
+
+        rect(cell, METAL[2], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
+        fill(cell, 1, gate_bar.enlarged(-0.05, -0.05))
+
+        # drain comb: even strips up to a Metal1 bar, then Via1 to a Metal2 bar
+        for strip in even:
+            rect(cell, METAL[1], strip.left, top_edge, strip.right, top_edge + 0.40)
+        comb = rect(cell, METAL[1], even[0].left, top_edge + 0.40, even[-1].right, top_edge + 1.50)
+        upper = db.DBox(comb.left, snap(top_edge + 1.10), comb.right, comb.top)
+        rect(cell, METAL[2], upper.left, upper.bottom, upper.right, upper.top)
+        fill(cell, 1, upper.enlarged(-0.05, -0.05))
+
+        # source fingers: Via1 on the odd strips, Metal2 up to a bar under the drain bar
+        for strip in odd:
+            x = strip.center().x
+            rect(cell, METAL[1], x - 0.105, strip.bottom, x + 0.105, strip.top)
+            fill(cell, 1, db.DBox(x - 0.1, strip.bottom + 0.15, x + 0.1, strip.top - 0.15))
+            rect(cell, METAL[2], x - 0.11, strip.bottom + 0.10, x + 0.11, top_edge + 0.85)
+        lower = rect(cell, METAL[2], odd[0].center().x - 0.11, top_edge + 0.40,
+                     odd[-1].center().x + 0.11, top_edge + 0.85)
+
+        self.bars = {"g": gate_bar, "s": lower, "d": upper}
+
+
+class Placed:
+    """A unit placed at (x, y), mirrored in y (flip) or in x (turn)."""
+
+    def __init__(self, unit, x, y, flip=False, turn=False):
+        self.unit, self.x, self.y = unit, x, y
+        self.sx, self.sy = (-1 if turn else 1), (-1 if flip else 1)
+        code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+                (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, turn)]
+        top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(code, db.DVector(x, y))))
+
+    def box(self, local):
+        x1, x2 = sorted((self.x + self.sx * local.left, self.x + self.sx * local.right))
+        y1, y2 = sorted((self.y + self.sy * local.bottom, self.y + self.sy * local.top))
+        return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+    def bar(self, name):
+        return self.box(self.unit.bars[name])
+
+    def left(self):
+        return min(self.x, self.x + self.sx * self.unit.width)
+
+
+def riser(x, bar, track, width=RISER):
+    """Metal3 from a unit's Metal2 bar to a Metal4 track."""
+    wire = rect(top, METAL[3], x, min(bar.bottom, track.bottom), x + width, max(bar.top, track.top))
+    joint(top, 2, bar, wire)
+    joint(top, 3, wire, track)
+
+
+def resistor(name, x, y):
+    """A resistor PCell at (x, y) and its two terminal bars, bottom first."""
+    kind, width, length, _ = DEVICES[name]
+    device = pcell(kind, w=width, l=length)
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
+    heads = [b.moved(x, y) for b in shapes(device, METAL[1])]
+    heads.sort(key=lambda b: b.bottom)
+    body = shapes(device, (128, 0))[0].moved(x, y)
+    return heads, body
+
+
+def pad(head, outward):
+    """A terminal bar grown away from the body, so that vias fit."""
+    if outward < 0:
+        return db.DBox(head.left, snap(head.bottom - 0.12), head.right, head.top)
+    return db.DBox(head.left, head.bottom, head.right, snap(head.top + 0.12))
+
+
+def track(y1, y2, x1, x2, level=4):
+    return rect(top, METAL[level], x1, y1, x2, y2)
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+PAIR = Unit("pair")
+TAIL = Unit("tail")
+DUMMY = Unit("dummy", dummy=True)
+SWITCH = {k: Unit(f"xs{k}") for k in range(1, 6)}
+
+GAP = 1.0           # between units in a row
+PAIR_Y = 3.90       # origin of each pair row, drains 0.8 um apart
+TAIL_Y = 5.94       # origin of each tail row
+LOAD_Y = 12.80      # loads, above the upper substrate strip
+RESISTOR_GAP = 1.2  # degeneration resistor to its switch
+ROW_GAP = 0.8       # between degeneration rows
+TRUNK = {"sp": (-12.2, -10.5), "sn": (10.5, 12.2), "outp": (-4.0, -2.8), "outn": (2.8, 4.0),
+         "vbn": (-0.3, 0.3)}
+GATE_X = {1: -1.8, 2: -0.9, 3: 0.0, 4: 0.9, 5: 1.8}
+
+pair_left = -(4 * PAIR.width + 3 * GAP) / 2
+pair_right = -pair_left
+tail_left = -(4 * TAIL.width + 3 * GAP) / 2
+tail_right = -tail_left
+dummy_x = pair_right + GAP
+tie_x = dummy_x + DUMMY.width + 1.15
+seg5 = SWITCH[5].width / 2 + RESISTOR_GAP + float(DEVICES["xrd5"][1][:-1])
+rhigh_x = snap(max(tail_right, seg5) + 1.4)
+
+# ------------------------------------------------------------------------------
+# Input pair: ABBA over BAAB, dummies at the ends, drains face each other
+# ------------------------------------------------------------------------------
+
+columns = [pair_left + k * (PAIR.width + GAP) for k in range(4)]
+upper_row = list(zip([Placed(PAIR, x, PAIR_Y, flip=True) for x in columns], "ABBA"))
+lower_row = list(zip([Placed(PAIR, x, -PAIR_Y) for x in columns], "BAAB"))
+dummies = [Placed(DUMMY, dummy_x, PAIR_Y, flip=True), Placed(DUMMY, dummy_x, -PAIR_Y),
+           Placed(DUMMY, -dummy_x, PAIR_Y, flip=True, turn=True), Placed(DUMMY, -dummy_x, -PAIR_Y, turn=True)]
+
+pair_tracks = {
+    "inp":  track(-4.55, -3.85, -rhigh_x - 1.0, pair_right),
+    "sp":   track(-3.55, -2.35, pair_left, pair_right),
+    "outp": track(-2.05, -0.45, pair_left, pair_right),
+    "outn": track(0.45, 2.05, pair_left, pair_right),
+    "sn":   track(2.35, 3.55, pair_left, pair_right),
+    "inn":  track(3.85, 4.55, pair_left, rhigh_x + 1.0),
+}
+
+for row, offsets in ((lower_row, (1.0, 2.8, 4.6)), (upper_row, (7.0, 8.8, 10.6))):
+    for placed, side in row:
+        nets = ("inp", "sp", "outp") if side == "A" else ("inn", "sn", "outn")
+        for bar, net, offset in zip("gsd", nets, offsets):
+            riser(placed.left() + offset, placed.bar(bar), pair_tracks[net])
+
+# substrate ties at the row ends, which the dummies are strapped to
+ties = []
+for x in (tie_x, -tie_x - 1.0):
+    tie = pcell("ptap1", w="1u", l="9u")
+    top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(x, -4.5))))
+    ties.append(db.DBox(x, -4.5, x + 1.0, 4.5))
+for placed in dummies:
+    strap = placed.box(DUMMY.strap)
+    tie = min(ties, key=lambda t: abs(t.center().x - strap.center().x))
+    rect(top, METAL[1], min(strap.left, tie.left + 0.1), strap.bottom,
+         max(strap.right, tie.right - 0.1), strap.bottom + 0.5)
+
+# ------------------------------------------------------------------------------
+# Tails: four a row above and below, each side's centroid on the pair's
+# ------------------------------------------------------------------------------
+
+tail_columns = [tail_left + k * (TAIL.width + GAP) for k in range(4)]
+tail_tracks = {}
+for sign, sides in ((1, "ABBA"), (-1, "BAAB")):
+
+    def band(a, b):
+        return track(*sorted((sign * a, sign * b)), tail_left, tail_right)
+
+    tracks = {"vbn": band(5.20, 5.70), "vss": band(6.00, 7.20), "sp": band(7.70, 8.50), "sn": band(9.00, 9.80)}
+    for x, side in zip(tail_columns, sides):
+        placed = Placed(TAIL, x, sign * TAIL_Y, flip=sign < 0)
+        riser(placed.left() + 2.0, placed.bar("g"), tracks["vbn"])
+        riser(placed.left() + 8.0, placed.bar("s"), tracks["vss"])
+        riser(placed.left() + 15.0, placed.bar("d"), tracks["sp" if side == "A" else "sn"])
+    tail_tracks[sign] = tracks
+
+# ------------------------------------------------------------------------------
+# Loads side by side, vdd above
+# ------------------------------------------------------------------------------
+
+vdd = track(17.6, 19.8, -8.0, 8.0)
+load_plates = {}
+for name, net, x in (("xrlp", "outp", -0.6 - float(DEVICES["xrlp"][1][:-1])), ("xrln", "outn", 0.6)):
+    heads, _ = resistor(name, x, LOAD_Y)
+    stack(top, pad(heads[1], 1), 1, 4)
+    lower = pad(heads[0], -1)
+    stack(top, lower, 1, 5)
+    # The plate carries the load current sideways to the trunk.
+    load_plates[net] = rect(top, METAL[5], lower.left, 11.2, lower.right, lower.top)
+
+# ------------------------------------------------------------------------------
+# Degeneration: R/2, switch, R/2 a row, halves mirrored about the switch
+# ------------------------------------------------------------------------------
+
+stubs = {"sp": [], "sn": []}
+
+
+def source_stub(net, head):
+    """Metal4 from a resistor's source-side head to its trunk."""
+    grown = pad(head, -1)
+    stack(top, grown, 1, 4)
+    x1, x2 = TRUNK[net]
+    stubs[net].append(rect(top, METAL[4], min(grown.left, x1), grown.bottom, max(grown.right, x2), grown.top))
+    return grown
+
+
+cursor = -11.6 - 0.8 - ROW_GAP
+gate_pads = {}
+strip_rows = [-11.6 + 0.0]
+for k in range(6):
+    half = DEVICES[f"xrd{k}"]
+    width, length = float(half[1][:-1]), float(half[2][:-1])
+
+    if k == 0:
+        # always-in segment: the two halves meet at m0 between them
+        y = cursor - length - 0.61
+        left_heads, _ = resistor("xrd0", -1.0 - width, y)
+        right_heads, _ = resistor("xrd0", 1.0, y)
+        rect(top, METAL[1], left_heads[1].right - 0.1, left_heads[1].bottom,
+             right_heads[1].left + 0.1, left_heads[1].top)
+        source_stub("sp", left_heads[0])
+        source_stub("sn", right_heads[0])
+        cursor = y - 0.61 - ROW_GAP
+        continue
+
+    unit = SWITCH[k]
+    switch_y = cursor - 3.50
+    switch = Placed(unit, -unit.width / 2, switch_y)
+    y = switch_y + 2.47 - length - 0.13
+    left_heads, _ = resistor(f"xrd{k}", -unit.width / 2 - RESISTOR_GAP - width, y)
+    right_heads, _ = resistor(f"xrd{k}", unit.width / 2 + RESISTOR_GAP, y)
+
+    # switch terminals a and b, one Metal3 block each side
+    band = (switch_y + 2.40, switch_y + 3.50)
+    inner = pad(left_heads[1], 1)
+    stack(top, inner, 1, 3)
+    block = rect(top, METAL[3], inner.left, band[0], -unit.width / 2 + 1.5, band[1])
+    joint(top, 2, switch.bar("d"), block)
+    inner = pad(right_heads[1], 1)
+    stack(top, inner, 1, 3)
+    block = rect(top, METAL[3], unit.width / 2 - 1.5, band[0], inner.right, band[1])
+    joint(top, 2, switch.bar("s"), block)
+
+    source_stub("sp", left_heads[0])
+    source_stub("sn", right_heads[0])
+
+    # gate up to a Metal5 line that runs to the bottom edge
+    gate = switch.bar("g")
+    x = GATE_X[k]
+    stack(top, db.DBox(x - 0.25, gate.bottom, x + 0.25, gate.top), 2, 5)
+    gate_pads[k] = db.DBox(x - 0.25, gate.bottom, x + 0.25, gate.top)
+
+    bottom = min(switch_y - 0.62, y - 0.61)
+    cursor = bottom - ROW_GAP
+    if k == 2:
+        strip_rows.append(cursor - 1.0)
+        cursor -= 1.0 + 0.8 + ROW_GAP
+
+# ------------------------------------------------------------------------------
+# Gate bias resistors along the sides, inputs at the top, vcm at the bottom
+# ------------------------------------------------------------------------------
+
+rhigh_length = float(DEVICES["xrbp"][2][:-1])
+rhigh_y = -4.20 - rhigh_length - 0.28
+vcm_heads = []
+for name, x, net in (("xrbp", -rhigh_x - 1.0, "inp"), ("xrbn", rhigh_x, "inn")):
+    heads, _ = resistor(name, x, rhigh_y)
+    head = pad(heads[1], 1)
+    stack(top, head, 1, 4)
+    line = pair_tracks[net]
+    rect(top, METAL[4], head.left, min(head.bottom, line.bottom), head.right, max(head.top, line.top))
+    vcm_heads.append(pad(heads[0], -1))
+    stack(top, vcm_heads[-1], 1, 4)
+vcm = rect(top, METAL[4], vcm_heads[0].left, vcm_heads[0].bottom, vcm_heads[1].right, vcm_heads[0].top)
+if cursor + ROW_GAP < vcm.top + 0.4:
+    raise RuntimeError(f"the degeneration rows reach y = {cursor:.2f}, below the vcm line at {vcm.top:.2f}")
+
+# ------------------------------------------------------------------------------
+# Trunks on Metal5
+# ------------------------------------------------------------------------------
+
+
+def trunk(net, y1, y2, joins):
+    x1, x2 = TRUNK[net]
+    wire = rect(top, METAL[5], x1, y1, x2, y2)
+    for other in joins:
+        joint(top, 4, other, wire)
+    return wire
+
+
+trunks = {}
+for net in ("outp", "outn"):
+    trunks[net] = trunk(net, pair_tracks[net].bottom, load_plates[net].top, [pair_tracks[net]])
+trunks["vbn"] = trunk("vbn", tail_tracks[-1]["vbn"].bottom, tail_tracks[1]["vbn"].top,
+                      [tail_tracks[-1]["vbn"], tail_tracks[1]["vbn"]])
+for net in ("sp", "sn"):
+    lower = tail_tracks[-1][net]
+    joins = [tail_tracks[1][net], pair_tracks[net], lower]
+    trunks[net] = trunk(net, lower.bottom, tail_tracks[1][net].top, joins)
+
+    # The degeneration array carries no dc, so its part of the trunk is narrow.
+    middle = sum(TRUNK[net]) / 2
+    lowest = min(stub.bottom for stub in stubs[net])
+    wire = rect(top, METAL[5], middle - 0.3, lowest, middle + 0.3, lower.bottom)
+    for stub in stubs[net]:
+        joint(top, 4, stub, wire)
+
+for k, gate in gate_pads.items():
+    rect(top, METAL[5], gate.left, vcm.bottom, gate.right, gate.top)
+
+# ------------------------------------------------------------------------------
+# Substrate ring, strips and vss
+# ------------------------------------------------------------------------------
+
+extent = top.dbbox()
+inner = db.DBox(snap(extent.left - 1.0), snap(vcm.bottom - 1.6), snap(extent.right + 1.0), snap(extent.top + 1.0))
+outer = inner.enlarged(1.0, 1.0)
+
+
+def tap(x1, y1, x2, y2):
+    tie = pcell("ptap1", w=f"{snap(x2 - x1)}u", l=f"{snap(y2 - y1)}u")
+    top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(snap(x1), snap(y1)))))
+    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+
+
+ring = [tap(outer.left, outer.bottom, outer.right, inner.bottom),
+        tap(outer.left, inner.top, outer.right, outer.top),
+        tap(outer.left, inner.bottom, inner.left, inner.top),
+        tap(inner.right, inner.bottom, outer.right, inner.top)]
+for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
+                       (outer.left, inner.top, outer.right, outer.top),
+                       (outer.left, outer.bottom, inner.left, outer.top),
+                       (inner.right, outer.bottom, outer.right, outer.top)):
+    rect(top, METAL[1], x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+# strips across the block, short of the gate bias resistors
+strips = [tap(tail_left - 1.0, 10.6, tail_right + 1.0, 11.6)]
+for y in strip_rows:
+    strips.append(tap(-rhigh_x + 1.2, y - 1.0, rhigh_x - 1.2, y))
+
+# vss trunks: ring, strips, row-end ties and both tail vss tracks
+for tie in ties:
+    stack(top, db.DBox(tie.left + 0.05, -3.0, tie.right - 0.05, 3.0), 1, 5)
+    wire = rect(top, METAL[5], tie.left + 0.05, ring[0].bottom + 0.1, tie.right - 0.05, strips[0].top - 0.1)
+    for piece in [ring[0]] + strips:
+        stack(top, db.DBox(wire.left, piece.bottom + 0.1, wire.right, piece.top - 0.1), 1, 5)
+    for sign in (1, -1):
+        joint(top, 4, tail_tracks[sign]["vss"], wire)
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+
+label("vdd", 4, vdd)
+label("vss", 4, tail_tracks[-1]["vss"])
+label("vcm", 4, vcm)
+for net in ("inp", "inn", "sp", "sn"):
+    label(net, 4, pair_tracks[net])
+for net in ("outp", "outn", "vbn"):
+    label(net, 5, trunks[net])
+for k, gate in gate_pads.items():
+    label(f"g{k}", 5, db.DBox(gate.left, vcm.bottom, gate.right, vcm.bottom + 0.5))
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+target = os.environ.get("PGA_STAGE1_GDS", "build/layout/pga_stage1.gds")
+os.makedirs(os.path.dirname(target), exist_ok=True)
+options = db.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(target, options)
+print(f"pga_stage1.py: wrote {target}, {extent.width():.1f} x {extent.height():.1f} um inside the ring")
