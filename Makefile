@@ -18,7 +18,7 @@ include layout/layout.mk
 # Main job: every bench at the typical corner, then the results table
 # ------------------------------------------------------------------------------
 
-typical: decoder
+typical: decoder layout
 	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch --corner tt
 	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch/spec/table.md
 

@@ -50,10 +50,10 @@ GRID = 0.005
 
 # Current density, SG13G2 Process Specification Rev. 1.2, section 2.15
 # Maximum Current Densities: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
-# Via1 to Via4 0.4 mA a via, Cont 0.3 mA. Each side's 2 mA therefore runs on
-# Metal4 and Metal5 of 1.2 um or more, and every 0.5 mA branch has a 0.8 um
-# riser with at least two vias a level.
-WIDE = 1.2
+# Via1 to Via4 0.4 mA a via, Cont 0.3 mA. Wires that carry a side's 2 mA are
+# 1.2 um or wider on Metal4 and Metal5 and meet at six vias or more. Each
+# transistor unit passes 0.5 mA through a 0.8 um Metal3 riser with two vias
+# a level.
 RISER = 0.8
 
 layout = db.Layout()
@@ -74,7 +74,7 @@ def rect(cell, layer, x1, y1, x2, y2):
 
 
 def fill(cell, level, box):
-    """An array of cuts of one via level, centred in box."""
+    """Via array centred in box"""
     size, pitch = VIA_SIZE[level], VIA_PITCH[level]
     columns = int((box.width() - size) / pitch + 1e-6) + 1
     rows = int((box.height() - size) / pitch + 1e-6) + 1
@@ -89,7 +89,7 @@ def fill(cell, level, box):
 
 
 def stack(cell, box, low, high):
-    """Metal low to high on box, with vias between, enclosed by 0.05 um."""
+    """Metal and vias from level low to high on box"""
     for level in range(low, high + 1):
         rect(cell, METAL[level], box.left, box.bottom, box.right, box.top)
     for level in range(low, high):
@@ -97,7 +97,7 @@ def stack(cell, box, low, high):
 
 
 def joint(cell, level, lower, upper):
-    """Vias of one level where two boxes overlap."""
+    """Vias where two boxes overlap"""
     fill(cell, level, (lower & upper).enlarged(-0.05, -0.05))
 
 
@@ -121,7 +121,7 @@ def label(text, level, box):
 # ------------------------------------------------------------------------------
 
 class Unit:
-    """A transistor and its local wiring, with its bars in local units."""
+    """Transistor with its local wiring"""
 
     def __init__(self, name, dummy=False):
         kind, width, length, fingers = DEVICES[name]
@@ -130,8 +130,8 @@ class Unit:
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
         cell = self.cell
 
-        strips = [b for b in shapes(device, METAL[1])]
-        gates = [b for b in shapes(device, POLY)]
+        strips = shapes(device, METAL[1])
+        gates = shapes(device, POLY)
         activ = shapes(device, ACTIV)[0]
         self.width = activ.width()
         top_edge = activ.top
@@ -181,7 +181,7 @@ class Unit:
 
 
 class Placed:
-    """A unit placed at (x, y), mirrored in y (flip) or in x (turn)."""
+    """Unit instance, mirrored in y (flip) or in x (turn)"""
 
     def __init__(self, unit, x, y, flip=False, turn=False):
         self.unit, self.x, self.y = unit, x, y
@@ -203,32 +203,29 @@ class Placed:
 
 
 def riser(x, bar, track, width=RISER):
-    """Metal3 from a unit's Metal2 bar to a Metal4 track."""
+    """Metal3 from a Metal2 bar to a Metal4 track"""
     wire = rect(top, METAL[3], x, min(bar.bottom, track.bottom), x + width, max(bar.top, track.top))
     joint(top, 2, bar, wire)
     joint(top, 3, wire, track)
 
 
 def resistor(name, x, y):
-    """A resistor PCell at (x, y) and its two terminal bars, bottom first."""
+    """Resistor PCell, terminal bars bottom first"""
     kind, width, length, _ = DEVICES[name]
     device = pcell(kind, w=width, l=length)
     top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
-    heads = [b.moved(x, y) for b in shapes(device, METAL[1])]
-    heads.sort(key=lambda b: b.bottom)
-    body = shapes(device, (128, 0))[0].moved(x, y)
-    return heads, body
+    return sorted((b.moved(x, y) for b in shapes(device, METAL[1])), key=lambda b: b.bottom)
 
 
 def pad(head, outward):
-    """A terminal bar grown away from the body, so that vias fit."""
+    """Terminal bar grown away from the body"""
     if outward < 0:
         return db.DBox(head.left, snap(head.bottom - 0.12), head.right, head.top)
     return db.DBox(head.left, head.bottom, head.right, snap(head.top + 0.12))
 
 
-def track(y1, y2, x1, x2, level=4):
-    return rect(top, METAL[level], x1, y1, x2, y2)
+def track(y1, y2, x1, x2):
+    return rect(top, METAL[4], x1, y1, x2, y2)
 
 
 # ------------------------------------------------------------------------------
@@ -244,6 +241,7 @@ GAP = 1.0           # between units in a row
 PAIR_Y = 3.90       # origin of each pair row, drains 0.8 um apart
 TAIL_Y = 5.94       # origin of each tail row
 LOAD_Y = 12.80      # loads, above the upper substrate strip
+STRIP_Y = 10.60     # substrate strips at +-STRIP_Y, 1 um wide, outside the tails
 RESISTOR_GAP = 1.2  # degeneration resistor to its switch
 ROW_GAP = 0.8       # between degeneration rows
 TRUNK = {"sp": (-12.2, -10.5), "sn": (10.5, 12.2), "outp": (-4.0, -2.8), "outn": (2.8, 4.0),
@@ -322,12 +320,12 @@ for sign, sides in ((1, "ABBA"), (-1, "BAAB")):
 vdd = track(17.6, 19.8, -8.0, 8.0)
 load_plates = {}
 for name, net, x in (("xrlp", "outp", -0.6 - float(DEVICES["xrlp"][1][:-1])), ("xrln", "outn", 0.6)):
-    heads, _ = resistor(name, x, LOAD_Y)
+    heads = resistor(name, x, LOAD_Y)
     stack(top, pad(heads[1], 1), 1, 4)
     lower = pad(heads[0], -1)
     stack(top, lower, 1, 5)
     # The plate carries the load current sideways to the trunk.
-    load_plates[net] = rect(top, METAL[5], lower.left, 11.2, lower.right, lower.top)
+    load_plates[net] = rect(top, METAL[5], lower.left, STRIP_Y + 0.6, lower.right, lower.top)
 
 # ------------------------------------------------------------------------------
 # Degeneration: R/2, switch, R/2 a row, halves mirrored about the switch
@@ -337,7 +335,7 @@ stubs = {"sp": [], "sn": []}
 
 
 def source_stub(net, head):
-    """Metal4 from a resistor's source-side head to its trunk."""
+    """Metal4 from a resistor head to its trunk"""
     grown = pad(head, -1)
     stack(top, grown, 1, 4)
     x1, x2 = TRUNK[net]
@@ -345,18 +343,18 @@ def source_stub(net, head):
     return grown
 
 
-cursor = -11.6 - 0.8 - ROW_GAP
+cursor = -STRIP_Y - 1.0 - 0.8 - ROW_GAP
 gate_pads = {}
-strip_rows = [-11.6 + 0.0]
+strip_tops = [-STRIP_Y]
 for k in range(6):
-    half = DEVICES[f"xrd{k}"]
-    width, length = float(half[1][:-1]), float(half[2][:-1])
+    _, width, length, _ = DEVICES[f"xrd{k}"]
+    width, length = float(width[:-1]), float(length[:-1])
 
     if k == 0:
-        # always-in segment: the two halves meet at m0 between them
+        # always-in segment, halves joined at m0
         y = cursor - length - 0.61
-        left_heads, _ = resistor("xrd0", -1.0 - width, y)
-        right_heads, _ = resistor("xrd0", 1.0, y)
+        left_heads = resistor("xrd0", -1.0 - width, y)
+        right_heads = resistor("xrd0", 1.0, y)
         rect(top, METAL[1], left_heads[1].right - 0.1, left_heads[1].bottom,
              right_heads[1].left + 0.1, left_heads[1].top)
         source_stub("sp", left_heads[0])
@@ -365,14 +363,14 @@ for k in range(6):
         continue
 
     unit = SWITCH[k]
-    switch_y = cursor - 3.50
+    switch_y = cursor - unit.bars["d"].top
     switch = Placed(unit, -unit.width / 2, switch_y)
-    y = switch_y + 2.47 - length - 0.13
-    left_heads, _ = resistor(f"xrd{k}", -unit.width / 2 - RESISTOR_GAP - width, y)
-    right_heads, _ = resistor(f"xrd{k}", unit.width / 2 + RESISTOR_GAP, y)
+    band = (switch.bar("s").bottom, switch.bar("d").top)
+    y = band[0] + 0.07 - length - 0.13
+    left_heads = resistor(f"xrd{k}", -unit.width / 2 - RESISTOR_GAP - width, y)
+    right_heads = resistor(f"xrd{k}", unit.width / 2 + RESISTOR_GAP, y)
 
     # switch terminals a and b, one Metal3 block each side
-    band = (switch_y + 2.40, switch_y + 3.50)
     inner = pad(left_heads[1], 1)
     stack(top, inner, 1, 3)
     block = rect(top, METAL[3], inner.left, band[0], -unit.width / 2 + 1.5, band[1])
@@ -385,16 +383,15 @@ for k in range(6):
     source_stub("sp", left_heads[0])
     source_stub("sn", right_heads[0])
 
-    # gate up to a Metal5 line that runs to the bottom edge
+    # gate to a Metal5 line down to the bottom edge
     gate = switch.bar("g")
     x = GATE_X[k]
     stack(top, db.DBox(x - 0.25, gate.bottom, x + 0.25, gate.top), 2, 5)
     gate_pads[k] = db.DBox(x - 0.25, gate.bottom, x + 0.25, gate.top)
 
-    bottom = min(switch_y - 0.62, y - 0.61)
-    cursor = bottom - ROW_GAP
+    cursor = min(gate.bottom, y - 0.61) - ROW_GAP
     if k == 2:
-        strip_rows.append(cursor - 1.0)
+        strip_tops.append(cursor - 1.0)
         cursor -= 1.0 + 0.8 + ROW_GAP
 
 # ------------------------------------------------------------------------------
@@ -405,7 +402,7 @@ rhigh_length = float(DEVICES["xrbp"][2][:-1])
 rhigh_y = -4.20 - rhigh_length - 0.28
 vcm_heads = []
 for name, x, net in (("xrbp", -rhigh_x - 1.0, "inp"), ("xrbn", rhigh_x, "inn")):
-    heads, _ = resistor(name, x, rhigh_y)
+    heads = resistor(name, x, rhigh_y)
     head = pad(heads[1], 1)
     stack(top, head, 1, 4)
     line = pair_tracks[net]
@@ -475,8 +472,8 @@ for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
     rect(top, METAL[1], x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
 
 # strips across the block, short of the gate bias resistors
-strips = [tap(tail_left - 1.0, 10.6, tail_right + 1.0, 11.6)]
-for y in strip_rows:
+strips = [tap(tail_left - 1.0, STRIP_Y, tail_right + 1.0, STRIP_Y + 1.0)]
+for y in strip_tops:
     strips.append(tap(-rhigh_x + 1.2, y - 1.0, rhigh_x - 1.2, y))
 
 # vss trunks: ring, strips, row-end ties and both tail vss tracks

@@ -62,12 +62,17 @@ table:
     make typical
 
 The tests run the unit tests of the measurement code and the decoder netlist,
-then the whole sign-off over every corner, mismatch and planted fault:
+build the stage-1 layout, then run the whole sign-off of the channel
+(signoff/pga.toml) and of the drawn stage 1 (signoff/pga_stage1.toml) over
+every corner, mismatch and planted fault:
 
     make test
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
-in doc/ that the stages are sized from is rebuilt by `make device-table`.
+in doc/ that the stages are sized from is rebuilt by `make device-table`. The
+stage-1 layout (build/layout/pga_stage1.gds) and its picture
+(doc/pga_stage1_layout.png) are made by `make layout`, which both other jobs
+call first.
 
 ## 3 Tools
 
@@ -83,7 +88,8 @@ Table 2 lists the other tools that the build and the benches call.
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with read_slang | decoder synthesis to sg13g2_stdcell |
 | Python 3.11 with numpy and pytest | measurement code and unit tests |
-| IHP SG13G2 kit under PDK_ROOT | device models and standard cells |
+| KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture |
+| IHP SG13G2 kit under PDK_ROOT | device models, standard cells and PCells |
 
 ## 4 Contents
 
@@ -93,7 +99,8 @@ Table 3 gives the folders of the project.
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level pga_channel |
 | rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE netlist |
-| benches/ | ngspice decks: ac, noise, hd3, mismatch, powerup, and the device sweep |
+| layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
+| benches/ | ngspice decks: ac, noise, hd3, mismatch, powerup, stage1, and the device sweep |
 | measure/ | measurement code run by the benches' post scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
