@@ -244,8 +244,17 @@ LOAD_Y = 12.80      # loads, above the upper substrate strip
 STRIP_Y = 10.60     # substrate strips at +-STRIP_Y, 1 um wide, outside the tails
 RESISTOR_GAP = 1.2  # degeneration resistor to its switch
 ROW_GAP = 0.8       # between degeneration rows
-TRUNK = {"sp": (-12.2, -10.5), "sn": (10.5, 12.2), "outp": (-4.0, -2.8), "outn": (2.8, 4.0),
-         "vbn": (-0.3, 0.3)}
+
+# Metal5 trunks, x from and to
+TRUNK = {
+    "sp":   (-12.2, -10.5),
+    "sn":   (10.5, 12.2),
+    "outp": (-4.0, -2.8),
+    "outn": (2.8, 4.0),
+    "vbn":  (-0.3, 0.3),
+}
+
+# switch gate lines, x of each
 GATE_X = {1: -1.8, 2: -0.9, 3: 0.0, 4: 0.9, 5: 1.8}
 
 pair_left = -(4 * PAIR.width + 3 * GAP) / 2
@@ -254,8 +263,8 @@ tail_left = -(4 * TAIL.width + 3 * GAP) / 2
 tail_right = -tail_left
 dummy_x = pair_right + GAP
 tie_x = dummy_x + DUMMY.width + 1.15
-seg5 = SWITCH[5].width / 2 + RESISTOR_GAP + float(DEVICES["xrd5"][1][:-1])
-rhigh_x = snap(max(tail_right, seg5) + 1.4)
+widest_row = SWITCH[5].width / 2 + RESISTOR_GAP + float(DEVICES["xrd5"][1][:-1])
+rhigh_x = snap(max(tail_right, widest_row) + 1.4)
 
 # ------------------------------------------------------------------------------
 # Input pair: ABBA over BAAB, dummies at the ends, drains face each other
@@ -340,7 +349,6 @@ def source_stub(net, head):
     stack(top, grown, 1, 4)
     x1, x2 = TRUNK[net]
     stubs[net].append(rect(top, METAL[4], min(grown.left, x1), grown.bottom, max(grown.right, x2), grown.top))
-    return grown
 
 
 cursor = -STRIP_Y - 1.0 - 0.8 - ROW_GAP
