@@ -14,12 +14,13 @@ include synth/decoder.mk
 include devices.mk
 include mismatch.mk
 include crossings.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
 # ------------------------------------------------------------------------------
 
-typical: decoder
+typical: decoder layout
 	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch --corner tt
 	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch/spec/table.md
 
@@ -30,8 +31,9 @@ typical: decoder
 unit: decoder
 	$(PYTHON3) -m pytest -q tests
 
-test: unit
+test: unit layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pga_stage1.toml
 
-clean: decoder-clean
+clean: decoder-clean layout-clean
 	rm -rf build
