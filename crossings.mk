@@ -14,6 +14,7 @@ CROSSING_CONFIGS ?= signoff/pga.toml
 CROSSING_BENCHES ?= ac hd3
 CROSSING_NAMES   ?=
 CROSSING_JOBS    ?= 2
+CROSSING_FLAGS   ?=
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
@@ -27,7 +28,8 @@ endif
 crossings_made_by = $(strip make crossings \
   $(if $(filter-out ac hd3,$(CROSSING_BENCHES))$(filter-out $(CROSSING_BENCHES),ac hd3),CROSSING_BENCHES="$(CROSSING_BENCHES)") \
   $(if $(filter-out signoff/pga.toml,$(CROSSING_CONFIGS))$(filter-out $(CROSSING_CONFIGS),signoff/pga.toml),CROSSING_CONFIGS="$(CROSSING_CONFIGS)") \
-  $(if $(CROSSING_NAMES),CROSSING_NAMES="$(CROSSING_NAMES)"))
+  $(if $(CROSSING_NAMES),CROSSING_NAMES="$(CROSSING_NAMES)") \
+  $(if $(CROSSING_FLAGS),CROSSING_FLAGS="$(CROSSING_FLAGS)"))
 
 crossings_plan = $(PYTHON3) -m $(CROSSINGS_MODULE) $(1) --list $(CROSSINGS_LIST) \
   --build $(CROSSINGS_BUILD) --benches "$(CROSSING_BENCHES)" --names "$(CROSSING_NAMES)" \
@@ -36,7 +38,7 @@ crossings_plan = $(PYTHON3) -m $(CROSSINGS_MODULE) $(1) --list $(CROSSINGS_LIST)
 # A run is CONFIG_STEM/CROSSING under $(CROSSINGS_BUILD)
 crossing_command = $(SIGNOFF) sim $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/crossings.toml \
   $(strip $(file < $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/benches)) \
-  --corner $(notdir $(1)) -j 1 --out $(CROSSINGS_BUILD)/$(1)
+  --corner $(notdir $(1)) -j 1 $(CROSSING_FLAGS) --out $(CROSSINGS_BUILD)/$(1)
 
 .PHONY: crossings crossing-runs crossings-clean crossings-force
 

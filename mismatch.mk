@@ -14,6 +14,7 @@ MISMATCH_DOC     := doc/mismatch_200.rst
 MISMATCH_WORST   ?= ff_cold
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS    ?= 2
+MISMATCH_FLAGS   ?=
 MISMATCH_CORNERS  = tt $(MISMATCH_WORST)
 
 SIGNOFF ?= signoff
@@ -26,11 +27,12 @@ include synth/decoder.mk
 endif
 
 mismatch_command = $(SIGNOFF) sim $(MISMATCH_CONFIG) mismatch --corner $(1) \
-  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_BUILD)/$(1)
+  --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) $(MISMATCH_FLAGS) --out $(MISMATCH_BUILD)/$(1)
 
 mismatch_made_by = $(strip make mismatch-200 \
   $(if $(filter-out ff_cold,$(MISMATCH_WORST)),MISMATCH_WORST=$(MISMATCH_WORST)) \
-  $(if $(filter-out 200,$(MISMATCH_SAMPLES)),MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)))
+  $(if $(filter-out 200,$(MISMATCH_SAMPLES)),MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)) \
+  $(if $(MISMATCH_FLAGS),MISMATCH_FLAGS=$(MISMATCH_FLAGS)))
 
 .PHONY: mismatch-200 mismatch-200-clean mismatch-force
 

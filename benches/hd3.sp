@@ -59,7 +59,6 @@ foreach code 00 15
   * ramp, two cycles to settle, then eight whole cycles
   save loadp loadn
   save xdut.o1p xdut.o1n xdut.xs1.sp xdut.xs1.sn
-  save @n.xdut.xs1.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs1.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs1.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs1.xt2a.nsg13_lv_nmos[vdss]
   save xdut.o2p xdut.o2n xdut.xs2.sp xdut.xs2.sn
   save @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
   save xdut.o3p xdut.o3n xdut.xs3.sp xdut.xs3.sn
@@ -71,10 +70,13 @@ foreach code 00 15
   wrdata tran_code$code$ext vload
 
   * smallest Vds - Vdsat of each pair and tail over the window
-  let pairp = v(xdut.o1p) - v(xdut.xs1.sp) - @n.xdut.xs1.xm1a.nsg13_lv_nmos[vdss]
-  let pairn = v(xdut.o1n) - v(xdut.xs1.sn) - @n.xdut.xs1.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xs1.sp) - @n.xdut.xs1.xt1a.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xs1.sn) - @n.xdut.xs1.xt2a.nsg13_lv_nmos[vdss]
+  * Extraction renames stage 1's devices finger by finger, so its Vds comes
+  * from its own labelled nets and its Vdsat from the same fingers of S2,
+  * which sit on the same gate lines at the same current density.
+  let pairp = v(xdut.o1p) - v(xdut.xs1.sp) - @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss]
+  let pairn = v(xdut.o1n) - v(xdut.xs1.sn) - @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss]
+  let tailp = v(xdut.xs1.sp) - @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss]
+  let tailn = v(xdut.xs1.sn) - @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
   meas tran margin_s1_pairp_code$code min pairp from=200n to=600n
   meas tran margin_s1_pairn_code$code min pairn from=200n to=600n
   meas tran margin_s1_tailp_code$code min tailp from=200n to=600n

@@ -11,7 +11,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-ibias  vdd  ibias 100u
+ibias  ibias 0    100u
 
 * mixer model: 50 ohm and 0.5 pF a side, behind the mixer's own dc block
 vsp    srcp 0    dc 0 ac 0.5

@@ -84,14 +84,18 @@ xrgb   mid  vss  vss rppd w=4u l=5.4u                 $ 350 ohm
 * pair replicas on the source level
 * Five instances of the pairs' finger, so a replica offset, which moves
 * every pair's drain-source voltage and with it the gain, stays near 2 mV.
-xmpv   vcm_gain pbg vdd vdd sg13_lv_pmos w=112u l=2u ng=56  $ 175 uA, the gain pairs' 8.75 uA/um
+* The replica copies get the same cascode. At 1.08 V it runs in triode,
+* where the mirror device still sees about the input's Vsd.
+xmpv   ppv  pbg   vdd vdd sg13_lv_pmos w=112u l=2u ng=56    $ 175 uA, the gain pairs' 8.75 uA/um
+xcpv   vcm_gain ibias ppv vdd sg13_lv_pmos w=112u l=0.3u ng=56
 xmv0   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv4   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
-xmpo   vcm_out  pbg vdd vdd sg13_lv_pmos w=44u l=2u ng=22   $ 68.8 uA, the output pair's 17.5 uA/um
+xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=44u l=2u ng=22     $ 68.8 uA, the output pair's 17.5 uA/um
+xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=44u l=0.3u ng=22
 xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmvo1  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u

@@ -23,6 +23,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIDES     = ("bcs", "wcs")
 NAME      = re.compile(r"^[a-z][a-z0-9_]*$")
 MARGIN    = "margin_"
+COPY_ERROR = "worst_err_pct"
 CODE      = re.compile(r"^(.+)_code(\d+)$")
 
 
@@ -251,6 +252,15 @@ def run_margins(folder):
     return smallest_margin(figures)
 
 
+def run_copy_error(folder):
+    """The bias bench's largest copy error in percent, or None where it prints none."""
+    log = folder / "run.log"
+    if not log.exists():
+        return None
+    figures = read_figures(log, lambda name: name == COPY_ERROR)
+    return figures.get(COPY_ERROR)
+
+
 def whole_run_failed(plan, status, log):
     last = [line for line in log.splitlines() if line.strip()]
     reason = f"signoff exited with {status}: {last[-1] if last else 'no output'}"
@@ -295,6 +305,11 @@ def read_run(folder, crossing, plan):
                 raise MeasureError(f"{folder / 'spec' / 'values.csv'}: no row {row.name} at {crossing}")
             lines.append(Line(bench, row.figure, significant(value[0], 5), row.unit, row.limit(),
                               f"{verdict} (stretch)" if row.stretch else verdict))
+
+        error = run_copy_error(folder / "spec" / bench / crossing)
+        if error is not None:
+            lines.append(Line(bench, "largest copy error", significant(error, 3), "%", "none",
+                              "of the bench current's copies"))
 
         margin = run_margins(folder / "spec" / bench / crossing)
         if margin:
