@@ -8,7 +8,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-ibias  ibias 0    100u
+bibias ibias 0    i = 100u * min(1, max(v(ibias), 0) / 0.1)    $ sink with a 0.1 V knee
 
 * mixer model, idle
 rsp    mixp 0    50
@@ -49,7 +49,7 @@ let replica_gain = @n.xdut.xbias.xmpv.nsg13_lv_pmos[ids]
 let replica_out = @n.xdut.xbias.xmpo.nsg13_lv_pmos[ids]
 let tail_s2 = 7 * (@n.xdut.xs2.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs2.xt2a.nsg13_lv_nmos[ids]) / 2
 let tail_s3 = 7 * (@n.xdut.xs3.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs3.xt2a.nsg13_lv_nmos[ids]) / 2
-let tail_out = 14 * (@n.xdut.xout.xt100.nsg13_lv_nmos[ids] + @n.xdut.xout.xt200.nsg13_lv_nmos[ids]) / 2
+let tail_out = 16 * (@n.xdut.xout.xt100.nsg13_lv_nmos[ids] + @n.xdut.xout.xt200.nsg13_lv_nmos[ids]) / 2
 meas tran reference_a avg reference from=200n to=300n
 meas tran replica_gain_a avg replica_gain from=200n to=300n
 meas tran replica_out_a avg replica_out from=200n to=300n
@@ -58,12 +58,12 @@ meas tran tail_s3_a avg tail_s3 from=200n to=300n
 meas tran tail_out_a avg tail_out from=200n to=300n
 
 * error against the design value of each copy
-let reference_err_pct = 100 * (reference_a / 2400e-6 - 1)
+let reference_err_pct = 100 * (reference_a / 3600e-6 - 1)
 let replica_gain_err_pct = 100 * (replica_gain_a / 175e-6 - 1)
-let replica_out_err_pct = 100 * (replica_out_a / 68.75e-6 - 1)
+let replica_out_err_pct = 100 * (replica_out_a / 81.25e-6 - 1)
 let tail_s2_err_pct = 100 * (tail_s2_a / 1750e-6 - 1)
 let tail_s3_err_pct = 100 * (tail_s3_a / 1750e-6 - 1)
-let tail_out_err_pct = 100 * (tail_out_a / 7000e-6 - 1)
+let tail_out_err_pct = 100 * (tail_out_a / 8000e-6 - 1)
 let errors = vector(6)
 let errors[0] = abs(reference_err_pct)
 let errors[1] = abs(replica_gain_err_pct)

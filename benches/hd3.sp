@@ -9,7 +9,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-ibias  ibias 0    100u
+bibias ibias 0    i = 100u * min(1, max(v(ibias), 0) / 0.1)    $ sink with a 0.1 V knee
 
 * mixer model, tone ramped in over two cycles from the operating point
 vsp    srcp 0    dc 0 ac 0.5

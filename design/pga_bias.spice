@@ -10,14 +10,14 @@
 xmp0   pp0  pbg   vdd vdd sg13_lv_pmos w=64u l=2u ng=32     $ 100 uA, 128 um2 at gm/Id near 7
 xcp0   pbg  ibias pp0 vdd sg13_lv_pmos w=64u l=0.3u ng=32
 xrp    pbg  ibias vss rppd w=2u l=11.5u                     $ 1.5 kohm
-xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=1536u l=2u ng=768  $ x24: 2.4 mA into the tail reference
-xcpr   nref ibias ppr vdd sg13_lv_pmos w=1536u l=0.3u ng=768
+xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=2304u l=2u ng=1152 $ x36: 3.6 mA into the tail reference
+xcpr   nref ibias ppr vdd sg13_lv_pmos w=2304u l=0.3u ng=1152
 
 * tail reference: low-voltage cascode mirror input
-* Every tail copies these 192 fingers, so their offset moves the whole
+* Every tail copies these 288 fingers, so their offset moves the whole
 * chain's gain. xmc is a gain-pair replica on vcm_gain, so the fingers sit at
 * the tails' drain voltage, which their 1 V/Id output resistance needs.
-xmc    nref vcm_gain ref vss sg13_lv_nmos w=276u l=0.13u ng=138 $ 2.4 mA at the pairs' 8.75 uA/um
+xmc    nref vcm_gain ref vss sg13_lv_nmos w=450u l=0.13u ng=225 $ 3.6 mA, a little under the pairs' density
 xmr00  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4   $ the tails' 2 um, 0.26 um finger, 12.5 uA each
 xmr01  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr02  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
@@ -66,10 +66,34 @@ xmr44  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr45  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr46  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 xmr47  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr48  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr49  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr50  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr51  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr52  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr53  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr54  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr55  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr56  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr57  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr58  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr59  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr60  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr61  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr62  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr63  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr64  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr65  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr66  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr67  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr68  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr69  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr70  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmr71  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
 
 * tail gate lines, filtered
 xrfg   nref vbn_gain vss rppd w=1u l=19.1u            $ 5 kohm
-xcfg   vbn_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, 16 MHz with 5 kohm
+xcfg   vbn_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, with the tail gates about 6 MHz
 xrfo   nref vbn_out  vss rppd w=1u l=19.1u
 xcfo   vbn_out  vss cap_cmim w=36.5u l=36.5u
 
@@ -94,8 +118,8 @@ xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xmv4   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
 xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
-xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=44u l=2u ng=22     $ 68.8 uA, the output pair's 17.5 uA/um
-xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=44u l=0.3u ng=22
+xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=52u l=2u ng=26     $ 81.3 uA, the output pair's 20 uA/um
+xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=52u l=0.3u ng=26
 xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmvo1  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u

@@ -5,10 +5,10 @@
 .subckt pga_output inp inn outp outn vcm vbn vdd vss
 
 * back-termination
-xrbp   vdd  outp vss rppd w=24u l=4.35u                 $ 50 ohm, 0.29 mA/um at 7 mA
+xrbp   vdd  outp vss rppd w=24u l=4.35u                 $ 50 ohm, 0.33 mA/um at 8 mA
 xrbn   vdd  outn vss rppd w=24u l=4.35u
 
-* pair, 400 um a side at 17.5 uA/um (gm/Id 10.5, fT 23 GHz)
+* pair, 400 um a side at 20 uA/um (gm/Id 10, fT 25 GHz)
 * The density is twice the gain stages' to keep the input, S3's load, small.
 xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25   $ 2 um fingers, eight instances a side
 xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
@@ -27,8 +27,8 @@ xm2f   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 xm2g   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 xm2h   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 
-* split tails, 560 units of the bias finger a side
-xt100  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40    $ 40 units each, 7 mA a side
+* split tails, 640 units of the bias finger a side
+xt100  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40    $ 40 units each, 8 mA a side
 xt101  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt102  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt103  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
@@ -42,6 +42,8 @@ xt110  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt111  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt112  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt113  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
+xt114  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
+xt115  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt200  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt201  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt202  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
@@ -56,6 +58,8 @@ xt210  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt211  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt212  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 xt213  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
+xt214  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
+xt215  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
 
 * gate bias
 xrbip  vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, with the coupling sets the lower corner

@@ -5,10 +5,10 @@
 .subckt pga_stage inp inn outp outn g1 g2 g3 g4 g5 vcm vbn vdd vss
 
 * loads
-xrlp   vdd  outp vss rppd w=5u l=5.31u                  $ 290 ohm, 0.58 V drop at 2 mA, 27 um2
+xrlp   vdd  outp vss rppd w=5u l=5.31u                  $ 290 ohm, 0.51 V drop at 1.75 mA, 27 um2
 xrln   vdd  outn vss rppd w=5u l=5.31u
 
-* input pair, 200 um a side at 10 uA/um (gm/Id 13, fT 15 GHz)
+* input pair, 200 um a side at 8.75 uA/um (gm/Id 13.5, fT 15 GHz)
 * Four instances a side, so the 2 nm length draw of each averages out.
 xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25   $ 2 um fingers, as characterised
 xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
@@ -19,8 +19,8 @@ xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
 
-* split tails, 140 units of the bias finger (2 um, L 0.26 um, 14.3 uA) a side
-xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20    $ 20 units each, 2.0 mA a side
+* split tails, 140 units of the bias finger (2 um, L 0.26 um, 12.5 uA) a side
+xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20    $ 20 units each, 1.75 mA a side
 xt1b   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
 xt1c   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
 xt1d   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
@@ -57,9 +57,9 @@ xrd3b  b3   sn   vss rppd w=8u  l=4.15u
 xrd4a  sp   a4   vss rppd w=10u l=2.39u                 $ 69 ohm halves, 24 um2
 xs4    a4   g4   b4  vss sg13_lv_nmos w=142u l=0.13u ng=71   $ 7.3 ohm on, 5%
 xrd4b  b4   sn   vss rppd w=10u l=2.39u
-xrd5a  sp   a5   vss rppd w=20u l=1.32u                 $ 21 ohm halves, 26 um2
+xrd5a  sp   a5   vss rppd w=20u l=1.13u                 $ 18 ohm halves, 23 um2
 xs5    a5   g5   b5  vss sg13_lv_nmos w=224u l=0.13u ng=112  $ 4.6 ohm on, 10%: a 5% switch doubles the source-node load
-xrd5b  b5   sn   vss rppd w=20u l=1.32u
+xrd5b  b5   sn   vss rppd w=20u l=1.13u
 
 * neutralisation, 0.45 fF/um of pair width, the pair's own Cgd
 * Over-neutralising by a quarter widened the spread of bandwidth over codes.

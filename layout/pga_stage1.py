@@ -27,7 +27,7 @@ xrd3    rppd   8u     4.23u   -
 xs3     nmos   66u    0.13u   33
 xrd4    rppd   10u    2.48u   -
 xs4     nmos   138u   0.13u   69
-xrd5    rppd   20u    1.44u   -
+xrd5    rppd   20u    1.24u   -
 xs5     nmos   210u   0.13u   105
 """
 

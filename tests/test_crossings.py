@@ -11,7 +11,8 @@ import pytest
 from postrun import ROOT
 
 from measure.core import MeasureError
-from measure.crossings import configure, make_plan, read_crossings, smallest_margin
+from measure.crossings import (configure, make_plan, read_crossings, run_copy_error,
+                               smallest_margin)
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
 LIST    = "tests/cases/crossings/crossings.toml"
@@ -270,3 +271,23 @@ def test_signoff_error_is_a_failed_run(build, tmp_path):
                     "SIGNOFF ERROR: no corner tt_hot_rbcw",
                     "case tt_hot_rbcw hd3 every row - - - failed: signoff exited with 2: "
                     "SIGNOFF ERROR: no corner tt_hot_rbcw"]
+
+
+# ------------------------------------------------------------------------------
+# Largest copy error of the bias bench
+# ------------------------------------------------------------------------------
+
+def test_copy_error_read_from_the_run_log(tmp_path):
+    (tmp_path / "run.log").write_text("reference_err_pct = 0.24\nworst_err_pct = 2.8245\n")
+    assert run_copy_error(tmp_path) == pytest.approx(2.8245)
+
+
+def test_copy_error_absent_without_the_figure(tmp_path):
+    (tmp_path / "run.log").write_text("margin_s1_pairp_code00 = 0.03\n")
+    assert run_copy_error(tmp_path) is None
+
+
+def test_garbled_copy_error_fails(tmp_path):
+    (tmp_path / "run.log").write_text("worst_err_pct = many\n")
+    with pytest.raises(MeasureError):
+        run_copy_error(tmp_path)

@@ -28,3 +28,37 @@ current of the whole channel at once, and the top code moves 0.058 dB for 1%
 of current (see the note on the top setting). Only more reference fingers at
 the tails' own density shrink it, which costs current: try 3 spends 2.1 mA
 in the bias, 2.5 mW of the 36.2 mW.
+
+Fast cold corner
+================
+
+Since the review of the first cut the row draws its 30 samples at each of
+the four locked corners. The first cut read 0.152 dB at ff_cold against
+0.108 at tt, 0.067 at ss_hot and 0.060 at ss_cold.
+
+The top code follows gm and the pairs' gds (see the note on the top
+setting), so its sensitivity to a common tail current is what sets the
+spread. A 1% wider tail reference moves the top code by 0.126 dB at tt and
+by 0.144 dB at ff_cold, and the cold, fast pairs also sit deeper in moderate
+inversion, where the reference fingers' offset gives more current per mV.
+The fast cold corner therefore matches worst for the same offsets. Each try
+below was run with `signoff sim signoff/pga.toml mismatch --samples 30` at
+tt and ff_cold on the schematics of the bias revision it names.
+
+.. table:: Table 2. Tries at every locked corner
+
+   ===  ================================================  ==================  ==============================================
+   Try  Bias                                              Sigma tt / ff_cold  Why it fell short
+   ===  ================================================  ==================  ==============================================
+   4    divider loaded by a tail copy and a Vgs leg,      0.216 / 0.182       the 4 um replica and the sink's offset move
+        replicas of 4 um and 2 um, 128 fingers                                every pair's Vds; with those devices free of
+                                                                              mismatch the same seeds gave 0.088 dB
+   5    as 4, pmos mirror at L 2 um                       0.192 / 0.162       the replica and sink still dominate
+   6    source level a share of vdd, five replica         0.130 / 0.163       192-finger reference needed at ff_cold
+        instances, 128 reference fingers
+   7    as 6, 192 reference fingers at 2.4 mA,            0.109 / 0.134       met at both
+        output stage at 7 mA
+   ===  ================================================  ==================  ==============================================
+
+Try 7 is the design. Its 200-sample record at tt and ff_cold is in the
+mismatch record page, made by `make mismatch-200`.
