@@ -9,8 +9,8 @@
 vdd    vdd  0    {vdd}
 
 * two channels, each with its own bench current, source and load
-bibias1 ibias1 0  i = 100u * min(1, max(v(ibias1), 0) / 0.1)   $ sinks with a 0.1 V knee
-bibias2 ibias2 0  i = 100u * min(1, max(v(ibias2), 0) / 0.1)
+bibias1 ibias1 0  i = 100u * tanh(v(ibias1) / 0.05)   $ sinks with a smooth knee near 0.1 V
+bibias2 ibias2 0  i = 100u * tanh(v(ibias2) / 0.05)
 
 vsp    srcp 0    dc 0 ac 0.5
 vsn    srcn 0    dc 0 ac 0.5 180

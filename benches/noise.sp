@@ -8,7 +8,7 @@
 
 * supply and bench current
 vdd    vdd  0    {vdd}
-bibias ibias 0    i = 100u * min(1, max(v(ibias), 0) / 0.1)    $ sink with a 0.1 V knee
+bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
 
 * mixer model; its resistors are left noiseless, as the limit excludes the source
 vsp    srcp 0    dc 0 ac 0.5

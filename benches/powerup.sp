@@ -8,10 +8,11 @@
 .param ton=5u tramp=200n
 
 * supply ramp and bench current
-* The bench sink is drawn with a 0.1 V knee, as an nmos mirror would be, so
-* it cannot pull the pin below ground while the supply is still low.
+* The bench sink has a smooth knee near 0.1 V, as an nmos mirror would, so
+* it cannot pull the pin below ground while the supply is still low. A knee
+* made of min and max stalled the code-15 transient of the hd3 bench.
 vdd    vdd  0    pwl(0 0 1u {vdd})
-bibias ibias 0    i = 100u * min(1, max(v(ibias), 0) / 0.1)
+bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)
 
 * mixer model, 10 MHz tone from 5 us, ramped in over two cycles
 * The 10 pF dc block charges through the 70 kohm gate bias in 0.7 us; the

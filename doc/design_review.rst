@@ -10,9 +10,11 @@ R1 to R8 from its first review (Design review of the plan, table of findings),
 R9 to R12 found while the first transistor cut was built, and R13 and R14 from
 a second reading of the architecture. Each figure names the bench
 and corner that gave it, from `signoff sim signoff/pga.toml BENCH --corner C`
-on the schematics of this revision. Corners are those of the specification
-(tt, ss_hot, ss_cold, ff_cold) and the project's own ss_hot_res_bcs (slow
-transistors, 1.08 V, 85 C, res bcs).
+on the schematics of the first transistor cut (revision a36351d). Corners
+are those of the specification (tt, ss_hot, ss_cold, ff_cold) and the
+project's own ss_hot_res_bcs (slow transistors, 1.08 V, 85 C, res bcs).
+Table 2 holds the findings of the review of that first cut (C1 to C4) and of
+the fresh review of the revised bias network (B1 to B6).
 
 .. list-table:: Table 1. Findings, fixes and the runs that cover them
    :header-rows: 1
@@ -135,3 +137,100 @@ transistors, 1.08 V, 85 C, res bcs).
        separate instances.
      - ac.step_min_db and gain_top_db over all five corners; hd3 margins at
        ss_hot
+
+2 Review of the First Cut and of the Bias Revision
+==================================================
+
+C1 to C4 come from the review of the first transistor cut, and B1 to B6 from
+one reviewer who had no part in the design and read the revised bias section
+(doc/bias_network.rst) and its netlist against the specification, by hand
+arithmetic only. The corners ff_hot_low (fast transistors, 1.08 V, 85 C,
+passives wcs) and ff_hot_bcs (the same with passives bcs) are standing
+corners of the project's configuration since this revision. The crossings
+page (doc/crossings.rst) holds every crossed corner.
+
+.. list-table:: Table 2. Findings on the first cut and the revised bias
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - Pairs leave saturation at ff, 85 C, 1.08 V, passives wcs:
+       hd3_bottom -35.2 dBc, pairs 60 mV under Vdsat at the code-0 peaks.
+     - serious
+     - Source level of every pair set from a fixed share of vdd instead of
+       an rppd stack, tails at 1.75 mA instead of 2.0 mA (note: pairs out of
+       saturation at fast MOS and 85 C, three attempts).
+     - hd3 rows and the project's hd3 rows at ff_hot_low in CI, margins
+       printed; hd3 at every crossing (doc/crossings.rst)
+   * - C2
+     - Gain mismatch 0.152 dB at ff_cold (30 samples).
+     - serious
+     - The top code moves 0.14 dB for 1% of tail current at ff_cold, so the
+       tail reference grew to 288 fingers at 3.6 mA, and the replicas that
+       set the source level are five separate instances (note: gain
+       mismatch, tries 4 to 8).
+     - gain_mismatch at the four locked corners in CI; 200 samples at tt
+       and ff_cold (doc/mismatch_200.rst)
+   * - C3
+     - The pmos copy of the bench current is 9% low at ss_hot.
+     - moderate
+     - The bench current is drawn out of a pmos input whose cascode gates
+       sit 0.15 V under the mirror gates on its own current, so there is no
+       nmos-to-pmos flip (note: copies of the bench current). The two replica
+       feeds stay 5 to 15% low with slow MOS at 1.08 V and are listed open.
+     - bias bench at every corner in CI and at every crossing
+   * - C4
+     - The top setting is set by 1/gm, so the top code spreads over the
+       corners.
+     - serious, design intent
+     - None. Still listed open: n stays near 0.3 at setting 5 and the top
+       code spreads wider than before, because the pairs' gds now sets more
+       of it.
+     - ac.gain_top_db at every corner and crossing
+   * - B1
+     - The bias network alone takes about 0.08 dB of the per-channel
+       matching budget (reference 0.54%, pmos input 0.2%, replica 2.4 mV).
+     - serious
+     - Reference enlarged to 288 fingers. A matching table was added to the
+       bias section. The reference stays at the tails' own finger, because
+       a longer reference moved every tail over process (R14). A bias shared
+       by the I and Q channels is left to the receiver.
+     - gain_mismatch in CI; doc/mismatch_200.rst
+   * - B2
+     - The replica feeds have too little headroom at 1.08 V with slow MOS:
+       the output replica feed is 15 to 20% low.
+     - moderate
+     - Not mended. A 15% short feed moves the output stage's source level
+       by about 5 mV; listed open with the bias bench's figures.
+     - bias bench, replica_out_err_pct and replica_gain_err_pct
+   * - B3
+     - Tails drift up with supply, because xmc sits at a lower Vds than the
+       pairs (+1.7 to +2.8% at 1.32 V).
+     - moderate
+     - xmc runs a little under the pairs' density (450 um at 3.6 mA), which
+       centres the tails between -0.6% and +2.4% over the corners.
+     - bias bench at every corner and crossing (worst_err_pct)
+   * - B4
+     - The ibias pin sits at 0.23 to 0.64 V and no sink requirement was
+       stated, and an ideal sink pulls it below ground during power-up.
+     - moderate
+     - Pin range and sink requirement stated in the bias section. Every
+       bench draws the pin through a sink with a 0.1 V knee.
+     - powerup bench at every corner in CI
+   * - B5
+     - The 12.5% current cut spends top-code margin.
+     - moderate
+     - Output stage at 8 mA and the top segment 14% lower (note: top code
+       short at fast MOS, 85 C and low-side poly). The lowest top code is at
+       ff_hot_bcs, now a standing corner with its own row.
+     - gain_top_fast_hot_bcs and gain_top at every corner in CI
+   * - B6
+     - Out-of-date numbers in the bias section and the stage netlists.
+     - minor
+     - Corrected.
+     - reading of the files

@@ -56,9 +56,11 @@ tt and ff_cold on the schematics of the bias revision it names.
    5    as 4, pmos mirror at L 2 um                       0.192 / 0.162       the replica and sink still dominate
    6    source level a share of vdd, five replica         0.130 / 0.163       192-finger reference needed at ff_cold
         instances, 128 reference fingers
-   7    as 6, 192 reference fingers at 2.4 mA,            0.109 / 0.134       met at both
-        output stage at 7 mA
+   7    as 6, 192 reference fingers at 2.4 mA,            0.109 / 0.134       met, but 200 samples gave 0.121 / 0.147, too
+        output stage at 7 mA                                                  close to the limit at ff_cold
+   8    as 7, 288 reference fingers at 3.6 mA, output     0.075 / 0.101       met
+        stage at 8 mA
    ===  ================================================  ==================  ==============================================
 
-Try 7 is the design. Its 200-sample record at tt and ff_cold is in the
+Try 8 is the design. Its 200-sample record at tt and ff_cold is in the
 mismatch record page, made by `make mismatch-200`.

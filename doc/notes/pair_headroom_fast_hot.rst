@@ -38,9 +38,9 @@ schematics, stage 1 included, at the named corner.
    2    tails at 1.75 mA (128 reference fingers), divider     hd3 at ff_hot_low: smallest      gain mismatch rose to 0.19 dB at tt, because the
         with a Vgs leg; output stage at 9 mA                  margin 22 mV, -48.0 dBc          small replicas and the sink's offset move every
                                                                                                pair's Vds (0.015 dB per mV at the top code)
-   3    source level a fixed share of vdd plus the replica    hd3 at ff_hot_low: 20 mV,        met; rows in the configuration
-        current on a 300 ohm divider, five replica            -47.0 dBc; at ss_hot: 27 mV,
-        instances, output stage at 7 mA, 192 reference        -50.8 dBc
+   3    source level a fixed share of vdd plus the replica    hd3 at ff_hot_low: 26 mV,        met; rows in the configuration
+        current on a 300 ohm divider, five replica            -48.4 dBc; at ss_hot: 21 mV,
+        instances, output stage at 8 mA, 288 reference        -51.8 dBc
         fingers
    ===  ====================================================  ===============================  ====================================================
 
@@ -51,4 +51,6 @@ Try 3 is the design. At 1.08 V the source level sits near 0.23 V at every
 process and temperature, which is where the tail and pair margins at the
 code-0 peaks come out equal to within 10 mV, and res bcs only adds headroom
 to the pair. The 12.5% lower tail current buys about 70 mV at res wcs. The
-top code lost about 1.5 dB at tt and keeps 29.3 dB at ss_hot_res_bcs.
+top code lost about 1.5 dB at tt. With the top segment 14% lower it keeps
+28.6 dB at the crossing of fast MOS, 85 C, 1.08 V and passives bcs, the
+lowest of every corner and crossing.
