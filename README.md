@@ -83,6 +83,10 @@ corner of benches/crossings.toml and writes the locked rows and the smallest
 Vds - Vdsat margin of every run to doc/crossings.rst. A crossing whose settings
 are already a corner of the configuration is not run again. The make variables
 of both targets are the ?= settings at the top of mismatch.mk and crossings.mk.
+The committed pages were made with `--schematic` (MISMATCH_FLAGS and
+CROSSING_FLAGS), because stage 1's extraction adds only capacitance, which
+moves neither the 10 MHz gain nor the operating points, and an extracted hd3
+run takes four times as long.
 
 ## 3 Tools
 
@@ -110,8 +114,8 @@ Table 3 gives the folders of the project.
 | design/ | one SPICE subcircuit a block, and the top level pga_channel |
 | rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE netlist |
 | layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
-| benches/ | ngspice decks: ac, noise, hd3, mismatch, powerup, stage1, and the device sweep |
+| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, stage1, the device sweep and the list of crossed corners |
 | measure/ | measurement code run by the benches' post scripts |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | device table, design review table and design notes |
+| doc/ | device table, bias network, design review table, crossed-corner and mismatch records, stage-1 picture and design notes |
