@@ -64,20 +64,19 @@ let replica_out_err_pct = 100 * (replica_out_a / 81.25e-6 - 1)
 let tail_s2_err_pct = 100 * (tail_s2_a / 1750e-6 - 1)
 let tail_s3_err_pct = 100 * (tail_s3_a / 1750e-6 - 1)
 let tail_out_err_pct = 100 * (tail_out_a / 8000e-6 - 1)
-let errors = vector(6)
-let errors[0] = abs(reference_err_pct)
-let errors[1] = abs(replica_gain_err_pct)
-let errors[2] = abs(replica_out_err_pct)
-let errors[3] = abs(tail_s2_err_pct)
-let errors[4] = abs(tail_s3_err_pct)
-let errors[5] = abs(tail_out_err_pct)
-let worst_err_pct = vecmax(errors)
-let reference_ma = 1e3 * reference_a
-let tail_s2_ma = 1e3 * tail_s2_a
-let tail_out_ma = 1e3 * tail_out_a
-print reference_ma tail_s2_ma tail_out_ma
+* largest error of the reference and the tails, and of the two replica feeds
+let copies = vector(4)
+let copies[0] = abs(reference_err_pct)
+let copies[1] = abs(tail_s2_err_pct)
+let copies[2] = abs(tail_s3_err_pct)
+let copies[3] = abs(tail_out_err_pct)
+let copy_err_pct = vecmax(copies)
+let feeds = vector(2)
+let feeds[0] = abs(replica_gain_err_pct)
+let feeds[1] = abs(replica_out_err_pct)
+let replica_err_pct = vecmax(feeds)
 print reference_err_pct replica_gain_err_pct replica_out_err_pct
-print tail_s2_err_pct tail_s3_err_pct tail_out_err_pct worst_err_pct
+print tail_s2_err_pct tail_s3_err_pct tail_out_err_pct copy_err_pct replica_err_pct
 .endc
 
 .end

@@ -183,7 +183,8 @@ page (doc/crossings.rst) holds every crossed corner.
        sit 0.15 V under the mirror gates on its own current, so there is no
        nmos-to-pmos flip (note: copies of the bench current). The two replica
        feeds stay 5 to 15% low with slow MOS at 1.08 V and are listed open.
-     - bias bench at every corner in CI and at every crossing
+     - copy_accuracy row (bias bench) at every corner in CI; bias bench at
+       every crossing
    * - C4
      - The top setting is set by 1/gm, so the top code spreads over the
        corners.
@@ -207,14 +208,14 @@ page (doc/crossings.rst) holds every crossed corner.
      - moderate
      - Not mended. A 15% short feed moves the output stage's source level
        by about 5 mV; listed open with the bias bench's figures.
-     - bias bench, replica_out_err_pct and replica_gain_err_pct
+     - bias bench, replica_err_pct, at every corner and crossing
    * - B3
      - Tails drift up with supply, because xmc sits at a lower Vds than the
        pairs (+1.7 to +2.8% at 1.32 V).
      - moderate
      - xmc runs a little under the pairs' density (450 um at 3.6 mA), which
        centres the tails between -0.6% and +2.4% over the corners.
-     - bias bench at every corner and crossing (worst_err_pct)
+     - copy_accuracy row at every corner in CI; bias bench at every crossing
    * - B4
      - The ibias pin sits at 0.23 to 0.64 V and no sink requirement was
        stated, and an ideal sink pulls it below ground during power-up.

@@ -23,7 +23,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIDES     = ("bcs", "wcs")
 NAME      = re.compile(r"^[a-z][a-z0-9_]*$")
 MARGIN    = "margin_"
-COPY_ERROR = "worst_err_pct"
+COPY_ERROR = "copy_err_pct"
+FEED_ERROR = "replica_err_pct"
 CODE      = re.compile(r"^(.+)_code(\d+)$")
 
 
@@ -252,13 +253,18 @@ def run_margins(folder):
     return smallest_margin(figures)
 
 
-def run_copy_error(folder):
-    """The bias bench's largest copy error in percent, or None where it prints none."""
+def run_copy_errors(folder):
+    """The bias bench's largest copy and replica-feed errors in percent, or None without them."""
     log = folder / "run.log"
     if not log.exists():
         return None
-    figures = read_figures(log, lambda name: name == COPY_ERROR)
-    return figures.get(COPY_ERROR)
+    figures = read_figures(log, lambda name: name in (COPY_ERROR, FEED_ERROR))
+    if not figures:
+        return None
+    missing = {COPY_ERROR, FEED_ERROR} - set(figures)
+    if missing:
+        raise MeasureError(f"{log}: no {', '.join(sorted(missing))}")
+    return figures[COPY_ERROR], figures[FEED_ERROR]
 
 
 def whole_run_failed(plan, status, log):
@@ -306,10 +312,13 @@ def read_run(folder, crossing, plan):
             lines.append(Line(bench, row.figure, significant(value[0], 5), row.unit, row.limit(),
                               f"{verdict} (stretch)" if row.stretch else verdict))
 
-        error = run_copy_error(folder / "spec" / bench / crossing)
-        if error is not None:
-            lines.append(Line(bench, "largest copy error", significant(error, 3), "%", "none",
-                              "of the bench current's copies"))
+        errors = run_copy_errors(folder / "spec" / bench / crossing)
+        if errors is not None:
+            copy, feed = errors
+            lines.append(Line(bench, "largest copy error", significant(copy, 3), "%", "at most 3",
+                              "met" if copy <= 3 else "missed"))
+            lines.append(Line(bench, "largest replica-feed error", significant(feed, 3), "%",
+                              "none", "listed open"))
 
         margin = run_margins(folder / "spec" / bench / crossing)
         if margin:

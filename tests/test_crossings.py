@@ -11,7 +11,7 @@ import pytest
 from postrun import ROOT
 
 from measure.core import MeasureError
-from measure.crossings import (configure, make_plan, read_crossings, run_copy_error,
+from measure.crossings import (configure, make_plan, read_crossings, run_copy_errors,
                                smallest_margin)
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
@@ -277,17 +277,24 @@ def test_signoff_error_is_a_failed_run(build, tmp_path):
 # Largest copy error of the bias bench
 # ------------------------------------------------------------------------------
 
-def test_copy_error_read_from_the_run_log(tmp_path):
-    (tmp_path / "run.log").write_text("reference_err_pct = 0.24\nworst_err_pct = 2.8245\n")
-    assert run_copy_error(tmp_path) == pytest.approx(2.8245)
+def test_copy_errors_read_from_the_run_log(tmp_path):
+    (tmp_path / "run.log").write_text("reference_err_pct = 0.24\ncopy_err_pct = 2.8245\n"
+                                      "replica_err_pct = 15.1\n")
+    assert run_copy_errors(tmp_path) == pytest.approx((2.8245, 15.1))
 
 
-def test_copy_error_absent_without_the_figure(tmp_path):
+def test_copy_errors_absent_without_the_figures(tmp_path):
     (tmp_path / "run.log").write_text("margin_s1_pairp_code00 = 0.03\n")
-    assert run_copy_error(tmp_path) is None
+    assert run_copy_errors(tmp_path) is None
+
+
+def test_one_copy_error_alone_fails(tmp_path):
+    (tmp_path / "run.log").write_text("copy_err_pct = 1.2\n")
+    with pytest.raises(MeasureError):
+        run_copy_errors(tmp_path)
 
 
 def test_garbled_copy_error_fails(tmp_path):
-    (tmp_path / "run.log").write_text("worst_err_pct = many\n")
+    (tmp_path / "run.log").write_text("copy_err_pct = many\nreplica_err_pct = 3\n")
     with pytest.raises(MeasureError):
-        run_copy_error(tmp_path)
+        run_copy_errors(tmp_path)
