@@ -166,7 +166,9 @@ page (doc/crossings.rst) holds every crossed corner.
        an rppd stack, tails at 1.75 mA instead of 2.0 mA (note: pairs out of
        saturation at fast MOS and 85 C, three attempts).
      - hd3 rows and the project's hd3 rows at ff_hot_low in CI, margins
-       printed; hd3 at every crossing (doc/crossings.rst)
+       printed; in the CI run of 54370e9, hd3_bottom -48.4 dBc at ff_hot_low
+       and every pair and tail 14 mV or more over Vdsat at every corner
+       (S3 tail at ss_hot_res_bcs); hd3 at every crossing (doc/crossings.rst)
    * - C2
      - Gain mismatch 0.152 dB at ff_cold (30 samples).
      - serious
@@ -174,8 +176,9 @@ page (doc/crossings.rst) holds every crossed corner.
        tail reference grew to 288 fingers at 3.6 mA, and the replicas that
        set the source level are five separate instances (note: gain
        mismatch, tries 4 to 8).
-     - gain_mismatch at the four locked corners in CI; 200 samples at tt
-       and ff_cold (doc/mismatch_200.rst)
+     - gain_mismatch at the four locked corners in CI (0.118 dB at ff_cold,
+       30 samples, CI run of 54370e9); 200 samples at tt and ff_cold
+       (doc/mismatch_200.rst)
    * - C3
      - The pmos copy of the bench current is 9% low at ss_hot.
      - moderate
@@ -192,7 +195,8 @@ page (doc/crossings.rst) holds every crossed corner.
      - None. Still listed open: n stays near 0.3 at setting 5 and the top
        code spreads wider than before, because the pairs' gds now sets more
        of it.
-     - ac.gain_top_db at every corner and crossing
+     - ac.gain_top_db at every corner and crossing: 28.6 dB at ff_hot_bcs
+       to 37.3 dB at ss_cold in the CI run of 54370e9
    * - B1
      - The bias network alone takes about 0.08 dB of the per-channel
        matching budget (reference 0.54%, pmos input 0.2%, replica 2.4 mV).

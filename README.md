@@ -18,41 +18,67 @@ bandwidth follows the load poles and not the code.
 
 Table 1 is signoff's results table (spec/table.md) from the whole
 `signoff run signoff/pga.toml` that `.ci/run` made in a fresh clone of revision
-b62c99a. Every figure comes from the schematics, with estimated wire loads and
-no extracted layout, and the Where column gives the corner of the worst value.
-The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs),
-ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs)
-and the project's own ss_hot_res_bcs (1.08 V, 85 C, slow transistors, res bcs).
-Rows without a figure have no bench yet and stand in signoff/pending.
+54370e9 with an empty HOME. Stage 1 is simulated as extracted from its drawn
+layout (capacitance only, 855 fF of wiring) in every row at every corner, and
+the other blocks are schematics, which is why signoff's status column says
+"on the schematic". The Where column gives the corner of the worst value. The
+corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold
+(1.08 V, -40 C, passives wcs) and ff_cold (1.32 V, -40 C, passives bcs) from
+the specification, and three of the project's own at 1.08 V and 85 C:
+ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
+ff_hot_bcs (fast MOS, passives bcs). Rows without a figure have no bench yet
+and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 30.041 | dB | ss_hot_res_bcs | 30.041 | 36.975 | met on the schematic |
-| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.783 | dB | ss_hot_res_bcs | 1.783 | 2.064 | met on the schematic |
-| largest of the 15 steps at 10 MHz | at most 2.5 | 2.1787 | dB | ss_cold | 1.8345 | 2.1787 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 514.55 | MHz | ss_cold | 514.55 | 652.23 | met on the schematic |
-| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.187 |  | ss_hot | 1.0952 | 1.187 | met on the schematic |
-| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.0861 | MHz | ss_hot_res_bcs | 0.49306 | 1.0861 | met on the schematic |
-| bandwidth_stretch | at least 700 | 514.55 | MHz | ss_cold | 514.55 | 652.23 | missed on the schematic (stretch) |
-| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.2963 | nV/rtHz | ss_hot_res_bcs | 1.6667 | 2.2963 | met on the schematic |
-| noise_stretch | at most 3.5 | 2.2963 | nV/rtHz | ss_hot_res_bcs | 1.6667 | 2.2963 | met on the schematic (stretch) |
-| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -48.835 | dBc | ss_hot | -56.494 | -48.835 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.551 | dBc | ss_hot | -54.759 | -49.551 | met on the schematic |
-| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.10783 | dB | tt, sigma of 30 samples | 0.10783 | 0.10783 | met on the schematic |
-| one channel from vdd, the bench current included | at most 40 | 36.231 | mW | tt | 36.231 | 36.231 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 33.684 | dB | tt | 33.684 | 33.684 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 30.026 | dB | ss_hot_res_bcs | 30.026 | 37.052 | met on the schematic |
+| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 37.287 | met on the schematic |
+| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7987 | dB | ff_hot_bcs | 1.7987 | 2.0092 | met on the schematic |
+| largest of the 15 steps at 10 MHz | at most 2.5 | 2.2858 | dB | ss_cold | 1.8914 | 2.2858 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 499.94 | MHz | ss_cold | 499.94 | 631.25 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.3275 |  | ff_cold | 1.1652 | 1.3275 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3002 | MHz | ff_hot_bcs | 0.49307 | 1.3002 | met on the schematic |
+| bandwidth_stretch | at least 700 | 499.94 | MHz | ss_cold | 499.94 | 631.25 | missed on the schematic (stretch) |
+| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.3587 | nV/rtHz | ff_hot_bcs | 1.6673 | 2.3587 | met on the schematic |
+| noise_stretch | at most 3.5 | 2.3587 | nV/rtHz | ff_hot_bcs | 1.6673 | 2.3587 | met on the schematic (stretch) |
+| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -48.418 | dBc | ff_hot_low | -55.745 | -48.418 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.02 | dBc | ff_hot_low | -54.211 | -50.02 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11776 | dB | ff_cold, sigma of 30 samples | 0.061577 | 0.11776 | met on the schematic |
+| one channel from vdd, the bench current included | at most 40 | 37.538 | mW | tt | 37.538 | 37.538 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 33.147 | dB | tt | 33.147 | 33.147 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 28.542 | dB | ff_hot_bcs | 28.542 | 37.307 | met on the schematic |
 | Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 |  | dB |  |  |  | not measured |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 |  |  |  |  |  | not measured |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | logic_slack_slow | at least 0 |  | ns |  |  |  | not measured |
 | logic_slack_fast | at least 0 |  | ns |  |  |  | not measured |
 | logic_route | at most 0 |  |  |  |  |  | not measured |
-| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 30.041 | dB | ss_hot_res_bcs | 30.041 | 30.041 | met on the schematic |
+| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 29.969 | dB | ss_hot_res_bcs | 29.969 | 29.969 | met on the schematic |
+| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 28.555 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -48.418 | dBc | ff_hot_low | -48.418 | -48.418 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.02 | dBc | ff_hot_low | -50.02 | -50.02 | met on the schematic |
 
-That run took 6 minutes of wall time on 8 cores (324 s for the benches over
-every corner and mismatch sample, 34 s for the planted fault), and the whole
-`.ci/run` took 392 s. Its verdict was SIGNOFF OPEN.
+The row copy_accuracy (every tail and the tail reference against their design
+values) was added after that run. `signoff sim signoff/pga.toml bias` on
+revision 047fb5c, stage 1 extracted, gives 1.64% at tt, 0.32% at ss_hot,
+0.91% at ss_cold, 2.37% at ff_cold, 0.52% at ss_hot_res_bcs, 1.73% at
+ff_hot_low and 2.27% at ff_hot_bcs (limit 3%).
+
+Table 2 is the results table of the drawn stage 1 alone from
+`signoff run signoff/pga_stage1.toml` in the same `.ci/run`. DRC is clean,
+LVS matches and the planted layout fault is caught by LVS. Stage 1 covers
+8385 um2 (101.5 x 74.9 um inside its substrate ring) and its extracted wiring
+adds 855 fF.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1393.9 | MHz | ss_cold | 1393.9 | 1635.1 | met |
+
+The whole `.ci/run` took 36 minutes on 8 cores: 31 minutes for the channel's
+benches over seven corners and the mismatch samples, 3 minutes for its planted
+fault, and 1 minute for stage 1. The verdicts were SIGNOFF OPEN for the
+channel, whose failed items all stand in signoff/pending, and SIGNOFF PASS for
+stage 1. The crossed corners and the 200-sample mismatch record are pages in
+doc/ (crossings.rst and mismatch_200.rst).
 
 ## 2 Use
 
