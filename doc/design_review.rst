@@ -168,7 +168,8 @@ page (doc/crossings.rst) holds every crossed corner.
      - hd3 rows and the project's hd3 rows at ff_hot_low in CI, margins
        printed; in the CI run of 54370e9, hd3_bottom -48.4 dBc at ff_hot_low
        and every pair and tail 14 mV or more over Vdsat at every corner
-       (S3 tail at ss_hot_res_bcs); hd3 at every crossing (doc/crossings.rst)
+       (S3 tail at ss_hot_res_bcs); hd3 at every crossing (doc/crossings.rst,
+       and for tt_cold_rbcb the note on the transient stall)
    * - C2
      - Gain mismatch 0.152 dB at ff_cold (30 samples).
      - serious
