@@ -79,8 +79,10 @@ measured on the channel at tt (0.126 dB for 1% of every tail's current, and
    =========================================  ===========  ==========
 
 These terms add to 0.071 dB a channel, 0.100 dB for the difference of two
-channels, before the stages' own devices. The 30-sample runs gave 0.075 dB
-at tt and 0.101 dB at ff_cold, and the 200-sample record is on its own page.
+channels, before the stages' own devices. `signoff sim signoff/pga.toml
+mismatch --samples 30 --schematic` on revision 2d355f7 gave 0.075 dB at tt
+and 0.101 dB at ff_cold, the CI run of revision 54370e9, stage 1 extracted,
+gave 0.087 dB and 0.118 dB, and the 200-sample record is on its own page.
 Sharing one bias network between the I and Q channels would cancel these
 terms in the difference, but each channel is one instance with its own bench
 current, so that choice belongs to the receiver and is not taken here.
@@ -108,6 +110,7 @@ headroom at res wcs and 1.08 V. The top code loses about 1.5 dB against the
 first cut at the typical corner. The top segment of every stage is 14%
 lower to give some of it back, and the top code keeps 28.6 dB at the
 crossing of fast MOS, 85 C, 1.08 V and passives bcs, the lowest of every
-corner and crossing (schematic, ac bench). One channel draws about 4.5 mA in
-the bias network (reference 3.6 mA, replicas 0.26 mA, divider 0.49 mA,
-bench current 0.1 mA), and 37.5 mW in all at tt.
+corner and crossing (28.55 dB in the CI run of revision 54370e9, stage 1
+extracted). One channel draws about 4.5 mA in the bias network (reference
+3.6 mA, replicas 0.26 mA, divider 0.49 mA, bench current 0.1 mA), and
+37.5 mW in all at tt in the same run.

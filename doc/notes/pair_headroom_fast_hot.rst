@@ -53,4 +53,5 @@ code-0 peaks come out equal to within 10 mV, and res bcs only adds headroom
 to the pair. The 12.5% lower tail current buys about 70 mV at res wcs. The
 top code lost about 1.5 dB at tt. With the top segment 14% lower it keeps
 28.6 dB at the crossing of fast MOS, 85 C, 1.08 V and passives bcs, the
-lowest of every corner and crossing.
+lowest of every corner and crossing (ff_hot_bcs in the CI run of revision
+54370e9).

@@ -25,5 +25,7 @@ Fix
 The output stage runs at 8 mA instead of 7 mA, and the top segment of every
 gain stage is 14% lower (19 ohm halves in stage 1, 18 ohm in S2 and S3). The
 largest step grows from 2.14 dB to 2.29 dB at ss_cold. The ac bench at
-ff_hot_rbcb then gives 28.55 dB, and the crossing stays a listed run of
-`make crossings`. The power at tt is 37.5 mW.
+ff_hot_rbcb (`signoff sim`, schematic, revision 2d355f7) then gives
+28.55 dB. The crossing is now the standing corner ff_hot_bcs with its own
+row, gain_top_fast_hot_bcs, which read 28.55 dB in the CI run of revision
+54370e9, where the power at tt was 37.5 mW.
