@@ -15,12 +15,13 @@ include devices.mk
 include mismatch.mk
 include crossings.mk
 include layout/layout.mk
+include model/model.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
 # ------------------------------------------------------------------------------
 
-typical: decoder layout
+typical: decoder layout model
 	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch --corner tt
 	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch/spec/table.md
 
@@ -31,9 +32,9 @@ typical: decoder layout
 unit: decoder
 	$(PYTHON3) -m pytest -q tests
 
-test: unit layout
+test: unit layout model
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pga_stage1.toml
 
-clean: decoder-clean layout-clean
+clean: decoder-clean layout-clean model-clean
 	rm -rf build

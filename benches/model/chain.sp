@@ -1,0 +1,55 @@
+* chain.sp    transistor channel or model at the top code
+
+.include header.spice
+.include dut.spice
+
+.param code=15
+
+* supply and bench current
+vdd    vdd  0    {vdd}
+bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
+
+* mixer model, noiseless because the figure excludes the source
+vsp    srcp 0    dc 0 ac 0.5
+vsn    srcn 0    dc 0 ac 0.5 180
+rsp    srcp mixp 50 noisy=0
+rsn    srcn mixn 50 noisy=0
+csp    mixp 0    0.5p
+csn    mixn 0    0.5p
+cbp    mixp inp  50p
+cbn    mixn inn  50p
+
+* code pins, static levels through 1 kohm
+vc0    c0   0    {vdd*(code-2*floor(code/2))}
+vc1    c1   0    {vdd*(floor(code/2)-2*floor(code/4))}
+vc2    c2   0    {vdd*(floor(code/4)-2*floor(code/8))}
+vc3    c3   0    {vdd*floor(code/8)}
+rc0    c0   code0 1k
+rc1    c1   code1 1k
+rc2    c2   code2 1k
+rc3    c3   code3 1k
+
+* 50 ohm loads behind dc blocks
+cop    outp loadp 100n
+con    outn loadn 100n
+rlp    loadp 0   50
+rln    loadn 0   50
+
+.control
+set wr_singlescale
+set wr_vecnames
+set num_threads=1
+
+* response at the top code
+ac dec 40 1meg 5g
+let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+wrdata chain_ac.txt h
+destroy all
+
+* output noise density at 10 MHz, referred to the input by the post script
+noise v(loadp, loadn) vsp lin 3 9.9meg 10.1meg 1
+setplot noise1
+wrdata chain_noise.txt onoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# measure/model_bench.py    block fits, then model against transistors
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import model_fit
+from measure.core import MeasureError, gain_db, read_ac, upper_corner_hz
+from measure.post import run, setting, signoff_dir
+
+ROOT        = Path.cwd()
+DECKS       = ROOT / "benches" / "model"
+CHANNEL     = ROOT / "design" / "pga_channel.spice"
+OSDI        = ROOT / "build" / "model" / "pga_channel.osdi"
+MODEL_NAME  = "pga_model"
+LOAD_OHM    = 50.0          # the output block's load a side, as in block.sp
+SPICE_LIMIT = 1800          # seconds for one ngspice run
+
+# Each block is placed as xs between the deck's pins and loaded by what
+# follows it in the channel: the next coupling and stage, or the 50 ohm loads.
+NEXT_STAGE = ("xc   outp outn nextp nextn 0 pga_coupling\n"
+              "xn   nextp nextn lop lon vdd vdd vdd vdd vdd vcm_gain vbn_gain vdd 0 pga_stage\n")
+OUTPUT_LOAD = ("cop  {out}p {load}p 100n\n"
+               "con  {out}n {load}n 100n\n"
+               "rlp  {load}p 0 {{rload}}\n"
+               "rln  {load}n 0 {{rload}}\n")
+BLOCKS = {
+    "stage1": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage1\n" + NEXT_STAGE,
+    "stage2": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage\n" + NEXT_STAGE,
+    "stage3": ("xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage\n"
+               "xc   outp outn nextp nextn 0 pga_coupling\n"
+               "xn   nextp nextn lop lon vcm_out vbn_out vdd 0 pga_output\n"
+               + OUTPUT_LOAD.format(out="lo", load="ln").replace("{rload}", "50")),
+    "output": ("xs   inp inn outp outn vcm_out vbn_out vdds 0 pga_output\n"
+               + OUTPUT_LOAD.format(out="out", load="next")),
+}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def environment():
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path.is_file():
+            raise MeasureError(f"{name} does not name a file ({path})")
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing: run 'make model' first")
+    return header, netlist
+
+
+def spice(folder, deck, header, netlist, dut):
+    """Run one deck in its own folder with the corner's header and the given device lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header.read_text() + f".include {netlist}\n")
+    (folder / "dut.spice").write_text(dut)
+    shutil.copy(DECKS / deck, folder / deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                                text=True, timeout=SPICE_LIMIT)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{folder / deck} ran past {SPICE_LIMIT} s") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "osdi" not in line.lower()]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{folder / deck} failed: {errors[0] if errors else result.returncode}")
+
+
+def channel_lines():
+    """The channel's top level, with its own includes left to the netlist."""
+    text = CHANNEL.read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel\n"
+
+
+def model_lines(card):
+    return (f".control\npre_osdi {OSDI}\n.endc\n" + card +
+            f"npga inp inn outp outn code0 code1 code2 code3 vdd 0 {MODEL_NAME}\n")
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+POINT = ["vin", "vsrc", "vout", "vnext", "vblock"]
+
+
+def fit_block(folder, name, temp_c, vdd):
+    settings = [model_fit.read_complex(folder / f"block_setting{index}.txt", POINT)
+                for index in range(model_fit.SETTINGS)]
+    impedance = model_fit.read_complex(folder / "block_zout.txt", ["z"])["z"]
+    sweep = read_ac(folder / "block_sweep.txt", "a")
+    density = model_fit.read_noise(folder / "block_noise.txt")
+    idle = model_fit.read_real(folder / "block_idle.txt", ["idd", "vout", "v(inp)"])
+    if name == "output":
+        return model_fit.output_stage(settings[-1], impedance, LOAD_OHM, density, idle), settings, idle
+    return model_fit.gain_stage(settings, idle, vdd, sweep, density, temp_c), settings, idle
+
+
+def chain_figures(folder):
+    freq, response = read_ac(folder / "chain_ac.txt", "h")
+    gain = gain_db(freq, response, model_fit.REFERENCE_HZ)
+    corner = upper_corner_hz(freq, response, model_fit.REFERENCE_HZ)
+    density = model_fit.read_noise(folder / "chain_noise.txt")
+    return gain, corner / 1e6, 1e9 * density / 10.0 ** (gain / 20.0)
+
+
+def measure():
+    folder = signoff_dir()
+    header, netlist = environment()
+    temp_c = setting("SIGNOFF_TEMP", float)
+    vdd = setting("SIGNOFF_VDD", float)
+
+    # blocks alone
+    fits = {}
+    for name, lines in BLOCKS.items():
+        spice(folder / name, "block.sp", header, netlist, lines)
+        try:
+            fits[name] = fit_block(folder / name, name, temp_c, vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    stages = [fits[name][0] for name in ("stage1", "stage2", "stage3")]
+    pins = model_fit.input_pins(fits["stage1"][1][-1], fits["stage1"][2])
+    card = model_fit.card(MODEL_NAME, pins, stages, fits["output"][0])
+    (folder / "model_card.spice").write_text(card)
+
+    # channel on transistors and on the model, code 15
+    spice(folder / "transistors", "chain.sp", header, netlist, channel_lines())
+    spice(folder / "model", "chain.sp", header, netlist, model_lines(card))
+    spice(folder / "sweep", "sweep.sp", header, netlist, model_lines(card))
+    transistors = chain_figures(folder / "transistors")
+    model = chain_figures(folder / "model")
+
+    return [
+        ("gain_top_error_db", abs(model[0] - transistors[0])),
+        ("gain_top_model_db", model[0]),
+        ("gain_top_transistors_db", transistors[0]),
+        ("bw_top_model_mhz", model[1]),
+        ("bw_top_transistors_mhz", transistors[1]),
+        ("noise_top_model_nv", model[2]),
+        ("noise_top_transistors_nv", transistors[2]),
+    ]
+
+
+if __name__ == "__main__":
+    run(measure)

@@ -1,0 +1,213 @@
+# ------------------------------------------------------------------------------
+# measure/model_fit.py    model parameters from block simulations
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from measure.core import HALF_POWER_DB, MeasureError, read_wrdata, upper_corner_hz
+
+BOLTZMANN   = 1.380649e-23
+KELVIN      = 273.15
+SETTINGS    = 6
+REFERENCE_HZ = 10e6
+DC_BLOCK_F   = 50e-12       # cbp and cbn of block.sp, which carry the input current
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def read_complex(path, names):
+    """Complex vectors at the middle frequency of a three-point sweep."""
+    header, data = read_wrdata(path)
+    if header[0] != "frequency" or data.shape[0] != 3:
+        raise MeasureError(f"{path}: expected a three-point frequency sweep")
+    values = {}
+    for name in names:
+        columns = [index for index, found in enumerate(header) if found == name]
+        if len(columns) != 2 or columns[1] != columns[0] + 1:
+            raise MeasureError(f"{path}: no complex vector '{name}'")
+        values[name] = complex(data[1, columns[0]], data[1, columns[1]])
+    return values
+
+
+def read_real(path, names, row=-1):
+    header, data = read_wrdata(path)
+    values = {}
+    for name in names:
+        columns = [index for index, found in enumerate(header) if found == name]
+        if len(columns) != 1:
+            raise MeasureError(f"{path}: no real vector '{name}'")
+        values[name] = float(data[row, columns[0]])
+    return values
+
+
+def read_noise(path):
+    """Output noise density at the middle frequency, V/rtHz."""
+    return read_real(path, ["onoise_spectrum"], row=1)["onoise_spectrum"]
+
+
+# ------------------------------------------------------------------------------
+# Degenerated pair
+# ------------------------------------------------------------------------------
+
+def degenerated(gm, conductance):
+    """Transconductance of a pair whose sources are joined by 1/conductance."""
+    return gm / (1.0 + gm / (2.0 * conductance))
+
+
+def array_conductance(point, load):
+    """Conductance between the sources, tails included, from the current in the load."""
+    current = -point["vout"] / (2.0 * load)
+    conductance = (current / point["vsrc"]).real
+    if not conductance > 0:
+        raise MeasureError(f"array conductance {conductance:.4g} S is not positive")
+    return conductance
+
+
+def fit_pair(conductances, gains):
+    """gm and load of the stage from its gain at each setting.
+
+    1/A = 1/(gm R) + 1/(2 G R) is a straight line in 1/G, so its intercept and
+    slope give R and gm, with the pair's output and body conductance folded in.
+    """
+    conductances = np.asarray(conductances, dtype=float)
+    inverse = 1.0 / np.abs(np.asarray(gains))
+    if conductances.size < 2 or np.unique(conductances).size != conductances.size:
+        raise MeasureError("the fit needs settings of different array conductance")
+    slope, intercept = np.polyfit(1.0 / conductances, inverse, 1)
+    if not (slope > 0 and intercept > 0):
+        raise MeasureError(f"gain against array conductance does not fit a degenerated pair "
+                           f"(slope {slope:.4g}, intercept {intercept:.4g})")
+    load = 1.0 / (2.0 * slope)
+    return 2.0 * slope / intercept, load
+
+
+def segments(conductances):
+    """Conductance of each segment from the cumulative values of settings 0 to 5."""
+    conductances = np.asarray(conductances, dtype=float)
+    steps = np.diff(conductances, prepend=0.0)
+    if np.any(steps < 0):
+        raise MeasureError(f"array conductance falls from one setting to the next: {conductances}")
+    return steps
+
+
+def excess_noise(density, gm, conductance, load, temp_c):
+    """Noise factor of the pair that makes the stage's equation meet its simulated density."""
+    kt4 = 4.0 * BOLTZMANN * (temp_c + KELVIN)
+    transconductance = degenerated(gm, conductance)
+    rest = kt4 * (1.0 / conductance + 2.0 / (transconductance ** 2 * load))
+    gamma = (density ** 2 - rest) * gm / (2.0 * kt4)
+    if gamma <= 0:
+        raise MeasureError(f"simulated density {density:.4g} V/rtHz lies below the array and load terms")
+    return gamma
+
+
+def pole_capacitance(freq, response, load):
+    """Load capacitance whose single pole gives the measured -3 dB frequency."""
+    corner = upper_corner_hz(freq, response, REFERENCE_HZ)
+    return 1.0 / (2.0 * math.pi * load * corner), corner
+
+
+def load_resistance(idle, vdd):
+    """The load resistor, from its drop and half the stage's supply current."""
+    if not (idle["idd"] > 0 and vdd > idle["vout"]):
+        raise MeasureError(f"stage idles at {idle['idd']:.4g} A with its output at {idle['vout']:.4g} V")
+    return (vdd - idle["vout"]) / (idle["idd"] / 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def gain_stage(settings, idle, vdd, sweep, noise_density, temp_c):
+    """Parameters of one gain stage.
+
+    settings: one dict a setting with complex vin, vsrc, vout and vnext.
+    """
+    if len(settings) != SETTINGS:
+        raise MeasureError(f"{len(settings)} settings given, {SETTINGS} expected")
+    resistor = load_resistance(idle, vdd)
+    gains = [point["vout"] / point["vin"] for point in settings]
+    conductances = [array_conductance(point, resistor) for point in settings]
+    gm, load = fit_pair(conductances, gains)
+    capacitance, corner = pole_capacitance(*sweep, load)
+    top = settings[-1]
+    return {
+        "gm": gm,
+        "rl": load,
+        "cl": capacitance,
+        "g": list(segments(conductances)),
+        "gamma": excess_noise(noise_density / abs(gains[-1]), gm, conductances[-1], load, temp_c),
+        "k": (top["vnext"] / top["vout"]).real,
+        "corner_hz": corner,
+        "load_resistor": resistor,
+    }
+
+
+def output_stage(point, open_impedance, load_ohm, noise_density, idle):
+    """Parameters of the output stage, loaded by load_ohm a side."""
+    back = 1.0 / (1.0 / open_impedance).real
+    loaded = 1.0 / (1.0 / back + 1.0 / load_ohm)
+    gain = abs(point["vout"] / point["vin"])
+    conductance = array_conductance(point, loaded)
+    transconductance = gain / loaded
+    if not transconductance < 2.0 * conductance:
+        raise MeasureError("output stage gain exceeds what its degeneration allows")
+    gm = transconductance / (1.0 - transconductance / (2.0 * conductance))
+
+    # The pole lies far above the band, so its capacitance is read off the pins
+    capacitance = (1.0 / open_impedance).imag / (2.0 * math.pi * REFERENCE_HZ)
+    if capacitance < 0:
+        raise MeasureError("output stage pins look inductive at 10 MHz")
+    if idle["idd"] <= 0:
+        raise MeasureError(f"output stage supply current {idle['idd']:.4g} A is not positive")
+    return {
+        "gmo": gm,
+        "go": conductance,
+        "ro": back,
+        "co": capacitance,
+        "itail": idle["idd"] / 2.0,
+        "vout_dc": idle["vout"],
+        "svo": (noise_density / gain) ** 2,
+    }
+
+
+def input_pins(point, idle):
+    """Resistance and capacitance of each stage-1 input pin, and its dc level."""
+    current = point["vblock"] * 2j * math.pi * REFERENCE_HZ * DC_BLOCK_F
+    admittance = 2.0 * current / point["vin"]
+    if admittance.real <= 0:
+        raise MeasureError("stage-1 input conductance is not positive")
+    return {
+        "vin_dc": idle["v(inp)"],
+        "rin": 1.0 / admittance.real,
+        "cin": max(admittance.imag, 0.0) / (2.0 * math.pi * REFERENCE_HZ),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Model card
+# ------------------------------------------------------------------------------
+
+def card(name, pins, stages, output):
+    """.model line for the Verilog-A module, one parameter a line."""
+    values = dict(pins)
+    for number, stage in enumerate(stages, start=1):
+        values[f"gm{number}"] = stage["gm"]
+        values[f"rl{number}"] = stage["rl"]
+        values[f"cl{number}"] = stage["cl"]
+        values[f"gamma{number}"] = stage["gamma"]
+        values[f"k{number}"] = stage["k"]
+        for segment, conductance in enumerate(stage["g"]):
+            values[f"g{number}_{segment}"] = conductance
+    for key in ("gmo", "go", "ro", "co", "itail", "vout_dc", "svo"):
+        values[key] = output[key]
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {key} is not finite")
+    lines = [f".model {name} pga_channel_model"]
+    lines += [f"+ {key:<8} = {value:.8g}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"

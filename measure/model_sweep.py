@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# measure/model_sweep.py    model over codes and corners, image rejection
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from measure.core import CODES, MeasureError, gain_db, read_ac, upper_corner_hz
+from measure.image import difference_sigma, pair_rejection_db, worst
+from measure.records import (heading, page_start, read_command, read_figures, significant,
+                             table, write_page)
+
+GENERATOR    = "measure/model_sweep.py"
+REFERENCE_HZ = 10e6
+BAND_EDGE_HZ = 450e6
+SPREADS      = (1, 3)
+FIGURES      = ("gain_top_error_db", "gain_top_model_db", "gain_top_transistors_db",
+                "bw_top_model_mhz", "bw_top_transistors_mhz",
+                "noise_top_model_nv", "noise_top_transistors_nv")
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def parse_pairs(text, kind):
+    """'tt=0.094,ff_cold=0.117' as a dict; every value a finite number."""
+    pairs = {}
+    for item in filter(None, (part.strip() for part in text.split(","))):
+        match = re.fullmatch(r"(\w+)=(\S+)", item)
+        if not match:
+            raise MeasureError(f"{kind}: '{item}' is not corner=value")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{kind}: '{match[2]}' is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{kind}: {match[1]} has {value}")
+        pairs[match[1]] = value
+    if not pairs:
+        raise MeasureError(f"{kind}: no values")
+    return pairs
+
+
+def model_responses(folder):
+    """Model response at each code, as a list of (freq, h)."""
+    return [read_ac(folder / "sweep" / f"model_code{code:02d}.txt", "h") for code in range(CODES)]
+
+
+def bench_figures(folder):
+    figures = read_figures(folder / "command.log", lambda name: name in FIGURES)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise MeasureError(f"{folder / 'command.log'}: {', '.join(missing)} not printed")
+    return figures
+
+
+def sample_bandwidths(folder, corner):
+    """Upper corner of each sample at each code, from the ac bench's mismatch run."""
+    runs = folder / "spec" / "ac"
+    found = sorted((int(match[1]), entry) for entry in runs.glob(f"{corner}_sample_*")
+                   if (match := re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", entry.name)))
+    if len(found) < 3:
+        raise MeasureError(f"{runs}: {len(found)} samples at {corner}, at least 3 needed")
+    if [index for index, _ in found] != list(range(1, len(found) + 1)):
+        raise MeasureError(f"{runs}: samples at {corner} are not numbered 1 to {len(found)}")
+    bandwidths = [[] for _ in range(CODES)]
+    for _, entry in found:
+        for code in range(CODES):
+            freq, h = read_ac(entry / f"ac_code{code:02d}.txt", "h")
+            bandwidths[code].append(upper_corner_hz(freq, h, REFERENCE_HZ))
+    return bandwidths, len(found)
+
+
+# ------------------------------------------------------------------------------
+# Image rejection
+# ------------------------------------------------------------------------------
+
+def rejection(responses, gain_sigma_db, bandwidth_sigma, spread, at_hz):
+    """Lowest image rejection over codes for a mismatch of spread sigmas."""
+    values = {}
+    for code, (freq, h) in enumerate(responses):
+        values[code] = pair_rejection_db(freq, h, at_hz, spread * gain_sigma_db,
+                                         spread * bandwidth_sigma[code])
+    return worst(values)
+
+
+# ------------------------------------------------------------------------------
+# Page
+# ------------------------------------------------------------------------------
+
+def page(corners, made_by, sweep_command, mismatch_commands, gain_sigma, gain_source,
+         bandwidth_sigma, bandwidth_source, samples):
+    lines = page_start(GENERATOR, made_by, "Behavioural Model over Codes and Corners")
+
+    lines += heading("1 Method", "=")
+    lines += [
+        "The model bench fits the Verilog-A model to block simulations of the three gain stages "
+        "and the output stage at each corner, then runs the model at every code. "
+        f"The runs were made by ``{sweep_command}``. "
+        "Gain is read at 10 MHz and bandwidth is the upper -3 dB frequency against it.",
+        "",
+        "Image rejection is estimated for two channels in quadrature whose gains differ by the gain "
+        "sigma of the 200-sample mismatch record and whose bandwidths differ by the sigma of the "
+        "bandwidth difference. The second channel's response is the model's own, scaled in gain and "
+        "in frequency, so every pole moves together. The table gives the lowest rejection over the "
+        "16 codes, for one and three sigma of both mismatches at once.",
+        "",
+    ]
+
+    lines += heading("2 Gain against code", "=")
+    lines += ["Table 1 gives the model's gain at 10 MHz at every code and corner.", ""]
+    header = ["Code"] + [f"{corner} (dB)" for corner in corners]
+    body = []
+    for code in range(CODES):
+        body.append([str(code)] + [significant(corners[corner]["gains"][code], 4)
+                                   for corner in corners])
+    body.append(["Bandwidth"] + [f"{significant(min(corners[corner]['bandwidths']) / 1e6, 4)} MHz"
+                                 for corner in corners])
+    lines += table("Table 1. Model gain at 10 MHz", header, body)
+
+    lines += heading("3 Model against transistors", "=")
+    lines += ["Table 2 compares the model with the transistor channel at code 15, "
+              "stage 1 extracted, as printed by the model bench.", ""]
+    header = ["Corner", "Gain error (dB)", "Gain model (dB)", "Gain transistors (dB)",
+              "BW model (MHz)", "BW transistors (MHz)", "Noise model (nV/rtHz)",
+              "Noise transistors (nV/rtHz)"]
+    body = []
+    for corner, data in corners.items():
+        figures = data["figures"]
+        body.append([corner] + [significant(figures[name], 4) for name in FIGURES])
+    lines += table("Table 2. Model and transistors at code 15", header, body)
+
+    lines += heading("4 Image rejection", "=")
+    lines += ["Table 3 gives the mismatch that each corner uses and the lowest image rejection "
+              f"over the codes at 10 MHz and at the band edge of {BAND_EDGE_HZ / 1e6:g} MHz.", ""]
+    header = ["Corner", "Gain sigma (dB)", "Gain sigma from", "BW sigma (%)", "BW sigma from"]
+    for spread in SPREADS:
+        header += [f"{spread} sigma, 10 MHz (dB)", f"{spread} sigma, {BAND_EDGE_HZ / 1e6:g} MHz (dB)"]
+    body = []
+    for corner, data in corners.items():
+        cells = [corner, significant(gain_sigma[corner], 3), gain_source[corner],
+                 significant(100 * max(bandwidth_sigma[corner]), 3), bandwidth_source[corner]]
+        for spread in SPREADS:
+            for at_hz in (REFERENCE_HZ, BAND_EDGE_HZ):
+                code, value = data["rejection"][(spread, at_hz)]
+                cells.append(f"{value:.1f} (code {code})")
+        body.append(cells)
+    lines += table("Table 3. Image rejection, lowest over codes", header, body)
+
+    lines += heading("5 Inputs", "=")
+    lines += [f"The bandwidth sigma is the sigma of one channel's upper corner over {samples} "
+              "mismatch samples of the ac bench, times the square root of 2 for the difference "
+              "of two channels, at each code. The samples were made by:", ""]
+    lines += [f"- ``{command}``" for command in mismatch_commands] + [""]
+    lines += ["The gain sigma is the one recorded at that corner in the 200-sample record "
+              "(Gain Mismatch over Seeded Samples, table 1). A corner that the record does not "
+              "hold takes the largest sigma that it does hold, and the table names it so. "
+              "The same rule holds for the bandwidth samples.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", required=True, type=Path, help="out folder of the model bench run")
+    parser.add_argument("--mismatch", required=True, type=Path, action="append",
+                        help="out folder of an ac mismatch run (one a corner)")
+    parser.add_argument("--corners", required=True)
+    parser.add_argument("--gain-sigma", required=True, help="corner=dB pairs from the 200-sample record")
+    parser.add_argument("--made-by", required=True)
+    parser.add_argument("--output", required=True, type=Path)
+    args = parser.parse_args(argv)
+
+    try:
+        names = [name for name in args.corners.split() if name]
+        recorded_gain = parse_pairs(args.gain_sigma, "gain sigma")
+        sweep_command = read_command(args.sweep / "command.txt")
+
+        # bandwidth samples, one folder a corner
+        recorded_bandwidth, mismatch_commands, samples = {}, [], set()
+        for folder in args.mismatch:
+            corner = folder.name
+            bandwidths, count = sample_bandwidths(folder, corner)
+            recorded_bandwidth[corner] = [difference_sigma(values) / (sum(values) / len(values))
+                                          for values in bandwidths]
+            mismatch_commands.append(read_command(folder / "command.txt"))
+            samples.add(count)
+
+        gain_sigma, gain_source, bandwidth_sigma, bandwidth_source = {}, {}, {}, {}
+        largest_gain = max(recorded_gain, key=recorded_gain.get)
+        largest_bandwidth = max(recorded_bandwidth, key=lambda name: max(recorded_bandwidth[name]))
+        for corner in names:
+            own = corner in recorded_gain
+            gain_sigma[corner] = recorded_gain[corner if own else largest_gain]
+            gain_source[corner] = corner if own else f"{largest_gain} (largest)"
+            own = corner in recorded_bandwidth
+            bandwidth_sigma[corner] = recorded_bandwidth[corner if own else largest_bandwidth]
+            bandwidth_source[corner] = corner if own else f"{largest_bandwidth} (largest)"
+
+        corners = {}
+        for corner in names:
+            folder = args.sweep / "spec" / "model" / corner
+            responses = model_responses(folder)
+            data = {
+                "gains": [gain_db(freq, h, REFERENCE_HZ) for freq, h in responses],
+                "bandwidths": [upper_corner_hz(freq, h, REFERENCE_HZ) for freq, h in responses],
+                "figures": bench_figures(folder),
+                "rejection": {},
+            }
+            for spread in SPREADS:
+                for at_hz in (REFERENCE_HZ, BAND_EDGE_HZ):
+                    data["rejection"][(spread, at_hz)] = rejection(
+                        responses, gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
+            corners[corner] = data
+
+        text = page(corners, args.made_by, sweep_command, mismatch_commands, gain_sigma,
+                    gain_source, bandwidth_sigma, bandwidth_source,
+                    " and ".join(str(count) for count in sorted(samples)))
+        write_page(args.output, text)
+    except MeasureError as error:
+        print(f"{GENERATOR}: {error}", file=sys.stderr)
+        return 1
+    print(f"{GENERATOR}: wrote {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

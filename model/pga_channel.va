@@ -1,0 +1,149 @@
+// ------------------------------------------------------------------------------
+// pga_channel.va    behavioural model of one PGA channel
+// ------------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Differential signals are carried as one voltage on an internal node. Every
+// resistor and capacitor written below is noiseless, so the only noise is the
+// white input-referred density of each stage.
+module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss);
+  inout inp, inn, outp, outn;
+  input code0, code1, code2, code3, vdd, vss;
+  electrical inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss;
+  electrical x1, x2, x3, n1, n2, n3, no;
+
+  // stage-1 input pins
+  parameter real vin_dc = 0.6    from (0:inf);
+  parameter real rin    = 70e3   from (0:inf);
+  parameter real cin    = 100e-15 from [0:inf);
+
+  // gain stage 1: pair gm, load, load capacitance, array segments, noise factor
+  parameter real gm1  = 20e-3  from (0:inf);
+  parameter real rl1  = 290    from (0:inf);
+  parameter real cl1  = 0.3e-12 from (0:inf);
+  parameter real g1_0 = 2e-3   from (0:inf);
+  parameter real g1_1 = 1e-3   from [0:inf);
+  parameter real g1_2 = 2e-3   from [0:inf);
+  parameter real g1_3 = 3e-3   from [0:inf);
+  parameter real g1_4 = 6e-3   from [0:inf);
+  parameter real g1_5 = 20e-3  from [0:inf);
+  parameter real gamma1 = 1    from [0:inf);
+
+  // gain stage 2
+  parameter real gm2  = 20e-3  from (0:inf);
+  parameter real rl2  = 290    from (0:inf);
+  parameter real cl2  = 0.3e-12 from (0:inf);
+  parameter real g2_0 = 2e-3   from (0:inf);
+  parameter real g2_1 = 1e-3   from [0:inf);
+  parameter real g2_2 = 2e-3   from [0:inf);
+  parameter real g2_3 = 3e-3   from [0:inf);
+  parameter real g2_4 = 6e-3   from [0:inf);
+  parameter real g2_5 = 20e-3  from [0:inf);
+  parameter real gamma2 = 1    from [0:inf);
+
+  // gain stage 3
+  parameter real gm3  = 20e-3  from (0:inf);
+  parameter real rl3  = 290    from (0:inf);
+  parameter real cl3  = 0.3e-12 from (0:inf);
+  parameter real g3_0 = 2e-3   from (0:inf);
+  parameter real g3_1 = 1e-3   from [0:inf);
+  parameter real g3_2 = 2e-3   from [0:inf);
+  parameter real g3_3 = 3e-3   from [0:inf);
+  parameter real g3_4 = 6e-3   from [0:inf);
+  parameter real g3_5 = 20e-3  from [0:inf);
+  parameter real gamma3 = 1    from [0:inf);
+
+  // interstage couplings, transfer at 10 MHz
+  parameter real k1 = 1        from (0:inf);
+  parameter real k2 = 1        from (0:inf);
+  parameter real k3 = 1        from (0:inf);
+
+  // output stage: pair gm, degeneration, back-termination, tail, noise
+  parameter real gmo    = 100e-3 from (0:inf);
+  parameter real go     = 0.1    from (0:inf);
+  parameter real ro     = 50     from (0:inf);
+  parameter real co     = 1e-12  from [0:inf);
+  parameter real itail  = 8e-3   from (0:inf);
+  parameter real vout_dc = 0.8;
+  parameter real svo    = 1e-18  from [0:inf);
+
+  real half, b0, b1, b2, b3, code;
+  real s1, s2, s3;
+  real ga1, ga2, ga3, gdeg1, gdeg2, gdeg3, gdego;
+  real sv1, sv2, sv3, kt4, isig;
+
+  // Array conductance at a setting: segments 0 to s in parallel
+  analog function real array_g;
+    input s, g0, ga, gb, gc, gd, ge;
+    real s, g0, ga, gb, gc, gd, ge;
+    begin
+      array_g = g0 + (s >= 1 ? ga : 0) + (s >= 2 ? gb : 0) + (s >= 3 ? gc : 0)
+                   + (s >= 4 ? gd : 0) + (s >= 5 ? ge : 0);
+    end
+  endfunction
+
+  // Degenerated pair: gm / (1 + gm R / 2) with R = 1 / G between the sources
+  analog function real degenerated;
+    input gm, g;
+    real gm, g;
+    begin
+      degenerated = gm / (1 + gm / (2 * g));
+    end
+  endfunction
+
+  analog begin
+    // code pins against half the supply
+    half = V(vdd, vss) / 2;
+    b0 = V(code0, vss) > half ? 1 : 0;
+    b1 = V(code1, vss) > half ? 1 : 0;
+    b2 = V(code2, vss) > half ? 1 : 0;
+    b3 = V(code3, vss) > half ? 1 : 0;
+    code = b0 + 2 * b1 + 4 * b2 + 8 * b3;
+
+    // thermometer split over the stages
+    s1 = min(code, 5);
+    s2 = min(max(code - 5, 0), 5);
+    s3 = max(code - 10, 0);
+
+    // transconductance of each stage at its setting
+    ga1 = array_g(s1, g1_0, g1_1, g1_2, g1_3, g1_4, g1_5);
+    ga2 = array_g(s2, g2_0, g2_1, g2_2, g2_3, g2_4, g2_5);
+    ga3 = array_g(s3, g3_0, g3_1, g3_2, g3_3, g3_4, g3_5);
+    gdeg1 = degenerated(gm1, ga1);
+    gdeg2 = degenerated(gm2, ga2);
+    gdeg3 = degenerated(gm3, ga3);
+    gdego = degenerated(gmo, go);
+
+    // input-referred densities: pair, array, loads
+    kt4 = 4 * `P_K * $temperature;
+    sv1 = kt4 * (2 * gamma1 / gm1 + 1 / ga1 + 2 / (gdeg1 * gdeg1 * rl1));
+    sv2 = kt4 * (2 * gamma2 / gm2 + 1 / ga2 + 2 / (gdeg2 * gdeg2 * rl2));
+    sv3 = kt4 * (2 * gamma3 / gm3 + 1 / ga3 + 2 / (gdeg3 * gdeg3 * rl3));
+
+    // noise nodes, 1 ohm each
+    I(n1) <+ V(n1);
+    I(n1) <+ white_noise(sv1, "stage1");
+    I(n2) <+ V(n2);
+    I(n2) <+ white_noise(sv2, "stage2");
+    I(n3) <+ V(n3);
+    I(n3) <+ white_noise(sv3, "stage3");
+    I(no) <+ V(no);
+    I(no) <+ white_noise(svo, "output");
+
+    // stage-1 input pins
+    I(inp, vss) <+ (V(inp, vss) - vin_dc) / rin + cin * ddt(V(inp, vss));
+    I(inn, vss) <+ (V(inn, vss) - vin_dc) / rin + cin * ddt(V(inn, vss));
+
+    // gain stages, inverting, one load pole each
+    I(x1) <+ gdeg1 * (V(inp, inn) + V(n1)) + V(x1) / rl1 + cl1 * ddt(V(x1));
+    I(x2) <+ gdeg2 * (k1 * V(x1) + V(n2)) + V(x2) / rl2 + cl2 * ddt(V(x2));
+    I(x3) <+ gdeg3 * (k2 * V(x2) + V(n3)) + V(x3) / rl3 + cl3 * ddt(V(x3));
+
+    // output stage: split tails limit each side's signal current to the tail
+    isig = itail * tanh(gdego * (k3 * V(x3) + V(no)) / (2 * itail));
+    I(outp, vss) <+ (V(outp, vss) - vout_dc) / ro + co * ddt(V(outp, vss)) + isig;
+    I(outn, vss) <+ (V(outn, vss) - vout_dc) / ro + co * ddt(V(outn, vss)) - isig;
+  end
+endmodule

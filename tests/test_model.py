@@ -1,0 +1,217 @@
+# ------------------------------------------------------------------------------
+# tests/test_model.py    model fit, image rejection and sweep inputs
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+from postrun import ROOT
+
+from measure import image, model_bench, model_fit, model_sweep
+from measure.core import MeasureError
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# ------------------------------------------------------------------------------
+# A stage with known parts
+# ------------------------------------------------------------------------------
+
+GM       = 20e-3
+LOAD     = 245.0
+RESISTOR = 290.0
+CUMULATIVE = [3e-3, 4.2e-3, 6e-3, 9.3e-3, 16e-3, 38e-3]
+
+
+def stage_points(gm=GM, load=LOAD, resistor=RESISTOR, conductances=CUMULATIVE):
+    """vin, vsrc and vout of an ideal degenerated pair at each setting."""
+    points = []
+    for conductance in conductances:
+        gain = -model_fit.degenerated(gm, conductance) * load
+        current = -gain / (2 * resistor)
+        points.append({"vin": 1.0 + 0j, "vsrc": complex(current / conductance),
+                       "vout": complex(gain), "vnext": complex(0.9 * gain)})
+    return points
+
+
+def test_fit_recovers_gm_load_and_segments():
+    gm, load = model_fit.fit_pair(CUMULATIVE, [point["vout"] for point in stage_points()])
+    assert gm == pytest.approx(GM, rel=1e-9)
+    assert load == pytest.approx(LOAD, rel=1e-9)
+    assert model_fit.segments(CUMULATIVE) == pytest.approx([3e-3, 1.2e-3, 1.8e-3, 3.3e-3, 6.7e-3, 22e-3])
+
+
+def test_array_conductance_uses_the_load_resistor():
+    for conductance, point in zip(CUMULATIVE, stage_points()):
+        assert model_fit.array_conductance(point, RESISTOR) == pytest.approx(conductance)
+
+
+def test_fit_rejects_equal_settings_and_a_rising_line():
+    with pytest.raises(MeasureError):
+        model_fit.fit_pair([5e-3, 5e-3], [2.0, 2.0])
+    with pytest.raises(MeasureError):
+        model_fit.fit_pair([3e-3, 6e-3], [3.0, 2.0])
+
+
+def test_segments_must_not_fall():
+    with pytest.raises(MeasureError):
+        model_fit.segments([3e-3, 2e-3, 4e-3])
+
+
+def test_gain_stage_end_to_end():
+    freq = np.logspace(6, 10, 161)
+    corner = 1.2e9
+    sweep = (freq, 3.6 / (1 + 1j * freq / corner))
+    idle = {"idd": 3.5e-3, "vout": 1.2 - RESISTOR * 1.75e-3}
+    density = 1e-8
+    stage = model_fit.gain_stage(stage_points(), idle, 1.2, sweep, density, 27.0)
+    assert stage["gm"] == pytest.approx(GM, rel=1e-6)
+    assert stage["rl"] == pytest.approx(LOAD, rel=1e-6)
+    assert stage["load_resistor"] == pytest.approx(RESISTOR)
+    assert stage["k"] == pytest.approx(0.9)
+    assert stage["corner_hz"] == pytest.approx(corner, rel=2e-3)
+    assert stage["cl"] == pytest.approx(1 / (2 * math.pi * LOAD * corner), rel=2e-3)
+
+
+def test_excess_noise_known_answer():
+    # gamma 1: pair 2 kT4 / gm, array kT4 / G, loads 2 kT4 / (Gm^2 R)
+    temp_c, gm, conductance, load = 27.0, 20e-3, 38e-3, 245.0
+    kt4 = 4 * model_fit.BOLTZMANN * (temp_c + model_fit.KELVIN)
+    gdeg = model_fit.degenerated(gm, conductance)
+    density = math.sqrt(kt4 * (2 / gm + 1 / conductance + 2 / (gdeg ** 2 * load)))
+    assert model_fit.excess_noise(density, gm, conductance, load, temp_c) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        model_fit.excess_noise(1e-12, gm, conductance, load, temp_c)
+
+
+def test_output_stage_reproduces_its_gain():
+    gm, conductance, back, load_ohm = 74e-3, 0.095, 42.5, 50.0
+    loaded = 1 / (1 / back + 1 / load_ohm)
+    gain = -model_fit.degenerated(gm, conductance) * loaded
+    current = -gain / (2 * loaded)
+    point = {"vin": 1.0 + 0j, "vsrc": complex(current / conductance), "vout": complex(gain),
+             "vnext": complex(gain)}
+    open_impedance = 1 / (1 / back + 2j * math.pi * 10e6 * 0.8e-12)
+    stage = model_fit.output_stage(point, open_impedance, load_ohm, 1e-9,
+                                   {"idd": 16e-3, "vout": 0.79})
+    assert stage["gmo"] == pytest.approx(gm)
+    assert stage["go"] == pytest.approx(conductance)
+    assert stage["ro"] == pytest.approx(back)
+    assert stage["co"] == pytest.approx(0.8e-12)
+    assert stage["itail"] == pytest.approx(8e-3)
+
+
+def test_load_resistance_needs_current_and_drop():
+    assert model_fit.load_resistance({"idd": 3.5e-3, "vout": 0.6925}, 1.2) == pytest.approx(290.0)
+    for idle in ({"idd": -3.5e-3, "vout": 0.7}, {"idd": 3.5e-3, "vout": 1.3}):
+        with pytest.raises(MeasureError):
+            model_fit.load_resistance(idle, 1.2)
+
+
+def test_card_lists_every_parameter_once():
+    stage = {"gm": GM, "rl": LOAD, "cl": 0.4e-12, "gamma": 1.2, "k": 0.94,
+             "g": list(model_fit.segments(CUMULATIVE))}
+    output = {"gmo": 74e-3, "go": 0.095, "ro": 42.5, "co": 0.8e-12, "itail": 8e-3,
+              "vout_dc": 0.79, "svo": 1.7e-18}
+    text = model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
+                          [stage, stage, stage], output)
+    names = [line.split()[1] for line in text.splitlines()[1:]]
+    assert len(names) == len(set(names)) == 3 + 3 * 11 + 7
+    stage["gm"] = math.nan
+    with pytest.raises(MeasureError):
+        model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
+                       [stage, stage, stage], output)
+
+
+# ------------------------------------------------------------------------------
+# Readers
+# ------------------------------------------------------------------------------
+
+def test_garbled_or_short_sweeps_fail():
+    with pytest.raises(MeasureError):
+        model_fit.read_complex(CASES / "setting_garbled.txt", ["vin", "vsrc"])
+    with pytest.raises(MeasureError):
+        model_fit.read_complex(CASES / "setting_one_point.txt", ["vin"])
+    with pytest.raises(MeasureError):
+        model_fit.read_complex(CASES / "no_such_file.txt", ["vin"])
+
+
+def test_a_missing_model_figure_fails(tmp_path):
+    (tmp_path / "command.log").write_text((CASES / "command_missing_noise.log").read_text())
+    with pytest.raises(MeasureError, match="noise_top_transistors_nv"):
+        model_sweep.bench_figures(tmp_path)
+
+
+def test_channel_lines_leave_the_cells_to_the_netlist():
+    lines = model_bench.channel_lines()
+    assert ".include" not in lines.lower()
+    assert ".subckt pga_channel" in lines
+    assert lines.rstrip().endswith("pga_channel")
+
+
+# ------------------------------------------------------------------------------
+# Image rejection
+# ------------------------------------------------------------------------------
+
+def test_one_percent_gain_error_gives_46_db():
+    assert image.image_rejection_db(1.01, 0.0) == pytest.approx(46.06, abs=0.01)
+    assert image.image_rejection_db(0.99, 0.0) == pytest.approx(46.0, abs=0.1)
+
+
+def test_one_degree_phase_error_gives_41_db():
+    assert image.image_rejection_db(1.0, math.radians(1.0)) == pytest.approx(41.2, abs=0.05)
+
+
+def test_matched_branches_have_no_finite_rejection():
+    with pytest.raises(MeasureError):
+        image.image_rejection_db(1.0, 0.0)
+
+
+def test_bandwidth_error_on_a_single_pole():
+    freq = np.logspace(5, 10, 401)
+    corner = 600e6
+    h = 10.0 / (1 + 1j * freq / corner)
+    for at_hz in (10e6, 450e6):
+        ratio = (1 + 1j * at_hz / corner) / (1 + 1j * at_hz / (corner * 1.02))
+        expected = image.image_rejection_db(abs(ratio), math.atan2(ratio.imag, ratio.real))
+        assert image.pair_rejection_db(freq, h, at_hz, 0.0, 0.02) == pytest.approx(expected, abs=0.05)
+
+
+def test_gain_error_alone_is_flat_in_frequency():
+    freq = np.logspace(5, 10, 401)
+    h = 10.0 / (1 + 1j * freq / 600e6)
+    low = image.pair_rejection_db(freq, h, 10e6, 20 * math.log10(1.01), 0.0)
+    edge = image.pair_rejection_db(freq, h, 450e6, 20 * math.log10(1.01), 0.0)
+    assert low == pytest.approx(46.06, abs=0.01)
+    assert edge == pytest.approx(46.06, abs=0.01)
+
+
+def test_worst_picks_the_lowest_in_either_order():
+    assert image.worst({0: 40.0, 15: 35.0}) == (15, 35.0)
+    assert image.worst({15: 35.0, 0: 40.0}) == (15, 35.0)
+    assert image.worst({0: 35.0, 15: 40.0}) == (0, 35.0)
+    with pytest.raises(MeasureError):
+        image.worst({})
+
+
+def test_difference_sigma_is_root_two_of_one_channel():
+    samples = [1.0, 2.0, 3.0, 4.0]
+    assert image.difference_sigma(samples) == pytest.approx(math.sqrt(2) * np.std(samples, ddof=1))
+    with pytest.raises(MeasureError):
+        image.difference_sigma([1.0, 2.0])
+    with pytest.raises(MeasureError):
+        image.difference_sigma([1.0, math.nan, 2.0])
+
+
+def test_response_outside_the_data_fails():
+    freq = np.logspace(5, 9, 50)
+    with pytest.raises(MeasureError):
+        image.response_at(freq, np.ones(50, dtype=complex), 2e9)
+
+
+def test_gain_sigma_pairs_must_parse():
+    assert model_sweep.parse_pairs("tt=0.094,ff_cold=0.117", "gain") == {"tt": 0.094, "ff_cold": 0.117}
+    for text in ("", "tt", "tt=x", "tt=-1", "tt=nan"):
+        with pytest.raises(MeasureError):
+            model_sweep.parse_pairs(text, "gain")
