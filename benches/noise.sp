@@ -35,6 +35,8 @@ rlp    loadp 0   50
 rln    loadn 0   50
 
 .control
+set num_threads=1
+
 * gain from the stage-1 input at 10 MHz
 ac lin 1 10meg 10meg
 let gain = mag((v(loadp) - v(loadn)) / (v(inp) - v(inn)))
@@ -51,6 +53,19 @@ print all > noise_terms.txt
 setplot noise1
 let vn_in_nv = 1e9 * onoise_spectrum[1] / ac1.gain
 print vn_in_nv
+
+* input-referred spectrum from 100 kHz to 1 GHz
+* The output density is divided by the gain from the stage-1 input, so the
+* curve reads vn_in_nv at 10 MHz. Both sweeps end on a decade because ac
+* stretches its steps to reach any other end point and noise does not.
+ac dec 20 100k 1g
+let gain_sweep = mag((v(loadp) - v(loadn)) / (v(inp) - v(inn)))
+noise v(loadp, loadn) vsp dec 20 100k 1g
+setplot noise3
+let vn_nv = 1e9 * onoise_spectrum / ac2.gain_sweep
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt vn_nv
 .endc
 
 .end
