@@ -15,6 +15,7 @@ include devices.mk
 include mismatch.mk
 include crossings.mk
 include layout/layout.mk
+include plots/plots.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table

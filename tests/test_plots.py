@@ -1,0 +1,404 @@
+# ------------------------------------------------------------------------------
+# tests/test_plots.py    run readers and datasheet tables
+# ------------------------------------------------------------------------------
+
+import math
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from postrun import ROOT
+
+from measure.core import CODES, MeasureError
+from plots.runs import (by_row, characteristics, figure_data, gain_table, read_hd3_sweep,
+                        read_response, read_responses, read_run_values, read_samples,
+                        read_spectra, read_spectrum, run_label, spread, worst_corner)
+from plots.tables import page
+
+CASES  = ROOT / "tests" / "cases" / "plots"
+CONFIG = "signoff/pga.toml"
+LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold")
+GRID   = np.logspace(5.05, 9.75, 48)    # 10 MHz falls between two points
+
+
+# ------------------------------------------------------------------------------
+# Known responses written as ngspice wrdata files
+# ------------------------------------------------------------------------------
+
+def write_ac(path, freq, h):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [" frequency         h                 h                "]
+    lines += [f" {f:.10e} {value.real:.10e} {value.imag:.10e} " for f, value in zip(freq, h)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def band_pass(freq, gain_db, high_hz, low_hz=100e3):
+    s = 1j * freq
+    return 10 ** (gain_db / 20) / (1 + s / high_hz) * (s / low_hz) / (1 + s / low_hz)
+
+
+def exact_gain_db(gain_db, high_hz, at_hz=10e6):
+    return 20 * math.log10(abs(band_pass(np.array([at_hz]), gain_db, high_hz)[0]))
+
+
+def write_corner(run, corner, base_db, high_hz):
+    for code in range(CODES):
+        write_ac(run / "spec" / "ac" / corner / f"ac_code{code:02d}.txt",
+                 GRID, band_pass(GRID, base_db + 2 * code, high_hz))
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "run", folder)
+    for corner, base, high in [("tt", 3, 600e6), ("ss_hot", 2, 520e6),
+                               ("ss_cold", 5, 480e6), ("ff_cold", 4, 640e6)]:
+        write_corner(folder, corner, base, high)
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# Gain at 10 MHz
+# ------------------------------------------------------------------------------
+
+def test_gain_interpolates_in_log_frequency(tmp_path):
+    # 10 dB a decade is a straight line in log frequency, so the answer is exact.
+    # The step down at 100 MHz gives the response an upper corner.
+    path = tmp_path / "ac_code00.txt"
+    write_ac(path, GRID, np.where(GRID < 1e8, np.sqrt(GRID / 1e6), 1e-3) + 0j)
+    assert read_response(path).gain_db == pytest.approx(10.0, abs=1e-9)
+
+    # Interpolating in linear frequency would miss by more than 0.01 dB here
+    below, above = GRID[GRID < 10e6][-1], GRID[GRID > 10e6][0]
+    linear = np.interp(10e6, [below, above], 10 * np.log10(np.array([below, above]) / 1e6))
+    assert abs(linear - 10.0) > 0.01
+
+
+def test_gain_of_band_pass(tmp_path):
+    path = tmp_path / "ac_code00.txt"
+    write_ac(path, GRID, band_pass(GRID, 20.0, 500e6))
+    response = read_response(path)
+    assert response.gain_db == pytest.approx(exact_gain_db(20.0, 500e6), abs=2e-3)
+    assert response.bandwidth_hz == pytest.approx(500e6, rel=0.02)
+
+
+def test_responses_of_every_corner(run):
+    responses = read_responses(run, LOCKED)
+    assert list(responses) == list(LOCKED)
+    assert responses["ss_cold"][15].gain_db == pytest.approx(exact_gain_db(35, 480e6), abs=2e-3)
+
+
+@pytest.mark.parametrize("text", ["", " frequency h h\n 1e5 1 0\n 1e6 x 0\n 1e7 1 0\n",
+                                  " frequency h h\n 1e5 1 0\n 1e6 1\n"])
+def test_garbled_ac_file_fails(run, text):
+    path = run / "spec" / "ac" / "ss_hot" / "ac_code07.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match="ac_code07.txt"):
+        read_responses(run, LOCKED)
+
+
+def test_missing_ac_file_fails(run):
+    (run / "spec" / "ac" / "tt" / "ac_code03.txt").unlink()
+    with pytest.raises(MeasureError, match=r"tt/ac_code03.txt: cannot read"):
+        read_responses(run, LOCKED)
+
+
+# ------------------------------------------------------------------------------
+# Worst corner and the gain code table
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pairs", [[("tt", 565e6), ("ss_cold", 500e6), ("ff_cold", 587e6)],
+                                   [("ff_cold", 587e6), ("ss_cold", 500e6), ("tt", 565e6)],
+                                   [("ss_cold", 500e6), ("tt", 565e6), ("ff_cold", 587e6)]])
+def test_worst_corner_is_the_lowest(pairs):
+    assert worst_corner(dict(pairs)) == "ss_cold"
+
+
+@pytest.mark.parametrize("slow, fast", [("ss_cold", "tt"), ("tt", "ss_cold")])
+def test_worst_corner_from_data_in_both_orders(tmp_path, slow, fast):
+    write_corner(tmp_path, slow, 3, 450e6)
+    write_corner(tmp_path, fast, 3, 600e6)
+    responses = read_responses(tmp_path, LOCKED)
+    smallest = {corner: min(code.bandwidth_hz for code in codes)
+                for corner, codes in responses.items()}
+    assert worst_corner(smallest) == slow
+
+
+def test_worst_corner_rejects_nan():
+    with pytest.raises(MeasureError):
+        worst_corner({"tt": math.nan, "ss_cold": 500e6})
+
+
+def test_gain_table_least_most_and_steps():
+    gains = {"ff_cold": [4 + 2 * code for code in range(CODES)],
+             "tt":      [3 + 2.1 * code for code in range(CODES)],
+             "ss_cold": [1 + 2 * code for code in range(CODES)]}
+    rows = gain_table(gains)
+    code, typical, least, most, step = rows[2]
+    assert (code, typical, least, most) == (2, pytest.approx(7.2), 5, 8)
+    assert step == pytest.approx(2.1)
+    assert rows[-1][4] is None
+
+
+def test_gain_table_needs_every_code():
+    with pytest.raises(MeasureError):
+        gain_table({"tt": [1.0] * (CODES - 1)})
+
+
+# ------------------------------------------------------------------------------
+# Minimum, typical and maximum
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [LOCKED, tuple(reversed(LOCKED)),
+                                   ("ss_cold", "tt", "ff_cold", "ss_hot")])
+def test_spread_in_any_order(order):
+    known = {"tt": 2.0, "ss_hot": 1.0, "ss_cold": 3.5, "ff_cold": 2.5, "ff_hot_bcs": 0.1}
+    values = {corner: known[corner] for corner in order + ("ff_hot_bcs",)}
+    assert spread(values, LOCKED) == (1.0, 2.0, 3.5)
+
+
+def test_spread_at_typical_alone():
+    assert spread({"tt": 37.5}, LOCKED) == (None, 37.5, None)
+
+
+def test_spread_rejects_partial_corners():
+    with pytest.raises(MeasureError, match="neither"):
+        spread({"tt": 1.0, "ss_hot": 2.0}, LOCKED)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_characteristics_in_both_orders(run, reverse):
+    values = {("gain_top", corner): (value, "dB") for corner, value in
+              [("tt", 33.0), ("ss_hot", 32.0), ("ss_cold", 37.0), ("ff_cold", 34.0)]}
+    if reverse:
+        values = dict(reversed(list(values.items())))
+    lines, extracted = characteristics(run, values, CONFIG, LOCKED)
+    line, = lines
+    assert (line.minimum, line.typical, line.maximum, line.unit) == (32.0, 33.0, 37.0, "dB")
+    assert line.kind == "extracted" and extracted == {"pga_stage1": "Magic"}
+
+
+def test_characteristics_of_the_case_run(run):
+    lines, _ = characteristics(run, read_run_values(run), CONFIG, LOCKED)
+    found = {line.row: line for line in lines}
+
+    # Stretch rows and the tt-only twin of a row share its figure and are left out
+    assert list(found) == ["gain_top", "noise", "gain_mismatch", "power", "function",
+                           "model_agreement", "logic_bench", "logic_slack_slow"]
+    assert found["gain_top"].maximum == 37.2869
+    assert found["gain_mismatch"].minimum == 0.0516
+    assert (found["power"].minimum, found["power"].maximum) == (None, None)
+
+    # values.csv says schematic everywhere, so the kind comes from the bench and its runs
+    kinds = {name: line.kind for name, line in found.items()}
+    assert kinds["gain_top"] == kinds["noise"] == kinds["power"] == "extracted"
+    assert kinds["model_agreement"] == "model"
+    assert kinds["logic_bench"] == "gate level"
+    assert kinds["logic_slack_slow"] == "flow"
+
+
+def test_schematic_runs_are_called_schematic(run):
+    for cells in (run / "spec" / "ac").glob("*/cells.spice"):
+        cells.write_text("* The cells of bench ac\n* pga_stage1\n")
+    values = {("gain_top", corner): (1.0, "dB") for corner in LOCKED}
+    lines, extracted = characteristics(run, values, CONFIG, LOCKED)
+    assert lines[0].kind == "schematic" and extracted == {}
+
+
+def test_missing_cells_listing_fails(run):
+    (run / "spec" / "ac" / "ss_hot" / "cells.spice").unlink()
+    values = {("gain_top", corner): (1.0, "dB") for corner in LOCKED}
+    with pytest.raises(MeasureError, match="cells.spice: cannot read"):
+        characteristics(run, values, CONFIG, LOCKED)
+
+
+def test_unknown_row_fails(run):
+    with pytest.raises(MeasureError, match="not in"):
+        characteristics(run, {("no_such_row", "tt"): (1.0, "dB")}, CONFIG, LOCKED)
+
+
+def test_row_in_two_units_fails():
+    with pytest.raises(MeasureError, match="'dB' and 'mV'"):
+        by_row({("gain_top", "tt"): (1.0, "dB"), ("gain_top", "ss_hot"): (1.0, "mV")}, LOCKED)
+
+
+def test_garbled_values_csv_fails(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("33.1632", "33.16x"))
+    with pytest.raises(MeasureError, match="values.csv:2: value"):
+        page(run, "label", "make plots", CONFIG)
+
+
+# ------------------------------------------------------------------------------
+# Noise spectrum
+# ------------------------------------------------------------------------------
+
+def test_spectrum_reads_the_printed_figure(run):
+    freq, density = read_spectrum(run / "spec" / "noise" / "tt")
+    assert freq[0] == 1e5 and freq[-1] == 1e9
+    assert density[2] == pytest.approx(1.9800635525)
+
+
+def test_missing_spectrum_fails(run):
+    (run / "spec" / "noise" / "tt" / "noise_spectrum.txt").unlink()
+    with pytest.raises(MeasureError, match="noise_spectrum.txt: cannot read"):
+        read_spectra(run, LOCKED)
+
+
+def test_spectrum_against_another_figure_fails(run):
+    log = run / "spec" / "noise" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("1.9800635525e+00", "2.5e+00"))
+    with pytest.raises(MeasureError, match="prints vn_in_nv = 2.5"):
+        read_spectra(run, LOCKED)
+
+
+def test_spectrum_of_wrong_columns_fails(run):
+    path = run / "spec" / "noise" / "tt" / "noise_spectrum.txt"
+    path.write_text(path.read_text().replace("vn_nv", "onoise"))
+    with pytest.raises(MeasureError, match="columns"):
+        read_spectra(run, LOCKED)
+
+
+def test_spectra_need_the_typical_corner(run):
+    shutil.move(run / "spec" / "noise" / "tt", run / "spec" / "noise" / "ss_hot")
+    with pytest.raises(MeasureError, match="no tt run"):
+        read_spectra(run, LOCKED)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+
+def test_samples_in_order(run):
+    samples = read_samples(run, ["tt", "ff_cold"])
+    assert samples["tt"] == pytest.approx([0.090657367099, 0.057002023474, -0.01273618807])
+    assert len(samples["ff_cold"]) == 3
+
+
+def test_samples_of_a_missing_corner_fail(run):
+    with pytest.raises(MeasureError, match="no samples at ss_hot"):
+        read_samples(run, ["tt", "ss_hot"])
+
+
+def test_gap_in_samples_fails(run):
+    shutil.rmtree(run / "spec" / "mismatch" / "tt_sample_2")
+    with pytest.raises(MeasureError, match="not numbered"):
+        read_samples(run, ["tt"])
+
+
+@pytest.mark.parametrize("text, message", [("gain_diff_db = abc\n", "garbled"),
+                                           ("vn_in_nv = 1.0\n", "no gain_diff_db"),
+                                           ("gain_diff_db = 0.1\ngain_diff_db = 0.2\n", "twice")])
+def test_bad_sample_log_fails(run, text, message):
+    (run / "spec" / "mismatch" / "ff_cold_sample_3" / "run.log").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_samples(run, ["tt", "ff_cold"])
+
+
+# ------------------------------------------------------------------------------
+# Model HD3 sweep
+# ------------------------------------------------------------------------------
+
+def test_hd3_sweep_by_code_and_level(tmp_path):
+    path = tmp_path / "hd3.csv"
+    path.write_text("code,out_mvppd,hd3_dbc\n15,200,-52\n0,400,-43\n15,100,-64\n0,100,-67\n")
+    sweep = read_hd3_sweep(path)
+    assert list(sweep) == [0, 15]
+    assert list(sweep[15][0]) == [100, 200] and list(sweep[15][1]) == [-64, -52]
+
+
+def test_hd3_case_file():
+    sweep = read_hd3_sweep(CASES / "model_hd3.csv")
+    assert list(sweep) == [0, 15] and all(len(levels) == 5 for levels, _ in sweep.values())
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header None"),
+    ("code,level,hd3\n0,100,-60\n0,200,-50\n", "header"),
+    ("code,out_mvppd,hd3_dbc\n", "no data lines"),
+    ("code,out_mvppd,hd3_dbc\n0,100,-60\n0,200\n", ":3: 2 fields"),
+    ("code,out_mvppd,hd3_dbc\n0,100,-60\n0,2OO,-50\n", ":3: unread line"),
+    ("code,out_mvppd,hd3_dbc\n0,100,-60\n0,200,nan\n", ":3: level must be positive"),
+    ("code,out_mvppd,hd3_dbc\n16,100,-60\n16,200,-50\n", "outside"),
+    ("code,out_mvppd,hd3_dbc\n0,100,-60\n0,100,-61\n", "given twice"),
+    ("code,out_mvppd,hd3_dbc\n0,100,-60\n", "at least 2")])
+def test_bad_hd3_sweep_fails(tmp_path, text, message):
+    path = tmp_path / "hd3.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        read_hd3_sweep(path)
+
+
+def test_missing_hd3_sweep_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_hd3_sweep(tmp_path / "hd3_sweep.csv")
+
+
+# ------------------------------------------------------------------------------
+# Run label and the data of every figure
+# ------------------------------------------------------------------------------
+
+def test_run_label(run):
+    assert run_label(run, "CI run of abc1234") == "CI run of abc1234"
+    assert run_label(run) == f"signoff run of pga (OPEN) in {run}"
+    (run / "report.json").unlink()
+    assert run_label(run) == f"signoff runs in {run}"
+
+
+def test_garbled_report_fails(run):
+    (run / "report.json").write_text("{\"name\": \"pga\",")
+    with pytest.raises(MeasureError, match="report.json: not JSON"):
+        run_label(run)
+
+
+def test_figure_data_reports_every_failure(run):
+    (run / "spec" / "noise" / "tt" / "noise_spectrum.txt").unlink()
+    with pytest.raises(MeasureError) as failure:
+        figure_data(CONFIG, run, "", run, run / "hd3_sweep.csv")
+    text = str(failure.value)
+    assert "noise_spectrum.txt: cannot read" in text
+    assert "hd3_sweep.csv: cannot read" in text
+    assert "no samples at ss_hot" in text
+
+
+# ------------------------------------------------------------------------------
+# Generated tables
+# ------------------------------------------------------------------------------
+
+def test_page(run):
+    text = page(run, "CI run of abc1234", "make plots RUN=x", CONFIG)
+    lines = text.splitlines()
+    assert lines[0] == ".. Generated by plots/tables.py through 'make plots RUN=x'."
+    assert lines[1] == ".. Run: CI run of abc1234."
+    assert ".. table:: Electrical characteristics over tt, ss_hot, ss_cold, ff_cold" in lines
+    assert "pga_stage1 (by Magic) is simulated as extracted" in text
+    assert "schematic" not in text.replace("as schematics", "")
+
+    # Code 15 at tt: 3 + 30 dB, 600 MHz pole, 100 kHz coupling
+    row = next(line.split() for line in lines if line.strip().startswith("15 "))
+    assert float(row[1]) == pytest.approx(exact_gain_db(33, 600e6), abs=0.01)
+    assert float(row[2]) == pytest.approx(exact_gain_db(32, 520e6), abs=0.01)
+    assert float(row[3]) == pytest.approx(exact_gain_db(35, 480e6), abs=0.01)
+    assert row[4] == "\\-"
+
+
+def test_tables_command(run, tmp_path):
+    output = tmp_path / "tables.rst"
+    command = [sys.executable, "-m", "plots.tables", "--config", CONFIG, "--run", str(run),
+               "--made-by", "make plots", "-o", str(output)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().startswith(".. Generated by plots/tables.py")
+
+    output.unlink()
+    (run / "spec" / "ac" / "ff_cold" / "ac_code15.txt").unlink()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "ac_code15.txt: cannot read" in result.stderr
+    assert not output.exists()
+
+
+def test_readers_leave_matplotlib_out():
+    code = "import sys, plots.runs, plots.tables; sys.exit('matplotlib' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", code], cwd=ROOT, timeout=60).returncode == 0

@@ -114,6 +114,21 @@ CROSSING_FLAGS), because stage 1's extraction adds only capacitance, which
 moves neither the 10 MHz gain nor the operating points, and an extracted hd3
 run takes four times as long.
 
+The figures of the datasheet (doc/figures/) and its generated tables
+(doc/datasheet_tables.rst) are made from one whole sign-off run:
+
+    make plots RUN=build/signoff/pga RUN_NAME="CI run of <commit>"
+
+RUN is the run folder (build/signoff/pga by default). RUN_NAME is the label
+that every figure and the tables carry, and by default it is taken from the
+run's report.json and folder. The noise figure reads the spectrum that the
+noise bench writes from 100 kHz to 1 GHz (noise_spectrum.txt in each corner's
+folder), and NOISE_RUN can point it at another run of that bench. MODEL_HD3
+names the Verilog-A model's HD3 sweep, a CSV file with the columns code,
+out_mvppd and hd3_dbc (build/model/hd3_sweep.csv by default). The target
+installs matplotlib with pip. No figure is written unless every input of every
+figure reads cleanly.
+
 ## 3 Tools
 
 The project needs the sign-off command `signoff`, which judges the benches
@@ -128,6 +143,7 @@ Table 2 lists the other tools that the build and the benches call.
 | ngspice 45 with the kit's OSDI models | every bench |
 | Yosys with read_slang | decoder synthesis to sg13g2_stdcell |
 | Python 3.11 with numpy and pytest | measurement code and unit tests |
+| matplotlib, installed by `make plots` | datasheet figures |
 | KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture |
 | IHP SG13G2 kit under PDK_ROOT | device models, standard cells and PCells |
 
@@ -142,6 +158,7 @@ Table 3 gives the folders of the project.
 | layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
 | benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, stage1, the device sweep and the list of crossed corners |
 | measure/ | measurement code run by the benches' post scripts |
+| plots/ | datasheet figures and tables from a sign-off run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
 | doc/ | device table, bias network, design review table, crossed-corner and mismatch records, stage-1 picture and design notes |
