@@ -16,6 +16,7 @@ include mismatch.mk
 include crossings.mk
 include layout/layout.mk
 include model/model.mk
+include plots/plots.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
