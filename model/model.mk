@@ -19,7 +19,7 @@ MODEL_SAMPLES          ?= 30
 MODEL_GAIN_SIGMA := tt=0.09408,ff_cold=0.1168
 
 # HD3 curve: the model card of one named run, and its levels
-MODEL_RUN     ?= build/signoff/pga
+MODEL_RUN     ?= $(RUN)
 MODEL_HD3     ?= $(MODEL_BUILD)/hd3_sweep.csv
 
 OPENVAF ?= openvaf

@@ -32,7 +32,7 @@ plots_made_by = $(strip make plots \
 # ------------------------------------------------------------------------------
 
 # The stage-1 picture is drawn by the layout rules, not here.
-plots: $(LAYOUT_PNG)
+plots: $(LAYOUT_PNG) model-hd3
 	$(PYTHON3) -m plots.tables --config $(PLOTS_CONFIG) --run $(RUN) --run-name "$(RUN_NAME)" \
 	  --made-by '$(plots_made_by)' -o $(PLOTS_TABLES)
 	$(PYTHON3) -m pip install --quiet matplotlib

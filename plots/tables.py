@@ -12,8 +12,9 @@ from measure.records import plain, significant, table, write_page
 from plots.runs import (TYPICAL, characteristics, gain_table, locked_corners, read_responses,
                         read_run_values, run_label)
 
-GENERATOR = "plots/tables.py"
-EMPTY     = "\\-"
+GENERATOR      = "plots/tables.py"
+EMPTY          = "\\-"
+GAIN_CODE_MARK = ".. gain code table"
 
 
 def number(value):
@@ -29,7 +30,7 @@ def characteristics_table(lines, locked, extracted):
     body = [[plain(line.row), plain(line.about), number(line.minimum), number(line.typical),
              number(line.maximum), plain(line.unit) or EMPTY, line.kind]
             for line in lines]
-    text = table(f"Electrical characteristics over {', '.join(locked)}", header, body)
+    text = table(f"Table 1. Electrical characteristics over {', '.join(locked)}", header, body)
 
     notes = []
     if extracted:
@@ -46,7 +47,7 @@ def gain_code_table(rows, corners):
               f"Step to next code at {TYPICAL} (dB)"]
     body = [[str(code), significant(typical), significant(least), significant(most), number(step)]
             for code, typical, least, most, step in rows]
-    return table(f"Gain at 10 MHz against code, least and most over {', '.join(corners)}",
+    return table(f"Table 2. Gain at 10 MHz against code, least and most over {', '.join(corners)}",
                  header, body)
 
 
@@ -61,6 +62,8 @@ def page(run, label, made_by, config):
             ".. Do not edit by hand. Rerun the make target to update this file.",
             ""]
     text += characteristics_table(lines, locked, extracted)
+    # The datasheet includes the two tables in different sections
+    text += [GAIN_CODE_MARK, ""]
     text += gain_code_table(gain_table(gains), list(gains))
     return "\n".join(text).rstrip() + "\n"
 
