@@ -15,6 +15,7 @@ include devices.mk
 include mismatch.mk
 include crossings.mk
 include layout/layout.mk
+include benches/logic/logic.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
@@ -35,5 +36,5 @@ test: unit layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pga_stage1.toml
 
-clean: decoder-clean layout-clean
+clean: decoder-clean layout-clean logic-clean
 	rm -rf build

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# synth/decoder.mk    gain decoder RTL to standard-cell SPICE netlist
+# synth/decoder.mk    gain decoder RTL to standard-cell netlists
 # ------------------------------------------------------------------------------
 
 # Sources and outputs
@@ -9,6 +9,7 @@ DECODER_SCRIPT    := synth/pga_decoder.tcl
 DECODER_GEN       := synth/json2spice.py
 DECODER_MK        := synth/decoder.mk
 DECODER_JSON      := build/pga_decoder.json
+DECODER_VERILOG   := build/pga_decoder.v
 DECODER_STAT      := build/pga_decoder.stat
 DECODER_LOG       := build/pga_decoder.yosys.log
 DECODER_SPICE     := build/pga_decoder.spice
@@ -24,17 +25,18 @@ decoder_saved_goal := $(.DEFAULT_GOAL)
 
 .PHONY: decoder decoder-clean
 
-decoder: $(DECODER_SPICE)
+decoder: $(DECODER_SPICE) $(DECODER_VERILOG)
 
 # TMPDIR and TERM are pinned because abc hangs with a long TMPDIR or with
 # TERM unset or dumb.
-$(DECODER_JSON): $(DECODER_RTL) $(DECODER_SCRIPT) $(DECODER_MK)
+$(DECODER_JSON) $(DECODER_VERILOG) &: $(DECODER_RTL) $(DECODER_SCRIPT) $(DECODER_MK)
 	@test -n "$(PDK_ROOT)" || { echo "$(DECODER_MK): PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
-	TMPDIR=/tmp TERM=xterm DECODER_RTL=$(DECODER_RTL) DECODER_JSON=$@.tmp \
-	  DECODER_STAT=$(DECODER_STAT) \
+	TMPDIR=/tmp TERM=xterm DECODER_RTL=$(DECODER_RTL) DECODER_JSON=$(DECODER_JSON).tmp \
+	  DECODER_VERILOG=$(DECODER_VERILOG).tmp DECODER_STAT=$(DECODER_STAT) \
 	  $(YOSYS) -q -l $(DECODER_LOG) -c $(DECODER_SCRIPT)
-	@mv -f $@.tmp $@
+	@mv -f $(DECODER_VERILOG).tmp $(DECODER_VERILOG)
+	@mv -f $(DECODER_JSON).tmp $(DECODER_JSON)
 
 # SPICE netlist
 $(DECODER_SPICE): $(DECODER_JSON) $(DECODER_GEN)
@@ -44,8 +46,8 @@ $(DECODER_SPICE): $(DECODER_JSON) $(DECODER_GEN)
 	  --made-by "make -f $(DECODER_MK) decoder" -o $@
 
 decoder-clean:
-	rm -f $(DECODER_JSON) $(DECODER_JSON).tmp $(DECODER_STAT) $(DECODER_LOG) \
-	  $(DECODER_SPICE) $(DECODER_SPICE).tmp
+	rm -f $(DECODER_JSON) $(DECODER_JSON).tmp $(DECODER_VERILOG) $(DECODER_VERILOG).tmp \
+	  $(DECODER_STAT) $(DECODER_LOG) $(DECODER_SPICE) $(DECODER_SPICE).tmp
 
 # Restore the includer's goal
 ifneq ($(words $(MAKEFILE_LIST)),1)

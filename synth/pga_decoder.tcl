@@ -17,6 +17,7 @@ set top  pga_decoder
 set rtl  [env_or DECODER_RTL  rtl/pga_decoder.sv]
 set json [env_or DECODER_JSON build/pga_decoder.json]
 set stat [env_or DECODER_STAT build/pga_decoder.stat]
+set gates [env_or DECODER_VERILOG build/pga_decoder.v]
 set lib  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 if {![file readable $lib]} { error "Liberty not found: $lib" }
 
@@ -46,6 +47,7 @@ check -assert
 select -assert-none {t:$*}
 select -assert-none {t:sg13g2_df* t:sg13g2_sdf* t:sg13g2_dl* t:sg13g2_*lgcp*}
 
-# Statistics and netlist
+# Statistics and netlists
 tee -q -o $stat stat -liberty $lib
 write_json $json
+write_verilog -noattr -noexpr $gates
