@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------------------
+# measure/flow.py    figures of the decoder's OpenROAD flow
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+from measure.core import MeasureError
+from measure.post import run
+
+PLATFORM  = "ihp-sg13g2"
+DESIGN    = "pga_decoder"
+VARIANT   = "base"
+CORNERS   = ("slow", "fast")
+DERATES   = {"early": 0.95, "late": 1.05}
+VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
+DERATE    = re.compile(r"^set_timing_derate\s+-(early|late)\s+([0-9.]+)\s*$", re.MULTILINE)
+
+
+def stage_path(work, kind, name):
+    return Path(work) / kind / PLATFORM / DESIGN / VARIANT / name
+
+
+def read_text(path):
+    if not path.is_file():
+        raise MeasureError(f"{path}: report missing")
+    return path.read_text(errors="replace")
+
+
+def read_metrics(path):
+    try:
+        metrics = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: not JSON ({error})") from None
+    if not isinstance(metrics, dict):
+        raise MeasureError(f"{path}: not a table of metrics")
+    return metrics
+
+
+def metric(metrics, path, name, kind=float):
+    if name not in metrics:
+        raise MeasureError(f"{path}: {name} missing")
+    value = metrics[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasureError(f"{path}: {name} is not a number ({value!r})")
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite ({value})")
+    if kind is int and value != int(value):
+        raise MeasureError(f"{path}: {name} is not a count ({value})")
+    return kind(value)
+
+
+# ------------------------------------------------------------------------------
+# Reports
+# ------------------------------------------------------------------------------
+
+def check_derates(work):
+    # The SDC that the final report was timed with
+    path = stage_path(work, "results", "6_final.sdc")
+    found = {}
+    for match in DERATE.finditer(read_text(path)):
+        found.setdefault(match[1], set()).add(float(match[2]))
+    for side, value in DERATES.items():
+        if found.get(side) != {value}:
+            raise MeasureError(f"{path}: {side} derate is {sorted(found.get(side, []))}, expected {value}")
+
+
+def slacks(work):
+    path = stage_path(work, "logs", "6_report.json")
+    metrics = read_metrics(path)
+    figures = []
+    for corner in CORNERS:
+        figures.append((f"slack_{corner}_ns",
+                        metric(metrics, path, f"finish__timing__setup__ws__corner:{corner}")))
+    for corner in CORNERS:
+        figures.append((f"hold_slack_{corner}_ns",
+                        metric(metrics, path, f"finish__timing__hold__ws__corner:{corner}")))
+    return figures
+
+
+def route_violations(work):
+    path = stage_path(work, "logs", "5_2_route.json")
+    count = metric(read_metrics(path), path, "detailedroute__route__drc_errors", int)
+    if count < 0:
+        raise MeasureError(f"{path}: negative violation count ({count})")
+
+    # The router's own list must agree with its count
+    report = stage_path(work, "reports", "5_route_drc.rpt")
+    listed = len(VIOLATION.findall(read_text(report)))
+    if listed != count:
+        raise MeasureError(f"{report}: {listed} violations listed, {path.name} counts {count}")
+    return count
+
+
+def measure(work):
+    if not Path(work).is_dir():
+        raise MeasureError(f"{work}: flow folder missing")
+    check_derates(work)
+    figures = slacks(work)
+    return figures[:2] + [("route_violations", route_violations(work))] + figures[2:]
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        print("usage: python3 -m measure.flow WORK_HOME", file=sys.stderr)
+        sys.exit(2)
+    run(lambda: measure(sys.argv[1]))

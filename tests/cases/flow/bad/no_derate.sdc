@@ -1,0 +1,4 @@
+current_design pga_decoder
+create_clock -name code_clock -period 5.0000 
+set_input_delay 1.0000 -clock [get_clocks {code_clock}] -add_delay [get_ports {code0}]
+set_output_delay 1.0000 -clock [get_clocks {code_clock}] -add_delay [get_ports {t1}]
