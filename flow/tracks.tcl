@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
-# flow/tracks.tcl    routing tracks on the cells' own grid
+# flow/tracks.tcl    routing tracks on the standard-cell grid
 # ------------------------------------------------------------------------------
 
 # Metal1 to Metal5 follow the site width (0.48 um) and the row grid (0.42 um),
-# because the platform's tracks miss the cells' pins and slow the router.
+# because the platform tracks miss the cell pins and slow the router.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

@@ -17,7 +17,7 @@ VARIANT   = "base"
 CORNERS   = ("slow", "fast")
 DERATES   = {"early": 0.95, "late": 1.05}
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
-DERATE    = re.compile(r"^set_timing_derate\s+-(early|late)\s+([0-9.]+)\s*$", re.MULTILINE)
+DERATE    = re.compile(r"^set_timing_derate\s+-(early|late)\s+(\d+(?:\.\d+)?)\s*$")
 
 
 def stage_path(work, kind, name):
@@ -58,10 +58,15 @@ def metric(metrics, path, name, kind=float):
 # ------------------------------------------------------------------------------
 
 def check_derates(work):
-    # The SDC that the final report was timed with
+    # SDC of the final report
     path = stage_path(work, "results", "6_final.sdc")
     found = {}
-    for match in DERATE.finditer(read_text(path)):
+    for line in read_text(path).splitlines():
+        if not line.lstrip().startswith("set_timing_derate"):
+            continue
+        match = DERATE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path}: unreadable derate '{line.strip()}'")
         found.setdefault(match[1], set()).add(float(match[2]))
     for side, value in DERATES.items():
         if found.get(side) != {value}:
@@ -87,7 +92,7 @@ def route_violations(work):
     if count < 0:
         raise MeasureError(f"{path}: negative violation count ({count})")
 
-    # The router's own list must agree with its count
+    # Listed violations against the count
     report = stage_path(work, "reports", "5_route_drc.rpt")
     listed = len(VIOLATION.findall(read_text(report)))
     if listed != count:

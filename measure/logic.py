@@ -15,7 +15,8 @@ VECTORS  = 2 * CODES + 2 * CODES * (CODES - 1)
 BITS     = CODES * TAPS
 COUNTERS = {"vectors": VECTORS, "failures": None, "reset_bits": BITS, "unknown_outputs": None}
 COUNTER  = re.compile(r"^(\w+) = (\d+)$")
-PAIR     = re.compile(r"^\s*\w+\s*=")
+MESSAGE  = re.compile(r"^(mismatch|unknown): \S")
+FINISH   = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 LEVEL    = re.compile(r"^[a-z]\w*$")
 
 
@@ -27,17 +28,16 @@ def read_log(path):
     messages = {"mismatch": 0, "unknown": 0}
 
     for line in path.read_text(errors="replace").splitlines():
-        match = COUNTER.match(line)
-        if match and match[1] in COUNTERS:
-            if match[1] in counts:
-                raise MeasureError(f"{path}: {match[1]} printed twice")
-            counts[match[1]] = int(match[2])
-        elif PAIR.match(line):
+        counter = COUNTER.match(line)
+        message = MESSAGE.match(line)
+        if counter and counter[1] in COUNTERS:
+            if counter[1] in counts:
+                raise MeasureError(f"{path}: {counter[1]} printed twice")
+            counts[counter[1]] = int(counter[2])
+        elif message:
+            messages[message[1]] += 1
+        elif not FINISH.match(line):
             raise MeasureError(f"{path}: unreadable line '{line}'")
-        else:
-            for kind in messages:
-                if line.startswith(kind + ":"):
-                    messages[kind] += 1
 
     # Every counter, with the full number of checks behind it
     missing = [name for name in COUNTERS if name not in counts]

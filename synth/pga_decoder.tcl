@@ -13,12 +13,12 @@ proc env_or {name default} {
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
   error "PDK_ROOT is not set"
 }
-set top  pga_decoder
-set rtl  [env_or DECODER_RTL  rtl/pga_decoder.sv]
-set json [env_or DECODER_JSON build/pga_decoder.json]
-set stat [env_or DECODER_STAT build/pga_decoder.stat]
+set top   pga_decoder
+set rtl   [env_or DECODER_RTL     rtl/pga_decoder.sv]
+set json  [env_or DECODER_JSON    build/pga_decoder.json]
+set stat  [env_or DECODER_STAT    build/pga_decoder.stat]
 set gates [env_or DECODER_VERILOG build/pga_decoder.v]
-set lib  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set lib   $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 if {![file readable $lib]} { error "Liberty not found: $lib" }
 
 # The Liberty is read first, as blackbox cells, so that the checks below

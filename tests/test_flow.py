@@ -27,7 +27,7 @@ def run_flow_figures(work):
 
 
 def clean_with(tmp_path, place, bad_file):
-    # The clean run with one report replaced, or removed when bad_file is None
+    # Clean run with one report swapped or removed
     work = tmp_path / "work"
     shutil.copytree(CASES / "clean", work)
     target = stage_path(work, *place)
@@ -73,6 +73,7 @@ def test_command_prints_figures_in_order():
     (SDC,     None,                 "report missing"),
     (SDC,     "no_derate.sdc",      "early derate is"),
     (SDC,     "other_derate.sdc",   "expected 0.95"),
+    (SDC,     "cell_derate.sdc",    "unreadable derate"),
 ])
 def test_bad_run_fails(tmp_path, place, bad_file, culprit):
     work = clean_with(tmp_path, place, bad_file)

@@ -58,6 +58,7 @@ def test_command_prints_figures():
     ("short.log",     "vectors is 511"),
     ("silent.log",    "disagree"),
     ("garbled.log",   "unreadable line"),
+    ("stray.log",     "unreadable line"),
     ("twice.log",     "printed twice"),
 ])
 def test_bad_log_fails(name, culprit):

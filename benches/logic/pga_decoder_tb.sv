@@ -59,7 +59,7 @@ module pga_decoder_tb;
   // Power-up, one fresh decoder for each code
   // ------------------------------------------------------------------------------
 
-  // Every copy starts with its inputs unset and sees exactly one code.
+  // Inputs and taps of the copies
   logic [3:0]    start [CODES];
   logic [TAPS:1] start_taps [CODES];
 
