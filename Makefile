@@ -17,6 +17,7 @@ include crossings.mk
 include layout/layout.mk
 include model/model.mk
 include plots/plots.mk
+include benches/logic/logic.mk
 
 # ------------------------------------------------------------------------------
 # Main job: every bench at the typical corner, then the results table
@@ -37,5 +38,5 @@ test: unit layout model
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/pga_stage1.toml
 
-clean: decoder-clean layout-clean model-clean
+clean: decoder-clean layout-clean logic-clean model-clean
 	rm -rf build
