@@ -70,18 +70,22 @@ def read_figures(path, wanted):
     return figures
 
 
+def read_csv(path, header):
+    """Data lines of a CSV file with this exact header, as (line number, fields)."""
+    reader = csv.reader(io.StringIO(read_text(path)))
+    found = next(reader, None)
+    if found != header:
+        raise MeasureError(f"{path}: header {found}, expected {header}")
+    for number, fields in enumerate(reader, start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+        yield number, fields
+
+
 def read_values(path):
     """Rows of signoff's spec/values.csv, as (row, where) -> (value, unit)."""
-    text = read_text(path)
-    reader = csv.reader(io.StringIO(text))
-    header = next(reader, None)
-    if header != VALUES_CSV:
-        raise MeasureError(f"{path}: header {header}, expected {VALUES_CSV}")
-
     values = {}
-    for number, fields in enumerate(reader, start=2):
-        if len(fields) != len(VALUES_CSV):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(VALUES_CSV)} expected")
+    for number, fields in read_csv(path, VALUES_CSV):
         row, where, value, unit, _ = fields
         try:
             value = float(value)

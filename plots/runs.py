@@ -2,8 +2,6 @@
 # plots/runs.py    sign-off run readers for figures and tables
 # ------------------------------------------------------------------------------
 
-import csv
-import io
 import json
 import math
 import re
@@ -13,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from measure.core import CODES, MeasureError, gain_db, read_ac, read_wrdata, upper_corner_hz
-from measure.records import load_toml, read_configuration, read_figures, read_text, read_values
+from measure.records import (load_toml, read_configuration, read_csv, read_figures, read_text,
+                             read_values)
 
 TYPICAL         = "tt"
 REFERENCE_HZ    = 10e6
@@ -248,16 +247,8 @@ def read_samples(run, corners):
 
 def read_hd3_sweep(path):
     """HD3 of the model against output level, as code -> (levels, hd3), by rising level."""
-    text = read_text(path)
-    reader = csv.reader(io.StringIO(text))
-    header = next(reader, None)
-    if header != HD3_HEADER:
-        raise MeasureError(f"{path}: header {header}, expected {HD3_HEADER}")
-
     points = {}
-    for number, fields in enumerate(reader, start=2):
-        if len(fields) != len(HD3_HEADER):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(HD3_HEADER)} expected")
+    for number, fields in read_csv(path, HD3_HEADER):
         try:
             code, level, hd3 = int(fields[0]), float(fields[1]), float(fields[2])
         except ValueError:
