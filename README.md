@@ -114,6 +114,20 @@ CROSSING_FLAGS), because stage 1's extraction adds only capacitance, which
 moves neither the 10 MHz gain nor the operating points, and an extracted hd3
 run takes four times as long.
 
+The Verilog-A model is compiled by `make model`, which `make test` calls. The
+model bench of the sign-off fits it at each corner to block simulations of the
+three gain stages and the output stage, then runs it and the transistor channel
+at code 15. `make model-sweep` runs that bench at the four locked corners, runs
+the model at every code, draws 30 mismatch samples of the ac bench at tt and
+ff_cold, and writes the gain table and the image-rejection estimate to
+doc/model_sweep.rst. `make model-hd3` writes the model's HD3 against output
+level at tt (build/model/hd3_sweep.csv) from the model card of the run in RUN.
+
+The decoder's testbench runs by `make -s logic` and prints failures and
+unknown_outputs, and `flow/run` takes the decoder through the stock OpenROAD
+flow in build/flow and prints its slack at the slow and fast corners and its
+routing violations. Both are command benches of the sign-off.
+
 The figures of the datasheet (doc/figures/) and its generated tables
 (doc/datasheet_tables.rst) are made from one whole sign-off run:
 
@@ -125,7 +139,8 @@ run's report.json and folder. The noise figure reads the spectrum that the
 noise bench writes from 100 kHz to 1 GHz (noise_spectrum.txt in each corner's
 folder), and NOISE_RUN can point it at another run of that bench. MODEL_HD3
 names the Verilog-A model's HD3 sweep, a CSV file with the columns code,
-out_mvppd and hd3_dbc (build/model/hd3_sweep.csv by default). The target
+out_mvppd and hd3_dbc (build/model/hd3_sweep.csv by default), which the target
+makes first with `make model-hd3` from the same run. The target
 installs matplotlib with pip. No figure is written unless every input of every
 figure reads cleanly.
 
@@ -141,7 +156,10 @@ Table 2 lists the other tools that the build and the benches call.
 | Tool | Use |
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
+| OpenVAF | the Verilog-A model, compiled to OSDI by `make model` |
 | Yosys with read_slang | decoder synthesis to sg13g2_stdcell |
+| Icarus Verilog 13 | the decoder's testbench on the RTL and the gate-level netlist |
+| OpenROAD-flow-scripts under FLOW_HOME, platform ihp-sg13g2 | the decoder's place and route, slack and routing check |
 | Python 3.11 with numpy and pytest | measurement code and unit tests |
 | matplotlib, installed by `make plots` | datasheet figures |
 | KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture |
@@ -154,11 +172,13 @@ Table 3 gives the folders of the project.
 | Folder | Contents |
 |---|---|
 | design/ | one SPICE subcircuit a block, and the top level pga_channel |
-| rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE netlist |
+| rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE and a Verilog netlist |
+| flow/ | the decoder through the stock OpenROAD flow: script, configuration and SDC |
+| model/ | the Verilog-A model of the channel and its make fragment |
 | layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
-| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, stage1, the device sweep and the list of crossed corners |
-| measure/ | measurement code run by the benches' post scripts |
+| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, stage1, the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
+| measure/ | measurement code run by the benches' post scripts, the model fit and the image-rejection estimate |
 | plots/ | datasheet figures and tables from a sign-off run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | device table, bias network, design review table, crossed-corner and mismatch records, stage-1 picture and design notes |
+| doc/ | datasheet with its figures and generated tables, device table, bias network, design review table, crossed-corner, mismatch and model records, stage-1 picture and design notes |
