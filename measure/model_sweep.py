@@ -76,6 +76,19 @@ def sample_bandwidths(folder, corner):
     return bandwidths, len(found)
 
 
+def fill_corners(names, recorded, size):
+    """Each corner's own record, or the largest record where it has none, with its source."""
+    if not recorded:
+        raise MeasureError("no recorded corner")
+    largest = max(recorded, key=lambda name: size(recorded[name]))
+    values, sources = {}, {}
+    for corner in names:
+        own = corner in recorded
+        values[corner] = recorded[corner if own else largest]
+        sources[corner] = corner if own else f"{largest} (largest)"
+    return values, sources
+
+
 # ------------------------------------------------------------------------------
 # Image rejection
 # ------------------------------------------------------------------------------
@@ -93,7 +106,7 @@ def rejection(responses, gain_sigma_db, bandwidth_sigma, spread, at_hz):
 # Page
 # ------------------------------------------------------------------------------
 
-def page(corners, made_by, sweep_command, mismatch_commands, gain_sigma, gain_source,
+def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigma, gain_source,
          bandwidth_sigma, bandwidth_source, samples):
     lines = page_start(GENERATOR, made_by, "Behavioural Model over Codes and Corners")
 
@@ -101,14 +114,16 @@ def page(corners, made_by, sweep_command, mismatch_commands, gain_sigma, gain_so
     lines += [
         "The model bench fits the Verilog-A model to block simulations of the three gain stages "
         "and the output stage at each corner, then runs the model at every code. "
-        f"The runs were made by ``{sweep_command}``. "
+        f"The runs were made on revision {revision} by ``{sweep_command}``. "
         "Gain is read at 10 MHz and bandwidth is the upper -3 dB frequency against it.",
         "",
         "Image rejection is estimated for two channels in quadrature whose gains differ by the gain "
         "sigma of the 200-sample mismatch record and whose bandwidths differ by the sigma of the "
         "bandwidth difference. The second channel's response is the model's own, scaled in gain and "
-        "in frequency, so every pole moves together. The table gives the lowest rejection over the "
-        "16 codes, for one and three sigma of both mismatches at once.",
+        "in frequency, so every pole moves together. The gain sigma is the one recorded at code 15 "
+        "and is applied at every code, while the bandwidth sigma is taken at each code. The table "
+        "gives the lowest rejection over the 16 codes, for one and three sigma of both mismatches "
+        "at once.",
         "",
     ]
 
@@ -172,6 +187,7 @@ def main(argv=None):
     parser.add_argument("--corners", required=True)
     parser.add_argument("--gain-sigma", required=True, help="corner=dB pairs from the 200-sample record")
     parser.add_argument("--made-by", required=True)
+    parser.add_argument("--revision", required=True, help="revision of the project that ran the sweep")
     parser.add_argument("--output", required=True, type=Path)
     args = parser.parse_args(argv)
 
@@ -190,16 +206,8 @@ def main(argv=None):
             mismatch_commands.append(read_command(folder / "command.txt"))
             samples.add(count)
 
-        gain_sigma, gain_source, bandwidth_sigma, bandwidth_source = {}, {}, {}, {}
-        largest_gain = max(recorded_gain, key=recorded_gain.get)
-        largest_bandwidth = max(recorded_bandwidth, key=lambda name: max(recorded_bandwidth[name]))
-        for corner in names:
-            own = corner in recorded_gain
-            gain_sigma[corner] = recorded_gain[corner if own else largest_gain]
-            gain_source[corner] = corner if own else f"{largest_gain} (largest)"
-            own = corner in recorded_bandwidth
-            bandwidth_sigma[corner] = recorded_bandwidth[corner if own else largest_bandwidth]
-            bandwidth_source[corner] = corner if own else f"{largest_bandwidth} (largest)"
+        gain_sigma, gain_source = fill_corners(names, recorded_gain, lambda value: value)
+        bandwidth_sigma, bandwidth_source = fill_corners(names, recorded_bandwidth, max)
 
         corners = {}
         for corner in names:
@@ -217,7 +225,9 @@ def main(argv=None):
                         responses, gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
             corners[corner] = data
 
-        text = page(corners, args.made_by, sweep_command, mismatch_commands, gain_sigma,
+        if not re.fullmatch(r"[0-9a-f]{7,40}(-modified)?", args.revision):
+            raise MeasureError(f"revision '{args.revision}' is not a commit")
+        text = page(corners, args.made_by, args.revision, sweep_command, mismatch_commands, gain_sigma,
                     gain_source, bandwidth_sigma, bandwidth_source,
                     " and ".join(str(count) for count in sorted(samples)))
         write_page(args.output, text)

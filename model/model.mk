@@ -55,15 +55,21 @@ model_mismatch_command = $(SIGNOFF) sim $(MODEL_CONFIG) ac --corner $(1) --sampl
 
 # signoff sim exits 1 when a row misses; the generator reads every figure
 # it needs and fails on a missing one, so the status is not judged here.
-model-sweep: $(MODEL_OSDI) $(DECODER_SPICE) $(LAYOUT_GDS)
+model-sweep: $(MODEL_OSDI) $(DECODER_SPICE) $(LAYOUT_GDS) \
+             $(foreach corner,$(MODEL_MISMATCH_CORNERS),$(MODEL_BUILD)/mismatch/$(corner)/command.txt)
 	-$(model_sweep_command)
 	echo '$(model_sweep_command)' > $(MODEL_BUILD)/sweep/command.txt
-	$(foreach corner,$(MODEL_MISMATCH_CORNERS),$(call model_mismatch_command,$(corner)) || true ; \
-	  echo '$(call model_mismatch_command,$(corner))' > $(MODEL_BUILD)/mismatch/$(corner)/command.txt ;)
 	$(PYTHON3) -m measure.model_sweep --sweep $(MODEL_BUILD)/sweep \
 	  $(foreach corner,$(MODEL_MISMATCH_CORNERS),--mismatch $(MODEL_BUILD)/mismatch/$(corner)) \
 	  --corners "$(MODEL_CORNERS)" --gain-sigma $(MODEL_GAIN_SIGMA) \
-	  --made-by "make model-sweep" --output $(MODEL_DOC)
+	  --made-by "make model-sweep" --output $(MODEL_DOC) \
+	  --revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo -modified)
+
+# The mismatch samples take most of the time, so they are kept until
+# model-clean and the sweep reuses them.
+$(MODEL_BUILD)/mismatch/%/command.txt: | $(DECODER_SPICE) $(LAYOUT_GDS)
+	-$(call model_mismatch_command,$*)
+	echo '$(call model_mismatch_command,$*)' > $@
 
 # ------------------------------------------------------------------------------
 # HD3 against output level, from the model at tt

@@ -215,3 +215,15 @@ def test_gain_sigma_pairs_must_parse():
     for text in ("", "tt", "tt=x", "tt=-1", "tt=nan"):
         with pytest.raises(MeasureError):
             model_sweep.parse_pairs(text, "gain")
+
+
+def test_a_corner_without_a_record_takes_the_largest_in_either_order():
+    for recorded in ({"tt": 0.09, "ff_cold": 0.12}, {"ff_cold": 0.12, "tt": 0.09}):
+        values, sources = model_sweep.fill_corners(["tt", "ss_hot"], recorded, lambda value: value)
+        assert values == {"tt": 0.09, "ss_hot": 0.12}
+        assert sources == {"tt": "tt", "ss_hot": "ff_cold (largest)"}
+    recorded = {"tt": [0.3, 0.2], "ff_cold": [0.1, 0.4]}
+    values, _ = model_sweep.fill_corners(["ss_cold"], recorded, max)
+    assert values == {"ss_cold": [0.1, 0.4]}
+    with pytest.raises(MeasureError):
+        model_sweep.fill_corners(["tt"], {}, max)

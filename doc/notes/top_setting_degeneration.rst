@@ -30,3 +30,34 @@ The sensitivity to tail current is met by a larger tail reference (see the
 gain-mismatch note). A constant-gm bias, or a second look at the split of
 gain between the stages and the output stage, is left for the review that
 any architecture change needs.
+
+Attempts
+========
+
+Three changes of the S2/S3 stage were tried against the architecture's aim of
+a degeneration factor near 1.1 at setting 5. Each was simulated by the model
+bench at tt on the schematic (`signoff sim signoff/pga.toml model --corner tt
+--schematic` on a copy of revision 472f4c4 with the change), whose block fit
+gives the stage's effective gm and load with the output and body conductance
+folded in. The figure of merit is the product gm RL, because a stage that
+gives the top setting's 11.7 dB (3.85) reaches n = gm RL / 3.85 - 1.
+
+.. table:: Table 1. Attempts against the top setting's degeneration
+
+   ===  ==================================================  =================  ===================  ==========================================
+   Try  Change                                              gm RL at tt        n at 3.85            Why it fell short
+   ===  ==================================================  =================  ===================  ==========================================
+   0    design (pair 200 um, L 0.13 um, 1.75 mA, 290 ohm)   4.43               0.15                 the reference
+   1    pair length 0.18 um                                 4.53               0.18                 gm/gds barely moves with length
+   2    pair width doubled at the same current              4.87               0.27                 channel bandwidth at code 15 falls to
+                                                                                                    403 MHz, under the 450 MHz limit
+   3    tail current 25% lower, load 33% higher             4.59               0.19                 the load drop is the same, and gm/Id
+                                                                                                    rises only in weak inversion
+   ===  ==================================================  =================  ===================  ==========================================
+
+Every try leaves n below 0.3. The product gm RL is bounded by gm/Id times the
+load drop, and the pair's output resistance (about 740 ohm at the top
+setting) takes a third of it back, so a top setting set by degeneration needs
+either more headroom than 1.08 V leaves or a split of gain that the
+architecture review has to take up. The row stays open as out of reach in
+this architecture.
