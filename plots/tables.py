@@ -30,7 +30,7 @@ def characteristics_table(lines, locked, extracted):
     body = [[plain(line.row), plain(line.about), number(line.minimum), number(line.typical),
              number(line.maximum), plain(line.unit) or EMPTY, line.kind]
             for line in lines]
-    text = table(f"Table 1. Electrical characteristics over {', '.join(locked)}", header, body)
+    text = table(f"Table 2. Electrical characteristics over {', '.join(locked)}", header, body)
 
     notes = []
     if extracted:
@@ -47,7 +47,7 @@ def gain_code_table(rows, corners):
               f"Step to next code at {TYPICAL} (dB)"]
     body = [[str(code), significant(typical), significant(least), significant(most), number(step)]
             for code, typical, least, most, step in rows]
-    return table(f"Table 2. Gain at 10 MHz against code, least and most over {', '.join(corners)}",
+    return table(f"Table 3. Gain at 10 MHz against code, least and most over {', '.join(corners)}",
                  header, body)
 
 

@@ -1,6 +1,6 @@
-=================================
+==================================
 Copies that feed the pair replicas
-=================================
+==================================
 
 Failure
 =======

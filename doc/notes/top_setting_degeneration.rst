@@ -1,6 +1,6 @@
-===================================================
+====================================================
 Top setting is set by 1/gm more than by degeneration
-===================================================
+====================================================
 
 Failure
 =======

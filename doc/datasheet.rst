@@ -1,0 +1,273 @@
+====================================================
+ImprovedFlatBandPGA: 0 to 30 dB Baseband PGA Channel
+====================================================
+
+1 Description
+=============
+
+ImprovedFlatBandPGA is one channel of the I/Q baseband of a 60 GHz receiver on
+IHP SG13G2. It amplifies the differential output of a passive mixer by 0 to
+30 dB in 16 steps of 2 dB, set by a static 4-bit code, and drives an external
+50 ohm load on each side. The I and Q paths are two identical instances.
+
+The chain holds three gain stages, three AC couplings, an output stage, a bias
+network fed from a bench current and a combinational gain decoder. Each gain
+stage is an NMOS differential pair with split tails, fixed rppd loads and an
+array of rppd segments between its sources. The decoder turns the code into a
+15-bit thermometer, and every step of the code switches exactly one segment in
+one stage. The loads and output nodes never change, so the bandwidth follows
+the load poles and not the code. The couplings are cap_cmim capacitors in front
+of the rhigh gate bias of the next stage. The output stage is a degenerated
+pair with a 50 ohm rppd back-termination on each side.
+
+::
+
+    inp ─┬─►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
+    inn ─┘    ▲                  ▲                  ▲                 │      outn
+    code[3:0]─►[ DEC ] t1..t5 ───┘ t6..t10 ─────────┘ t11..t15        │
+    ibias ───►[ BIAS ] vbn_gain, vcm_gain (S1..S3)   vbn_out, vcm_out ┘
+
+Figure 1. Block diagram.
+
+Every figure in this datasheet comes from the CI run of revision 472f4c4
+(`.ci/run` in a fresh clone with an empty HOME, whose sign-off ended SIGNOFF
+PASS for the channel and for stage 1) unless its text names another run. Stage 1 is simulated as extracted from its drawn layout
+(capacitance only) and the other blocks as schematics. Figures marked model
+come from the Verilog-A model of section 8.
+
+2 Pins
+======
+
+Table 1 lists the pins of the channel.
+
+.. table:: Table 1. Pins
+
+   ==========  =========  =============================================================
+   Pin         Direction  Function
+   ==========  =========  =============================================================
+   inp, inn    input      differential input, biased on chip, to be AC coupled
+   outp, outn  output     differential output, 50 ohm back-terminated, to be AC coupled
+   code0       input      gain code, least significant bit, static CMOS level
+   code1       input      gain code
+   code2       input      gain code
+   code3       input      gain code, most significant bit
+   ibias       input      bias reference, 100 uA drawn out of the pin
+   vdd         supply     1.08 to 1.32 V
+   vss         supply     ground
+   ==========  =========  =============================================================
+
+The gain is measured from the voltage across inp and inn to the voltage across
+the external loads. The source of every bench is a passive mixer modelled as
+50 ohm and 0.5 pF on each side behind a DC block.
+
+3 Electrical Characteristics
+============================
+
+Table 2 gives every row of the specification over the four corners that it
+locks: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V,
+-40 C, passives wcs) and ff_cold (1.32 V, -40 C, passives bcs). The Netlist
+column says whether a row comes from the extracted channel, the model, the
+decoder's gate-level netlist or the OpenROAD flow.
+
+.. include:: datasheet_tables.rst
+   :end-before: .. gain code table
+
+Three crossings of the ranges are corners of the sign-off run too. They hold
+the extremes of the channel, at 1.08 V and 85 C:
+
+- ss_hot_res_bcs (slow MOS, res bcs): top-code gain 29.97 dB.
+- ff_hot_low (fast MOS, passives wcs): HD3 -48.4 dBc at code 0 and
+  -50.0 dBc at code 15.
+- ff_hot_bcs (fast MOS, passives bcs): top-code gain 28.55 dB, the
+  lowest of every corner.
+
+Figure 2 shows the gain at 10 MHz against code at every corner of the run, and
+Figure 3 the frequency response at every code at tt and at the corner with the
+lowest bandwidth.
+
+.. figure:: figures/gain_vs_code.png
+
+   Figure 2. Gain at 10 MHz against code.
+
+.. figure:: figures/frequency_response.png
+
+   Figure 3. Frequency response at every code.
+
+Figure 4 gives the input-referred noise density at code 15, with the source
+noise excluded.
+
+.. figure:: figures/input_noise.png
+
+   Figure 4. Input-referred noise against frequency at code 15.
+
+4 Gain Code Table
+=================
+
+Table 3 gives the gain at 10 MHz for each code at tt, with the least and most
+over every corner of the run. The gain at each code moves with the bench
+current, because degeneration and 1/gm share the gain-setting impedance at the
+top setting of each stage. The top code moves by 0.126 dB for 1% of every
+tail's current at tt and by 0.144 dB at ff_cold (Gain mismatch at the top
+code: tries), and by 0.015 dB for 1 mV of the pairs' source level (Bias
+Network of Rev B, section 3).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. gain code table
+
+5 Power
+=======
+
+One channel draws 37.5 mW from vdd at tt, the bench current included
+(row power of Table 2), which is 31.3 mA. Table 4 gives the design currents
+that make it up, at 1.2 V and typical resistance.
+
+.. table:: Table 4. Supply current by block, design values
+
+   ==============================  ========
+   Block                           Current
+   ==============================  ========
+   S1, S2, S3, each two tails      3.5 mA
+   Output stage, two tails         16 mA
+   Tail reference                  3.6 mA
+   Source-level divider            0.49 mA
+   Replica feeds                   0.26 mA
+   Bench current                   0.1 mA
+   Decoder                         leakage
+   Total                           31.0 mA
+   ==============================  ========
+
+6 Matching and Image Rejection
+==============================
+
+The untrimmed gain difference between two channels at code 15 is drawn with 30
+seeded samples at each locked corner in the sign-off run (row gain_mismatch).
+Figure 5 shows the samples. The 200-sample record, made on the schematic, gives
+0.094 dB at tt and 0.117 dB at ff_cold (Gain Mismatch over Seeded Samples,
+section 2).
+
+.. figure:: figures/gain_mismatch.png
+
+   Figure 5. Gain difference between two channels at code 15.
+
+Image rejection is estimated with the model for two channels in quadrature
+whose gains differ by the recorded gain sigma and whose bandwidths differ by
+the sigma of an ac mismatch run (Behavioural Model over Codes and Corners,
+section 4). Table 5 gives the lowest rejection over the 16 codes at tt and
+ff_cold.
+
+.. table:: Table 5. Image rejection, lowest over the codes (model)
+
+   =======  ===============  ============  ===============  ================  ===============  ================
+   Corner   Gain sigma (dB)  BW sigma (%)  1 sigma, 10 MHz  1 sigma, 450 MHz  3 sigma, 10 MHz  3 sigma, 450 MHz
+   =======  ===============  ============  ===============  ================  ===============  ================
+   tt       0.094            0.31          45.3 dB          44.1 dB           35.8 dB          34.6 dB
+   ff_cold  0.117            0.32          43.4 dB          42.5 dB           33.9 dB          33.0 dB
+   =======  ===============  ============  ===============  ================  ===============  ================
+
+The lowest rejection falls at code 0, where the bandwidth spreads most between
+samples. The slow corners take the ff_cold mismatch, the largest recorded, and
+give the same figures within 0.2 dB.
+
+7 Layout of Stage 1
+===================
+
+Stage 1 is drawn by a klayout.db script with its pair in common centroid and
+its loads and degeneration interdigitated with dummies. It covers
+8385 um2, and its extracted wiring adds 855 fF. DRC is clean and LVS
+matches in the same run. Its lowest bandwidth alone, driven by the mixer
+model and loaded by the coupling and S2, is 1394 MHz at ss_cold.
+
+.. figure:: pga_stage1_layout.png
+
+   Figure 6. Stage 1 layout.
+
+8 Behavioural Model
+===================
+
+The Verilog-A model (model/pga_channel.va) describes each gain stage as a
+degenerated pair whose transconductance is gm / (1 + gm / 2G), with G the
+conductance of the segments switched in, a load RL and one pole. White
+input-referred noise is added at each stage, and the output stage compresses
+with a tanh whose limit is its tail current. Its parameters are fitted at each
+corner to simulations of every stage alone, biased by pga_bias and loaded by
+what follows it in the channel. Table 6 compares it with the transistor channel
+at code 15.
+
+.. table:: Table 6. Model against transistors at code 15
+
+   =======  ==========  ===========  ===========  ==========  ==========  =============  =============
+   Corner   Gain error  Gain, model  Gain, trans  BW, model   BW, trans   Noise, model   Noise, trans
+   =======  ==========  ===========  ===========  ==========  ==========  =============  =============
+   tt       0.021 dB    33.14 dB     33.16 dB     605 MHz     612 MHz     1.88 nV/rtHz   1.98 nV/rtHz
+   ss_hot   0.015 dB    32.18 dB     32.19 dB     594 MHz     609 MHz     2.14 nV/rtHz   2.23 nV/rtHz
+   ss_cold  0.009 dB    37.28 dB     37.29 dB     548 MHz     560 MHz     1.63 nV/rtHz   1.67 nV/rtHz
+   ff_cold  0.033 dB    34.22 dB     34.25 dB     607 MHz     609 MHz     1.59 nV/rtHz   1.71 nV/rtHz
+   =======  ==========  ===========  ===========  ==========  ==========  =============  =============
+
+The gain error is the row model_agreement (at most 0.5 dB). It stays below
+0.06 dB at the three crossed corners too. Away from code 15 the model reads
+low, by 0.19 dB at codes 0 to 5 and less as S2 and S3 reach their top
+settings (Behavioural Model over Codes and Corners, section 2, against
+Table 3). The fit takes each coupling's divider with the next stage at its top
+setting, where that stage's input capacitance is largest. With S3 at setting 0
+the divider behind S2 passes 0.083 dB more at tt (the model bench's stage-2
+deck of the `make model-sweep` run, rerun once with its load stage's taps
+low), which accounts for the offset. The model's bandwidth falls 1%
+to 3% short of the transistors', and its noise 2% to 7% short.
+
+Figure 7 gives the model's HD3 against the output level at tt. The model is
+conservative here: its tanh limit ignores the linearising effect of the
+output stage's degeneration, and at 200 mVppd it gives -44.6 dBc where
+the transistors give -54.2 dBc at code 15.
+
+.. figure:: figures/model_hd3.png
+
+   Figure 7. Model HD3 against output level at tt.
+
+9 Gain Decoder
+==============
+
+The decoder is combinational and static. It is synthesised by Yosys to kit
+standard cells for the transistor chain and taken through the kit's stock
+OpenROAD flow with a 5 ns virtual clock and 1 ns input and output delays. Its
+self-checking testbench checks every code and every code change on the RTL and
+on the gate-level netlist, and a reset test applies every code from power-up.
+Table 7 gives the results.
+
+.. table:: Table 7. Gain decoder
+
+   ==========================================  ========  ===========
+   Figure                                      Value     Limit
+   ==========================================  ========  ===========
+   testbench failures, RTL and gates           0         0
+   unknown outputs after power-up              0         0
+   setup slack, slow corner, 5% derate         2.17 ns   at least 0
+   setup slack, fast corner, 5% derate         2.67 ns   at least 0
+   hold slack, slow and fast corners           2.10 ns   none
+   routing violations                          0         0
+   ==========================================  ========  ===========
+
+10 Open Items
+=============
+
+Table 8 lists what stays open in the sign-off run.
+
+.. table:: Table 8. Open items
+
+   ==========================  ======================================================================
+   Item                        State
+   ==========================  ======================================================================
+   bandwidth_stretch           stretch row, 500 MHz at ss_cold against 700 MHz, gating nothing
+   top_setting_degeneration    out of reach in this architecture after three recorded attempts: the
+                               degeneration factor at setting 5 stays near 0.2, so the top code
+                               moves 0.13 dB for 1% of bench current
+   replica_feed_copies         out of reach after three recorded attempts: the copies that feed the
+                               pair replicas run up to 15% low with slow MOS at 1.08 V, which moves
+                               the pairs' source level by about 5 mV
+   ==========================  ======================================================================
+
+Every row of Table 2 is met at every corner of the run. The four planted
+faults are each caught: a degeneration switch on the wrong thermometer line
+(row step_min), a coupling wired to the wrong stage (row model_agreement), a
+strict comparison in the decoder (row logic_bench) and a pair unit drawn on
+the wrong side of stage 1 (LVS).

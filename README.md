@@ -16,9 +16,14 @@ bandwidth follows the load poles and not the code.
 
 ## 1 Results
 
+The datasheet, doc/datasheet.rst, gives the channel's characteristics over
+the corners, its gain code table, power, matching and image rejection, the
+stage-1 layout, the behavioural model, the decoder and the open items, with
+its figures in doc/figures/.
+
 Table 1 is signoff's results table (spec/table.md) from the whole
 `signoff run signoff/pga.toml` that `.ci/run` made in a fresh clone of revision
-54370e9 with an empty HOME. Stage 1 is simulated as extracted from its drawn
+472f4c4 with an empty HOME. Stage 1 is simulated as extracted from its drawn
 layout (capacitance only, 855 fF of wiring) in every row at every corner, and
 the other blocks are schematics, which is why signoff's status column says
 "on the schematic". The Where column gives the corner of the worst value. The
@@ -26,8 +31,9 @@ corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold
 (1.08 V, -40 C, passives wcs) and ff_cold (1.32 V, -40 C, passives bcs) from
 the specification, and three of the project's own at 1.08 V and 85 C:
 ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
-ff_hot_bcs (fast MOS, passives bcs). Rows without a figure have no bench yet
-and stand in signoff/pending.
+ff_hot_bcs (fast MOS, passives bcs). The model row compares the Verilog-A
+model with the transistor channel at code 15, and the logic rows come from
+the decoder's Icarus testbench and its OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,22 +52,17 @@ and stand in signoff/pending.
 | one channel from vdd, the bench current included | at most 40 | 37.538 | mW | tt | 37.538 | 37.538 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 33.147 | dB | tt | 33.147 | 33.147 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 28.542 | dB | ff_hot_bcs | 28.542 | 37.307 | met on the schematic |
-| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 |  | dB |  |  |  | not measured |
-| mismatches of the self-checking bench against its reference model, every code and code change | at most 0 |  |  |  |  |  | not measured |
-| outputs left unknown after power-up with any code, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| logic_slack_slow | at least 0 |  | ns |  |  |  | not measured |
-| logic_slack_fast | at least 0 |  | ns |  |  |  | not measured |
-| logic_route | at most 0 |  |  |  |  |  | not measured |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057968 | dB | ff_hot_bcs | 0.0086901 | 0.057968 | met on the schematic |
+| mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_slack_slow | at least 0 | 2.1742 | ns | tt | 2.1742 | 2.1742 | met |
+| logic_slack_fast | at least 0 | 2.6717 | ns | tt | 2.6717 | 2.6717 | met |
+| logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 29.969 | dB | ss_hot_res_bcs | 29.969 | 29.969 | met on the schematic |
 | gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 28.555 | met on the schematic |
+| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3667 | % | ff_cold | 0.32049 | 2.3667 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -48.418 | dBc | ff_hot_low | -48.418 | -48.418 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.02 | dBc | ff_hot_low | -50.02 | -50.02 | met on the schematic |
-
-The row copy_accuracy (every tail and the tail reference against their design
-values) was added after that run. `signoff sim signoff/pga.toml bias` on
-revision 047fb5c, stage 1 extracted, gives 1.64% at tt, 0.32% at ss_hot,
-0.91% at ss_cold, 2.37% at ff_cold, 0.52% at ss_hot_res_bcs, 1.73% at
-ff_hot_low and 2.27% at ff_hot_bcs (limit 3%).
 
 Table 2 is the results table of the drawn stage 1 alone from
 `signoff run signoff/pga_stage1.toml` in the same `.ci/run`. DRC is clean,
@@ -73,12 +74,16 @@ adds 855 fF.
 |---|---|---|---|---|---|---|---|
 | smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1393.9 | MHz | ss_cold | 1393.9 | 1635.1 | met |
 
-The whole `.ci/run` took 36 minutes on 8 cores: 31 minutes for the channel's
-benches over seven corners and the mismatch samples, 3 minutes for its planted
-fault, and 1 minute for stage 1. The verdicts were SIGNOFF OPEN for the
-channel, whose failed items all stand in signoff/pending, and SIGNOFF PASS for
-stage 1. The crossed corners and the 200-sample mismatch record are pages in
-doc/ (crossings.rst and mismatch_200.rst).
+The verdicts were SIGNOFF PASS for the channel and for stage 1. Every row is
+met, and the only missed row is the stretch row bandwidth_stretch. The three
+planted faults of the channel (step_min, model_agreement and logic_bench) and
+the layout fault of stage 1 were each caught. The whole `.ci/run` took 41
+minutes on 8 cores, while other simulations ran on the same machine: 31
+minutes for the channel's benches over seven corners and the mismatch
+samples, 8 minutes for its planted faults, and 1 minute for stage 1. The
+crossed corners, the 200-sample mismatch record and the model's sweep over
+codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
+model_sweep.rst).
 
 ## 2 Use
 
@@ -151,7 +156,7 @@ against the locked limits in signoff/pga.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item stands in signoff/pending with its reason.
 
-Table 2 lists the other tools that the build and the benches call.
+Table 3 lists the other tools that the build and the benches call.
 
 | Tool | Use |
 |---|---|
@@ -167,7 +172,7 @@ Table 2 lists the other tools that the build and the benches call.
 
 ## 4 Contents
 
-Table 3 gives the folders of the project.
+Table 4 gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
