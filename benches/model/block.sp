@@ -1,4 +1,6 @@
+*-------------------------------------------------------------------------------
 * block.sp    one stage alone, biased and loaded as in the channel
+*-------------------------------------------------------------------------------
 
 .include header.spice
 .include dut.spice

@@ -1,4 +1,6 @@
+*-------------------------------------------------------------------------------
 * chain.sp    transistor channel or model at the top code
+*-------------------------------------------------------------------------------
 
 .include header.spice
 .include dut.spice

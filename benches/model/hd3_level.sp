@@ -1,4 +1,6 @@
+*-------------------------------------------------------------------------------
 * hd3_level.sp    model third harmonic against output level
+*-------------------------------------------------------------------------------
 
 .include header.spice
 .include dut.spice

@@ -1,4 +1,6 @@
+*-------------------------------------------------------------------------------
 * sweep.sp    model response at every gain code
+*-------------------------------------------------------------------------------
 
 .include header.spice
 .include dut.spice
