@@ -15,7 +15,7 @@ import numpy as np
 from measure.core import MeasureError
 from measure.records import (heading, page_start, plain, read_command, read_configuration,
                              read_figures, read_status, read_text, read_values,
-                             read_verdicts, significant, table, write_page)
+                             read_verdicts, sample_folders, significant, table, write_page)
 from measure.stats import sample_sigma, sigma_interval
 
 GENERATOR   = "measure/mismatch200.py"
@@ -39,22 +39,6 @@ class Corner:
 # ------------------------------------------------------------------------------
 # One corner's samples
 # ------------------------------------------------------------------------------
-
-def sample_folders(folder, bench, corner, samples):
-    runs = folder / "spec" / bench
-    if not runs.is_dir():
-        raise MeasureError(f"{runs}: no run folders")
-
-    found = {}
-    for entry in runs.iterdir():
-        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", entry.name)
-        if match:
-            found[int(match[1])] = entry
-    if sorted(found) != list(range(1, samples + 1)):
-        raise MeasureError(f"{runs}: {len(found)} samples at {corner} found, "
-                           f"{samples} asked for (1 to {samples})")
-    return [found[index] for index in range(1, samples + 1)]
-
 
 def sample_value(folder, figure):
     figures = read_figures(folder / "run.log", lambda name: name == figure)

@@ -2,14 +2,11 @@
 # measure/model_bench.py    block fits, then model against transistors
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
-
-import numpy as np
 
 from measure import model_fit
 from measure.core import MeasureError, gain_db, read_ac, upper_corner_hz
@@ -59,9 +56,13 @@ def environment():
 
 
 def spice(folder, deck, header, netlist, dut):
-    """Run one deck in its own folder with the corner's header and the given device lines."""
+    """Run one deck in its own folder with the corner's header and the given device lines.
+
+    A deck that places only the model needs no netlist of cells (netlist None).
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header.read_text() + f".include {netlist}\n")
+    cells = f".include {netlist}\n" if netlist is not None else ""
+    (folder / "header.spice").write_text(header.read_text() + cells)
     (folder / "dut.spice").write_text(dut)
     shutil.copy(DECKS / deck, folder / deck)
     try:
@@ -86,8 +87,8 @@ def channel_lines():
     return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel\n"
 
 
-def model_lines(card):
-    return (f".control\npre_osdi {OSDI}\n.endc\n" + card +
+def model_lines(card, osdi=OSDI):
+    return (f".control\npre_osdi {osdi}\n.endc\n" + card +
             f"npga inp inn outp outn code0 code1 code2 code3 vdd 0 {MODEL_NAME}\n")
 
 

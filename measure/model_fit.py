@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from measure.core import HALF_POWER_DB, MeasureError, read_wrdata, upper_corner_hz
+from measure.core import MeasureError, read_wrdata, upper_corner_hz
 
 BOLTZMANN   = 1.380649e-23
 KELVIN      = 273.15

@@ -4,40 +4,25 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from measure.core import MeasureError, read_transient, third_harmonic
+from measure.model_bench import model_lines, spice
 
 GENERATOR = "measure/model_hd3.py"
-DECK      = Path("benches/model/hd3_level.sp")
+DECK      = "hd3_level.sp"
 CODES     = (0, 15)
 LEVELS    = (50, 100, 150, 200, 300, 400, 500, 600, 700, 800)
 TONE_HZ   = 20e6
 CYCLES    = 8
-LIMIT_S   = 600
 
 
 def simulate(folder, header, card, osdi):
-    folder.mkdir(parents=True, exist_ok=True)
     for path in (header, card, osdi):
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
-    shutil.copy(header, folder / "header.spice")
-    (folder / "dut.spice").write_text(
-        f".control\npre_osdi {osdi.resolve()}\n.endc\n" + card.read_text() +
-        "npga inp inn outp outn code0 code1 code2 code3 vdd 0 pga_model\n")
-    shutil.copy(DECK, folder / DECK.name)
-    try:
-        result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True,
-                                text=True, timeout=LIMIT_S)
-    except (FileNotFoundError, subprocess.TimeoutExpired) as error:
-        raise MeasureError(f"ngspice did not finish: {error}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}; see {folder / 'run.log'}")
+    spice(folder, DECK, header, None, model_lines(card.read_text(), osdi.resolve()))
 
 
 def curve(folder):

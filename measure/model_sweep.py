@@ -11,8 +11,8 @@ from pathlib import Path
 
 from measure.core import CODES, MeasureError, gain_db, read_ac, upper_corner_hz
 from measure.image import difference_sigma, pair_rejection_db, worst
-from measure.records import (heading, page_start, read_command, read_figures, significant,
-                             table, write_page)
+from measure.records import (heading, page_start, read_command, read_figures, sample_folders,
+                             significant, table, write_page)
 
 GENERATOR    = "measure/model_sweep.py"
 REFERENCE_HZ = 10e6
@@ -61,15 +61,11 @@ def bench_figures(folder):
 
 def sample_bandwidths(folder, corner):
     """Upper corner of each sample at each code, from the ac bench's mismatch run."""
-    runs = folder / "spec" / "ac"
-    found = sorted((int(match[1]), entry) for entry in runs.glob(f"{corner}_sample_*")
-                   if (match := re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", entry.name)))
+    found = sample_folders(folder, "ac", corner)
     if len(found) < 3:
-        raise MeasureError(f"{runs}: {len(found)} samples at {corner}, at least 3 needed")
-    if [index for index, _ in found] != list(range(1, len(found) + 1)):
-        raise MeasureError(f"{runs}: samples at {corner} are not numbered 1 to {len(found)}")
+        raise MeasureError(f"{folder}: {len(found)} samples at {corner}, at least 3 needed")
     bandwidths = [[] for _ in range(CODES)]
-    for _, entry in found:
+    for entry in found:
         for code in range(CODES):
             freq, h = read_ac(entry / f"ac_code{code:02d}.txt", "h")
             bandwidths[code].append(upper_corner_hz(freq, h, REFERENCE_HZ))

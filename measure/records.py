@@ -47,6 +47,34 @@ def read_command(path):
     return lines[0].strip()
 
 
+def sample_folders(run, bench, corner, samples=None):
+    """Run folders of a bench's mismatch samples at one corner, in sample order.
+
+    With samples given they must be numbered exactly 1 to samples, otherwise
+    1 to however many there are, without a gap.
+    """
+    base = Path(run) / "spec" / bench
+    found = {}
+    if base.is_dir():
+        for entry in base.iterdir():
+            match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", entry.name)
+            if match:
+                found[int(match[1])] = entry
+
+    if samples is None:
+        if not found:
+            raise MeasureError(f"{base}: no samples at {corner}")
+        if sorted(found) != list(range(1, len(found) + 1)):
+            raise MeasureError(f"{base}: samples at {corner} are not numbered 1 to {len(found)}")
+        samples = len(found)
+    elif not base.is_dir():
+        raise MeasureError(f"{base}: no run folders")
+    elif sorted(found) != list(range(1, samples + 1)):
+        raise MeasureError(f"{base}: {len(found)} samples at {corner} found, "
+                           f"{samples} asked for (1 to {samples})")
+    return [found[index] for index in range(1, samples + 1)]
+
+
 def read_figures(path, wanted):
     """Figures whose names pass wanted(name), as name -> value, from a run or post log.
 

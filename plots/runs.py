@@ -12,7 +12,7 @@ import numpy as np
 
 from measure.core import CODES, MeasureError, gain_db, read_ac, read_wrdata, upper_corner_hz
 from measure.records import (load_toml, read_configuration, read_csv, read_figures, read_text,
-                             read_values)
+                             read_values, sample_folders)
 
 TYPICAL         = "tt"
 REFERENCE_HZ    = 10e6
@@ -84,22 +84,6 @@ def corner_folders(run, bench, locked):
 def corner_of(folder_name):
     sample = SAMPLE.match(folder_name)
     return sample[1] if sample else folder_name
-
-
-def sample_folders(run, bench, corner):
-    """The sample folders of a bench at one corner, numbered 1 to N without a gap."""
-    base = Path(run) / "spec" / bench
-    found = {}
-    if base.is_dir():
-        for entry in base.iterdir():
-            match = SAMPLE.match(entry.name)
-            if match and match[1] == corner:
-                found[int(match[2])] = entry
-    if not found:
-        raise MeasureError(f"{base}: no samples at {corner}")
-    if sorted(found) != list(range(1, len(found) + 1)):
-        raise MeasureError(f"{base}: samples at {corner} are not numbered 1 to {len(found)}")
-    return [found[index] for index in range(1, len(found) + 1)]
 
 
 # ------------------------------------------------------------------------------
