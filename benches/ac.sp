@@ -3,12 +3,20 @@
 *-------------------------------------------------------------------------------
 
 .include ../design/pga_channel.spice
+.include ../design/pga_reference.spice
 
-.param vdd=1.2 code=0
+.param vdd=1.2 bias_source=0 code=0
 
-* supply and bench current
+* supply, and the bench current or pga_reference (bias_source = 1)
+* The reference's Q output feeds a second pga_bias, the Q channel's pin, on
+* its own supply.
 vdd    vdd  0    {vdd}
-bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
+bibias ibias 0    i = {100u * (1 - bias_source)} * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
+.if (bias_source == 1)
+xref   ibias ibias_q vdd 0 pga_reference
+xbiasq ibias_q vbn_q vcm_q vbno_q vcmo_q vddq 0 pga_bias
+vddq   vddq 0    {vdd}
+.endif
 
 * mixer model: 50 ohm and 0.5 pF a side, behind the mixer's own dc block
 vsp    srcp 0    dc 0 ac 0.5

@@ -3,16 +3,25 @@
 *-------------------------------------------------------------------------------
 
 .include ../design/pga_channel.spice
+.include ../design/pga_reference.spice
 
-.param vdd=1.2 amp=1m tone=10meg
+.param vdd=1.2 bias_source=0 amp=1m tone=10meg
 .param ton=5u tramp=200n
 
-* supply ramp and bench current
+* supply ramp, and the bench current or pga_reference (bias_source = 1)
 * The bench sink has a smooth knee near 0.1 V, as an nmos mirror would, so
 * it cannot pull the pin below ground while the supply is still low. A knee
-* made of min and max stalled the code-15 transient of the hd3 bench.
+* made of min and max stalled the code-15 transient of the hd3 bench. The
+* reference starts from the same ramp. Its Q output feeds a second pga_bias,
+* the Q channel's pin, on its own supply, so the power below is this
+* channel's and the whole reference's.
 vdd    vdd  0    pwl(0 0 1u {vdd})
-bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)
+bibias ibias 0    i = {100u * (1 - bias_source)} * tanh(v(ibias) / 0.05)
+.if (bias_source == 1)
+xref   ibias ibias_q vdd 0 pga_reference
+xbiasq ibias_q vbn_q vcm_q vbno_q vcmo_q vddq 0 pga_bias
+vddq   vddq 0    pwl(0 0 1u {vdd})
+.endif
 
 * mixer model, 10 MHz tone from 5 us, ramped in over two cycles
 * The 10 pF dc block charges through the 70 kohm gate bias in 0.7 us; the
@@ -50,7 +59,7 @@ set wr_vecnames
 save loadp loadn inp inn vdd i(vdd)
 tran 0.5n 6.2u 0 0.5n
 
-* idle supply power, bench current included, 4 to 5 us
+* idle supply power, bench current or reference included, 4 to 5 us
 let supply = -i(vdd) * v(vdd)
 meas tran power_w avg supply from=4u to=5u
 let power_mw = 1e3 * power_w
