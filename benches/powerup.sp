@@ -5,10 +5,10 @@
 .include ../design/pga_channel.spice
 .include ../design/pga_reference.spice
 
-.param vdd=1.2 bias_source=0 amp=1m tone=10meg
+.param vdd=1.2 ibench=100u amp=1m tone=10meg
 .param ton=5u tramp=200n
 
-* supply ramp, and the bench current or pga_reference (bias_source = 1)
+* supply ramp, and the bench current or, with ibench = 0, pga_reference
 * The bench sink has a smooth knee near 0.1 V, as an nmos mirror would, so
 * it cannot pull the pin below ground while the supply is still low. A knee
 * made of min and max stalled the code-15 transient of the hd3 bench. The
@@ -16,8 +16,8 @@
 * the Q channel's pin, on its own supply, so the power below is this
 * channel's and the whole reference's.
 vdd    vdd  0    pwl(0 0 1u {vdd})
-bibias ibias 0    i = {100u * (1 - bias_source)} * tanh(v(ibias) / 0.05)
-.if (bias_source == 1)
+bibias ibias 0    i = {ibench} * tanh(v(ibias) / 0.05)
+.if (ibench == 0)
 xref   ibias ibias_q vdd 0 pga_reference
 xbiasq ibias_q vbn_q vcm_q vbno_q vcmo_q vddq 0 pga_bias
 vddq   vddq 0    pwl(0 0 1u {vdd})
