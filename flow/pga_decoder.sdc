@@ -4,7 +4,10 @@
 
 current_design pga_decoder
 
+# ------------------------------------------------------------------------------
 # Virtual clock
+# ------------------------------------------------------------------------------
+
 # The decoder has no clock. A 5 ns period less 1 ns at each end leaves the
 # 3 ns in which every tap must settle after a code change.
 set clk_period 5.0
@@ -14,6 +17,40 @@ create_clock -name code_clock -period $clk_period
 set_input_delay  1.0 -clock code_clock [all_inputs]
 set_output_delay 1.0 -clock code_clock [all_outputs]
 
+# ------------------------------------------------------------------------------
+# Code drivers
+# ------------------------------------------------------------------------------
+
+# Each code pin is driven by sg13g2_buf_1, the weakest buffer of the kit, to
+# take the slowest edge that a register or pin buffer holding the code gives.
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+
+# ------------------------------------------------------------------------------
+# Switch-gate loads
+# ------------------------------------------------------------------------------
+
+# Each tap drives one sg13_lv_nmos degeneration switch at L 0.13 um. The gate
+# takes 1.36 fF per um of width, the largest Cgg of the sg13_lv_nmos Device
+# Table (section 2.1, tt at 30 uA/um). Every line also gets 300 um of Metal3
+# at the platform's 0.18 fF/um, about three widths of the drawn stage 1,
+# because the channel's floorplan is not drawn.
+set gate_pf_per_um 0.00136
+set wire_pf        0.054
+
+# Switch widths in um
+set switch_width {
+  t1  24    t2  38    t3  66    t4  138   t5  210
+  t6  24    t7  40    t8  68    t9  142   t10 224
+  t11 24    t12 40    t13 68    t14 142   t15 224
+}
+
+foreach {port width} $switch_width {
+  set_load [expr {$width * $gate_pf_per_um + $wire_pf}] [get_ports $port]
+}
+
+# ------------------------------------------------------------------------------
 # Derates
+# ------------------------------------------------------------------------------
+
 set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late  1.05 -cell_delay -net_delay

@@ -7,6 +7,7 @@ import math
 import re
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 from measure.core import MeasureError
 from measure.post import run
@@ -18,6 +19,11 @@ CORNERS   = ("slow", "fast")
 DERATES   = {"early": 0.95, "late": 1.05}
 VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
 DERATE    = re.compile(r"^set_timing_derate\s+-(early|late)\s+(\d+(?:\.\d+)?)\s*$")
+PORT      = r"\[get_ports \{(\w+)\}\]"
+DELAY     = re.compile(rf"^set_(input|output)_delay\s.*{PORT}$")
+LOAD      = re.compile(rf"^set_load\s+-pin_load\s+(\d+(?:\.\d+)?)\s+{PORT}$")
+DRIVER    = re.compile(rf"^set_driving_cell\s+-lib_cell\s+\S+\s.*{PORT}$")
+DRC_TOTAL = re.compile(r"^Number of DRC errors: (\d+)\s*$", re.MULTILINE)
 
 
 def stage_path(work, kind, name):
@@ -73,6 +79,40 @@ def check_derates(work):
             raise MeasureError(f"{path}: {side} derate is {sorted(found.get(side, []))}, expected {value}")
 
 
+def check_port_environment(work):
+    # Driver on every timed input, load on every timed output
+    path = stage_path(work, "results", "6_final.sdc")
+    timed = {"input": set(), "output": set()}
+    loaded = set()
+    driven = set()
+    for line in read_text(path).splitlines():
+        line = line.strip()
+        if line.startswith(("set_input_delay", "set_output_delay")):
+            match = DELAY.match(line)
+            if not match:
+                raise MeasureError(f"{path}: unreadable port delay '{line}'")
+            timed[match[1]].add(match[2])
+        elif line.startswith("set_load"):
+            match = LOAD.match(line)
+            if not match:
+                raise MeasureError(f"{path}: unreadable load '{line}'")
+            if float(match[1]) > 0:
+                loaded.add(match[2])
+        elif line.startswith("set_driving_cell"):
+            match = DRIVER.match(line)
+            if not match:
+                raise MeasureError(f"{path}: unreadable driving cell '{line}'")
+            driven.add(match[1])
+    if not timed["input"] or not timed["output"]:
+        raise MeasureError(f"{path}: no port delays")
+    unloaded = sorted(timed["output"] - loaded)
+    if unloaded:
+        raise MeasureError(f"{path}: no load on {', '.join(unloaded)}")
+    undriven = sorted(timed["input"] - driven)
+    if undriven:
+        raise MeasureError(f"{path}: no driving cell on {', '.join(undriven)}")
+
+
 def slacks(work):
     path = stage_path(work, "logs", "6_report.json")
     metrics = read_metrics(path)
@@ -100,12 +140,40 @@ def route_violations(work):
     return count
 
 
+def drc_violations(work):
+    path = stage_path(work, "reports", "6_drc.lyrdb")
+    try:
+        report = ElementTree.fromstring(read_text(path))
+    except ElementTree.ParseError as error:
+        raise MeasureError(f"{path}: not XML ({error})") from None
+    if report.tag != "report-database" or report.find("items") is None:
+        raise MeasureError(f"{path}: not a KLayout report database")
+    top = report.findtext("top-cell")
+    if top != DESIGN:
+        raise MeasureError(f"{path}: top cell is {top!r}, expected {DESIGN}")
+    if not report.findall("categories/category"):
+        raise MeasureError(f"{path}: no rules checked")
+    listed = len(report.findall("items/item"))
+
+    # Deck's own total against the listed items
+    log = stage_path(work, "logs", "6_drc.log")
+    totals = DRC_TOTAL.findall(read_text(log))
+    if len(totals) != 1:
+        raise MeasureError(f"{log}: {len(totals)} DRC totals, expected one")
+    if int(totals[0]) != listed:
+        raise MeasureError(f"{log}: deck counts {totals[0]} violations, {path.name} lists {listed}")
+    return listed
+
+
 def measure(work):
     if not Path(work).is_dir():
         raise MeasureError(f"{work}: flow folder missing")
     check_derates(work)
+    check_port_environment(work)
     figures = slacks(work)
-    return figures[:2] + [("route_violations", route_violations(work))] + figures[2:]
+    checks = [("route_violations", route_violations(work)),
+              ("drc_violations", drc_violations(work))]
+    return figures[:2] + checks + figures[2:]
 
 
 if __name__ == "__main__":

@@ -130,8 +130,12 @@ level at tt (build/model/hd3_sweep.csv) from the model card of the run in RUN.
 
 The decoder's testbench runs by `make -s logic` and prints failures and
 unknown_outputs, and `flow/run` takes the decoder through the stock OpenROAD
-flow in build/flow and prints its slack at the slow and fast corners and its
-routing violations. Both are command benches of the sign-off.
+flow in build/flow, with each code pin driven by sg13g2_buf_1 and each tap
+loaded by its switch gate and a wire allowance. It prints the slack at the
+slow and fast corners, the routing violations and the violations of the
+platform's KLayout DRC deck on the final GDS. That deck runs without its
+density rules, which belong to the whole chip. The testbench and the flow are
+command benches of the sign-off.
 
 The figures of the datasheet (doc/figures/) and its generated tables
 (doc/datasheet_tables.rst) are made from one whole sign-off run:
@@ -167,7 +171,7 @@ Table 3 lists the other tools that the build and the benches call.
 | OpenROAD-flow-scripts under FLOW_HOME, platform ihp-sg13g2 | the decoder's place and route, slack and routing check |
 | Python 3.11 with numpy and pytest | measurement code and unit tests |
 | matplotlib, installed by `make plots` | datasheet figures |
-| KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture |
+| KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture, the decoder's DRC |
 | IHP SG13G2 kit under PDK_ROOT | device models, standard cells and PCells |
 
 ## 4 Contents
