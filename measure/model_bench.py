@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 
 from measure import model_fit
-from measure.core import MeasureError, gain_db, read_ac, upper_corner_hz
+from measure.core import MeasureError, gain_db, read_ac, read_transient, third_harmonic, upper_corner_hz
 from measure.post import run, setting, signoff_dir
 
 ROOT        = Path.cwd()
@@ -19,6 +19,9 @@ OSDI        = ROOT / "build" / "model" / "pga_channel.osdi"
 MODEL_NAME  = "pga_model"
 LOAD_OHM    = 50.0          # the output block's load a side, as in block.sp
 SPICE_LIMIT = 1800          # seconds for one ngspice run
+TONE_HZ     = 20e6          # tone and record of block_hd3.sp and chain_hd3.sp
+CYCLES      = 8
+SWING_V     = 0.2           # peak-to-peak across the load for the HD3 figures
 
 # Each block is placed as xs between the deck's pins and loaded by what
 # follows it in the channel: the next coupling and stage, or the 50 ohm loads.
@@ -55,15 +58,19 @@ def environment():
     return header, netlist
 
 
-def spice(folder, deck, header, netlist, dut):
+def spice(folder, deck, header, netlist, dut, params=None):
     """Run one deck in its own folder with the corner's header and the given device lines.
 
     A deck that places only the model needs no netlist of cells (netlist None).
+    params are written to params.spice as .param lines.
     """
     folder.mkdir(parents=True, exist_ok=True)
     cells = f".include {netlist}\n" if netlist is not None else ""
     (folder / "header.spice").write_text(header.read_text() + cells)
     (folder / "dut.spice").write_text(dut)
+    if params is not None:
+        (folder / "params.spice").write_text("".join(f".param {name}={value:.8g}\n"
+                                                     for name, value in params.items()))
     shutil.copy(DECKS / deck, folder / deck)
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
@@ -111,6 +118,37 @@ def fit_block(folder, name, temp_c, vdd):
     return model_fit.gain_stage(settings, idle, vdd, sweep, density, temp_c), settings, idle
 
 
+def hd3_record(path):
+    """HD3 in dBc and peak amplitude of the last whole cycles of a record."""
+    time, volts = read_transient(path)
+    try:
+        return third_harmonic(time, volts, TONE_HZ, CYCLES)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def compression(folder, fits, header, netlist):
+    """Limit current of each pair, from its block driven to its swing in the channel.
+
+    The output block carries SWING_V across its loads. Every gain stage is driven
+    to the swing that S3 has in the channel at that level, where its HD3 is
+    large enough to read.
+    """
+    output, top = fits["output"][0], fits["output"][1][-1]
+    through = abs(top["vout"] / top["vin"]) * fits["stage3"][0]["k"]
+    for name, (stage, _, _) in fits.items():
+        swing = SWING_V if name == "output" else SWING_V / through
+        spice(folder / name / "hd3", "block_hd3.sp", header, netlist, BLOCKS[name], {"swing": swing})
+        hd3, amplitude = hd3_record(folder / name / "hd3" / "block_hd3.txt")
+        try:
+            if name == "output":
+                output["ilimo"] = model_fit.output_limit(output, LOAD_OHM, amplitude, hd3)
+            else:
+                stage["ilim"] = model_fit.stage_limit(stage, amplitude, hd3)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+
 def chain_figures(folder):
     freq, response = read_ac(folder / "chain_ac.txt", "h")
     gain = gain_db(freq, response, model_fit.REFERENCE_HZ)
@@ -133,6 +171,7 @@ def measure():
             fits[name] = fit_block(folder / name, name, temp_c, vdd)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
+    compression(folder, fits, header, netlist)
     stages = [fits[name][0] for name in ("stage1", "stage2", "stage3")]
     pins = model_fit.input_pins(fits["stage1"][1][-1], fits["stage1"][2])
     card = model_fit.card(MODEL_NAME, pins, stages, fits["output"][0])
@@ -145,6 +184,13 @@ def measure():
     transistors = chain_figures(folder / "transistors")
     model = chain_figures(folder / "model")
 
+    # the same at 20 MHz and 200 mVppd across the load
+    level = {"swing": SWING_V}
+    spice(folder / "transistors_hd3", "chain_hd3.sp", header, netlist, channel_lines(), level)
+    spice(folder / "model_hd3", "chain_hd3.sp", header, netlist, model_lines(card), level)
+    hd3_transistors, _ = hd3_record(folder / "transistors_hd3" / "chain_hd3.txt")
+    hd3_model, _ = hd3_record(folder / "model_hd3" / "chain_hd3.txt")
+
     return [
         ("gain_top_error_db", abs(model[0] - transistors[0])),
         ("gain_top_model_db", model[0]),
@@ -153,6 +199,9 @@ def measure():
         ("bw_top_transistors_mhz", transistors[1]),
         ("noise_top_model_nv", model[2]),
         ("noise_top_transistors_nv", transistors[2]),
+        ("hd3_top_error_db", abs(hd3_model - hd3_transistors)),
+        ("hd3_top_model_dbc", hd3_model),
+        ("hd3_top_transistors_dbc", hd3_transistors),
     ]
 
 

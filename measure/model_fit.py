@@ -8,11 +8,13 @@ import numpy as np
 
 from measure.core import MeasureError, read_wrdata, upper_corner_hz
 
-BOLTZMANN   = 1.380649e-23
-KELVIN      = 273.15
-SETTINGS    = 6
+BOLTZMANN    = 1.380649e-23
+KELVIN       = 273.15
+SETTINGS     = 6
 REFERENCE_HZ = 10e6
 DC_BLOCK_F   = 50e-12       # cbp and cbn of block.sp, which carry the input current
+CYCLE_POINTS = 256          # one tone cycle of the static pair
+BISECTIONS   = 60
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +121,62 @@ def load_resistance(idle, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def square_law(drive):
+    """Current a side over the limit, at drive gm vd / (2 ilim); one side is off beyond root 2."""
+    drive = np.clip(drive, -math.sqrt(2.0), math.sqrt(2.0))
+    return drive * np.sqrt(1.0 - drive * drive / 4.0)
+
+
+def degenerated_law(drive, factor):
+    """square_law of a pair inside its degeneration, whose drive is x + factor * square_law(x).
+
+    factor is gm / 2G. x lies between 0 and the drive, so bisection finds it.
+    """
+    drive = np.asarray(drive, dtype=float)
+    low, high = np.minimum(drive, 0.0), np.maximum(drive, 0.0)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2.0
+        above = middle + factor * square_law(middle) > drive
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    return square_law((low + high) / 2.0)
+
+
+def law_harmonics(amplitude, factor):
+    """Fundamental (over the limit) and HD3 in dBc of degenerated_law driven by a sine."""
+    phase = 2.0 * np.pi * np.arange(CYCLE_POINTS) / CYCLE_POINTS
+    spectrum = np.fft.rfft(degenerated_law(amplitude * np.sin(phase), factor)) * 2.0 / CYCLE_POINTS
+    first, third = abs(spectrum[1]), abs(spectrum[3])
+    return first, 20.0 * math.log10(max(third, 1e-300) / first)
+
+
+def fit_limit(current, hd3_db, gm, conductance):
+    """Limit current of a degenerated square-law pair from its HD3 at a current a side.
+
+    HD3 depends only on the drive and gm / 2G, and rises with the drive, so the
+    drive that gives the block's HD3 is found first and the limit then follows
+    from the current.
+    """
+    if not (current > 0 and math.isfinite(hd3_db)):
+        raise MeasureError(f"signal current {current:.4g} A and HD3 {hd3_db:.4g} dBc cannot be fitted")
+    factor = gm / (2.0 * conductance)
+    low, high = math.log(1e-4), math.log(1e3)
+    if not law_harmonics(math.exp(low), factor)[1] < hd3_db < law_harmonics(math.exp(high), factor)[1]:
+        raise MeasureError(f"HD3 {hd3_db:.4g} dBc lies outside what a square-law pair can give")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2.0
+        if law_harmonics(math.exp(middle), factor)[1] > hd3_db:
+            high = middle
+        else:
+            low = middle
+    first, _ = law_harmonics(math.exp((low + high) / 2.0), factor)
+    return current / first
+
+
+# ------------------------------------------------------------------------------
 # Stages
 # ------------------------------------------------------------------------------
 
@@ -162,17 +220,25 @@ def output_stage(point, open_impedance, load_ohm, noise_density, idle):
     capacitance = (1.0 / open_impedance).imag / (2.0 * math.pi * REFERENCE_HZ)
     if capacitance < 0:
         raise MeasureError("output stage pins look inductive at 10 MHz")
-    if idle["idd"] <= 0:
-        raise MeasureError(f"output stage supply current {idle['idd']:.4g} A is not positive")
     return {
         "gmo": gm,
         "go": conductance,
         "ro": back,
         "co": capacitance,
-        "itail": idle["idd"] / 2.0,
         "vout_dc": idle["vout"],
         "svo": (noise_density / gain) ** 2,
     }
+
+
+def stage_limit(stage, amplitude, hd3_db):
+    """Limit current of a gain stage at the top setting, from its HD3 at a peak output."""
+    return fit_limit(amplitude / (2.0 * stage["rl"]), hd3_db, stage["gm"], float(np.sum(stage["g"])))
+
+
+def output_limit(output, load_ohm, amplitude, hd3_db):
+    """Limit current of the output stage, from its HD3 at a peak output across load_ohm a side."""
+    loaded = 1.0 / (1.0 / output["ro"] + 1.0 / load_ohm)
+    return fit_limit(amplitude / (2.0 * loaded), hd3_db, output["gmo"], output["go"])
 
 
 def input_pins(point, idle):
@@ -201,9 +267,10 @@ def card(name, pins, stages, output):
         values[f"cl{number}"] = stage["cl"]
         values[f"gamma{number}"] = stage["gamma"]
         values[f"k{number}"] = stage["k"]
+        values[f"ilim{number}"] = stage["ilim"]
         for segment, conductance in enumerate(stage["g"]):
             values[f"g{number}_{segment}"] = conductance
-    for key in ("gmo", "go", "ro", "co", "itail", "vout_dc", "svo"):
+    for key in ("gmo", "go", "ro", "co", "ilimo", "vout_dc", "svo"):
         values[key] = output[key]
     for key, value in values.items():
         if not math.isfinite(value):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# measure/model_hd3.py    model HD3 against output level
+# measure/model_hd3.py    fitted model HD3 against output level
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -36,8 +36,8 @@ def curve(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="HD3 of the behavioural model against output level")
-    parser.add_argument("--card", required=True, type=Path)
+    parser = argparse.ArgumentParser(description="HD3 of the fitted behavioural model against output level")
+    parser.add_argument("--card", required=True, type=Path, help="model card written by the model bench")
     parser.add_argument("--header", required=True, type=Path)
     parser.add_argument("--osdi", required=True, type=Path)
     parser.add_argument("--folder", required=True, type=Path)
@@ -52,7 +52,7 @@ def main(argv=None):
     args.output.parent.mkdir(parents=True, exist_ok=True)
     lines = ["code,out_mvppd,hd3_dbc"] + [f"{code},{level:.2f},{hd3:.2f}" for code, level, hd3 in rows]
     args.output.write_text("\n".join(lines) + "\n")
-    print(f"{GENERATOR}: wrote {args.output}")
+    print(f"{GENERATOR}: wrote {args.output}, the model fitted in {args.card}")
     return 0
 
 

@@ -18,7 +18,7 @@ MODEL_SAMPLES          ?= 30
 # Gain sigma of the 200-sample record (Gain Mismatch over Seeded Samples, table 1)
 MODEL_GAIN_SIGMA := tt=0.09408,ff_cold=0.1168
 
-# HD3 curve: the model card of one named run, and its levels
+# HD3 curve: the model card fitted in one named run
 MODEL_RUN     ?= $(RUN)
 MODEL_HD3     ?= $(MODEL_BUILD)/hd3_sweep.csv
 
@@ -72,7 +72,7 @@ $(MODEL_BUILD)/mismatch/%/command.txt: | $(DECODER_SPICE) $(LAYOUT_GDS)
 	echo '$(call model_mismatch_command,$*)' > $@
 
 # ------------------------------------------------------------------------------
-# HD3 against output level, from the model at tt
+# HD3 against output level, from the model fitted at tt
 # ------------------------------------------------------------------------------
 
 model-hd3: $(MODEL_OSDI)

@@ -7,19 +7,22 @@
 
 // Differential signals are carried as one voltage on an internal node. Every
 // resistor and capacitor written below is noiseless, so the only noise is the
-// white input-referred density of each stage.
+// white input-referred density of each stage. Each pair is a square-law pair
+// inside its degeneration, and its gate-source difference is solved on its own
+// internal node (p1, p2, p3, po).
 module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss);
   inout inp, inn, outp, outn;
   input code0, code1, code2, code3, vdd, vss;
   electrical inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss;
-  electrical x1, x2, x3, n1, n2, n3, no;
+  electrical x1, x2, x3, n1, n2, n3, no, p1, p2, p3, po;
 
   // stage-1 input pins
   parameter real vin_dc = 0.6    from (0:inf);
   parameter real rin    = 70e3   from (0:inf);
   parameter real cin    = 100e-15 from [0:inf);
 
-  // gain stage 1: pair gm, load, load capacitance, array segments, noise factor
+  // gain stage 1: pair gm, load, load capacitance, array segments, noise factor,
+  // and the current a side at which one side of the pair turns off
   parameter real gm1  = 20e-3  from (0:inf);
   parameter real rl1  = 290    from (0:inf);
   parameter real cl1  = 0.3e-12 from (0:inf);
@@ -30,6 +33,7 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
   parameter real g1_4 = 6e-3   from [0:inf);
   parameter real g1_5 = 20e-3  from [0:inf);
   parameter real gamma1 = 1    from [0:inf);
+  parameter real ilim1  = 1.75e-3 from (0:inf);
 
   // gain stage 2
   parameter real gm2  = 20e-3  from (0:inf);
@@ -42,6 +46,7 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
   parameter real g2_4 = 6e-3   from [0:inf);
   parameter real g2_5 = 20e-3  from [0:inf);
   parameter real gamma2 = 1    from [0:inf);
+  parameter real ilim2  = 1.75e-3 from (0:inf);
 
   // gain stage 3
   parameter real gm3  = 20e-3  from (0:inf);
@@ -54,25 +59,26 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
   parameter real g3_4 = 6e-3   from [0:inf);
   parameter real g3_5 = 20e-3  from [0:inf);
   parameter real gamma3 = 1    from [0:inf);
+  parameter real ilim3  = 1.75e-3 from (0:inf);
 
   // interstage couplings, transfer at 10 MHz
   parameter real k1 = 1        from (0:inf);
   parameter real k2 = 1        from (0:inf);
   parameter real k3 = 1        from (0:inf);
 
-  // output stage: pair gm, degeneration, back-termination, tail, noise
+  // output stage: pair gm, degeneration, back-termination, limit, noise
   parameter real gmo    = 100e-3 from (0:inf);
   parameter real go     = 0.1    from (0:inf);
   parameter real ro     = 50     from (0:inf);
   parameter real co     = 1e-12  from [0:inf);
-  parameter real itail  = 8e-3   from (0:inf);
+  parameter real ilimo  = 8e-3   from (0:inf);
   parameter real vout_dc = 0.8;
   parameter real svo    = 1e-18  from [0:inf);
 
   real half, b0, b1, b2, b3, code;
   real s1, s2, s3;
-  real ga1, ga2, ga3, gdeg1, gdeg2, gdeg3, gdego;
-  real sv1, sv2, sv3, kt4, isig;
+  real ga1, ga2, ga3, gdeg1, gdeg2, gdeg3;
+  real sv1, sv2, sv3, kt4, i1, i2, i3, isig;
 
   // Array conductance at a setting: segments 0 to s in parallel
   analog function real array_g;
@@ -90,6 +96,17 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
     real gm, g;
     begin
       degenerated = gm / (1 + gm / (2 * g));
+    end
+  endfunction
+
+  // Square-law pair: signal current a side, gm vd / 2 when small, held at
+  // ilim once one side is off
+  analog function real pair;
+    input vd, gm, ilim;
+    real vd, gm, ilim, drive;
+    begin
+      drive = min(max(gm * vd / (2 * ilim), -sqrt(2)), sqrt(2));
+      pair = ilim * drive * sqrt(1 - drive * drive / 4);
     end
   endfunction
 
@@ -114,7 +131,6 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
     gdeg1 = degenerated(gm1, ga1);
     gdeg2 = degenerated(gm2, ga2);
     gdeg3 = degenerated(gm3, ga3);
-    gdego = degenerated(gmo, go);
 
     // input-referred densities: pair, array, loads
     kt4 = 4 * `P_K * $temperature;
@@ -136,13 +152,22 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
     I(inp, vss) <+ (V(inp, vss) - vin_dc) / rin + cin * ddt(V(inp, vss));
     I(inn, vss) <+ (V(inn, vss) - vin_dc) / rin + cin * ddt(V(inn, vss));
 
-    // gain stages, inverting, one load pole each
-    I(x1) <+ gdeg1 * (V(inp, inn) + V(n1)) + V(x1) / rl1 + cl1 * ddt(V(x1));
-    I(x2) <+ gdeg2 * (k1 * V(x1) + V(n2)) + V(x2) / rl2 + cl2 * ddt(V(x2));
-    I(x3) <+ gdeg3 * (k2 * V(x2) + V(n3)) + V(x3) / rl3 + cl3 * ddt(V(x3));
+    // pairs: input = vd + i / G, with G the conductance between the sources
+    i1 = pair(V(p1), gm1, ilim1);
+    i2 = pair(V(p2), gm2, ilim2);
+    i3 = pair(V(p3), gm3, ilim3);
+    isig = pair(V(po), gmo, ilimo);
+    I(p1) <+ V(p1) + i1 / ga1 - (V(inp, inn) + V(n1));
+    I(p2) <+ V(p2) + i2 / ga2 - (k1 * V(x1) + V(n2));
+    I(p3) <+ V(p3) + i3 / ga3 - (k2 * V(x2) + V(n3));
+    I(po) <+ V(po) + isig / go - (k3 * V(x3) + V(no));
 
-    // output stage: split tails limit each side's signal current to the tail
-    isig = itail * tanh(gdego * (k3 * V(x3) + V(no)) / (2 * itail));
+    // gain stages, inverting, one load pole each
+    I(x1) <+ 2 * i1 + V(x1) / rl1 + cl1 * ddt(V(x1));
+    I(x2) <+ 2 * i2 + V(x2) / rl2 + cl2 * ddt(V(x2));
+    I(x3) <+ 2 * i3 + V(x3) / rl3 + cl3 * ddt(V(x3));
+
+    // output stage
     I(outp, vss) <+ (V(outp, vss) - vout_dc) / ro + co * ddt(V(outp, vss)) + isig;
     I(outn, vss) <+ (V(outn, vss) - vout_dc) / ro + co * ddt(V(outn, vss)) - isig;
   end

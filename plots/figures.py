@@ -140,7 +140,7 @@ def model_hd3(sweep, limit, caption, path):
     axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1.0, label=f"limit {limit:g} dBc")
     axes.set_xlabel("Output level across the load (mVppd)")
     axes.set_ylabel("HD3 (dBc)")
-    axes.set_title("Third harmonic of the Verilog-A model against output level")
+    axes.set_title("Third harmonic of the fitted Verilog-A model against output level")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     return finish(figure, caption, path)
@@ -182,7 +182,8 @@ def main():
         input_noise(data["spectra"], f"Run: {data['noise_label']}", folder / "input_noise.png"),
         gain_mismatch(data["samples"], run, folder / "gain_mismatch.png"),
         model_hd3(data["hd3"], data["hd3_limit"],
-                  f"Model sweep: {options.model_hd3}. {run}", folder / "model_hd3.png"),
+                  f"Model fitted at tt in the run's model bench, swept by make model-hd3 "
+                  f"({options.model_hd3}). {run}", folder / "model_hd3.png"),
     ]
     for path in written:
         print(f"{GENERATOR}: wrote {path}")

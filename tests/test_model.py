@@ -99,7 +99,6 @@ def test_output_stage_reproduces_its_gain():
     assert stage["go"] == pytest.approx(conductance)
     assert stage["ro"] == pytest.approx(back)
     assert stage["co"] == pytest.approx(0.8e-12)
-    assert stage["itail"] == pytest.approx(8e-3)
 
 
 def test_load_resistance_needs_current_and_drop():
@@ -110,18 +109,67 @@ def test_load_resistance_needs_current_and_drop():
 
 
 def test_card_lists_every_parameter_once():
-    stage = {"gm": GM, "rl": LOAD, "cl": 0.4e-12, "gamma": 1.2, "k": 0.94,
+    stage = {"gm": GM, "rl": LOAD, "cl": 0.4e-12, "gamma": 1.2, "k": 0.94, "ilim": 1.75e-3,
              "g": list(model_fit.segments(CUMULATIVE))}
-    output = {"gmo": 74e-3, "go": 0.095, "ro": 42.5, "co": 0.8e-12, "itail": 8e-3,
+    output = {"gmo": 74e-3, "go": 0.095, "ro": 42.5, "co": 0.8e-12, "ilimo": 8e-3,
               "vout_dc": 0.79, "svo": 1.7e-18}
     text = model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
                           [stage, stage, stage], output)
     names = [line.split()[1] for line in text.splitlines()[1:]]
-    assert len(names) == len(set(names)) == 3 + 3 * 11 + 7
+    assert len(names) == len(set(names)) == 3 + 3 * 12 + 7
     stage["gm"] = math.nan
     with pytest.raises(MeasureError):
         model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
                        [stage, stage, stage], output)
+
+
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def test_square_law_pair_known_answer():
+    # u - u^3 / 8 driven at 0.1 gives HD3 = 0.1^2 / 32
+    first, hd3 = model_fit.law_harmonics(0.1, 0.0)
+    assert first == pytest.approx(0.1, rel=1e-3)
+    assert hd3 == pytest.approx(20 * math.log10(0.01 / 32), abs=0.02)
+    assert model_fit.square_law(np.array([-3.0, 3.0])) == pytest.approx([-1.0, 1.0])
+
+
+def test_degeneration_divides_hd3_at_the_same_current():
+    # at a current of a tenth of the limit, HD3 = 0.1^2 / (32 (1 + gm / 2G))
+    gm, conductance, limit = 20e-3, 10e-3, 2e-3
+    hd3 = 20 * math.log10(0.01 / 64)
+    assert model_fit.fit_limit(0.1 * limit, hd3, gm, conductance) == pytest.approx(limit, rel=0.01)
+    # HD3 goes as the square of the current over the limit
+    louder = hd3 + 20 * math.log10(4)
+    assert model_fit.fit_limit(0.1 * limit, louder, gm, conductance) == pytest.approx(limit / 2, rel=0.02)
+
+
+def test_limit_round_trip_at_a_large_swing():
+    gm, conductance, limit, drive = 74e-3, 95e-3, 8e-3, 0.9
+    first, hd3 = model_fit.law_harmonics(drive, gm / (2 * conductance))
+    assert model_fit.fit_limit(first * limit, hd3, gm, conductance) == pytest.approx(limit, rel=1e-6)
+
+
+def test_stage_and_output_limits_take_their_own_loads():
+    stage = {"gm": 20e-3, "rl": 250.0, "g": [4e-3, 6e-3]}
+    hd3 = 20 * math.log10(0.01 / 64)
+    assert model_fit.stage_limit(stage, 2 * 250.0 * 0.2e-3, hd3) == pytest.approx(2e-3, rel=0.01)
+    output = {"gmo": 20e-3, "go": 10e-3, "ro": 50.0}
+    assert model_fit.output_limit(output, 50.0, 2 * 25.0 * 0.2e-3, hd3) == pytest.approx(2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("current, hd3", [(1e-3, -5.0), (1e-3, math.nan), (0.0, -60.0), (-1e-3, -60.0)])
+def test_a_limit_that_cannot_be_fitted_fails(current, hd3):
+    with pytest.raises(MeasureError):
+        model_fit.fit_limit(current, hd3, 20e-3, 10e-3)
+
+
+def test_a_short_or_missing_block_record_fails():
+    with pytest.raises(MeasureError, match="block_hd3_short.txt"):
+        model_bench.hd3_record(CASES / "block_hd3_short.txt")
+    with pytest.raises(MeasureError):
+        model_bench.hd3_record(CASES / "no_such_record.txt")
 
 
 # ------------------------------------------------------------------------------
