@@ -184,14 +184,16 @@ model and loaded by the coupling and S2, is 1394 MHz at ss_cold.
 8 Behavioural Model
 ===================
 
-The Verilog-A model (model/pga_channel.va) describes each gain stage as a
-degenerated pair whose transconductance is gm / (1 + gm / 2G), with G the
-conductance of the segments switched in, a load RL and one pole. White
-input-referred noise is added at each stage, and the output stage compresses
-with a tanh whose limit is its tail current. Its parameters are fitted at each
-corner to simulations of every stage alone, biased by pga_bias and loaded by
-what follows it in the channel. Table 6 compares it with the transistor channel
-at code 15.
+The Verilog-A model (model/pga_channel.va) describes each gain stage and the
+output stage as a square-law pair inside its degeneration, so its
+transconductance is gm / (1 + gm / 2G), with G the conductance between the
+sources, and its signal current a side stops at a limit ilim once one side is
+off. Each gain stage has a load RL and one pole, and white input-referred noise
+is added at each stage. The parameters are fitted at each corner to
+simulations of every stage alone, biased by pga_bias and loaded by what follows
+it in the channel. The limit of each pair is fitted to the block's HD3 at
+20 MHz and its swing in the channel at code 15. Table 6 compares the model with
+the transistor channel at code 15.
 
 .. table:: Table 6. Model against transistors at code 15
 
@@ -215,14 +217,38 @@ deck of the `make model-sweep` run, rerun once with its load stage's taps
 low), which accounts for the offset. The model's bandwidth falls 1%
 to 3% short of the transistors', and its noise 2% to 7% short.
 
-Figure 7 gives the model's HD3 against the output level at tt. The model is
-conservative here: its tanh limit ignores the linearising effect of the
-output stage's degeneration, and at 200 mVppd it gives -44.6 dBc where
-the transistors give -54.2 dBc at code 15.
+The model bench also simulates the transistor channel and the model at
+code 15 with a 20 MHz tone of 200 mVppd across the load. Table 7 gives the HD3
+of both from the model bench run alone at each corner of the sign-off
+(`signoff sim signoff/pga.toml model --corner CORNER` on revision 4387843). The
+error is the row model_hd3_agreement (at most 2 dB), which was added after the
+CI run of 472f4c4 and is not in Table 2.
+
+.. table:: Table 7. Model HD3 against transistors at code 15
+
+   ==============  ===========  ============  =========
+   Corner          HD3, model   HD3, trans    Error
+   ==============  ===========  ============  =========
+   tt              -54.1 dBc    -54.3 dBc     0.17 dB
+   ss_hot          -51.5 dBc    -51.5 dBc     0.03 dB
+   ss_cold         -53.7 dBc    -53.8 dBc     0.09 dB
+   ff_cold         -53.9 dBc    -54.1 dBc     0.18 dB
+   ss_hot_res_bcs  -52.2 dBc    -52.3 dBc     0.08 dB
+   ff_hot_low      -50.1 dBc    -50.1 dBc     0.005 dB
+   ff_hot_bcs      -52.1 dBc    -52.3 dBc     0.16 dB
+   ==============  ===========  ============  =========
+
+Figure 7 gives the HD3 of the fitted model against the output level at tt,
+from `make model-hd3`. The drawing in this revision is still that of the CI
+run of 472f4c4, made before the limits were fitted, when the output stage
+compressed as a tanh limited by its tail and read -44.6 dBc at 200 mVppd.
+The next `make plots` from a whole run redraws it. Hand runs of the fitted
+model against the transistors at tt, at other levels and at code 0, are
+recorded in Compression of the Behavioural Model, section 4.
 
 .. figure:: figures/model_hd3.png
 
-   Figure 7. Model HD3 against output level at tt.
+   Figure 7. HD3 of the fitted model against output level at tt.
 
 9 Gain Decoder
 ==============
@@ -232,9 +258,9 @@ standard cells for the transistor chain and taken through the kit's stock
 OpenROAD flow with a 5 ns virtual clock and 1 ns input and output delays. Its
 self-checking testbench checks every code and every code change on the RTL and
 on the gate-level netlist, and a reset test applies every code from power-up.
-Table 7 gives the results.
+Table 8 gives the results.
 
-.. table:: Table 7. Gain decoder
+.. table:: Table 8. Gain decoder
 
    ==========================================  ========  ===========
    Figure                                      Value     Limit
@@ -250,9 +276,9 @@ Table 7 gives the results.
 10 Open Items
 =============
 
-Table 8 lists what stays open in the sign-off run.
+Table 9 lists what stays open in the sign-off run.
 
-.. table:: Table 8. Open items
+.. table:: Table 9. Open items
 
    ==========================  ======================================================================
    Item                        State

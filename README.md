@@ -33,7 +33,9 @@ the specification, and three of the project's own at 1.08 V and 85 C:
 ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
 ff_hot_bcs (fast MOS, passives bcs). The model row compares the Verilog-A
 model with the transistor channel at code 15, and the logic rows come from
-the decoder's Icarus testbench and its OpenROAD flow.
+the decoder's Icarus testbench and its OpenROAD flow. The row
+model_hd3_agreement, which compares the model's code-15 HD3 with the
+transistors', was added after that run and is not in Table 1.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -121,12 +123,14 @@ run takes four times as long.
 
 The Verilog-A model is compiled by `make model`, which `make test` calls. The
 model bench of the sign-off fits it at each corner to block simulations of the
-three gain stages and the output stage, then runs it and the transistor channel
-at code 15. `make model-sweep` runs that bench at the four locked corners, runs
-the model at every code, draws 30 mismatch samples of the ac bench at tt and
-ff_cold, and writes the gain table and the image-rejection estimate to
-doc/model_sweep.rst. `make model-hd3` writes the model's HD3 against output
-level at tt (build/model/hd3_sweep.csv) from the model card of the run in RUN.
+three gain stages and the output stage, the limit of each pair from its
+block's HD3 at 20 MHz, then runs it and the transistor channel at code 15 in
+ac, noise and a 20 MHz transient. `make model-sweep` runs that bench at the
+four locked corners, runs the model at every code, draws 30 mismatch samples
+of the ac bench at tt and ff_cold, and writes the gain table and the
+image-rejection estimate to doc/model_sweep.rst. `make model-hd3` writes the
+HD3 of the model fitted at tt against output level (build/model/hd3_sweep.csv)
+from the model card of the run in RUN.
 
 The decoder's testbench runs by `make -s logic` and prints failures and
 unknown_outputs, and `flow/run` takes the decoder through the stock OpenROAD
