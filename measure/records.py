@@ -14,7 +14,8 @@ from pathlib import Path
 from measure.core import MeasureError
 
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE     = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:\s+at\s*=\s*{NUMBER})?\s*$")
+TRAILER    = rf"\s+at\s*=\s*{NUMBER}|\s+from\s*=\s*{NUMBER}\s+to\s*=\s*{NUMBER}"
+FIGURE     = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})(?:{TRAILER})?\s*$")
 FIRST_NAME = re.compile(r"^\s*([A-Za-z_]\w*)")
 ROW_LINE   = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 VALUES_CSV = ["row", "where", "value", "unit", "netlist"]
@@ -164,6 +165,7 @@ class Row:
     stretch: bool
     locked: bool
     about: str
+    at: tuple = ()
 
     def limit(self):
         parts = []
@@ -225,7 +227,16 @@ def _gather(path, root, corners, benches, rows, seen):
         bench, _, figure = spec["figure"].partition(".")
         rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
                         spec.get("unit", ""), bool(spec.get("stretch", False)), locked,
-                        spec.get("about", "")))
+                        spec.get("about", ""), deck_settings(path, spec)))
+
+
+def deck_settings(path, spec):
+    """A row's at table as sorted (name, value) pairs, a sweep's values as a tuple."""
+    at = spec.get("at", {})
+    if not isinstance(at, dict):
+        raise MeasureError(f"{path}: at of row {spec['name']} is not a table")
+    return tuple(sorted((name, tuple(value) if isinstance(value, list) else value)
+                        for name, value in at.items()))
 
 
 # ------------------------------------------------------------------------------

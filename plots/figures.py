@@ -29,6 +29,7 @@ CAPTION      = 7
 CAPTION_ROOM = 0.035
 PALETTE      = 256
 FLOOR_DB     = 30.0
+GAIN_ROOM_DB = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -58,17 +59,28 @@ def finish(figure, caption, path):
     return path
 
 
-def gain_against_code(responses, caption, path):
+def shared_scale(*response_sets):
+    """Colors by corner and gain limits common to the gain figures of both modes."""
+    corners = dict.fromkeys(corner for responses in response_sets for corner in responses)
+    gains = [result.gain_db for responses in response_sets
+             for results in responses.values() for result in results]
+    limits = (min(gains) - GAIN_ROOM_DB, max(gains) + GAIN_ROOM_DB)
+    return {corner: f"C{index % 10}" for index, corner in enumerate(corners)}, limits
+
+
+def gain_against_code(responses, title, scale, caption, path):
+    shades, limits = scale
     figure, (axes,) = new_figure()
     codes = np.arange(CODES)
     for corner, results in responses.items():
         width = 2.0 if corner == TYPICAL else 1.0
         axes.plot(codes, [result.gain_db for result in results], marker="o", markersize=3,
-                  linewidth=width, label=corner)
+                  linewidth=width, color=shades[corner], label=corner)
     axes.set_xticks(codes)
+    axes.set_ylim(*limits)
     axes.set_xlabel("Gain code")
     axes.set_ylabel("Gain at 10 MHz (dB)")
-    axes.set_title("Gain against code at 10 MHz")
+    axes.set_title(title)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8, ncol=2)
     return finish(figure, caption, path)
@@ -176,8 +188,13 @@ def main():
     run = f"Run: {data['label']}"
     folder = options.output
     folder.mkdir(parents=True, exist_ok=True)
+    scale = shared_scale(data["responses"], data["reference_responses"])
     written = [
-        gain_against_code(data["responses"], run, folder / "gain_vs_code.png"),
+        gain_against_code(data["responses"], "Gain against code at 10 MHz with the bench current",
+                          scale, run, folder / "gain_vs_code.png"),
+        gain_against_code(data["reference_responses"],
+                          "Gain against code at 10 MHz with pga_reference on ibias",
+                          scale, run, folder / "gain_vs_code_reference.png"),
         frequency_response(data["responses"], run, folder / "frequency_response.png"),
         input_noise(data["spectra"], f"Run: {data['noise_label']}", folder / "input_noise.png"),
         gain_mismatch(data["samples"], run, folder / "gain_mismatch.png"),

@@ -11,21 +11,26 @@ from pathlib import Path
 import numpy as np
 
 from measure.core import CODES, MeasureError, gain_db, read_ac, read_wrdata, upper_corner_hz
-from measure.records import (load_toml, read_configuration, read_csv, read_figures, read_text,
-                             read_values, sample_folders)
+from measure.records import (NUMBER, load_toml, read_configuration, read_csv, read_figures,
+                             read_text, read_values, sample_folders)
 
-TYPICAL         = "tt"
-REFERENCE_HZ    = 10e6
-SPECTRUM_FILE   = "noise_spectrum.txt"
-SPECTRUM_NAMES  = ["frequency", "vn_nv"]
-SPECTRUM_FIGURE = "vn_in_nv"
-SPECTRUM_AGREE  = 1e-3
-MISMATCH_BENCH  = "mismatch"
-MISMATCH_FIGURE = "gain_diff_db"
-HD3_HEADER      = ["code", "out_mvppd", "hd3_dbc"]
-SAMPLE          = re.compile(r"^(\w+?)_sample_(\d+)$")
-EXTRACTED       = re.compile(r"^\*\s+(\w+), extracted by (.+?)\s*$")
-KINDS           = {"model": "model", "logic": "gate level", "flow": "flow"}
+TYPICAL           = "tt"
+BENCH_CURRENT     = ()
+REFERENCE         = (("ibench", 0.0),)
+REFERENCE_BENCHES = ("reference", "startup")
+REFERENCE_OUTPUT  = ("reference", "i_out_ua")
+TAIL_REFERENCE    = ("startup", "tail_ref_ma")
+REFERENCE_HZ      = 10e6
+SPECTRUM_FILE     = "noise_spectrum.txt"
+SPECTRUM_NAMES    = ["frequency", "vn_nv"]
+SPECTRUM_FIGURE   = "vn_in_nv"
+SPECTRUM_AGREE    = 1e-3
+MISMATCH_BENCH    = "mismatch"
+MISMATCH_FIGURE   = "gain_diff_db"
+HD3_HEADER        = ["code", "out_mvppd", "hd3_dbc"]
+SAMPLE            = re.compile(r"^(\w+?)_sample_(\d+)$")
+EXTRACTED         = re.compile(r"^\*\s+(\w+), extracted by (.+?)\s*$")
+KINDS             = {"model": "model", "logic": "gate level", "flow": "flow"}
 
 
 # ------------------------------------------------------------------------------
@@ -63,22 +68,134 @@ def locked_corners(config, root="."):
     return tuple(names)
 
 
+def run_corners(config, root="."):
+    """Every corner of the configuration, the locked ones first and the others by name."""
+    locked = locked_corners(config, root)
+    others = sorted(set(read_configuration(config, root).corners) - set(locked))
+    return locked + tuple(others)
+
+
 def ordered(names, locked):
     """Locked corners first, in their own order, then the others by name."""
     first = [name for name in locked if name in names]
     return first + sorted(set(names) - set(first))
 
 
-def corner_folders(run, bench, locked):
-    """The run folder of a bench at each corner, samples left out."""
+# ------------------------------------------------------------------------------
+# Bench current and pga_reference
+# ------------------------------------------------------------------------------
+
+def settings_where(settings):
+    """Deck settings as values.csv prints them after the corner (ibench=0.0)."""
+    return " ".join(f"{name}={value}" for name, value in settings)
+
+
+def setting(text):
+    """A deck setting's value: a number where it reads as one, else its text (1p)."""
+    try:
+        value = float(text)
+    except ValueError:
+        return text
+    if not math.isfinite(value):
+        raise MeasureError(f"setting '{text}' is not finite")
+    return value
+
+
+def in_settings(folder_name, corner, settings):
+    """Whether a run folder is the one at this corner under these deck settings.
+
+    signoff appends each setting to the corner as it was written, so a row's
+    ibench = 0 gives tt_ibench_0 and --at ibench=0 gives tt_ibench_0.0. Numbers
+    are compared by value.
+    """
+    if not (folder_name == corner or folder_name.startswith(corner + "_")):
+        return False
+    pattern = "".join(rf"_{re.escape(name)}_({NUMBER})" if isinstance(value, float)
+                      else rf"_{re.escape(name)}_({re.escape(value)})"
+                      for name, value in settings)
+    match = re.fullmatch(pattern, folder_name[len(corner):])
+    return bool(match) and all(setting(text) == value
+                               for text, (_, value) in zip(match.groups(), settings))
+
+
+def mode_words(settings):
+    if settings == BENCH_CURRENT:
+        return "with the bench current"
+    if settings == REFERENCE:
+        return f"with pga_reference ({settings_where(settings)})"
+    return f"at {settings_where(settings)}"
+
+
+def row_settings(row):
+    """A row's at table as deck settings, or None for a sweep, which has no single setting."""
+    settings = []
+    for name, value in row.at:
+        if isinstance(value, tuple):
+            return None
+        try:
+            settings.append((name, setting(str(value))))
+        except MeasureError as error:
+            raise MeasureError(f"row {row.name}: {error}") from None
+    return tuple(settings)
+
+
+def table_mode(row):
+    """The mode whose tables show a row. The reference's own benches go with pga_reference."""
+    settings = row_settings(row)
+    if row.bench in REFERENCE_BENCHES and settings == BENCH_CURRENT:
+        return REFERENCE
+    return settings
+
+
+def place(where):
+    """Corner and deck settings of a values.csv place such as 'tt ibench=0.0, sigma of 3 samples'."""
+    words = where.split(",")[0].split()
+    if not words:
+        raise MeasureError(f"place '{where}' names no corner")
+    settings = []
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not (name and equals and value):
+            raise MeasureError(f"place '{where}': unread setting '{word}'")
+        try:
+            settings.append((name, setting(value)))
+        except MeasureError as error:
+            raise MeasureError(f"place '{where}': {error}") from None
+    return words[0], tuple(sorted(settings))
+
+
+# ------------------------------------------------------------------------------
+# Run folders of one mode
+# ------------------------------------------------------------------------------
+
+def folder_corner(name, corners):
+    """The longest corner that a run folder's name starts with, or None."""
+    matches = [corner for corner in corners if name == corner or name.startswith(corner + "_")]
+    return max(matches, key=len) if matches else None
+
+
+def corner_folders(run, bench, corners, settings=BENCH_CURRENT):
+    """The run folder of a bench at each corner under these deck settings, samples left out.
+
+    A folder under other settings belongs to another mode and is passed over.
+    """
     base = Path(run) / "spec" / bench
     if not base.is_dir():
         raise MeasureError(f"{base}: no runs of bench {bench}")
-    found = {entry.name: entry for entry in base.iterdir()
-             if entry.is_dir() and not SAMPLE.match(entry.name)}
+    found = {}
+    for entry in base.iterdir():
+        if not entry.is_dir() or SAMPLE.match(entry.name):
+            continue
+        corner = folder_corner(entry.name, corners)
+        if corner is None:
+            raise MeasureError(f"{entry}: not a run at a corner of the configuration")
+        if in_settings(entry.name, corner, settings):
+            if corner in found:
+                raise MeasureError(f"{base}: two runs at {corner} {mode_words(settings)}")
+            found[corner] = entry
     if not found:
-        raise MeasureError(f"{base}: no corner folders")
-    return {name: found[name] for name in ordered(found, locked)}
+        raise MeasureError(f"{base}: no runs {mode_words(settings)}")
+    return {name: found[name] for name in ordered(found, corners)}
 
 
 def corner_of(folder_name):
@@ -107,10 +224,10 @@ def read_response(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def read_responses(run, locked):
-    """Responses of the 16 codes at every corner of the ac bench, as corner -> list."""
+def read_responses(run, corners, settings=BENCH_CURRENT):
+    """Responses of the 16 codes at every corner of the ac bench in one mode, as corner -> list."""
     responses, problems = {}, []
-    for corner, folder in corner_folders(run, "ac", locked).items():
+    for corner, folder in corner_folders(run, "ac", corners, settings).items():
         codes = []
         for code in range(CODES):
             try:
@@ -121,6 +238,18 @@ def read_responses(run, locked):
     if problems:
         raise MeasureError("\n".join(problems))
     return responses
+
+
+def same_corners(run, bench, current, reference):
+    """The runs with pga_reference must stand at the corners of those with the bench current."""
+    base = Path(run) / "spec" / bench
+    problems = []
+    for have, lack, settings in [(current, reference, REFERENCE), (reference, current, BENCH_CURRENT)]:
+        missing = [corner for corner in have if corner not in lack]
+        if missing:
+            problems.append(f"{base}: no run {mode_words(settings)} at {', '.join(missing)}")
+    if problems:
+        raise MeasureError("\n".join(problems))
 
 
 def worst_corner(smallest_bandwidth):
@@ -177,9 +306,9 @@ def read_spectrum(folder):
     return freq, density
 
 
-def read_spectra(run, locked):
+def read_spectra(run, corners):
     """Spectra at every corner of the noise bench, which must include the typical one."""
-    folders = corner_folders(run, "noise", locked)
+    folders = corner_folders(run, "noise", corners)
     if TYPICAL not in folders:
         raise MeasureError(f"{Path(run) / 'spec' / 'noise'}: no {TYPICAL} run")
     spectra, problems = {}, []
@@ -191,6 +320,52 @@ def read_spectra(run, locked):
     if problems:
         raise MeasureError("\n".join(problems))
     return spectra
+
+
+# ------------------------------------------------------------------------------
+# Figures printed in run logs
+# ------------------------------------------------------------------------------
+
+def logged(folder, figure):
+    """One figure that a run printed in its run.log."""
+    log = Path(folder) / "run.log"
+    printed = read_figures(log, lambda name: name == figure)
+    if figure not in printed:
+        raise MeasureError(f"{log}: no {figure}")
+    return printed[figure]
+
+
+def read_reference_currents(run, corners):
+    """Output current of the reference and settled tail reference current, as corner -> (uA, mA).
+
+    Both benches must have run at the same corners, the typical one among them.
+    """
+    found, problems = {}, []
+    for bench, figure in (REFERENCE_OUTPUT, TAIL_REFERENCE):
+        found[bench] = {}
+        try:
+            folders = corner_folders(run, bench, corners)
+        except MeasureError as error:
+            problems.append(str(error))
+            continue
+        for corner, folder in folders.items():
+            try:
+                found[bench][corner] = logged(folder, figure)
+            except MeasureError as error:
+                problems.append(str(error))
+    if problems:
+        raise MeasureError("\n".join(problems))
+
+    output, tail = found[REFERENCE_OUTPUT[0]], found[TAIL_REFERENCE[0]]
+    for have, lack, name in [(output, tail, TAIL_REFERENCE[0]), (tail, output, REFERENCE_OUTPUT[0])]:
+        missing = [corner for corner in have if corner not in lack]
+        if missing:
+            problems.append(f"{Path(run) / 'spec' / name}: no run at {', '.join(missing)}")
+    if TYPICAL not in output:
+        problems.append(f"{Path(run) / 'spec' / REFERENCE_OUTPUT[0]}: no {TYPICAL} run")
+    if problems:
+        raise MeasureError("\n".join(problems))
+    return {corner: (output[corner], tail[corner]) for corner in ordered(output, corners)}
 
 
 # ------------------------------------------------------------------------------
@@ -211,12 +386,8 @@ def read_samples(run, corners):
             continue
         values = []
         for folder in folders:
-            log = folder / "run.log"
             try:
-                figures = read_figures(log, lambda name: name == MISMATCH_FIGURE)
-                if MISMATCH_FIGURE not in figures:
-                    raise MeasureError(f"{log}: no {MISMATCH_FIGURE}")
-                values.append(figures[MISMATCH_FIGURE])
+                values.append(logged(folder, MISMATCH_FIGURE))
             except MeasureError as error:
                 problems.append(str(error))
         samples[corner] = values
@@ -281,38 +452,45 @@ class Characteristic:
     kind: str
 
 
-def spread(values, locked, typical=TYPICAL):
-    """Minimum, typical and maximum over the locked corners.
+def spread(values, corners, typical=TYPICAL):
+    """Minimum, typical and maximum over these corners.
 
-    A row with values at every locked corner gives all three, and one at the
-    typical corner alone gives the typical value only. Anything else is an error.
+    A row with values at every corner gives all three, and one at the typical
+    corner alone gives the typical value only. Anything else is an error.
     """
-    present = {corner: value for corner, value in values.items() if corner in locked}
-    if set(present) == set(locked):
+    present = {corner: value for corner, value in values.items() if corner in corners}
+    if set(present) == set(corners):
         return min(present.values()), present[typical], max(present.values())
     if set(present) == {typical}:
         return None, present[typical], None
     raise MeasureError(f"values at {', '.join(sorted(present)) or 'no corner'}: "
-                       f"neither every locked corner nor {typical} alone")
+                       f"neither every corner of {', '.join(corners)} nor {typical} alone")
 
 
-def by_row(values, locked):
-    """values.csv entries at locked corners, as row -> ({corner: value}, unit), in file order.
+def by_row(values, corners, rows):
+    """values.csv entries at these corners, as row -> ({corner: value}, unit), in file order.
 
-    A sampled row's place reads 'corner, sigma of N samples' and counts as its corner.
+    Each row keeps the entries under its own deck settings, so a row of the
+    bench current that signoff also prints beside a run with pga_reference is
+    not mixed in. A sampled row's place reads 'corner, sigma of N samples' and
+    counts as its corner.
     """
-    rows = {}
+    found = {}
     for (row, where), (value, unit) in values.items():
-        corner = where.split(",")[0].strip()
-        if corner not in locked:
+        corner, settings = place(where)
+        if corner not in corners:
             continue
-        entry = rows.setdefault(row, ({}, unit))
+        if row not in rows:
+            raise MeasureError(f"row {row} of the run is not in the configuration")
+        if settings != row_settings(rows[row]):
+            continue
+        entry = found.setdefault(row, ({}, unit))
         if entry[1] != unit:
             raise MeasureError(f"row {row} is given in '{entry[1]}' and '{unit}'")
         if corner in entry[0]:
             raise MeasureError(f"row {row} has two values at {corner}")
         entry[0][corner] = value
-    return rows
+    return found
 
 
 def extracted_cells(folder):
@@ -326,55 +504,80 @@ def extracted_cells(folder):
     return found
 
 
-def bench_netlist(run, bench, locked):
-    """Extracted cells of every run of a bench at the locked corners, samples included."""
+def bench_netlist(run, bench, corners, settings=BENCH_CURRENT):
+    """Extracted cells of every run of a bench at these corners and settings, samples included."""
     base = Path(run) / "spec" / bench
     if not base.is_dir():
         raise MeasureError(f"{base}: no runs of bench {bench}")
-    folders = [entry for entry in sorted(base.iterdir())
-               if entry.is_dir() and corner_of(entry.name) in locked]
+    folders = []
+    for entry in sorted(base.iterdir()):
+        name = corner_of(entry.name)
+        corner = folder_corner(name, corners)
+        if entry.is_dir() and corner and in_settings(name, corner, settings):
+            folders.append(entry)
     if not folders:
-        raise MeasureError(f"{base}: no runs at the locked corners")
+        raise MeasureError(f"{base}: no runs {mode_words(settings)} at {', '.join(corners)}")
     kinds = {tuple(sorted(extracted_cells(folder).items())) for folder in folders}
     if len(kinds) != 1:
         raise MeasureError(f"{base}: runs differ in their extracted cells")
     return dict(kinds.pop())
 
 
-def characteristics(run, values, config, locked, root="."):
-    """One line for each figure with values at the locked corners, and the extracted cells.
+def rows_of_mode(values, config, corners, mode, root="."):
+    """Rows shown in the tables of one mode, as name -> (Row, {corner: value}, unit)."""
+    rows = {row.name: row for row in read_configuration(config, root).rows}
+    found = {}
+    for name, (corner_values, unit) in by_row(values, corners, rows).items():
+        shown = table_mode(rows[name])
+        if shown not in (BENCH_CURRENT, REFERENCE):
+            raise MeasureError(f"row {name}: values {mode_words(shown)} belong to no table")
+        if shown == mode:
+            found[name] = (rows[name], corner_values, unit)
+    return found
+
+
+def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root="."):
+    """One line for each figure of a mode with values at these corners, and the extracted cells.
 
     Rows that share a figure (stretch rows, a row at tt alone) are shown once,
     by the row with the most corners.
     """
-    rows = {row.name: row for row in read_configuration(config, root).rows}
     chosen = {}
-    for name, (corner_values, unit) in by_row(values, locked).items():
-        if name not in rows:
-            raise MeasureError(f"row {name} of the run is not in {config}")
-        figure = (rows[name].bench, rows[name].figure)
+    for name, (row, corner_values, unit) in rows_of_mode(values, config, corners, mode, root).items():
+        figure = (row.bench, row.figure)
         if figure not in chosen or len(corner_values) > len(chosen[figure][1]):
-            chosen[figure] = (name, corner_values, unit)
+            chosen[figure] = (row, corner_values, unit)
 
     lines, extracted = [], None
-    for name, corner_values, unit in chosen.values():
-        row = rows[name]
+    for row, corner_values, unit in chosen.values():
         try:
-            minimum, typical, maximum = spread(corner_values, locked)
+            minimum, typical, maximum = spread(corner_values, corners)
         except MeasureError as error:
-            raise MeasureError(f"row {name}: {error}") from None
+            raise MeasureError(f"row {row.name}: {error}") from None
         kind = KINDS.get(row.bench)
         if kind is None:
-            cells = bench_netlist(run, row.bench, locked)
-            if extracted is not None and cells != extracted:
+            cells = bench_netlist(run, row.bench, corners, row_settings(row))
+            if cells and extracted is not None and cells != extracted:
                 raise MeasureError(f"bench {row.bench} extracts {sorted(cells)}, "
                                    f"others {sorted(extracted)}")
-            extracted = cells
+            extracted = cells or extracted
             kind = "extracted" if cells else "schematic"
-        lines.append(Characteristic(name, row.about or name, minimum, typical, maximum, unit, kind))
+        lines.append(Characteristic(row.name, row.about or row.name, minimum, typical, maximum,
+                                    unit, kind))
     if not lines:
-        raise MeasureError("no row has values at the locked corners")
+        raise MeasureError(f"no row {mode_words(mode)} has values at {', '.join(corners)}")
     return lines, extracted or {}
+
+
+def reference_characteristics(run, values, config, corners, root="."):
+    """Lines of the rows with pga_reference over the corners where they have values."""
+    rows = rows_of_mode(values, config, corners, REFERENCE, root)
+    spanned = {corner for _, corner_values, _ in rows.values() for corner in corner_values}
+    if TYPICAL not in spanned:
+        raise MeasureError(f"no row {mode_words(REFERENCE)} has a value at {TYPICAL}")
+    span = tuple(ordered(spanned, corners))
+    lines, extracted = characteristics(run, values, config, span, REFERENCE, root)
+    return lines, extracted, span
 
 
 def read_run_values(run):
@@ -388,19 +591,26 @@ def read_run_values(run):
 def figure_data(config, run, run_name, noise_run, model_hd3):
     """Everything the figures show, read before any is drawn. Every failure is reported."""
     locked = locked_corners(config)
+    corners = run_corners(config)
     label = run_label(run, run_name)
     same = Path(noise_run).resolve() == Path(run).resolve()
 
-    steps = [("noise_label", lambda: label if same else run_label(noise_run)),
-             ("responses",   lambda: read_responses(run, locked)),
-             ("spectra",     lambda: read_spectra(noise_run, locked)),
-             ("samples",     lambda: read_samples(run, locked)),
-             ("hd3",         lambda: read_hd3_sweep(model_hd3)),
-             ("hd3_limit",   lambda: bench_limit(config, "hd3"))]
+    steps = [("noise_label",         lambda: label if same else run_label(noise_run)),
+             ("responses",           lambda: read_responses(run, corners)),
+             ("reference_responses", lambda: read_responses(run, corners, REFERENCE)),
+             ("spectra",             lambda: read_spectra(noise_run, corners)),
+             ("samples",             lambda: read_samples(run, locked)),
+             ("hd3",                 lambda: read_hd3_sweep(model_hd3)),
+             ("hd3_limit",           lambda: bench_limit(config, "hd3"))]
     data, problems = {"label": label}, []
     for name, step in steps:
         try:
             data[name] = step()
+        except MeasureError as error:
+            problems.append(str(error))
+    if "responses" in data and "reference_responses" in data:
+        try:
+            same_corners(run, "ac", data["responses"], data["reference_responses"])
         except MeasureError as error:
             problems.append(str(error))
     if problems:

@@ -12,15 +12,28 @@ import pytest
 from postrun import ROOT
 
 from measure.core import CODES, MeasureError
-from plots.runs import (by_row, characteristics, figure_data, gain_table, read_hd3_sweep,
+from measure.records import read_configuration
+from plots.runs import (BENCH_CURRENT, REFERENCE, by_row, characteristics, figure_data,
+                        gain_table, in_settings, place, read_hd3_sweep, read_reference_currents,
                         read_response, read_responses, read_run_values, read_samples,
-                        read_spectra, read_spectrum, run_label, spread, worst_corner)
-from plots.tables import page
+                        read_spectra, read_spectrum, reference_characteristics, run_corners,
+                        run_label, spread, table_mode, worst_corner)
+from plots.tables import (CURRENTS_MARK, GAIN_CODE_MARK, REFERENCE_GAIN_MARK, REFERENCE_MARK,
+                          page)
 
-CASES  = ROOT / "tests" / "cases" / "plots"
-CONFIG = "signoff/pga.toml"
-LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold")
-GRID   = np.logspace(5.05, 9.75, 48)    # 10 MHz falls between two points
+CASES   = ROOT / "tests" / "cases" / "plots"
+CONFIG  = "signoff/pga.toml"
+LOCKED  = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = LOCKED + ("ff_hot_bcs", "ff_hot_low", "ss_hot_res_bcs")
+RUN     = LOCKED + ("ff_hot_bcs",)
+GRID    = np.logspace(5.05, 9.75, 48)    # 10 MHz falls between two points
+
+# Base gain at code 0 (dB) and upper pole (Hz) of each corner of the case run
+CURRENT_CORNERS   = [("tt", 3, 600e6), ("ss_hot", 2, 520e6), ("ss_cold", 5, 480e6),
+                     ("ff_cold", 4, 640e6), ("ff_hot_bcs", 3.5, 560e6)]
+REFERENCE_CORNERS = [("tt", 0.9, 580e6), ("ss_hot", 0.7, 500e6), ("ss_cold", 1.3, 470e6),
+                     ("ff_cold", 1.0, 620e6), ("ff_hot_bcs", 0.5, 540e6)]
+REFERENCE_STEP_DB = 1.9
 
 
 # ------------------------------------------------------------------------------
@@ -43,19 +56,20 @@ def exact_gain_db(gain_db, high_hz, at_hz=10e6):
     return 20 * math.log10(abs(band_pass(np.array([at_hz]), gain_db, high_hz)[0]))
 
 
-def write_corner(run, corner, base_db, high_hz):
+def write_corner(run, corner, base_db, high_hz, step_db=2.0):
     for code in range(CODES):
         write_ac(run / "spec" / "ac" / corner / f"ac_code{code:02d}.txt",
-                 GRID, band_pass(GRID, base_db + 2 * code, high_hz))
+                 GRID, band_pass(GRID, base_db + step_db * code, high_hz))
 
 
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASES / "run", folder)
-    for corner, base, high in [("tt", 3, 600e6), ("ss_hot", 2, 520e6),
-                               ("ss_cold", 5, 480e6), ("ff_cold", 4, 640e6)]:
+    for corner, base, high in CURRENT_CORNERS:
         write_corner(folder, corner, base, high)
+    for corner, base, high in REFERENCE_CORNERS:
+        write_corner(folder, f"{corner}_ibench_0", base, high, REFERENCE_STEP_DB)
     return folder
 
 
@@ -85,8 +99,8 @@ def test_gain_of_band_pass(tmp_path):
 
 
 def test_responses_of_every_corner(run):
-    responses = read_responses(run, LOCKED)
-    assert list(responses) == list(LOCKED)
+    responses = read_responses(run, CORNERS)
+    assert list(responses) == list(RUN)
     assert responses["ss_cold"][15].gain_db == pytest.approx(exact_gain_db(35, 480e6), abs=2e-3)
 
 
@@ -96,13 +110,13 @@ def test_garbled_ac_file_fails(run, text):
     path = run / "spec" / "ac" / "ss_hot" / "ac_code07.txt"
     path.write_text(text)
     with pytest.raises(MeasureError, match="ac_code07.txt"):
-        read_responses(run, LOCKED)
+        read_responses(run, CORNERS)
 
 
 def test_missing_ac_file_fails(run):
     (run / "spec" / "ac" / "tt" / "ac_code03.txt").unlink()
     with pytest.raises(MeasureError, match=r"tt/ac_code03.txt: cannot read"):
-        read_responses(run, LOCKED)
+        read_responses(run, CORNERS)
 
 
 # ------------------------------------------------------------------------------
@@ -220,8 +234,9 @@ def test_unknown_row_fails(run):
 
 
 def test_row_in_two_units_fails():
+    rows = {row.name: row for row in read_configuration(CONFIG).rows}
     with pytest.raises(MeasureError, match="'dB' and 'mV'"):
-        by_row({("gain_top", "tt"): (1.0, "dB"), ("gain_top", "ss_hot"): (1.0, "mV")}, LOCKED)
+        by_row({("gain_top", "tt"): (1.0, "dB"), ("gain_top", "ss_hot"): (1.0, "mV")}, LOCKED, rows)
 
 
 def test_garbled_values_csv_fails(run):
@@ -244,27 +259,27 @@ def test_spectrum_reads_the_printed_figure(run):
 def test_missing_spectrum_fails(run):
     (run / "spec" / "noise" / "tt" / "noise_spectrum.txt").unlink()
     with pytest.raises(MeasureError, match="noise_spectrum.txt: cannot read"):
-        read_spectra(run, LOCKED)
+        read_spectra(run, CORNERS)
 
 
 def test_spectrum_against_another_figure_fails(run):
     log = run / "spec" / "noise" / "tt" / "run.log"
     log.write_text(log.read_text().replace("1.9800635525e+00", "2.5e+00"))
     with pytest.raises(MeasureError, match="prints vn_in_nv = 2.5"):
-        read_spectra(run, LOCKED)
+        read_spectra(run, CORNERS)
 
 
 def test_spectrum_of_wrong_columns_fails(run):
     path = run / "spec" / "noise" / "tt" / "noise_spectrum.txt"
     path.write_text(path.read_text().replace("vn_nv", "onoise"))
     with pytest.raises(MeasureError, match="columns"):
-        read_spectra(run, LOCKED)
+        read_spectra(run, CORNERS)
 
 
 def test_spectra_need_the_typical_corner(run):
     shutil.move(run / "spec" / "noise" / "tt", run / "spec" / "noise" / "ss_hot")
     with pytest.raises(MeasureError, match="no tt run"):
-        read_spectra(run, LOCKED)
+        read_spectra(run, CORNERS)
 
 
 # ------------------------------------------------------------------------------
@@ -364,24 +379,265 @@ def test_figure_data_reports_every_failure(run):
 
 
 # ------------------------------------------------------------------------------
+# Bench current and pga_reference
+# ------------------------------------------------------------------------------
+
+def test_place_of_a_value():
+    assert place("tt") == ("tt", BENCH_CURRENT)
+    assert place("ss_hot ibench=0") == ("ss_hot", REFERENCE)
+    assert place("ss_hot ibench=0.0") == ("ss_hot", REFERENCE)
+    assert place("ff_cold, sigma of 30 samples") == ("ff_cold", BENCH_CURRENT)
+    assert place("tt vdd=1.08 ibench=1e-4") == ("tt", (("ibench", 1e-4), ("vdd", 1.08)))
+    assert place("tt cload=1p") == ("tt", (("cload", "1p"),))
+
+
+@pytest.mark.parametrize("where", ["", "tt ibench", "tt ibench=", "tt =0", "tt ibench=nan"])
+def test_garbled_place_fails(where):
+    with pytest.raises(MeasureError, match="place"):
+        place(where)
+
+
+CLOAD = (("cload", "1p"),)
+
+
+@pytest.mark.parametrize("name, corner, settings, expected", [
+    ("tt",                      "tt",             BENCH_CURRENT, True),
+    ("tt_ibench_0",             "tt",             BENCH_CURRENT, False),
+    ("tt_ibench_0",             "tt",             REFERENCE,     True),
+    ("tt_ibench_0.0",           "tt",             REFERENCE,     True),
+    ("tt_ibench_1e-4",          "tt",             REFERENCE,     False),
+    ("tt",                      "tt",             REFERENCE,     False),
+    ("ss_hot_res_bcs_ibench_0", "ss_hot",         REFERENCE,     False),
+    ("ss_hot_res_bcs_ibench_0", "ss_hot_res_bcs", REFERENCE,     True),
+    ("tt_cload_1p",             "tt",             CLOAD,         True),
+    ("tt_cload_4p",             "tt",             CLOAD,         False)])
+def test_run_folder_settings(name, corner, settings, expected):
+    assert in_settings(name, corner, settings) is expected
+
+
+def test_modes_of_the_rows():
+    rows = {row.name: row for row in read_configuration(CONFIG).rows}
+    assert table_mode(rows["gain_top"]) == BENCH_CURRENT
+    assert table_mode(rows["power"]) == BENCH_CURRENT
+    assert table_mode(rows["gain_top_reference"]) == REFERENCE
+    assert table_mode(rows["power_reference"]) == REFERENCE
+    assert table_mode(rows["reference_pin"]) == REFERENCE
+    assert table_mode(rows["startup"]) == REFERENCE
+
+
+def test_both_modes_from_one_run(run):
+    current = read_responses(run, CORNERS)
+    reference = read_responses(run, CORNERS, REFERENCE)
+    assert list(current) == list(reference) == list(RUN)
+    assert current["ss_cold"][15].gain_db == pytest.approx(exact_gain_db(35, 480e6), abs=2e-3)
+    assert reference["ss_cold"][15].gain_db == pytest.approx(exact_gain_db(29.8, 470e6), abs=2e-3)
+    assert reference["ff_hot_bcs"][0].gain_db == pytest.approx(exact_gain_db(0.5, 540e6), abs=2e-3)
+
+
+def test_other_settings_are_passed_over(run):
+    shutil.copytree(run / "spec" / "ac" / "tt", run / "spec" / "ac" / "tt_vdd_1.0")
+    assert list(read_responses(run, CORNERS)) == list(RUN)
+    assert list(read_responses(run, CORNERS, REFERENCE)) == list(RUN)
+
+
+def test_one_run_in_two_spellings_fails(run):
+    shutil.copytree(run / "spec" / "ac" / "tt_ibench_0", run / "spec" / "ac" / "tt_ibench_0.0")
+    with pytest.raises(MeasureError, match="two runs at tt with pga_reference"):
+        read_responses(run, CORNERS, REFERENCE)
+
+
+def test_run_at_an_unknown_corner_fails(run):
+    shutil.copytree(run / "spec" / "ac" / "tt", run / "spec" / "ac" / "typical")
+    with pytest.raises(MeasureError, match="typical: not a run at a corner"):
+        read_responses(run, CORNERS)
+
+
+def test_reference_characteristics_of_the_case_run(run):
+    lines, extracted, span = reference_characteristics(run, read_run_values(run), CONFIG, CORNERS)
+    found = {line.row: line for line in lines}
+    assert span == RUN
+    assert list(found) == ["gain_top_reference", "gain_bottom_reference", "hd3_top_reference",
+                           "power_reference", "reference_pin", "startup"]
+    top = found["gain_top_reference"]
+    assert (top.minimum, top.typical, top.maximum) == (29.0412, 30.2593, 30.4184)
+    assert found["hd3_top_reference"].minimum == -55.226
+    assert found["hd3_top_reference"].maximum == -50.3318
+    power = found["power_reference"]
+    assert (power.minimum, power.typical, power.maximum) == (None, 33.912, None)
+    assert found["startup"].typical == 2.799676 and found["startup"].unit == "mA"
+    assert {name: line.kind for name, line in found.items()} == {
+        "gain_top_reference": "extracted", "gain_bottom_reference": "extracted",
+        "hd3_top_reference": "extracted", "power_reference": "extracted",
+        "reference_pin": "schematic", "startup": "schematic"}
+    assert extracted == {"pga_stage1": "Magic"}
+
+
+def test_bench_current_rows_keep_their_own_values(run):
+    lines, _ = characteristics(run, read_run_values(run), CONFIG, LOCKED)
+    found = {line.row: line for line in lines}
+    assert found["gain_top"].typical == 33.1632
+    assert found["power"].typical == 37.5377
+    assert "reference_pin" not in found and "startup" not in found
+
+
+def test_reference_row_missing_a_corner_fails(run):
+    values = read_run_values(run)
+    del values[("gain_bottom_reference", "ss_cold ibench=0")]
+    with pytest.raises(MeasureError, match="row gain_bottom_reference: .*neither every corner"):
+        reference_characteristics(run, values, CONFIG, CORNERS)
+
+
+def test_reference_rows_missing_everywhere_fail(run):
+    values = {key: value for key, value in read_run_values(run).items()
+              if not key[0].endswith("_reference") and key[0] not in ("reference_pin", "startup")}
+    with pytest.raises(MeasureError, match="no row with pga_reference"):
+        reference_characteristics(run, values, CONFIG, CORNERS)
+
+
+def test_missing_reference_ac_run_fails(run):
+    shutil.rmtree(run / "spec" / "ac" / "ss_cold_ibench_0")
+    with pytest.raises(MeasureError, match=r"ac: no run with pga_reference \(ibench=0.0\) at ss_cold"):
+        page(run, "label", "make plots", CONFIG)
+    with pytest.raises(MeasureError, match=r"no run with pga_reference \(ibench=0.0\) at ss_cold"):
+        figure_data(CONFIG, run, "", run, CASES / "model_hd3.csv")
+
+
+def test_missing_bench_current_ac_run_fails(run):
+    shutil.rmtree(run / "spec" / "ac" / "ff_hot_bcs")
+    with pytest.raises(MeasureError, match="ac: no run with the bench current at ff_hot_bcs"):
+        page(run, "label", "make plots", CONFIG)
+
+
+def test_no_reference_ac_runs_fail(run):
+    for folder in (run / "spec" / "ac").glob("*_ibench_0"):
+        shutil.rmtree(folder)
+    with pytest.raises(MeasureError, match="ac: no runs with pga_reference"):
+        page(run, "label", "make plots", CONFIG)
+
+
+# ------------------------------------------------------------------------------
+# Reference and tail currents
+# ------------------------------------------------------------------------------
+
+def test_reference_currents(run):
+    currents = read_reference_currents(run, CORNERS)
+    assert list(currents) == list(RUN)
+    assert currents["tt"] == (77.53463, 2.799676)
+    assert currents["ss_cold"] == (70.41118, 2.950871)
+    assert currents["ff_hot_bcs"] == (84.02254, 2.441037)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("i_out_ua            =  7.041118e+01", "i_out_ua            =  7.04x118e+01", "garbled"),
+    ("i_out_ua            =  7.041118e+01", "i_out_ua            =", "garbled"),
+    ("i_out_ua            =  7.041118e+01", "i_outer_ua          =  7.041118e+01", "no i_out_ua"),
+    ("i_q_ua", "i_out_ua", "i_out_ua printed twice")])
+def test_bad_reference_log_fails(run, old, new, message):
+    log = run / "spec" / "reference" / "ss_cold" / "run.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    with pytest.raises(MeasureError, match=f"reference/ss_cold/run.log:?\\d*: {message}"):
+        read_reference_currents(run, CORNERS)
+
+
+@pytest.mark.parametrize("old, new", [(" to=  2.500000e-05", ""), ("from=", "for=")])
+def test_bad_tail_window_fails(run, old, new):
+    log = run / "spec" / "startup" / "ff_cold" / "run.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(MeasureError, match="startup/ff_cold/run.log:6: garbled figure line"):
+        read_reference_currents(run, CORNERS)
+
+
+def test_missing_startup_corner_fails(run):
+    shutil.rmtree(run / "spec" / "startup" / "ss_hot")
+    with pytest.raises(MeasureError, match="startup: no run at ss_hot"):
+        read_reference_currents(run, CORNERS)
+
+
+def test_missing_reference_log_fails(run):
+    (run / "spec" / "reference" / "tt" / "run.log").unlink()
+    with pytest.raises(MeasureError, match="reference/tt/run.log: cannot read"):
+        read_reference_currents(run, CORNERS)
+
+
+def test_reference_currents_need_the_typical_corner(run):
+    for bench in ("reference", "startup"):
+        shutil.rmtree(run / "spec" / bench / "tt")
+    with pytest.raises(MeasureError, match="reference: no tt run"):
+        read_reference_currents(run, CORNERS)
+
+
+# ------------------------------------------------------------------------------
 # Generated tables
 # ------------------------------------------------------------------------------
+
+def sections(text):
+    """The page cut at its markers, as marker -> lines, the text above the first under ''."""
+    found, marker = {"": []}, ""
+    for line in text.splitlines():
+        if line in (GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK):
+            marker = line
+            found[marker] = []
+        else:
+            found[marker].append(line)
+    return found
+
+
+def code_row(lines, code):
+    return next(line.split() for line in lines if line.strip().startswith(f"{code} "))
+
 
 def test_page(run):
     text = page(run, "CI run of abc1234", "make plots RUN=x", CONFIG)
     lines = text.splitlines()
     assert lines[0] == ".. Generated by plots/tables.py through 'make plots RUN=x'."
     assert lines[1] == ".. Run: CI run of abc1234."
-    assert ".. table:: Table 2. Electrical characteristics over tt, ss_hot, ss_cold, ff_cold" in lines
-    assert "pga_stage1 (by Magic) is simulated as extracted" in text
-    assert "schematic" not in text.replace("as schematics", "")
+    parts = sections(text)
+    assert list(parts) == ["", GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK]
+
+    first = "\n".join(parts[""])
+    assert ".. table:: Table 2. Electrical characteristics over tt, ss_hot, ss_cold, ff_cold" in first
+    assert "pga_stage1 (by Magic) is simulated as extracted" in first
+    assert "schematic" not in first.replace("as schematics", "")
+    assert "pga_reference" not in first and "reference_pin" not in first
 
     # Code 15 at tt: 3 + 30 dB, 600 MHz pole, 100 kHz coupling
-    row = next(line.split() for line in lines if line.strip().startswith("15 "))
+    row = code_row(parts[GAIN_CODE_MARK], 15)
     assert float(row[1]) == pytest.approx(exact_gain_db(33, 600e6), abs=0.01)
     assert float(row[2]) == pytest.approx(exact_gain_db(32, 520e6), abs=0.01)
     assert float(row[3]) == pytest.approx(exact_gain_db(35, 480e6), abs=0.01)
     assert row[4] == "\\-"
+
+
+def test_page_with_pga_reference(run):
+    parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
+    table = "\n".join(parts[REFERENCE_MARK])
+    assert (".. table:: Table 9. Electrical characteristics with pga_reference on ibias, "
+            "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
+    top = next(line.split() for line in parts[REFERENCE_MARK]
+               if line.strip().startswith("gain_top_reference "))
+    assert top[-5:] == ["29.04", "30.26", "30.42", "dB", "extracted"]
+    startup = next(line.split() for line in parts[REFERENCE_MARK]
+                   if line.strip().startswith("startup "))
+    assert startup[-5:] == ["2.441", "2.800", "3.125", "mA", "schematic"]
+    assert "The rows marked schematic" in table
+
+    # Code 15 at tt with pga_reference: 0.9 + 15 * 1.9 dB, 580 MHz pole
+    gains = parts[REFERENCE_GAIN_MARK]
+    assert any("Table 10. Gain at 10 MHz against code with pga_reference on ibias" in line
+               for line in gains)
+    row = code_row(gains, 15)
+    assert float(row[1]) == pytest.approx(exact_gain_db(29.4, 580e6), abs=0.01)
+    assert float(row[2]) == pytest.approx(exact_gain_db(29.0, 540e6), abs=0.01)
+    assert float(row[3]) == pytest.approx(exact_gain_db(29.8, 470e6), abs=0.01)
+    assert float(code_row(gains, 0)[4]) == pytest.approx(1.9, abs=0.002)
+
+    currents = {line.split()[0]: line.split()[1:] for line in parts[CURRENTS_MARK]
+                if line.strip() and line.split()[0] in RUN}
+    assert list(currents) == list(RUN)
+    assert currents["ss_hot"] == ["81.20", "2.612"]
+    assert currents["ff_cold"] == ["74.87", "3.125"]
 
 
 def test_tables_command(run, tmp_path):

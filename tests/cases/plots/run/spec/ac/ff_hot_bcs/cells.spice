@@ -1,0 +1,4 @@
+* The cells of bench ac
+* pga_stage1, extracted by Magic
+* pga_decoder
+* pga_bias

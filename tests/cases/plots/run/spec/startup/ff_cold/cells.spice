@@ -1,0 +1,3 @@
+* The cells of bench startup
+* pga_reference
+* pga_bias

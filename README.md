@@ -157,6 +157,15 @@ makes first with `make model-hd3` from the same run. The target
 installs matplotlib with pip. No figure is written unless every input of every
 figure reads cleanly.
 
+The bench current and pga_reference on the ibias pin are kept apart. The
+tables and figures of the bench current read the run folders named by the
+corner alone (spec/ac/tt). Those of pga_reference read the folders of the runs
+with ibench = 0 (spec/ac/tt_ibench_0, or tt_ibench_0.0 after `--at
+ibench=0`), which must stand at the same corners, and take i_out_ua from the
+reference bench's run.log and tail_ref_ma from the startup bench's run.log.
+Each table in doc/datasheet_tables.rst follows its own marker comment, so that
+the datasheet can include it alone.
+
 ## 3 Tools
 
 The project needs the sign-off command `signoff`, which judges the benches
