@@ -549,9 +549,10 @@ def test_bad_tail_window_fails(run, old, new):
         read_reference_currents(run, CORNERS)
 
 
-def test_missing_startup_corner_fails(run):
-    shutil.rmtree(run / "spec" / "startup" / "ss_hot")
-    with pytest.raises(MeasureError, match="startup: no run at ss_hot"):
+@pytest.mark.parametrize("bench", ["startup", "reference"])
+def test_missing_corner_of_either_bench_fails(run, bench):
+    shutil.rmtree(run / "spec" / bench / "ss_hot")
+    with pytest.raises(MeasureError, match=f"spec/{bench}: no run at ss_hot"):
         read_reference_currents(run, CORNERS)
 
 
