@@ -450,21 +450,27 @@ class Characteristic:
     maximum: float | None
     unit: str
     kind: str
+    corners: tuple = ()
 
 
-def spread(values, corners, typical=TYPICAL):
+def spread(values, corners, typical=TYPICAL, narrower=()):
     """Minimum, typical and maximum over these corners.
 
-    A row with values at every corner gives all three, and one at the typical
-    corner alone gives the typical value only. Anything else is an error.
+    A row with values at every corner, or at every one of the narrower set,
+    gives all three, and one at the typical corner alone gives the typical
+    value only. Anything else is an error.
     """
     present = {corner: value for corner, value in values.items() if corner in corners}
-    if set(present) == set(corners):
-        return min(present.values()), present[typical], max(present.values())
+    for whole in (corners, narrower):
+        if whole and set(present) == set(whole):
+            return min(present.values()), present[typical], max(present.values())
     if set(present) == {typical}:
         return None, present[typical], None
+    every = f"every corner of {', '.join(corners)}"
+    if narrower:
+        every += f", nor of {', '.join(narrower)}"
     raise MeasureError(f"values at {', '.join(sorted(present)) or 'no corner'}: "
-                       f"neither every corner of {', '.join(corners)} nor {typical} alone")
+                       f"neither {every} nor {typical} alone")
 
 
 def by_row(values, corners, rows):
@@ -536,11 +542,11 @@ def rows_of_mode(values, config, corners, mode, root="."):
     return found
 
 
-def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root="."):
+def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", narrower=()):
     """One line for each figure of a mode with values at these corners, and the extracted cells.
 
     Rows that share a figure (stretch rows, a row at tt alone) are shown once,
-    by the row with the most corners.
+    by the row with the most corners. A row may also span the narrower set alone.
     """
     chosen = {}
     for name, (row, corner_values, unit) in rows_of_mode(values, config, corners, mode, root).items():
@@ -551,7 +557,7 @@ def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root="."):
     lines, extracted = [], None
     for row, corner_values, unit in chosen.values():
         try:
-            minimum, typical, maximum = spread(corner_values, corners)
+            minimum, typical, maximum = spread(corner_values, corners, narrower=narrower)
         except MeasureError as error:
             raise MeasureError(f"row {row.name}: {error}") from None
         kind = KINDS.get(row.bench)
@@ -563,20 +569,25 @@ def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root="."):
             extracted = cells or extracted
             kind = "extracted" if cells else "schematic"
         lines.append(Characteristic(row.name, row.about or row.name, minimum, typical, maximum,
-                                    unit, kind))
+                                    unit, kind, tuple(ordered(corner_values, corners))))
     if not lines:
         raise MeasureError(f"no row {mode_words(mode)} has values at {', '.join(corners)}")
     return lines, extracted or {}
 
 
-def reference_characteristics(run, values, config, corners, root="."):
-    """Lines of the rows with pga_reference over the corners where they have values."""
+def reference_characteristics(run, values, config, corners, locked, root="."):
+    """Lines of the rows with pga_reference over the corners where they have values.
+
+    Rows drawn at the locked corners alone, such as the sampled ones, keep
+    their range over those.
+    """
     rows = rows_of_mode(values, config, corners, REFERENCE, root)
     spanned = {corner for _, corner_values, _ in rows.values() for corner in corner_values}
-    if TYPICAL not in spanned:
-        raise MeasureError(f"no row {mode_words(REFERENCE)} has a value at {TYPICAL}")
+    missing = [corner for corner in locked if corner not in spanned]
+    if missing:
+        raise MeasureError(f"no row {mode_words(REFERENCE)} has a value at {', '.join(missing)}")
     span = tuple(ordered(spanned, corners))
-    lines, extracted = characteristics(run, values, config, span, REFERENCE, root)
+    lines, extracted = characteristics(run, values, config, span, REFERENCE, root, narrower=locked)
     return lines, extracted, span
 
 

@@ -30,7 +30,7 @@ def number(value):
 # Tables
 # ------------------------------------------------------------------------------
 
-def characteristics_table(title, lines, extracted):
+def characteristics_table(title, lines, extracted, corners):
     header = ["Row", "Parameter", "Min", f"Typ ({TYPICAL})", "Max", "Unit", "Netlist"]
     body = [[plain(line.row), plain(line.about), number(line.minimum), number(line.typical),
              number(line.maximum), plain(line.unit) or EMPTY, line.kind]
@@ -46,6 +46,14 @@ def characteristics_table(title, lines, extracted):
         notes.append("The rows marked schematic come from benches of schematics alone.")
     if any(line.minimum is None for line in lines):
         notes.append(f"Rows measured at {TYPICAL} alone give the typical value only.")
+    narrower = {}
+    for line in lines:
+        if line.minimum is not None and set(line.corners) != set(corners):
+            narrower.setdefault(line.corners, []).append(plain(line.row))
+    for where, names in narrower.items():
+        ranges = "range of {} is" if len(names) == 1 else "ranges of {} are"
+        notes.append(f"The {ranges.format(' and '.join(names))} taken over {', '.join(where)}, "
+                     "where it is drawn.")
     return text + [" ".join(notes), ""] if notes else text
 
 
@@ -74,7 +82,7 @@ def page(run, label, made_by, config):
     values = read_run_values(run)
     lines, extracted = characteristics(run, values, config, locked)
     reference_lines, reference_extracted, span = reference_characteristics(run, values, config,
-                                                                           corners)
+                                                                           corners, locked)
     responses = read_responses(run, corners)
     reference_responses = read_responses(run, corners, REFERENCE)
     same_corners(run, "ac", responses, reference_responses)
@@ -85,21 +93,22 @@ def page(run, label, made_by, config):
             ".. Do not edit by hand. Rerun the make target to update this file.",
             ""]
     text += characteristics_table(
-        f"Table 2. Electrical characteristics over {', '.join(locked)}", lines, extracted)
+        f"Table 2. Electrical characteristics over {', '.join(locked)}", lines, extracted, locked)
 
     # The datasheet includes each table by the marker above it
     text += [GAIN_CODE_MARK, ""]
     text += gain_code_table(f"Table 3. Gain at 10 MHz against code, least and most over "
                             f"{', '.join(responses)}", gain_table(gains_of(responses)))
     text += [REFERENCE_MARK, ""]
-    text += characteristics_table(f"Table 9. Electrical characteristics {WITH_REFERENCE}, "
-                                  f"over {', '.join(span)}", reference_lines, reference_extracted)
+    text += characteristics_table(f"Table 10. Electrical characteristics {WITH_REFERENCE}, "
+                                  f"over {', '.join(span)}", reference_lines, reference_extracted,
+                                  span)
     text += [REFERENCE_GAIN_MARK, ""]
-    text += gain_code_table(f"Table 10. Gain at 10 MHz against code {WITH_REFERENCE}, least and "
+    text += gain_code_table(f"Table 11. Gain at 10 MHz against code {WITH_REFERENCE}, least and "
                             f"most over {', '.join(reference_responses)}",
                             gain_table(gains_of(reference_responses)))
     text += [CURRENTS_MARK, ""]
-    text += currents_table("Table 11. Output current of pga_reference into 0.45 V and settled "
+    text += currents_table("Table 12. Output current of pga_reference into 0.45 V and settled "
                            "tail reference current of pga_bias, by corner", currents)
     return "\n".join(text).rstrip() + "\n"
 

@@ -177,6 +177,16 @@ def test_spread_at_typical_alone():
     assert spread({"tt": 37.5}, LOCKED) == (None, 37.5, None)
 
 
+def test_spread_over_the_narrower_corners():
+    values = {"tt": 2.0, "ss_hot": 1.0, "ss_cold": 3.5, "ff_cold": 2.5}
+    assert spread(values, CORNERS, narrower=LOCKED) == (1.0, 2.0, 3.5)
+    with pytest.raises(MeasureError, match="neither"):
+        spread(values, CORNERS)
+    del values["ss_hot"]
+    with pytest.raises(MeasureError, match="neither"):
+        spread(values, CORNERS, narrower=LOCKED)
+
+
 def test_spread_rejects_partial_corners():
     with pytest.raises(MeasureError, match="neither"):
         spread({"tt": 1.0, "ss_hot": 2.0}, LOCKED)
@@ -453,11 +463,12 @@ def test_run_at_an_unknown_corner_fails(run):
 
 
 def test_reference_characteristics_of_the_case_run(run):
-    lines, extracted, span = reference_characteristics(run, read_run_values(run), CONFIG, CORNERS)
+    lines, extracted, span = reference_characteristics(run, read_run_values(run), CONFIG,
+                                                       CORNERS, LOCKED)
     found = {line.row: line for line in lines}
     assert span == RUN
     assert list(found) == ["gain_top_reference", "gain_bottom_reference", "hd3_top_reference",
-                           "power_reference", "reference_pin", "startup"]
+                           "power_reference", "reference_pin", "startup", "reference_iq_mismatch"]
     top = found["gain_top_reference"]
     assert (top.minimum, top.typical, top.maximum) == (29.0412, 30.2593, 30.4184)
     assert found["hd3_top_reference"].minimum == -55.226
@@ -465,10 +476,17 @@ def test_reference_characteristics_of_the_case_run(run):
     power = found["power_reference"]
     assert (power.minimum, power.typical, power.maximum) == (None, 33.912, None)
     assert found["startup"].typical == 2.799676 and found["startup"].unit == "mA"
+
+    # Sampled at the locked corners alone, so its range is over those
+    mismatch = found["reference_iq_mismatch"]
+    assert (mismatch.minimum, mismatch.typical, mismatch.maximum) == (0.1189, 0.1312, 0.1655)
+    assert mismatch.corners == LOCKED and found["startup"].corners == RUN
+
     assert {name: line.kind for name, line in found.items()} == {
         "gain_top_reference": "extracted", "gain_bottom_reference": "extracted",
         "hd3_top_reference": "extracted", "power_reference": "extracted",
-        "reference_pin": "schematic", "startup": "schematic"}
+        "reference_pin": "schematic", "reference_iq_mismatch": "schematic",
+        "startup": "schematic"}
     assert extracted == {"pga_stage1": "Magic"}
 
 
@@ -484,14 +502,29 @@ def test_reference_row_missing_a_corner_fails(run):
     values = read_run_values(run)
     del values[("gain_bottom_reference", "ss_cold ibench=0")]
     with pytest.raises(MeasureError, match="row gain_bottom_reference: .*neither every corner"):
-        reference_characteristics(run, values, CONFIG, CORNERS)
+        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+
+
+def test_sampled_reference_row_missing_a_corner_fails(run):
+    values = read_run_values(run)
+    del values[("reference_iq_mismatch", "ss_hot, sigma of 3 samples")]
+    with pytest.raises(MeasureError, match="row reference_iq_mismatch: .*neither every corner"):
+        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+
+
+def test_reference_rows_lacking_a_locked_corner_fail(run):
+    values = {key: value for key, value in read_run_values(run).items()
+              if not key[1].startswith("ss_cold")}
+    with pytest.raises(MeasureError, match="no row with pga_reference .* at ss_cold"):
+        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
 
 
 def test_reference_rows_missing_everywhere_fail(run):
     values = {key: value for key, value in read_run_values(run).items()
-              if not key[0].endswith("_reference") and key[0] not in ("reference_pin", "startup")}
+              if not key[0].endswith("_reference")
+              and key[0] not in ("reference_pin", "reference_iq_mismatch", "startup")}
     with pytest.raises(MeasureError, match="no row with pga_reference"):
-        reference_characteristics(run, values, CONFIG, CORNERS)
+        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
 
 
 def test_missing_reference_ac_run_fails(run):
@@ -522,6 +555,8 @@ def test_no_reference_ac_runs_fail(run):
 def test_reference_currents(run):
     currents = read_reference_currents(run, CORNERS)
     assert list(currents) == list(RUN)
+
+    # The mismatch samples at tt print other currents and are left out
     assert currents["tt"] == (77.53463, 2.799676)
     assert currents["ss_cold"] == (70.41118, 2.950871)
     assert currents["ff_hot_bcs"] == (84.02254, 2.441037)
@@ -614,7 +649,7 @@ def test_page(run):
 def test_page_with_pga_reference(run):
     parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
     table = "\n".join(parts[REFERENCE_MARK])
-    assert (".. table:: Table 9. Electrical characteristics with pga_reference on ibias, "
+    assert (".. table:: Table 10. Electrical characteristics with pga_reference on ibias, "
             "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
     top = next(line.split() for line in parts[REFERENCE_MARK]
                if line.strip().startswith("gain_top_reference "))
@@ -623,10 +658,12 @@ def test_page_with_pga_reference(run):
                    if line.strip().startswith("startup "))
     assert startup[-5:] == ["2.441", "2.800", "3.125", "mA", "schematic"]
     assert "The rows marked schematic" in table
+    assert ("The range of reference_iq_mismatch is taken over tt, ss_hot, ss_cold, ff_cold, "
+            "where it is drawn.") in table
 
     # Code 15 at tt with pga_reference: 0.9 + 15 * 1.9 dB, 580 MHz pole
     gains = parts[REFERENCE_GAIN_MARK]
-    assert any("Table 10. Gain at 10 MHz against code with pga_reference on ibias" in line
+    assert any("Table 11. Gain at 10 MHz against code with pga_reference on ibias" in line
                for line in gains)
     row = code_row(gains, 15)
     assert float(row[1]) == pytest.approx(exact_gain_db(29.4, 580e6), abs=0.01)

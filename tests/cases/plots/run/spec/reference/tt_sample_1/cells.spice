@@ -1,0 +1,2 @@
+* The cells of bench reference
+* pga_reference
