@@ -26,6 +26,7 @@ MARGIN    = "margin_"
 COPY_ERROR = "copy_err_pct"
 FEED_ERROR = "replica_err_pct"
 CODE      = re.compile(r"^(.+)_code(\d+)$")
+DEFAULT   = "default"
 
 
 @dataclass(frozen=True)
@@ -67,6 +68,7 @@ class Plan:
 @dataclass(frozen=True)
 class Line:
     bench: str
+    mode: str
     figure: str
     value: str
     unit: str
@@ -228,12 +230,27 @@ def smallest_margin(figures):
     return device, "", margins[name]
 
 
-def bench_outcome(log, bench, crossing, where):
-    """signoff's line for the bench at the crossing: (True, '') if it ran, else (False, reason)."""
-    prefix = f"{bench} {crossing}: "
+def shown(row):
+    return row.locked or (not row.corners and row.samples is None)
+
+
+def row_mode(row, where):
+    """The row's at settings as signoff writes them after the crossing's name, '' without any."""
+    settings = []
+    for key, value in row.at:
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"{where}: row {row.name} has at {key} = {value!r}, "
+                               f"and only a single number is read")
+        settings.append(f"{key}={value}")
+    return " ".join(settings)
+
+
+def bench_outcome(log, bench, at, where):
+    """signoff's line for a bench's run: (True, '') if it ran, else (False, reason)."""
+    prefix = f"{bench} {at}: "
     found = [line[len(prefix):] for line in log.splitlines() if line.startswith(prefix)]
     if len(found) != 1:
-        raise MeasureError(f"{where}: {len(found)} lines for bench {bench} at {crossing}, 1 expected")
+        raise MeasureError(f"{where}: {len(found)} lines for bench {bench} at {at}, 1 expected")
     rest = found[0]
     if re.match(r"^\w+=\S", rest):
         return True, ""
@@ -270,7 +287,8 @@ def run_copy_errors(folder):
 def whole_run_failed(plan, status, log):
     last = [line for line in log.splitlines() if line.strip()]
     reason = f"signoff exited with {status}: {last[-1] if last else 'no output'}"
-    return [Line(bench, "every row", "", "", "", f"failed: {reason}") for bench in plan.benches]
+    return [Line(bench, "all", "every row", "", "", "", f"failed: {reason}")
+            for bench in plan.benches]
 
 
 def read_run(folder, crossing, plan):
@@ -284,48 +302,62 @@ def read_run(folder, crossing, plan):
     if status not in (0, 1):
         return whole_run_failed(plan, status, log), True
 
+    # Each bench runs once in its default mode and once for every at table of its rows
     verdicts = read_verdicts(log, where)
-    ran = {bench: bench_outcome(log, bench, crossing, where) for bench in plan.benches}
+    modes = {}
+    for bench in plan.benches:
+        rows = [row for row in plan.configuration.rows if row.bench == bench and shown(row)]
+        modes[bench] = {"": []}
+        for row in rows:
+            modes[bench].setdefault(row_mode(row, plan.configuration.path), []).append(row)
+    ran = {(bench, suffix): bench_outcome(log, bench, f"{crossing} {suffix}".strip(), where)
+           for bench in plan.benches for suffix in modes[bench]}
     values = read_values(folder / "spec" / "values.csv") if any(ok for ok, _ in ran.values()) else {}
 
     lines, failed = [], False
     for bench in plan.benches:
-        ok, reason = ran[bench]
-        if not ok:
-            lines.append(Line(bench, "every row", "", "", "", f"failed: {reason}"))
-            failed = True
-            continue
-
-        for row in plan.configuration.rows:
-            if not row.locked or row.bench != bench:
-                continue
-            if row.name not in verdicts:
-                raise MeasureError(f"{where}: no verdict on row {row.name}")
-            verdict, detail = verdicts[row.name]
-            if verdict == "not measured":
-                lines.append(Line(bench, row.figure, "", row.unit, row.limit(), f"failed: {detail}"))
+        for suffix, rows in modes[bench].items():
+            mode = suffix or DEFAULT
+            at = f"{crossing} {suffix}".strip()
+            ok, reason = ran[(bench, suffix)]
+            if not ok:
+                lines.append(Line(bench, mode, "every row", "", "", "", f"failed: {reason}"))
                 failed = True
                 continue
-            value = values.get((row.name, crossing))
-            if value is None:
-                raise MeasureError(f"{folder / 'spec' / 'values.csv'}: no row {row.name} at {crossing}")
-            lines.append(Line(bench, row.figure, significant(value[0], 5), row.unit, row.limit(),
-                              f"{verdict} (stretch)" if row.stretch else verdict))
 
-        errors = run_copy_errors(folder / "spec" / bench / crossing)
-        if errors is not None:
-            copy, feed = errors
-            lines.append(Line(bench, "largest copy error", significant(copy, 3), "%", "at most 3",
-                              "met" if copy <= 3 else "missed"))
-            lines.append(Line(bench, "largest replica-feed error", significant(feed, 3), "%",
-                              "none", "listed open"))
+            for row in rows:
+                if row.name not in verdicts:
+                    raise MeasureError(f"{where}: no verdict on row {row.name}")
+                verdict, detail = verdicts[row.name]
+                if verdict == "not measured":
+                    lines.append(Line(bench, mode, row.figure, "", row.unit, row.limit(),
+                                      f"failed: {detail}"))
+                    failed = True
+                    continue
+                value = values.get((row.name, at))
+                if value is None:
+                    raise MeasureError(f"{folder / 'spec' / 'values.csv'}: "
+                                       f"no row {row.name} at '{at}'")
+                lines.append(Line(bench, mode, row.figure, significant(value[0], 5), row.unit,
+                                  row.limit(), f"{verdict} (stretch)" if row.stretch else verdict))
 
-        margin = run_margins(folder / "spec" / bench / crossing)
-        if margin:
-            device, code, value = margin
-            at = f"{device}, code {code}" if code else device
-            lines.append(Line(bench, "smallest margin", significant(value * 1e3, 4), "mV", "none",
-                              f"at {at}"))
+            run = folder / "spec" / bench / at.replace(" ", "_").replace("=", "_")
+            errors = run_copy_errors(run) if not suffix else None
+            if errors is not None:
+                copy, feed = errors
+                # A row on the copy error already gives it at this crossing
+                if not any(row.figure == COPY_ERROR for row in rows):
+                    lines.append(Line(bench, mode, "largest copy error", significant(copy, 3), "%",
+                                      "at most 3", "met" if copy <= 3 else "missed"))
+                lines.append(Line(bench, mode, "largest replica-feed error", significant(feed, 3),
+                                  "%", "none", "listed open"))
+
+            margin = run_margins(run)
+            if margin:
+                device, code, value = margin
+                place = f"{device}, code {code}" if code else device
+                lines.append(Line(bench, mode, "smallest margin", significant(value * 1e3, 4), "mV",
+                                  "none", f"at {place}"))
 
     # An exit of 1 must come from a missed row or a failed run somewhere in the log
     if status == 1 and not failed and all(verdict == "met" for verdict, _ in verdicts.values()):
@@ -373,8 +405,9 @@ def page(plans, crossings, build, made_by):
                 folder = build / plan.stem / name
                 run = read_command(folder.with_name(name + ".cmd"))
                 found, failed = read_run(folder, name, plan)
-                results += [[plan.stem, name, line.bench, plain(line.figure), line.value or "-",
-                             line.unit or "-", line.limit or "-", plain(line.result)]
+                results += [[plan.stem, name, line.bench, plain(line.mode), plain(line.figure),
+                             line.value or "-", line.unit or "-", line.limit or "-",
+                             plain(line.result)]
                             for line in found]
                 if failed:
                     failures.append(f"{plan.stem}/{name}")
@@ -383,13 +416,18 @@ def page(plans, crossings, build, made_by):
 
     lines += heading("3 Results", "=")
     lines += ["Table 3 gives, for each run and bench, every locked row that the bench "
-              "prints, as judged by signoff at the crossing. A stretch row gates nothing. "
-              "Where a bench prints margin figures (Vds - Vdsat of each pair and tail), "
-              "the smallest is given with the device that has it and its code. A run that "
-              "failed is listed with the reason that signoff gave.",
+              "prints and every project row that applies at any corner without mismatch "
+              "samples, as judged by signoff at the crossing. A stretch row gates nothing. "
+              "A row with an at table is judged in a run of its own at those settings, "
+              "which the Mode column names, beside the bench's default run. Where a run "
+              "prints margin figures (Vds - Vdsat of each pair, tail or reference device), "
+              "the smallest is given with the device that has it and its code. The bias "
+              "bench adds its largest replica-feed error, and its largest copy error where "
+              "no row reads it. A run that failed is listed with the reason that signoff gave.",
               ""]
     if results:
-        header = ["Configuration", "Crossing", "Bench", "Figure", "Value", "Unit", "Limit", "Result"]
+        header = ["Configuration", "Crossing", "Bench", "Mode", "Figure", "Value", "Unit", "Limit",
+                  "Result"]
         lines += table("Table 3. Results at the crossings", header, results)
     else:
         lines += ["No crossing was run.", ""]

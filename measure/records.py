@@ -164,6 +164,9 @@ class Row:
     stretch: bool
     locked: bool
     about: str
+    corners: tuple = ()
+    samples: int | None = None
+    at: tuple = ()
 
     def limit(self):
         parts = []
@@ -225,7 +228,8 @@ def _gather(path, root, corners, benches, rows, seen):
         bench, _, figure = spec["figure"].partition(".")
         rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
                         spec.get("unit", ""), bool(spec.get("stretch", False)), locked,
-                        spec.get("about", "")))
+                        spec.get("about", ""), tuple(spec.get("corners", ())),
+                        spec.get("samples"), tuple(spec.get("at", {}).items())))
 
 
 # ------------------------------------------------------------------------------

@@ -11,8 +11,9 @@ import pytest
 from postrun import ROOT
 
 from measure.core import MeasureError
-from measure.crossings import (configure, make_plan, read_crossings, run_copy_errors,
-                               smallest_margin)
+from measure.crossings import (configure, make_plan, read_crossings, row_mode, run_copy_errors,
+                               shown, smallest_margin)
+from measure.records import read_configuration
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
 LIST    = "tests/cases/crossings/crossings.toml"
@@ -145,10 +146,10 @@ def build(tmp_path):
     return folder
 
 
-def generate(build, output, names=""):
+def generate(build, output, names="", benches="ac hd3 reference", configs=(CONFIG,)):
     return subprocess.run([sys.executable, "-m", "measure.crossings", "page", "--list", LIST,
-                           "--build", str(build), "--benches", "ac hd3", "--names", names,
-                           "--made-by", "make crossings", "-o", str(output), CONFIG],
+                           "--build", str(build), "--benches", benches, "--names", names,
+                           "--made-by", "make crossings", "-o", str(output), *configs],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -159,16 +160,26 @@ def table_rows(text, number):
 
 
 EXPECTED = [
-    "case ss_cold_rbcb ac gain_top_db 27.500 dB at least 28 missed",
-    "case ss_cold_rbcb ac bw_min_mhz 512.20 MHz at least 450 met",
-    "case ss_cold_rbcb ac bw_min_mhz 512.20 MHz at least 700 missed (stretch)",
-    "case ss_cold_rbcb hd3 every row - - - failed: ngspice: doAnalyses: TRAN: Timestep too small; "
-    "see build/crossings/case/ss_cold_rbcb/spec/hd3/ss_cold_rbcb/run.log",
-    "case tt_hot_rbcw ac gain_top_db 29.300 dB at least 28 met",
-    "case tt_hot_rbcw ac bw_min_mhz 645.93 MHz at least 450 met",
-    "case tt_hot_rbcw ac bw_min_mhz 645.93 MHz at least 700 missed (stretch)",
-    "case tt_hot_rbcw hd3 hd3_top_dbc -50.250 dBc at most -40 met",
-    "case tt_hot_rbcw hd3 smallest margin -9.000 mV none at s3_tailn, code 00",
+    "case ss_cold_rbcb ac default gain_top_db 27.500 dB at least 28 missed",
+    "case ss_cold_rbcb ac default bw_min_mhz 512.20 MHz at least 450 met",
+    "case ss_cold_rbcb ac default bw_min_mhz 512.20 MHz at least 700 missed (stretch)",
+    "case ss_cold_rbcb ac ibench=0 gain_top_db 29.042 dB at least 28.5 and at most 30.5 met",
+    "case ss_cold_rbcb hd3 default every row - - - failed: ngspice: doAnalyses: TRAN: "
+    "Timestep too small; see build/crossings/case/ss_cold_rbcb/spec/hd3/ss_cold_rbcb/run.log",
+    "case ss_cold_rbcb hd3 ibench=0 every row - - - failed: ngspice: doAnalyses: TRAN: "
+    "Timestep too small; see build/crossings/case/ss_cold_rbcb/spec/hd3/ss_cold_rbcb_ibench_0/run.log",
+    "case ss_cold_rbcb reference default pin_dev_pct 1.2316 % at most 1 missed",
+    "case ss_cold_rbcb reference default smallest margin 20.42 mV none at sink",
+    "case tt_hot_rbcw ac default gain_top_db 29.300 dB at least 28 met",
+    "case tt_hot_rbcw ac default bw_min_mhz 645.93 MHz at least 450 met",
+    "case tt_hot_rbcw ac default bw_min_mhz 645.93 MHz at least 700 missed (stretch)",
+    "case tt_hot_rbcw ac ibench=0 gain_top_db 29.612 dB at least 28.5 and at most 30.5 met",
+    "case tt_hot_rbcw hd3 default hd3_top_dbc -50.250 dBc at most -40 met",
+    "case tt_hot_rbcw hd3 default smallest margin -9.000 mV none at s3_tailn, code 00",
+    "case tt_hot_rbcw hd3 ibench=0 hd3_top_dbc -46.022 dBc at most -40 met",
+    "case tt_hot_rbcw hd3 ibench=0 smallest margin 48.81 mV none at s3_tailn, code 00",
+    "case tt_hot_rbcw reference default pin_dev_pct 0.61204 % at most 1 met",
+    "case tt_hot_rbcw reference default smallest margin 12.21 mV none at sink",
 ]
 
 
@@ -184,7 +195,7 @@ def test_known_page(build, tmp_path):
     assert [" ".join(cells) for cells in table_rows(text, 3)] == EXPECTED
 
     runs = [" ".join(cells) for cells in table_rows(text, 2)]
-    assert runs[1] == "case ff_hot_rwcw ac hd3 covered by the CI run of corner ff_hot_low"
+    assert runs[1] == "case ff_hot_rwcw ac hd3 reference covered by the CI run of corner ff_hot_low"
     assert runs[2].endswith("--corner tt_hot_rbcw -j 1 --out build/crossings/case/tt_hot_rbcw")
 
 
@@ -193,9 +204,9 @@ def test_clean_run_exits_zero(build, tmp_path):
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 0, result.stderr
     rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
-    assert rows == EXPECTED[4:]
+    assert rows == EXPECTED[8:]
     assert " ".join(table_rows(output.read_text(), 2)[0]) == \
-        "case ss_cold_rbcb ac hd3 not run, left out by CROSSING_NAMES"
+        "case ss_cold_rbcb ac hd3 reference not run, left out by CROSSING_NAMES"
 
 
 def test_margin_pick_follows_the_values(build, tmp_path):
@@ -204,15 +215,17 @@ def test_margin_pick_follows_the_values(build, tmp_path):
     log.write_text(text.replace("-9.000000e-03", " 9.000000e-03"))
     output = tmp_path / "crossings.rst"
     assert generate(build, output, names="tt_hot_rbcw").returncode == 0
-    assert " ".join(table_rows(output.read_text(), 3)[-1]) == \
-        "case tt_hot_rbcw hd3 smallest margin -4.000 mV none at out_tailp, code 15"
+    assert " ".join(table_rows(output.read_text(), 3)[5]) == \
+        "case tt_hot_rbcw hd3 default smallest margin -4.000 mV none at out_tailp, code 15"
 
 
 @pytest.mark.parametrize("missing", ["case/tt_hot_rbcw.status",
                                      "case/tt_hot_rbcw.log",
                                      "case/tt_hot_rbcw.cmd",
                                      "case/tt_hot_rbcw/spec/values.csv",
-                                     "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log"])
+                                     "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log",
+                                     "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw_ibench_0/run.log",
+                                     "case/tt_hot_rbcw/spec/reference/tt_hot_rbcw/run.log"])
 def test_missing_run_file_fails(build, tmp_path, missing):
     (build / missing).unlink()
     output = tmp_path / "crossings.rst"
@@ -238,6 +251,8 @@ def test_missing_run_folder_fails(build, tmp_path):
     ("case/tt_hot_rbcw.log", "row gain_top, met on the schematic:", "row gain_top met on the schematic"),
     ("case/tt_hot_rbcw.log", "row gain_top, met on", "row gain_top, pending on"),
     ("case/tt_hot_rbcw.log", "hd3 tt_hot_rbcw: margin", "hd3 tt_hot_rbcw: (margin"),
+    ("case/tt_hot_rbcw.log", "ac tt_hot_rbcw ibench=0:", "ac tt_hot_rbcw ibench=0.0:"),
+    ("case/tt_hot_rbcw/spec/values.csv", "tt_hot_rbcw ibench=0,-46", "tt_hot_rbcw ibench=0,-4x6"),
     ("case/tt_hot_rbcw.status", "0", "zero"),
 ])
 def test_garbled_line_fails(build, tmp_path, path, old, new):
@@ -267,15 +282,91 @@ def test_signoff_error_is_a_failed_run(build, tmp_path):
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 1
     rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
-    assert rows == ["case tt_hot_rbcw ac every row - - - failed: signoff exited with 2: "
-                    "SIGNOFF ERROR: no corner tt_hot_rbcw",
-                    "case tt_hot_rbcw hd3 every row - - - failed: signoff exited with 2: "
-                    "SIGNOFF ERROR: no corner tt_hot_rbcw"]
+    assert rows == [f"case tt_hot_rbcw {bench} all every row - - - failed: signoff exited "
+                    f"with 2: SIGNOFF ERROR: no corner tt_hot_rbcw"
+                    for bench in ("ac", "hd3", "reference")]
+
+
+# ------------------------------------------------------------------------------
+# Project rows and their modes
+# ------------------------------------------------------------------------------
+
+def test_rows_on_the_page():
+    rows = {row.name: row for row in read_configuration(CONFIG, ROOT).rows}
+    assert [name for name, row in rows.items() if shown(row)] == \
+        ["gain_top", "bandwidth", "bandwidth_stretch", "hd3_top", "noise",
+         "gain_top_reference", "hd3_top_reference", "reference_pin"]
+    assert row_mode(rows["gain_top_reference"], CONFIG) == "ibench=0"
+    assert row_mode(rows["reference_pin"], CONFIG) == ""
+
+
+@pytest.mark.parametrize("at", ["{ibench = [0, 1]}", '{ibench = "0"}', "{ibench = true}"])
+def test_unread_at_table_fails(tmp_path, at):
+    text = (ROOT / CONFIG).read_text()
+    path = tmp_path / "case.toml"
+    path.write_text(text.replace("at     = {ibench = 0}", f"at     = {at}", 1))
+    rows = read_configuration(path, ROOT).rows
+    row = next(row for row in rows if row.name == "gain_top_reference")
+    with pytest.raises(MeasureError):
+        row_mode(row, path)
+
+
+@pytest.mark.parametrize("row, where", [("gain_top_reference", "tt_hot_rbcw ibench=0"),
+                                        ("hd3_top_reference", "tt_hot_rbcw ibench=0"),
+                                        ("reference_pin", "tt_hot_rbcw")])
+def test_missing_project_value_fails(build, tmp_path, row, where):
+    values = build / "case/tt_hot_rbcw/spec/values.csv"
+    lines = values.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(f"{row},{where},")]
+    assert len(kept) == len(lines) - 1
+    values.write_text("".join(kept))
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 1
+    assert f"no row {row} at '{where}'" in result.stderr
+    assert not output.exists()
+
+
+def test_default_value_is_not_taken_for_the_reference_mode(build, tmp_path):
+    values = build / "case/tt_hot_rbcw/spec/values.csv"
+    text = values.read_text()
+    values.write_text(text.replace("gain_top_reference,tt_hot_rbcw ibench=0,",
+                                   "gain_top_reference,tt_hot_rbcw,"))
+    result = generate(build, tmp_path / "crossings.rst", names="tt_hot_rbcw")
+    assert result.returncode == 1
+    assert "no row gain_top_reference at 'tt_hot_rbcw ibench=0'" in result.stderr
 
 
 # ------------------------------------------------------------------------------
 # Largest copy error of the bias bench
 # ------------------------------------------------------------------------------
+
+def test_copy_row_replaces_the_own_line(build, tmp_path):
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="ac hd3 reference bias",
+                      configs=(CONFIG, OTHER))
+    assert result.returncode == 0, result.stderr
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    assert rows[:-2] == EXPECTED[8:]
+    assert rows[-2:] == ["other tt_hot_rbcw bias default copy_err_pct 1.2350 % at most 3 met",
+                         "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none "
+                         "listed open"]
+
+
+def test_own_copy_line_without_a_row(build, tmp_path):
+    config = tmp_path / "other.toml"
+    text = (ROOT / OTHER).read_text()
+    config.write_text(text[:text.index("[[spec]]")] + text[text.index("[[bench]]"):])
+    log = build / "other/tt_hot_rbcw.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("row copy_accuracy,")))
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="bias", configs=(config,))
+    assert result.returncode == 0, result.stderr
+    assert [" ".join(cells) for cells in table_rows(output.read_text(), 3)] == \
+        ["other tt_hot_rbcw bias default largest copy error 1.24 % at most 3 met",
+         "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none listed open"]
+
 
 def test_copy_errors_read_from_the_run_log(tmp_path):
     (tmp_path / "run.log").write_text("reference_err_pct = 0.24\ncopy_err_pct = 2.8245\n"

@@ -1,1 +1,1 @@
-signoff sim build/crossings/case/crossings.toml ac hd3 --corner tt_hot_rbcw -j 1 --out build/crossings/case/tt_hot_rbcw
+signoff sim build/crossings/case/crossings.toml ac hd3 reference --corner tt_hot_rbcw -j 1 --out build/crossings/case/tt_hot_rbcw

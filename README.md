@@ -112,10 +112,13 @@ Two records are made outside CI, each into a generated page in doc/.
 MISMATCH_WORST (ff_cold by default) and writes the sigma of the gain difference
 with its 90% chi-square interval to doc/mismatch_200.rst. `make crossings` runs
 the benches of CROSSING_BENCHES (ac and hd3 by default) once at each crossed
-corner of benches/crossings.toml and writes the locked rows and the smallest
-Vds - Vdsat margin of every run to doc/crossings.rst. A crossing whose settings
-are already a corner of the configuration is not run again. The make variables
-of both targets are the ?= settings at the top of mismatch.mk and crossings.mk.
+corner of benches/crossings.toml. It writes to doc/crossings.rst the locked
+rows, the project rows that apply at every corner without samples, and the
+smallest Vds - Vdsat margin of every run. A row with an at table (ibench = 0
+puts pga_reference on the bias pin) is given in a mode of its own. A crossing
+whose settings are already a corner of the configuration is not run again. The
+make variables of both targets are the ?= settings at the top of mismatch.mk
+and crossings.mk.
 The committed pages were made with `--schematic` (MISMATCH_FLAGS and
 CROSSING_FLAGS), because stage 1's extraction adds only capacitance, which
 moves neither the 10 MHz gain nor the operating points, and an extracted hd3
