@@ -165,6 +165,8 @@ class Row:
     stretch: bool
     locked: bool
     about: str
+    corners: tuple = ()
+    samples: int | None = None
     at: tuple = ()
 
     def limit(self):
@@ -227,7 +229,8 @@ def _gather(path, root, corners, benches, rows, seen):
         bench, _, figure = spec["figure"].partition(".")
         rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"),
                         spec.get("unit", ""), bool(spec.get("stretch", False)), locked,
-                        spec.get("about", ""), deck_settings(path, spec)))
+                        spec.get("about", ""), tuple(spec.get("corners", ())),
+                        spec.get("samples"), deck_settings(path, spec)))
 
 
 def deck_settings(path, spec):
