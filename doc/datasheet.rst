@@ -29,9 +29,15 @@ pair with a 50 ohm rppd back-termination on each side.
 
 Figure 1. Block diagram.
 
-Every figure in this datasheet comes from the CI run of revision 472f4c4
-(`.ci/run` in a fresh clone with an empty HOME, whose sign-off ended SIGNOFF
-PASS for the channel and for stage 1) unless its text names another run. Stage 1 is simulated as extracted from its drawn layout
+The bias pin draws a bench current of 100 uA, and every row of the
+specification is judged with it. pga_reference, a constant-gm reference
+shared by the I and Q channels, can draw the pin instead and holds the gain
+over the corners (section 10).
+
+Every figure in this datasheet comes from the sign-off run of revision
+fff7f17 (`signoff run signoff/pga.toml` on this machine, whose verdict was
+SIGNOFF PASS) unless its text names another run. That revision's design is
+the one described here. Stage 1 is simulated as extracted from its drawn layout
 (capacitance only) and the other blocks as schematics. Figures marked model
 come from the Verilog-A model of section 8.
 
@@ -51,7 +57,7 @@ Table 1 lists the pins of the channel.
    code1       input      gain code
    code2       input      gain code
    code3       input      gain code, most significant bit
-   ibias       input      bias reference, 100 uA drawn out of the pin
+   ibias       input      bias current drawn out of the pin, 100 uA or pga_reference
    vdd         supply     1.08 to 1.32 V
    vss         supply     ground
    ==========  =========  =============================================================
@@ -113,6 +119,7 @@ Network of Rev B, section 3).
 
 .. include:: datasheet_tables.rst
    :start-after: .. gain code table
+   :end-before: .. reference characteristics table
 
 5 Power
 =======
@@ -219,10 +226,8 @@ to 3% short of the transistors', and its noise 2% to 7% short.
 
 The model bench also simulates the transistor channel and the model at
 code 15 with a 20 MHz tone of 200 mVppd across the load. Table 7 gives the HD3
-of both from the model bench run alone at each corner of the sign-off
-(`signoff sim signoff/pga.toml model --corner CORNER` on revision 4387843). The
-error is the row model_hd3_agreement (at most 2 dB), which was added after the
-CI run of 472f4c4 and is not in Table 2.
+of both at each corner of the sign-off run. The error is the row
+model_hd3_agreement (at most 2 dB).
 
 .. table:: Table 7. Model HD3 against transistors at code 15
 
@@ -239,12 +244,9 @@ CI run of 472f4c4 and is not in Table 2.
    ==============  ===========  ============  =========
 
 Figure 7 gives the HD3 of the fitted model against the output level at tt,
-from `make model-hd3`. The drawing in this revision is still that of the CI
-run of 472f4c4, made before the limits were fitted, when the output stage
-compressed as a tanh limited by its tail and read -44.6 dBc at 200 mVppd.
-The next `make plots` from a whole run redraws it. Hand runs of the fitted
-model against the transistors at tt, at other levels and at code 0, are
-recorded in Compression of the Behavioural Model, section 4.
+from `make model-hd3` with the model card of the sign-off run. Hand runs of
+the fitted model against the transistors at tt, at other levels and at
+code 0, are recorded in Compression of the Behavioural Model, section 4.
 
 .. figure:: figures/model_hd3.png
 
@@ -267,33 +269,125 @@ Table 8 gives the results.
    ==========================================  ========  ===========
    testbench failures, RTL and gates           0         0
    unknown outputs after power-up              0         0
-   setup slack, slow corner, 5% derate         2.17 ns   at least 0
-   setup slack, fast corner, 5% derate         2.67 ns   at least 0
-   hold slack, slow and fast corners           2.10 ns   none
+   setup slack, slow corner, 5% derate         1.64 ns   at least 0
+   setup slack, fast corner, 5% derate         2.45 ns   at least 0
+   hold slack, slow and fast corners           2.24 ns   none
    routing violations                          0         0
+   KLayout DRC violations, final GDS           0         0
    ==========================================  ========  ===========
 
-10 Open Items
+The flow drives every code pin from sg13g2_buf_1 and loads every tap with
+the gate of its degeneration switch (1.36 fF per um of width, the largest
+Cgg of the device table) and 300 um of Metal3. The platform's KLayout DRC
+deck runs on the final GDS without its density rules, which belong to the
+whole chip's fill.
+
+10 Bias Reference
+=================
+
+pga_reference is a constant-gm reference on rppd that can draw the ibias pins
+of the I and Q channels in place of the bench current, one output each. Its
+core is a beta multiplier whose devices are the tails' own finger (2 um at
+L 0.26 um) in weak inversion, with its partner's drain held at the gate level
+by a cascode, so the current rises as T/R and hardly moves with the supply.
+At a fixed current the channel loses gain with temperature and with low-side
+poly, and the reference gives it more current exactly there: 53 uA at
+ss_cold, 77 uA at tt and 102 uA at ff_hot_bcs. Each output is a wide-swing
+cascode mirror of 1600 um2 devices that holds its current within 0.7% from
+0.25 to 0.70 V on the pin, the range that pga_bias gives over the corners.
+The core has a zero-current state, which a start-up branch leaves as soon as
+the supply rises. Table 9 lists its pins.
+
+.. table:: Table 9. Pins of pga_reference
+
+   ==========  =========  ==================================================================
+   Pin         Direction  Function
+   ==========  =========  ==================================================================
+   ibias_i     output     draws the bias current out of the I channel's ibias pin, 0.25 to
+                          0.70 V
+   ibias_q     output     the same for the Q channel
+   vdd         supply     1.08 to 1.32 V, shared with the channels
+   vss         supply     ground
+   ==========  =========  ==================================================================
+
+Table 10 gives the rows of the channel with pga_reference on its pin and the
+rows of the reference alone, from the same sign-off run as Table 2. The gain
+at code 15 stays inside one 2 dB window (28.5 to 30.5 dB) and the gain at
+code 0 inside another (-0.25 to 1.75 dB) at every corner of the run, where
+the bench current lets code 15 spread over 8.7 dB. HD3 with the reference is
+worst at the cold corners, where the reference gives its least current and
+the output stage is least linear, so CI judges it at ss_cold and ff_cold. The
+run of every corner gave -50.5 dBc or better at tt and the hot corners.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. reference characteristics table
+   :end-before: .. reference gain table
+
+Table 11 gives the gain against code with the reference, and Figure 8 the
+gain at every corner of the run, on the same scale as Figure 2.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. reference gain table
+   :end-before: .. reference currents table
+
+.. figure:: figures/gain_vs_code_reference.png
+
+   Figure 8. Gain at 10 MHz against code with pga_reference on ibias.
+
+Table 12 gives the reference's output current into 0.45 V and the tail
+reference current that pga_bias settles to after a 20 us supply ramp, at
+every corner. A planted fault that wires the start-up pull-down to the nmos
+gate line instead of the pmos one leaves the core at zero current and is
+caught by the row startup.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. reference currents table
+
+With the reference, one channel draws 29.7 mW from vdd at tt (row
+power_reference), the whole reference included, against 37.5 mW with the
+bench current, because the reference gives 77 uA in place of 100 uA.
+
+One reference feeds both channels, so its own error moves both gains
+together. Over 30 mismatch samples its output current has a sigma of 1.4% at
+tt and 1.7% at ff_cold, which moves both gains by about 0.2 dB together
+(reference bench, `signoff sim signoff/pga.toml reference --corner
+tt,ff_cold --samples 30` on revision 3c7d2b9). Its two outputs differ by
+0.38% at most (sigma, row reference_iq_mismatch), which adds about 0.05 dB
+to the gain difference of the two channels.
+
+At the crossed corners of the ranges (Crossed Corners, section 3), run on
+the schematic, code 15 spans 28.27 to 29.51 dB and code 0 spans -0.44 to
+1.29 dB with the reference. Over the corners and the crossings together each
+spans just under 2 dB, and three crossings fall outside the windows that the
+sign-off corners are judged by: code 0 at ss_cold_rbcb (-0.39 dB) and
+tt_cold_rwcb (-0.44 dB), and code 15 at tt_hot_rbcb (28.27 dB). They are
+listed open.
+
+11 Open Items
 =============
 
-Table 9 lists what stays open in the sign-off run.
+Table 13 lists what stays open in the sign-off run.
 
-.. table:: Table 9. Open items
+.. table:: Table 13. Open items
 
-   ==========================  ======================================================================
-   Item                        State
-   ==========================  ======================================================================
-   bandwidth_stretch           stretch row, 500 MHz at ss_cold against 700 MHz, gating nothing
-   top_setting_degeneration    out of reach in this architecture after three recorded attempts: the
-                               degeneration factor at setting 5 stays near 0.2, so the top code
-                               moves 0.13 dB for 1% of bench current
-   replica_feed_copies         out of reach after three recorded attempts: the copies that feed the
-                               pair replicas run up to 15% low with slow MOS at 1.08 V, which moves
-                               the pairs' source level by about 5 mV
-   ==========================  ======================================================================
+   =============================  ======================================================================
+   Item                           State
+   =============================  ======================================================================
+   bandwidth_stretch              stretch row, 500 MHz at ss_cold against 700 MHz, gating nothing
+   top_setting_degeneration       out of reach in this architecture after three recorded attempts: the
+                                  degeneration factor at setting 5 stays near 0.2, so the top code
+                                  moves 0.13 dB for 1% of bench current
+   replica_feed_copies            out of reach after three recorded attempts: the copies that feed the
+                                  pair replicas run up to 15% low with slow MOS at 1.08 V, which moves
+                                  the pairs' source level by about 5 mV
+   reference_windows_crossings    the gain windows with pga_reference miss at three of the twelve
+                                  crossed corners by up to 0.23 dB, after three other core densities
+                                  were tried (section 10)
+   =============================  ======================================================================
 
-Every row of Table 2 is met at every corner of the run. The four planted
-faults are each caught: a degeneration switch on the wrong thermometer line
-(row step_min), a coupling wired to the wrong stage (row model_agreement), a
-strict comparison in the decoder (row logic_bench) and a pair unit drawn on
-the wrong side of stage 1 (LVS).
+Every row of Tables 2 and 10 is met at every corner of the run. The five
+planted faults are each caught: a degeneration switch on the wrong
+thermometer line (row step_min), a coupling wired to the wrong stage (row
+model_agreement), a strict comparison in the decoder (row logic_bench), the
+reference's start-up pull-down on the wrong gate line (row startup) and a
+pair unit drawn on the wrong side of stage 1 (LVS).

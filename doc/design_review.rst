@@ -240,3 +240,93 @@ page (doc/crossings.rst) holds every crossed corner.
      - minor
      - Corrected.
      - reading of the files
+
+2 Past the Specification
+========================
+
+Table 3 holds the finding of the review of the plan past the specification
+that the constant-gm reference answers (D5). D1 to D4 bear on the drawn signal
+path, the attenuator and the offset loop, and are taken up with those blocks.
+Table 4 holds the four repairs asked for after the review of revision
+afd0e64. The runs named are the sign-off run of revision fff7f17 on this
+machine (`signoff run signoff/pga.toml -j 5`, with other simulations sharing
+the cores), the crossed-corner record (doc/crossings.rst) and the bench runs
+that each note names.
+
+.. list-table:: Table 3. Finding on the reference, its fix and the runs that cover it
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D5
+     - The ibias pin sits at 0.25 to 0.64 V over the corners, and a plain
+       long sink moves its current by 6 to 7% over that range, most of the
+       2 dB gain window.
+     - serious
+     - pga_reference's outputs are wide-swing cascode mirrors of 1600 um2
+       devices at L 4 um. A cascode fits at the lowest pin level that
+       pga_bias gives with the reference's own current (0.30 V), with 1 to
+       19 mV above Vdsat for each output and its cascode. An amplifier that
+       holds the input device's drain on the pin was tried and left, because
+       its loop either took more than 5 us to settle after power-up or kept
+       under 50 degrees of phase margin at ff_cold (Headroom of the
+       reference's output sink).
+     - reference_pin at every corner in CI, at most 0.67% over 0.25 to
+       0.70 V; reference_iq_mismatch over 30 samples at the four locked
+       corners; gain_top_reference and gain_bottom_reference at every
+       corner; the reference and startup benches at every crossing
+
+.. list-table:: Table 4. Repairs after the review of revision afd0e64
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The decoder's flow timed an unloaded netlist: no driver on the code
+       pins and no load on the taps, each of which drives a switch gate of
+       up to 224 um. The flow ran no KLayout DRC on the decoder.
+     - moderate
+     - The SDC drives every code pin from sg13g2_buf_1 and loads every tap
+       with its switch gate (1.36 fF/um, the largest Cgg of the device table)
+       and 300 um of Metal3. flow/run runs the platform's KLayout DRC deck on
+       the final GDS, without its chip-level density rules, and prints the
+       violations as drc_violations.
+     - logic_slack_slow, logic_slack_fast, logic_route and the project row
+       logic_drc in CI
+   * - A2
+     - signoff's results table says "met on the schematic" for the channel's
+       rows, although stage 1 is simulated as extracted.
+     - minor
+     - None needed. signoff gives that status whenever any block of a run
+       has no layout, and its notes name those blocks (pga_bias,
+       pga_coupling, pga_decoder, pga_output, pga_stage and pga_reference).
+       The status is true of the channel, so it is not listed as a fault of
+       the tool. The README and the datasheet say which block is extracted.
+     - the notes of every sign-off run
+   * - A3
+     - The measurement code outweighed the circuits.
+     - minor
+     - The reference's benches print every figure by .meas in their decks,
+       and the reference mode reuses the ac, hd3 and powerup decks through
+       the deck parameter ibench. New Python went only where a deck cannot
+       print the figure: the HD3 fit of the model, the flow's DRC report,
+       and the generated pages.
+     - reading of benches/reference.sp and benches/startup.sp
+   * - A4
+     - The model's HD3 read about 10 dB pessimistic at 200 mVppd, because
+       its tanh ignored the output stage's degeneration.
+     - moderate
+     - Each pair of the model is a square-law pair inside its degeneration,
+       with a current limit fitted at each corner to its block's HD3 at
+       20 MHz (Compression of the Behavioural Model). The model bench now
+       compares the model's HD3 at code 15 with the transistor channel's.
+     - the project row model_hd3_agreement (at most 2 dB) at every corner
+       in CI

@@ -453,17 +453,18 @@ class Characteristic:
     corners: tuple = ()
 
 
-def spread(values, corners, typical=TYPICAL, narrower=()):
+def spread(values, corners, typical=TYPICAL, narrower=(), declared=()):
     """Minimum, typical and maximum over these corners.
 
-    A row with values at every corner, or at every one of the narrower set,
-    gives all three, and one at the typical corner alone gives the typical
-    value only. Anything else is an error.
+    A row with values at every corner, at every one of the narrower set, or
+    at exactly the corners that it declares, gives its range, with the
+    typical value where the typical corner is among them. One at the typical
+    corner alone gives the typical value only. Anything else is an error.
     """
     present = {corner: value for corner, value in values.items() if corner in corners}
-    for whole in (corners, narrower):
-        if whole and set(present) == set(whole):
-            return min(present.values()), present[typical], max(present.values())
+    for whole in (corners, narrower, declared):
+        if whole and set(present) == set(whole) and len(whole) > 1:
+            return min(present.values()), present.get(typical), max(present.values())
     if set(present) == {typical}:
         return None, present[typical], None
     every = f"every corner of {', '.join(corners)}"
@@ -557,7 +558,8 @@ def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", 
     lines, extracted = [], None
     for row, corner_values, unit in chosen.values():
         try:
-            minimum, typical, maximum = spread(corner_values, corners, narrower=narrower)
+            minimum, typical, maximum = spread(corner_values, corners, narrower=narrower,
+                                               declared=row.corners)
         except MeasureError as error:
             raise MeasureError(f"row {row.name}: {error}") from None
         kind = KINDS.get(row.bench)

@@ -187,6 +187,16 @@ def test_spread_over_the_narrower_corners():
         spread(values, CORNERS, narrower=LOCKED)
 
 
+@pytest.mark.parametrize("declared", [("ss_cold", "ff_cold"), ("ff_cold", "ss_cold")])
+def test_spread_over_the_declared_corners(declared):
+    values = {"ss_cold": -44.3, "ff_cold": -48.7}
+    assert spread(values, CORNERS, narrower=LOCKED, declared=declared) == (-48.7, None, -44.3)
+    with pytest.raises(MeasureError, match="neither"):
+        spread(values, CORNERS, narrower=LOCKED)
+    with pytest.raises(MeasureError, match="neither"):
+        spread({"ss_cold": -44.3}, CORNERS, declared=declared)
+
+
 def test_spread_rejects_partial_corners():
     with pytest.raises(MeasureError, match="neither"):
         spread({"tt": 1.0, "ss_hot": 2.0}, LOCKED)

@@ -7,6 +7,15 @@ load on each side. Gain is stepped only by switching rppd segments between the
 sources of each gain stage, whose loads and output nodes stay fixed, so the
 bandwidth follows the load poles and not the code.
 
+The bias pin ibias takes a current drawn out of it. The benches draw an ideal
+100 uA, and every locked row is judged with it. pga_reference, a constant-gm
+reference on rppd, can draw the pins of the I and Q channels instead, one
+output each. It makes the current follow what holds the gain over the
+corners, so in that mode the gain at code 15 spans 28.7 to 30.2 dB and at
+code 0 spans 0.1 to 1.4 dB over the seven corners of the sign-off, where the
+bench current lets code 15 spread from 28.6 to 37.3 dB (sign-off run of
+fff7f17, Table 1).
+
 ```
  inp ─┬─►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
  inn ─┘    ▲                  ▲                  ▲                 │      outn
@@ -18,24 +27,26 @@ bandwidth follows the load poles and not the code.
 
 The datasheet, doc/datasheet.rst, gives the channel's characteristics over
 the corners, its gain code table, power, matching and image rejection, the
-stage-1 layout, the behavioural model, the decoder and the open items, with
-its figures in doc/figures/.
+stage-1 layout, the behavioural model, the decoder, the bias reference and
+the open items, with its figures in doc/figures/.
 
 Table 1 is signoff's results table (spec/table.md) from the whole
-`signoff run signoff/pga.toml` that `.ci/run` made in a fresh clone of revision
-472f4c4 with an empty HOME. Stage 1 is simulated as extracted from its drawn
-layout (capacitance only, 855 fF of wiring) in every row at every corner, and
-the other blocks are schematics, which is why signoff's status column says
-"on the schematic". The Where column gives the corner of the worst value. The
-corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold
-(1.08 V, -40 C, passives wcs) and ff_cold (1.32 V, -40 C, passives bcs) from
-the specification, and three of the project's own at 1.08 V and 85 C:
-ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
-ff_hot_bcs (fast MOS, passives bcs). The model row compares the Verilog-A
-model with the transistor channel at code 15, and the logic rows come from
-the decoder's Icarus testbench and its OpenROAD flow. The row
-model_hd3_agreement, which compares the model's code-15 HD3 with the
-transistors', was added after that run and is not in Table 1.
+`signoff run signoff/pga.toml` of revision fff7f17 on this machine, run with
+`-j 5` while other simulations shared the cores. Stage 1 is simulated as
+extracted from its drawn layout (capacitance only, 855 fF of wiring) in every
+row at every corner, and the other blocks, pga_reference among them, are
+schematics, which is why signoff's status column says "on the schematic". The
+Where column gives the corner of the worst value, and ibench=0 marks a run
+with pga_reference on the bias pin. The corners are tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and
+ff_cold (1.32 V, -40 C, passives bcs) from the specification, and three of
+the project's own at 1.08 V and 85 C: ss_hot_res_bcs (slow MOS, res bcs),
+ff_hot_low (fast MOS, passives wcs) and ff_hot_bcs (fast MOS, passives bcs).
+The model rows compare the Verilog-A model with the transistor channel at
+code 15, and the logic rows come from the decoder's Icarus testbench and its
+OpenROAD flow. In that run the two HD3 rows with pga_reference were drawn at
+every corner. CI now draws them at ss_cold and ff_cold alone, where they are
+worst (section 2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -57,17 +68,30 @@ transistors', was added after that run and is not in Table 1.
 | Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057968 | dB | ff_hot_bcs | 0.0086901 | 0.057968 | met on the schematic |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| logic_slack_slow | at least 0 | 2.1742 | ns | tt | 2.1742 | 2.1742 | met |
-| logic_slack_fast | at least 0 | 2.6717 | ns | tt | 2.6717 | 2.6717 | met |
+| logic_slack_slow | at least 0 | 1.6441 | ns | tt | 1.6441 | 1.6441 | met |
+| logic_slack_fast | at least 0 | 2.4497 | ns | tt | 2.4497 | 2.4497 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 29.969 | dB | ss_hot_res_bcs | 29.969 | 29.969 | met on the schematic |
 | gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 28.555 | met on the schematic |
 | largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3667 | % | ff_cold | 0.32049 | 2.3667 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -48.418 | dBc | ff_hot_low | -48.418 | -48.418 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.02 | dBc | ff_hot_low | -50.02 | -50.02 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.18095 | dB | ff_cold | 0.0049871 | 0.18095 | met on the schematic |
+| violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
+| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 28.702 | dB | ff_hot_bcs ibench=0 | 28.702 | 30.163 | met on the schematic |
+| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | 1.4334 | dB | ss_hot ibench=0 | 0.086796 | 1.4334 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.8023 | dB | ff_hot_bcs ibench=0 | 1.8023 | 1.9044 | met on the schematic |
+| largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.1777 | dB | ff_cold ibench=0 | 1.8876 | 2.1777 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 501.81 | MHz | ss_cold ibench=0 | 501.81 | 633.5 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -45.183 | dBc | ss_cold ibench=0 | -55.188 | -45.183 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -44.286 | dBc | ss_cold ibench=0 | -52.255 | -44.286 | met on the schematic |
+| one channel from vdd with the whole of pga_reference | at most 35 | 29.693 | mW | tt ibench=0 | 29.693 | 29.693 | met on the schematic |
+| largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.67184 | % | ss_hot | 0.4593 | 0.67184 | met on the schematic |
+| standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.37923 | % | ss_cold, sigma of 30 samples | 0.22841 | 0.37923 | met on the schematic |
+| pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 1.9158 | mA | ss_cold | 1.9158 | 3.6612 | met on the schematic |
 
 Table 2 is the results table of the drawn stage 1 alone from
-`signoff run signoff/pga_stage1.toml` in the same `.ci/run`. DRC is clean,
+`signoff run signoff/pga_stage1.toml` of the same revision. DRC is clean,
 LVS matches and the planted layout fault is caught by LVS. Stage 1 covers
 8385 um2 (101.5 x 74.9 um inside its substrate ring) and its extracted wiring
 adds 855 fF.
@@ -77,15 +101,14 @@ adds 855 fF.
 | smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1393.9 | MHz | ss_cold | 1393.9 | 1635.1 | met |
 
 The verdicts were SIGNOFF PASS for the channel and for stage 1. Every row is
-met, and the only missed row is the stretch row bandwidth_stretch. The three
-planted faults of the channel (step_min, model_agreement and logic_bench) and
-the layout fault of stage 1 were each caught. The whole `.ci/run` took 41
-minutes on 8 cores, while other simulations ran on the same machine: 31
-minutes for the channel's benches over seven corners and the mismatch
-samples, 8 minutes for its planted faults, and 1 minute for stage 1. The
-crossed corners, the 200-sample mismatch record and the model's sweep over
-codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
-model_sweep.rst).
+met, and the only missed row is the stretch row bandwidth_stretch. The four
+planted faults of the channel (step_min, model_agreement, logic_bench and
+startup) and the layout fault of stage 1 were each caught. The crossed
+corners, the 200-sample mismatch record and the model's sweep over codes and
+corners are pages in doc/ (crossings.rst, mismatch_200.rst and
+model_sweep.rst). At three of the twelve crossings the gain with
+pga_reference falls up to 0.23 dB outside the windows that the sign-off
+corners are judged by, and signoff/pending lists it.
 
 ## 2 Use
 
@@ -100,6 +123,25 @@ build the stage-1 layout, then run the whole sign-off of the channel
 every corner, mismatch and planted fault:
 
     make test
+
+The benches ac, hd3 and powerup take the deck parameter ibench, the bench
+current (100u by default). With ibench = 0 the pin is drawn by pga_reference
+instead, whose Q output feeds a second pga_bias on its own supply, and the
+rows named *_reference (signoff/pga.toml) judge the channel in that mode.
+`signoff sim signoff/pga.toml ac --corner tt --at ibench=0` runs one of them.
+The benches reference and startup judge pga_reference alone: its output
+current over 0.25 to 0.70 V on the pin with the margins of its devices, the
+spread of its I and Q outputs over mismatch samples, and the tail reference
+current that pga_bias settles to after a 20 us supply ramp.
+
+CI runs every row at every corner of the configuration, except the HD3 rows
+with pga_reference, which it draws at ss_cold and ff_cold alone. An hd3 run
+takes 10 to 13 minutes of one core, and the other five corners would add an
+hour of CPU to the run. The reference gives the least current at the cold
+corners, where the output stage is least linear: in the sign-off run of
+fff7f17, which drew every corner, HD3 with the reference was -44.3 dBc at
+ss_cold, -48.7 dBc at ff_cold, and -50.5 dBc or better elsewhere (Table 1).
+The crossed corners record it at every crossing.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
 in doc/ that the stages are sized from is rebuilt by `make device-table`. The
@@ -201,7 +243,7 @@ Table 4 gives the folders of the project.
 | flow/ | the decoder through the stock OpenROAD flow: script, configuration and SDC |
 | model/ | the Verilog-A model of the channel and its make fragment |
 | layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
-| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, stage1, the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
+| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, reference, startup, stage1, the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
 | measure/ | measurement code run by the benches' post scripts, the model fit and the image-rejection estimate |
 | plots/ | datasheet figures and tables from a sign-off run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
