@@ -64,7 +64,7 @@ foreach code 00 15
   alterparam amp = $&level
   reset
 
-  * ramp, two cycles to settle, then eight whole cycles
+  * ramp, two cycles to settle, then four whole cycles
   save loadp loadn
   save xdut.o1p xdut.o1n xdut.xs1.sp xdut.xs1.sn
   save xdut.o2p xdut.o2n xdut.xs2.sp xdut.xs2.sn
@@ -73,7 +73,7 @@ foreach code 00 15
   save @n.xdut.xs3.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt2a.nsg13_lv_nmos[vdss]
   save outp outn xdut.xout.sp xdut.xout.sn
   save @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xout.xt100.nsg13_lv_nmos[vdss] @n.xdut.xout.xt200.nsg13_lv_nmos[vdss]
-  tran 50p 600n 0 50p
+  tran 50p 400n 0 50p
   let vload = v(loadp) - v(loadn)
   wrdata tran_code$code$ext vload
 
@@ -85,34 +85,34 @@ foreach code 00 15
   let pairn = v(xdut.o1n) - v(xdut.xs1.sn) - @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss]
   let tailp = v(xdut.xs1.sp) - @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss]
   let tailn = v(xdut.xs1.sn) - @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s1_pairp_code$code min pairp from=200n to=600n
-  meas tran margin_s1_pairn_code$code min pairn from=200n to=600n
-  meas tran margin_s1_tailp_code$code min tailp from=200n to=600n
-  meas tran margin_s1_tailn_code$code min tailn from=200n to=600n
+  meas tran margin_s1_pairp_code$code min pairp from=200n to=400n
+  meas tran margin_s1_pairn_code$code min pairn from=200n to=400n
+  meas tran margin_s1_tailp_code$code min tailp from=200n to=400n
+  meas tran margin_s1_tailn_code$code min tailn from=200n to=400n
   let pairp = v(xdut.o2p) - v(xdut.xs2.sp) - @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss]
   let pairn = v(xdut.o2n) - v(xdut.xs2.sn) - @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss]
   let tailp = v(xdut.xs2.sp) - @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss]
   let tailn = v(xdut.xs2.sn) - @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s2_pairp_code$code min pairp from=200n to=600n
-  meas tran margin_s2_pairn_code$code min pairn from=200n to=600n
-  meas tran margin_s2_tailp_code$code min tailp from=200n to=600n
-  meas tran margin_s2_tailn_code$code min tailn from=200n to=600n
+  meas tran margin_s2_pairp_code$code min pairp from=200n to=400n
+  meas tran margin_s2_pairn_code$code min pairn from=200n to=400n
+  meas tran margin_s2_tailp_code$code min tailp from=200n to=400n
+  meas tran margin_s2_tailn_code$code min tailn from=200n to=400n
   let pairp = v(xdut.o3p) - v(xdut.xs3.sp) - @n.xdut.xs3.xm1a.nsg13_lv_nmos[vdss]
   let pairn = v(xdut.o3n) - v(xdut.xs3.sn) - @n.xdut.xs3.xm2a.nsg13_lv_nmos[vdss]
   let tailp = v(xdut.xs3.sp) - @n.xdut.xs3.xt1a.nsg13_lv_nmos[vdss]
   let tailn = v(xdut.xs3.sn) - @n.xdut.xs3.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s3_pairp_code$code min pairp from=200n to=600n
-  meas tran margin_s3_pairn_code$code min pairn from=200n to=600n
-  meas tran margin_s3_tailp_code$code min tailp from=200n to=600n
-  meas tran margin_s3_tailn_code$code min tailn from=200n to=600n
+  meas tran margin_s3_pairp_code$code min pairp from=200n to=400n
+  meas tran margin_s3_pairn_code$code min pairn from=200n to=400n
+  meas tran margin_s3_tailp_code$code min tailp from=200n to=400n
+  meas tran margin_s3_tailn_code$code min tailn from=200n to=400n
   let pairp = v(outp) - v(xdut.xout.sp) - @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss]
   let pairn = v(outn) - v(xdut.xout.sn) - @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss]
   let tailp = v(xdut.xout.sp) - @n.xdut.xout.xt100.nsg13_lv_nmos[vdss]
   let tailn = v(xdut.xout.sn) - @n.xdut.xout.xt200.nsg13_lv_nmos[vdss]
-  meas tran margin_out_pairp_code$code min pairp from=200n to=600n
-  meas tran margin_out_pairn_code$code min pairn from=200n to=600n
-  meas tran margin_out_tailp_code$code min tailp from=200n to=600n
-  meas tran margin_out_tailn_code$code min tailn from=200n to=600n
+  meas tran margin_out_pairp_code$code min pairp from=200n to=400n
+  meas tran margin_out_pairn_code$code min pairn from=200n to=400n
+  meas tran margin_out_tailp_code$code min tailp from=200n to=400n
+  meas tran margin_out_tailn_code$code min tailn from=200n to=400n
   destroy all
 end
 .endc

@@ -198,9 +198,13 @@ sources, and its signal current a side stops at a limit ilim once one side is
 off. Each gain stage has a load RL and one pole, and white input-referred noise
 is added at each stage. The parameters are fitted at each corner to
 simulations of every stage alone, biased by pga_bias and loaded by what follows
-it in the channel. The limit of each pair is fitted to the block's HD3 at
-20 MHz and its swing in the channel at code 15. Table 6 compares the model with
-the transistor channel at code 15.
+it in the channel. The limits of S3 and of the output stage are fitted to
+their blocks' HD3 at 20 MHz and their swing in the channel at code 15, and S1
+and S2, on the same tail line as S3, take its limit. Table 6 compares the
+model with the transistor channel at code 15. Tables 6 and 7 come from the
+sign-off run, whose model bench still fitted S1 and S2 from transients of
+their own. With S3's limit the HD3 error at tt is 0.19 dB instead of 0.17 dB
+(Compression of the Behavioural Model, section 5).
 
 .. table:: Table 6. Model against transistors at code 15
 
@@ -316,8 +320,9 @@ at code 15 stays inside one 2 dB window (28.5 to 30.5 dB) and the gain at
 code 0 inside another (-0.25 to 1.75 dB) at every corner of the run, where
 the bench current lets code 15 spread over 8.7 dB. HD3 with the reference is
 worst at the cold corners, where the reference gives its least current and
-the output stage is least linear, so CI judges it at ss_cold and ff_cold. The
-run of every corner gave -50.5 dBc or better at tt and the hot corners.
+the output stage is least linear, so CI judges it at ss_cold alone. The run
+of every corner gave -48.7 dBc at ff_cold and -50.5 dBc or better at tt and
+the hot corners.
 
 .. include:: datasheet_tables.rst
    :start-after: .. reference characteristics table

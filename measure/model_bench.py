@@ -130,13 +130,15 @@ def hd3_record(path):
 def compression(folder, fits, header, netlist):
     """Limit current of each pair, from its block driven to its swing in the channel.
 
-    The output block carries SWING_V across its loads. Every gain stage is driven
-    to the swing that S3 has in the channel at that level, where its HD3 is
-    large enough to read.
+    The output block carries SWING_V across its loads, and S3 the swing that it
+    has in the channel at that level. S1 and S2 run on the same tail line at the
+    same current as S3, and at code 15 their swing is 10 dB or more below its
+    own, so they take S3's limit instead of a transient of their own.
     """
     output, top = fits["output"][0], fits["output"][1][-1]
     through = abs(top["vout"] / top["vin"]) * fits["stage3"][0]["k"]
-    for name, (stage, _, _) in fits.items():
+    for name in ("stage3", "output"):
+        stage = fits[name][0]
         swing = SWING_V if name == "output" else SWING_V / through
         spice(folder / name / "hd3", "block_hd3.sp", header, netlist, BLOCKS[name], {"swing": swing})
         hd3, amplitude = hd3_record(folder / name / "hd3" / "block_hd3.txt")
@@ -147,6 +149,8 @@ def compression(folder, fits, header, netlist):
                 stage["ilim"] = model_fit.stage_limit(stage, amplitude, hd3)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
+    for name in ("stage1", "stage2"):
+        fits[name][0]["ilim"] = fits["stage3"][0]["ilim"]
 
 
 def chain_figures(folder):

@@ -23,19 +23,22 @@ it read -44.6 dBc against -54.2 dBc on the transistors.
 2 Fit
 =====
 
-The limit ilim of each pair is fitted at each corner by the model bench from
-a 20 MHz transient of its block alone at the top setting, biased and loaded as
-in the gain fit. The output block is driven to 200 mVppd across its 50 ohm
-loads. Every gain stage is driven to the swing that S3 has in the channel at
-that level (172 to 201 mVppd over the corners), because S1 and S2 see too
-little in the channel for their HD3 to be read. The HD3 of the degenerated
+The limit ilim of S3 and of the output stage is fitted at each corner by the
+model bench from a 20 MHz transient of its block alone at the top setting,
+biased and loaded as in the gain fit. The output block is driven to 200 mVppd
+across its 50 ohm loads, and S3 to the swing that it has in the channel at
+that level (172 to 201 mVppd over the corners). The HD3 of the degenerated
 square law depends only on the drive and on gm / 2G. The drive that gives the
 block's HD3 is therefore found first, and ilim follows from the block's signal
 current, taken as its output over 2 RL (over 2 (ro || 50 ohm) in the output
-stage).
+stage). S1 and S2 take S3's limit. They run on the same tail line at the same
+current, and at code 15 they see too little swing for their own HD3 to be read
+or to matter.
 
 Table 1 gives each block's HD3 and its fitted limit against its idle tail
-current (half the block's supply current) at three of the corners.
+current (half the block's supply current) at three of the corners. Its S1 and
+S2 lines come from the first version of the fit, which drove every gain stage
+alike.
 
 .. table:: Table 1. Block HD3 and fitted limit
 
@@ -122,17 +125,19 @@ at setting 5, and the model reads 1.3 dB high.
 5 CPU Time
 ==========
 
-The HD3 runs add 62 to 95 s to the model bench at a corner, single-threaded,
-for a bench that took 69 s at tt before and now takes 124 to 197 s. The four
-block transients take 31 to 53 s of that (S1's extracted netlist 20 to 33 s)
-and the transistor channel 29 to 41 s. The planted fault coupling_copied_nets
-reruns this bench at every corner, so the fault runs grow by as much again.
+The HD3 runs first added 62 to 95 s to the model bench at a corner,
+single-threaded, for a bench that took 69 s at tt before and 124 to 197 s
+with them. The four block transients took 31 to 53 s of that (S1's extracted
+netlist 20 to 33 s) and the transistor channel 29 to 41 s. The planted fault
+coupling_copied_nets reruns this bench at every corner, two corners at a time
+in the CI run of 29bd966, where the fault took 11 minutes. S1 and S2 now take
+S3's limit, which leaves the bench at about 150 s a corner (`signoff sim
+signoff/pga.toml model --corner tt,ss_cold,ff_hot_low -j 3`: HD3 error 0.19,
+0.08 and 0.01 dB).
 
 6 Not Run
 =========
 
-The whole sign-off was not run, so the planted faults were not rerun with this
-bench. `make model-sweep` and `make plots` were not run, so Behavioural Model
-over Codes and Corners and Figure 7 of ImprovedFlatBandPGA: 0 to 30 dB
-Baseband PGA Channel still come from the model before this fit. The model's HD3 was compared with the transistors
-only at code 15 in the bench, and at the levels of Table 3 at tt.
+The model was compared with the transistors' HD3 only at code 15 in the bench,
+and at the levels of Table 3 at tt. The fit with S1 and S2 on S3's limit was
+run at the three corners of section 5 and then by the whole sign-off.

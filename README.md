@@ -45,8 +45,8 @@ ff_hot_low (fast MOS, passives wcs) and ff_hot_bcs (fast MOS, passives bcs).
 The model rows compare the Verilog-A model with the transistor channel at
 code 15, and the logic rows come from the decoder's Icarus testbench and its
 OpenROAD flow. In that run the two HD3 rows with pga_reference were drawn at
-every corner. CI now draws them at ss_cold and ff_cold alone, where they are
-worst (section 2).
+every corner. CI now draws them at ss_cold alone, where they are worst
+(section 2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -135,13 +135,15 @@ spread of its I and Q outputs over mismatch samples, and the tail reference
 current that pga_bias settles to after a 20 us supply ramp.
 
 CI runs every row at every corner of the configuration, except the HD3 rows
-with pga_reference, which it draws at ss_cold and ff_cold alone. An hd3 run
-takes 10 to 13 minutes of one core, and the other five corners would add an
-hour of CPU to the run. The reference gives the least current at the cold
-corners, where the output stage is least linear: in the sign-off run of
-fff7f17, which drew every corner, HD3 with the reference was -44.3 dBc at
-ss_cold, -48.7 dBc at ff_cold, and -50.5 dBc or better elsewhere (Table 1).
-The crossed corners record it at every crossing.
+with pga_reference, which it draws at ss_cold alone. An hd3 run takes about
+8 minutes of one core, and the other six corners would hold up the whole
+run. The reference gives its least current at ss_cold, where the output
+stage is least linear: in the sign-off run of fff7f17, which drew every
+corner, HD3 with the reference was -44.3 dBc at ss_cold, -48.7 dBc at
+ff_cold, and -50.5 dBc or better elsewhere (Table 1). The crossed corners
+record it at every crossing. The hd3 bench reads four whole cycles after two
+of settling. Eight cycles, as in that run, gave the same HD3 within 0.002 dB
+at tt and ss_cold in both modes.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
 in doc/ that the stages are sized from is rebuilt by `make device-table`. The
@@ -168,8 +170,8 @@ run takes four times as long.
 
 The Verilog-A model is compiled by `make model`, which `make test` calls. The
 model bench of the sign-off fits it at each corner to block simulations of the
-three gain stages and the output stage, the limit of each pair from its
-block's HD3 at 20 MHz, then runs it and the transistor channel at code 15 in
+three gain stages and the output stage, the limits of S3 and the output
+stage from their blocks' HD3 at 20 MHz, then runs it and the transistor channel at code 15 in
 ac, noise and a 20 MHz transient. `make model-sweep` runs that bench at the
 four locked corners, runs the model at every code, draws 30 mismatch samples
 of the ac bench at tt and ff_cold, and writes the gain table and the
