@@ -103,9 +103,29 @@ adds 855 fF.
 The verdicts were SIGNOFF PASS for the channel and for stage 1. Every row is
 met, and the only missed row is the stretch row bandwidth_stretch. The four
 planted faults of the channel (step_min, model_agreement, logic_bench and
-startup) and the layout fault of stage 1 were each caught. The crossed
-corners, the 200-sample mismatch record and the model's sweep over codes and
-corners are pages in doc/ (crossings.rst, mismatch_200.rst and
+startup) and the layout fault of stage 1 were each caught.
+
+The last `.ci/run` in a fresh clone with an empty HOME, of revision 2b9d9b9,
+ended SIGNOFF PASS for both configurations and took 41.3 minutes on 8 cores:
+1.6 minutes to install, build and run the unit tests, 29.7 minutes for the
+channel's benches over seven corners and the mismatch samples, 9.0 minutes
+for its planted faults, which signoff runs side by side on a share of the
+cores each, and 1 minute for stage 1. Its figures equal Table 1's except the
+HD3 rows with pga_reference, which it drew at ss_cold alone, and
+model_hd3_agreement, whose worst is 0.22 dB at ff_cold with S1 and S2 on
+S3's compression limit. Table 3 gives the time of each bench in that run,
+summed over its runs, each of which takes one core.
+
+| Bench | Runs | Time (min) | Bench | Runs | Time (min) |
+|---|---|---|---|---|---|
+| hd3 | 7 | 56.8 | model | 7 | 17.0 |
+| hd3 with pga_reference | 1 | 9.1 | ac | 7 | 13.5 |
+| powerup | 7 | 51.9 | ac with pga_reference | 7 | 17.4 |
+| powerup with pga_reference | 1 | 7.4 | noise, bias, reference, startup | 148 | 7.4 |
+| mismatch | 120 | 31.5 | logic, flow | 2 | 1.7 |
+
+The crossed corners, the 200-sample mismatch record and the model's sweep over
+codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
 model_sweep.rst). At three of the twelve crossings the gain with
 pga_reference falls up to 0.23 dB outside the windows that the sign-off
 corners are judged by, and signoff/pending lists it.
@@ -220,7 +240,7 @@ against the locked limits in signoff/pga.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item stands in signoff/pending with its reason.
 
-Table 3 lists the other tools that the build and the benches call.
+Table 4 lists the other tools that the build and the benches call.
 
 | Tool | Use |
 |---|---|
@@ -236,7 +256,7 @@ Table 3 lists the other tools that the build and the benches call.
 
 ## 4 Contents
 
-Table 4 gives the folders of the project.
+Table 5 gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
