@@ -40,7 +40,7 @@ save @n.xdut.xbias.xmpr.nsg13_lv_pmos[ids] @n.xdut.xbias.xmpv.nsg13_lv_pmos[ids]
 save @n.xdut.xbias.xmpo.nsg13_lv_pmos[ids]
 save @n.xdut.xs2.xt1a.nsg13_lv_nmos[ids] @n.xdut.xs2.xt2a.nsg13_lv_nmos[ids]
 save @n.xdut.xs3.xt1a.nsg13_lv_nmos[ids] @n.xdut.xs3.xt2a.nsg13_lv_nmos[ids]
-save @n.xdut.xout.xt100.nsg13_lv_nmos[ids] @n.xdut.xout.xt200.nsg13_lv_nmos[ids]
+save @n.xdut.xout.xt10.nsg13_lv_nmos[ids] @n.xdut.xout.xt20.nsg13_lv_nmos[ids]
 tran 1n 300n
 
 * copies, averaged over the idle window
@@ -49,7 +49,7 @@ let replica_gain = @n.xdut.xbias.xmpv.nsg13_lv_pmos[ids]
 let replica_out = @n.xdut.xbias.xmpo.nsg13_lv_pmos[ids]
 let tail_s2 = 7 * (@n.xdut.xs2.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs2.xt2a.nsg13_lv_nmos[ids]) / 2
 let tail_s3 = 7 * (@n.xdut.xs3.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs3.xt2a.nsg13_lv_nmos[ids]) / 2
-let tail_out = 16 * (@n.xdut.xout.xt100.nsg13_lv_nmos[ids] + @n.xdut.xout.xt200.nsg13_lv_nmos[ids]) / 2
+let tail_out = 8 * (@n.xdut.xout.xt10.nsg13_lv_nmos[ids] + @n.xdut.xout.xt20.nsg13_lv_nmos[ids]) / 2
 meas tran reference_a avg reference from=200n to=300n
 meas tran replica_gain_a avg replica_gain from=200n to=300n
 meas tran replica_out_a avg replica_out from=200n to=300n
@@ -58,9 +58,9 @@ meas tran tail_s3_a avg tail_s3 from=200n to=300n
 meas tran tail_out_a avg tail_out from=200n to=300n
 
 * error against the design value of each copy
-let reference_err_pct = 100 * (reference_a / 3600e-6 - 1)
+let reference_err_pct = 100 * (reference_a / 3500e-6 - 1)
 let replica_gain_err_pct = 100 * (replica_gain_a / 175e-6 - 1)
-let replica_out_err_pct = 100 * (replica_out_a / 81.25e-6 - 1)
+let replica_out_err_pct = 100 * (replica_out_a / 200e-6 - 1)
 let tail_s2_err_pct = 100 * (tail_s2_a / 1750e-6 - 1)
 let tail_s3_err_pct = 100 * (tail_s3_a / 1750e-6 - 1)
 let tail_out_err_pct = 100 * (tail_out_a / 8000e-6 - 1)

@@ -72,7 +72,7 @@ foreach code 00 15
   save xdut.o3p xdut.o3n xdut.xs3.sp xdut.xs3.sn
   save @n.xdut.xs3.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt2a.nsg13_lv_nmos[vdss]
   save outp outn xdut.xout.sp xdut.xout.sn
-  save @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xout.xt100.nsg13_lv_nmos[vdss] @n.xdut.xout.xt200.nsg13_lv_nmos[vdss]
+  save @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xout.xt10.nsg13_lv_nmos[vdss] @n.xdut.xout.xt20.nsg13_lv_nmos[vdss]
   tran 50p 400n 0 50p
   let vload = v(loadp) - v(loadn)
   wrdata tran_code$code$ext vload
@@ -107,8 +107,8 @@ foreach code 00 15
   meas tran margin_s3_tailn_code$code min tailn from=200n to=400n
   let pairp = v(outp) - v(xdut.xout.sp) - @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss]
   let pairn = v(outn) - v(xdut.xout.sn) - @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xout.sp) - @n.xdut.xout.xt100.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xout.sn) - @n.xdut.xout.xt200.nsg13_lv_nmos[vdss]
+  let tailp = v(xdut.xout.sp) - @n.xdut.xout.xt10.nsg13_lv_nmos[vdss]
+  let tailn = v(xdut.xout.sn) - @n.xdut.xout.xt20.nsg13_lv_nmos[vdss]
   meas tran margin_out_pairp_code$code min pairp from=200n to=400n
   meas tran margin_out_pairn_code$code min pairn from=200n to=400n
   meas tran margin_out_tailp_code$code min tailp from=200n to=400n

@@ -10,86 +10,28 @@
 xmp0   pp0  pbg   vdd vdd sg13_lv_pmos w=64u l=2u ng=32     $ 100 uA, 128 um2 at gm/Id near 7
 xcp0   pbg  ibias pp0 vdd sg13_lv_pmos w=64u l=0.3u ng=32
 xrp    pbg  ibias vss rppd w=2u l=11.5u                     $ 1.5 kohm
-xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=2304u l=2u ng=1152 $ x36: 3.6 mA into the tail reference
-xcpr   nref ibias ppr vdd sg13_lv_pmos w=2304u l=0.3u ng=1152
+xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=2240u l=2u ng=1120 $ x35: 3.5 mA into the tail reference
+xcpr   nref ibias ppr vdd sg13_lv_pmos w=2240u l=0.3u ng=1120
 
 * tail reference: low-voltage cascode mirror input
-* Every tail copies these 288 fingers, so their offset moves the whole
+* Every tail copies these 56 fingers, so their offset moves the whole
 * chain's gain. xmc is a gain-pair replica on vcm_gain, so the fingers sit at
 * the tails' drain voltage, which their 1 V/Id output resistance needs.
-xmc    nref vcm_gain ref vss sg13_lv_nmos w=450u l=0.13u ng=225 $ 3.6 mA, a little under the pairs' density
-xmr00  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4   $ the tails' 2 um, 0.26 um finger, 12.5 uA each
-xmr01  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr02  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr03  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr04  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr05  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr06  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr07  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr08  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr09  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr10  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr11  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr12  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr13  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr14  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr15  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr16  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr17  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr18  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr19  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr20  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr21  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr22  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr23  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr24  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr25  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr26  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr27  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr28  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr29  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr30  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr31  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr32  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr33  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr34  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr35  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr36  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr37  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr38  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr39  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr40  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr41  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr42  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr43  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr44  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr45  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr46  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr47  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr48  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr49  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr50  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr51  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr52  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr53  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr54  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr55  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr56  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr57  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr58  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr59  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr60  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr61  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr62  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr63  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr64  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr65  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr66  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr67  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr68  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr69  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr70  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
-xmr71  ref  nref vss vss sg13_lv_nmos w=8u l=0.26u ng=4
+xmc    nref vcm_gain ref vss sg13_lv_nmos w=450u l=0.13u ng=90  $ 3.5 mA, a little under the pairs' density
+xmr00  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4  $ the tails' 10 um, 0.26 um finger, 62.5 uA each
+xmr01  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr02  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr03  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr04  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr05  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr06  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr07  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr08  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr09  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr10  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr11  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr12  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr13  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 
 * tail gate lines, filtered
 xrfg   nref vbn_gain vss rppd w=1u l=19.1u            $ 5 kohm
@@ -106,22 +48,20 @@ xrga   vdd  mid  vss rppd w=4u l=32.5u                $ 2.11 kohm
 xrgb   mid  vss  vss rppd w=4u l=5.4u                 $ 350 ohm
 
 * pair replicas on the source level
-* Five instances of the pairs' finger, so a replica offset, which moves
+* Four instances of the pairs' 5 um finger, so a replica offset, which moves
 * every pair's drain-source voltage and with it the gain, stays near 2 mV.
 * The replica copies get the same cascode. At 1.08 V it runs in triode,
 * where the mirror device still sees about the input's Vsd.
 xmpv   ppv  pbg   vdd vdd sg13_lv_pmos w=112u l=2u ng=56    $ 175 uA, the gain pairs' 8.75 uA/um
 xcpv   vcm_gain ibias ppv vdd sg13_lv_pmos w=112u l=0.3u ng=56
-xmv0   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmv4   vcm_gain vcm_gain mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmv0   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
-xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=52u l=2u ng=26     $ 81.3 uA, the output pair's 20 uA/um
-xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=52u l=0.3u ng=26
-xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmvo1  vcm_out vcm_out mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=128u l=2u ng=64    $ 200 uA, the output pair's 20 uA/um in one 10 um finger
+xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=128u l=0.3u ng=64
+xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=10u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u
 
 .ends pga_bias

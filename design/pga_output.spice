@@ -10,56 +10,32 @@ xrbn   vdd  outn vss rppd w=24u l=4.35u
 
 * pair, 400 um a side at 20 uA/um (gm/Id 10, fT 25 GHz)
 * The density is twice the gain stages' to keep the input, S3's load, small.
-xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25   $ 2 um fingers, eight instances a side
-xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1c   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1d   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1e   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1f   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1g   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1h   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2a   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2e   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2f   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2g   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2h   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
+xm1a   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10  $ 10 um fingers, four instances a side
+xm1b   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm1c   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm1d   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm2a   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm2b   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm2c   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
+xm2d   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
 
-* split tails, 640 units of the bias finger a side
-xt100  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40    $ 40 units each, 8 mA a side
-xt101  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt102  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt103  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt104  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt105  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt106  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt107  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt108  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt109  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt110  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt111  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt112  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt113  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt114  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt115  sp vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt200  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt201  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt202  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt203  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt204  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt205  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt206  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt207  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt208  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt209  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt210  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt211  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt212  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt213  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt214  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
-xt215  sn vbn vss vss sg13_lv_nmos w=80u l=0.26u ng=40
+* split tails, 128 units of the bias finger a side
+xt10   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16   $ 16 units each, 8 mA a side
+xt11   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt12   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt13   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt14   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt15   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt16   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt17   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt20   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt21   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt22   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt23   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt24   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt25   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt26   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
+xt27   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
 
 * gate bias
 xrbip  vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, with the coupling sets the lower corner

@@ -5,7 +5,7 @@
 .subckt pga_reference ibias_i ibias_q vdd vss
 
 * core: beta multiplier on rppd
-* The devices are the tails' finger (2 um, L 0.26 um) in weak inversion, where
+* The devices are 2 um, L 0.26 um fingers in weak inversion, where
 * the current rises as T/R. At the pairs' 0.13 um and density the core holds
 * gm but leaves the code-15 gain 3.4 dB apart over the corners, because the
 * channel's gain at fixed gm RL falls with temperature.

@@ -10,30 +10,30 @@ xrln   vdd  outn vss rppd w=5u l=5.31u
 
 * input pair, 200 um a side at 8.75 uA/um (gm/Id 13.5, fT 15 GHz)
 * Four instances a side, so the 2 nm length draw of each averages out.
-xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25   $ 2 um fingers, as characterised
-xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1c   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1d   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2a   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
+xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10   $ 5 um fingers
+xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm1c   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm1d   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2a   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
 
-* split tails, 140 units of the bias finger (2 um, L 0.26 um, 12.5 uA) a side
-xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20    $ 20 units each, 1.75 mA a side
-xt1b   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1c   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1d   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1e   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1f   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt1g   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2a   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2b   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2c   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2d   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2e   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2f   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
-xt2g   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=20
+* split tails, 28 units of the bias finger (10 um, L 0.26 um, 62.5 uA) a side
+xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4     $ 4 units each, 1.75 mA a side
+xt1b   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt1c   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt1d   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt1e   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt1f   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt1g   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2a   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2b   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2c   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2d   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2e   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2f   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xt2g   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 
 * gate bias
 xrbp   vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, sets the input pins' dc level
@@ -46,19 +46,19 @@ xrbn   vcm  inn  vss rhigh w=1u l=50u
 xrd0a  sp   m0   vss rppd w=5u  l=4.08u                 $ 226 ohm, always in
 xrd0b  m0   sn   vss rppd w=5u  l=4.08u
 xrd1a  sp   a1   vss rppd w=4u  l=5.76u                 $ 392 ohm halves
-xs1    a1   g1   b1  vss sg13_lv_nmos w=24u  l=0.13u ng=12   $ 43 ohm on at tt, 5% of the segment
+xs1    a1   g1   b1  vss sg13_lv_nmos w=24u  l=0.13u ng=2    $ 43 ohm on at tt, 5% of the segment
 xrd1b  b1   sn   vss rppd w=4u  l=5.76u
 xrd2a  sp   a2   vss rppd w=5u  l=4.54u                 $ 250 ohm halves
-xs2    a2   g2   b2  vss sg13_lv_nmos w=40u  l=0.13u ng=20   $ 26 ohm on, 5%
+xs2    a2   g2   b2  vss sg13_lv_nmos w=40u  l=0.13u ng=4    $ 26 ohm on, 5%
 xrd2b  b2   sn   vss rppd w=5u  l=4.54u
 xrd3a  sp   a3   vss rppd w=8u  l=4.15u                 $ 144 ohm halves, 34 um2 for matching
-xs3    a3   g3   b3  vss sg13_lv_nmos w=68u  l=0.13u ng=34   $ 15 ohm on, 5%
+xs3    a3   g3   b3  vss sg13_lv_nmos w=68u  l=0.13u ng=8    $ 15 ohm on, 5%
 xrd3b  b3   sn   vss rppd w=8u  l=4.15u
 xrd4a  sp   a4   vss rppd w=10u l=2.39u                 $ 69 ohm halves, 24 um2
-xs4    a4   g4   b4  vss sg13_lv_nmos w=142u l=0.13u ng=71   $ 7.3 ohm on, 5%
+xs4    a4   g4   b4  vss sg13_lv_nmos w=140u l=0.13u ng=14   $ 7.4 ohm on, 5%
 xrd4b  b4   sn   vss rppd w=10u l=2.39u
 xrd5a  sp   a5   vss rppd w=20u l=1.13u                 $ 18 ohm halves, 23 um2
-xs5    a5   g5   b5  vss sg13_lv_nmos w=224u l=0.13u ng=112  $ 4.6 ohm on, 10%: a 5% switch doubles the source-node load
+xs5    a5   g5   b5  vss sg13_lv_nmos w=220u l=0.13u ng=22   $ 4.7 ohm on, 10%: a 5% switch doubles the source-node load
 xrd5b  b5   sn   vss rppd w=20u l=1.13u
 
 * neutralisation, 0.45 fF/um of pair width, the pair's own Cgd

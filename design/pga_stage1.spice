@@ -10,26 +10,26 @@ xrln   vdd  outn vss rppd w=5u l=5.31u
 
 * input pair, 200 um a side at 8.75 uA/um (gm/Id 13.5, fT 15 GHz)
 * Four instances a side, so the 2 nm length draw of each averages out.
-xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25   $ 2 um fingers, as characterised
-xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1c   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm1d   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2a   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
-xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=25
+xm1a   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10   $ 5 um fingers
+xm1b   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm1c   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm1d   outp inp sp vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2a   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2b   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
+xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
 
-* split tails, 140 units of the bias finger (2 um, L 0.26 um, 12.5 uA) a side
+* split tails, 28 units of the bias finger (10 um, L 0.26 um, 62.5 uA) a side
 * Four instances a side, so each side's tails can be split evenly around the
 * pair's centroid in the layout.
-xt1a   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35    $ 35 units each, 1.75 mA a side
-xt1b   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt1c   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt1d   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt2a   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt2b   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt2c   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
-xt2d   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=35
+xt1a   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7     $ 7 units each, 1.75 mA a side
+xt1b   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt1c   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt1d   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2a   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2b   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2c   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2d   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
 
 * gate bias
 xrbp   vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, sets the input pins' dc level
@@ -42,19 +42,19 @@ xrbn   vcm  inn  vss rhigh w=1u l=50u
 xrd0a  sp   m0   vss rppd w=5u  l=4.08u                 $ 226 ohm, always in
 xrd0b  m0   sn   vss rppd w=5u  l=4.08u
 xrd1a  sp   a1   vss rppd w=4u  l=5.80u                 $ 394 ohm halves
-xs1    a1   g1   b1  vss sg13_lv_nmos w=24u  l=0.13u ng=12   $ 43 ohm on at tt, 5% of the segment
+xs1    a1   g1   b1  vss sg13_lv_nmos w=24u  l=0.13u ng=2    $ 43 ohm on at tt, 5% of the segment
 xrd1b  b1   sn   vss rppd w=4u  l=5.80u
 xrd2a  sp   a2   vss rppd w=5u  l=4.58u                 $ 252 ohm halves
-xs2    a2   g2   b2  vss sg13_lv_nmos w=38u  l=0.13u ng=19   $ 27 ohm on, 5%
+xs2    a2   g2   b2  vss sg13_lv_nmos w=38u  l=0.13u ng=4    $ 27 ohm on, 5%
 xrd2b  b2   sn   vss rppd w=5u  l=4.58u
 xrd3a  sp   a3   vss rppd w=8u  l=4.23u                 $ 146 ohm halves, 34 um2 for matching
-xs3    a3   g3   b3  vss sg13_lv_nmos w=66u  l=0.13u ng=33   $ 16 ohm on, 5%
+xs3    a3   g3   b3  vss sg13_lv_nmos w=66u  l=0.13u ng=6    $ 16 ohm on, 5%
 xrd3b  b3   sn   vss rppd w=8u  l=4.23u
 xrd4a  sp   a4   vss rppd w=10u l=2.48u                 $ 71 ohm halves, 25 um2
-xs4    a4   g4   b4  vss sg13_lv_nmos w=138u l=0.13u ng=69   $ 7.5 ohm on, 5%
+xs4    a4   g4   b4  vss sg13_lv_nmos w=138u l=0.13u ng=12   $ 7.5 ohm on, 5%
 xrd4b  b4   sn   vss rppd w=10u l=2.48u
 xrd5a  sp   a5   vss rppd w=20u l=1.24u                 $ 19 ohm halves, 25 um2
-xs5    a5   g5   b5  vss sg13_lv_nmos w=210u l=0.13u ng=105  $ 4.9 ohm on, 10%: a 5% switch doubles the source-node load
+xs5    a5   g5   b5  vss sg13_lv_nmos w=210u l=0.13u ng=21   $ 4.9 ohm on, 10%: a 5% switch doubles the source-node load
 xrd5b  b5   sn   vss rppd w=20u l=1.24u
 
 .ends pga_stage1
