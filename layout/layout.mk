@@ -1,16 +1,18 @@
 # ------------------------------------------------------------------------------
-# layout/layout.mk    stage 1 layout and its picture
+# layout/layout.mk    drawn blocks and their pictures
 # ------------------------------------------------------------------------------
 
-# The picture doc/pga_stage1_layout.png is committed and made by `make layout`.
+# The pictures doc/BLOCK_layout.png are committed and made by `make layout`.
 
-LAYOUT_MK     := layout/layout.mk
-LAYOUT_SCRIPT := layout/pga_stage1.py
-LAYOUT_VIEW   := layout/pga_stage1_view.py
-LAYOUT_GDS    := build/layout/pga_stage1.gds
-LAYOUT_PNG    := doc/pga_stage1_layout.png
+LAYOUT_MK      := layout/layout.mk
+LAYOUT_BLOCKS  := pga_stage1
+LAYOUT_COMMON  := layout/primitives.py
+LAYOUT_VIEW    := layout/view.py
+LAYOUT_GDS     := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
+LAYOUT_PNG     := $(LAYOUT_BLOCKS:%=doc/%_layout.png)
 
 KLAYOUT ?= klayout
+KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # Keep the includer's default goal: this fragment must not take it over.
 layout_saved_goal := $(.DEFAULT_GOAL)
@@ -20,17 +22,15 @@ layout_saved_goal := $(.DEFAULT_GOAL)
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
 # KLayout finds the kit's PCells (library SG13_dev) through KLAYOUT_PATH.
-$(LAYOUT_GDS): $(LAYOUT_SCRIPT) $(LAYOUT_MK)
+build/layout/%.gds: layout/%.py $(LAYOUT_COMMON) $(LAYOUT_MK)
 	@test -n "$(PDK_ROOT)" || { echo "$(LAYOUT_MK): PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PGA_STAGE1_GDS=$@ \
-	  $(KLAYOUT) -zz -r $(LAYOUT_SCRIPT)
+	$(KLAYOUT_KIT) LAYOUT_GDS=$@ $(KLAYOUT) -zz -r $<
 
-$(LAYOUT_PNG): $(LAYOUT_GDS) $(LAYOUT_VIEW)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PGA_STAGE1_GDS=$< PGA_STAGE1_PNG=$@ \
-	  $(KLAYOUT) -zz -r $(LAYOUT_VIEW)
+doc/%_layout.png: build/layout/%.gds $(LAYOUT_VIEW)
+	$(KLAYOUT_KIT) LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -zz -r $(LAYOUT_VIEW)
 
-# The picture itself is committed and stays.
+# The pictures themselves are committed and stay.
 layout-clean:
 	rm -f $(LAYOUT_GDS)
 

@@ -3,8 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import primitives
+from primitives import METAL, POLY, layout, pad, rect, fill, stack, joint, pcell, riser, snap, label
 
 # ------------------------------------------------------------------------------
 # Devices, sizes as in design/pga_stage1.spice
@@ -37,191 +42,26 @@ for line in DEVICE_TABLE.strip().splitlines():
     DEVICES[name] = (kind, width, length, fingers)
 
 # ------------------------------------------------------------------------------
-# Layers and rules
+# Layout and the stage's local steps
 # ------------------------------------------------------------------------------
 
-ACTIV, POLY, CONT = (1, 0), (5, 0), (6, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
-VIA = {0: CONT, 1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-VIA_SIZE = {0: 0.16, 1: 0.19, 2: 0.19, 3: 0.19, 4: 0.19}
-VIA_PITCH = {0: 0.36, 1: 0.48, 2: 0.48, 3: 0.48, 4: 0.48}
-LABEL = 25
-GRID = 0.005
-
-# Current density, SG13G2 Process Specification Rev. 1.2, section 2.15
-# Maximum Current Densities: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
-# Via1 to Via4 0.4 mA a via, Cont 0.3 mA. Wires that carry a side's 2 mA are
-# 1.2 um or wider on Metal4 and Metal5 and meet at six vias or more. Each
-# transistor unit passes 0.5 mA through a 0.8 um Metal3 riser with two vias
-# a level.
-RISER = 0.8
-
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
+# Wires that carry a side's 2 mA are 1.2 um or wider on Metal4 and Metal5 and
+# meet at six vias or more. Each transistor unit passes 0.5 mA through a
+# 0.8 um Metal3 riser with two vias a level.
 top = layout.create_cell("pga_stage1")
-library = db.Library.library_by_name("SG13_dev", "sg13g2")
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
+def Unit(name, dummy=False):
+    return primitives.Unit(name, *DEVICES[name], dummy=dummy)
 
 
-def rect(cell, layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(layout.layer(*layer)).insert(box)
-    return box
-
-
-def fill(cell, level, box):
-    """Via array centred in box"""
-    size, pitch = VIA_SIZE[level], VIA_PITCH[level]
-    columns = int((box.width() - size) / pitch + 1e-6) + 1
-    rows = int((box.height() - size) / pitch + 1e-6) + 1
-    if box.width() < size - 1e-6 or box.height() < size - 1e-6:
-        raise ValueError(f"no room for a via {level} in {box}")
-    x0 = box.center().x - (columns - 1) * pitch / 2
-    y0 = box.center().y - (rows - 1) * pitch / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = x0 + column * pitch, y0 + row * pitch
-            rect(cell, VIA[level], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def stack(cell, box, low, high):
-    """Metal and vias from level low to high on box"""
-    for level in range(low, high + 1):
-        rect(cell, METAL[level], box.left, box.bottom, box.right, box.top)
-    for level in range(low, high):
-        fill(cell, level, box.enlarged(-0.05, -0.05))
-
-
-def joint(cell, level, lower, upper):
-    """Vias where two boxes overlap"""
-    fill(cell, level, (lower & upper).enlarged(-0.05, -0.05))
-
-
-def pcell(name, **parameters):
-    variant = layout.add_pcell_variant(library, library.layout().pcell_id(name), parameters)
-    return layout.cell(variant)
-
-
-def shapes(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
-    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.merged().each()), key=lambda b: (b.left, b.bottom))
-
-
-def label(text, level, box):
-    point = box.center()
-    top.shapes(layout.layer(METAL[level][0], LABEL)).insert(db.DText(text, snap(point.x), snap(point.y)))
-
-
-# ------------------------------------------------------------------------------
-# MOS unit: PCell, gate strap below, drain comb and source fingers above
-# ------------------------------------------------------------------------------
-
-class Unit:
-    """Transistor with its local wiring"""
-
-    def __init__(self, name, dummy=False):
-        kind, width, length, fingers = DEVICES[name]
-        device = pcell(kind, w=width, l=length, ng=fingers)
-        self.cell = layout.create_cell(f"unit_{name}")
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
-        cell = self.cell
-
-        strips = shapes(device, METAL[1])
-        gates = shapes(device, POLY)
-        activ = shapes(device, ACTIV)[0]
-        self.width = activ.width()
-        top_edge = activ.top
-
-        # gate strap
-        first, last = gates[0].center().x, gates[-1].center().x
-        rect(cell, POLY, gates[0].left - 0.16, -0.50, gates[-1].right + 0.16, -0.18)
-        for gate in gates:
-            x = gate.center().x
-            rect(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
-        gate_bar = db.DBox(snap(first - 0.13), -0.62, snap(last + 0.13), -0.24)
-        rect(cell, METAL[1], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
-
-        even, odd = strips[0::2], strips[1::2]
-        if dummy:
-            # Every strip and the gate go to one strap beside the device.
-            strap = db.DBox(snap(self.width + 0.25), -0.62, snap(self.width + 0.75), top_edge + 1.50)
-            for strip in strips:
-                rect(cell, METAL[1], strip.left, top_edge, strip.right, top_edge + 0.40)
-            rect(cell, METAL[1], strips[0].left, top_edge + 0.40, strap.right, top_edge + 1.50)
-            rect(cell, METAL[1], gate_bar.left, gate_bar.bottom, strap.right, gate_bar.top)
-            rect(cell, METAL[1], strap.left, strap.bottom, strap.right, strap.top)
-            self.strap = strap
-            return
-
-        rect(cell, METAL[2], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
-        fill(cell, 1, gate_bar.enlarged(-0.05, -0.05))
-
-        # drain comb: even strips up to a Metal1 bar, then Via1 to a Metal2 bar
-        for strip in even:
-            rect(cell, METAL[1], strip.left, top_edge, strip.right, top_edge + 0.40)
-        comb = rect(cell, METAL[1], even[0].left, top_edge + 0.40, even[-1].right, top_edge + 1.50)
-        upper = db.DBox(comb.left, snap(top_edge + 1.10), comb.right, comb.top)
-        rect(cell, METAL[2], upper.left, upper.bottom, upper.right, upper.top)
-        fill(cell, 1, upper.enlarged(-0.05, -0.05))
-
-        # source fingers: Via1 on the odd strips, Metal2 up to a bar under the drain bar
-        for strip in odd:
-            x = strip.center().x
-            rect(cell, METAL[1], x - 0.105, strip.bottom, x + 0.105, strip.top)
-            fill(cell, 1, db.DBox(x - 0.1, strip.bottom + 0.15, x + 0.1, strip.top - 0.15))
-            rect(cell, METAL[2], x - 0.11, strip.bottom + 0.10, x + 0.11, top_edge + 0.85)
-        lower = rect(cell, METAL[2], odd[0].center().x - 0.11, top_edge + 0.40,
-                     odd[-1].center().x + 0.11, top_edge + 0.85)
-
-        self.bars = {"g": gate_bar, "s": lower, "d": upper}
-
-
-class Placed:
-    """Unit instance, mirrored in y (flip) or in x (turn)"""
-
-    def __init__(self, unit, x, y, flip=False, turn=False):
-        self.unit, self.x, self.y = unit, x, y
-        self.sx, self.sy = (-1 if turn else 1), (-1 if flip else 1)
-        code = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
-                (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[(flip, turn)]
-        top.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(code, db.DVector(x, y))))
-
-    def box(self, local):
-        x1, x2 = sorted((self.x + self.sx * local.left, self.x + self.sx * local.right))
-        y1, y2 = sorted((self.y + self.sy * local.bottom, self.y + self.sy * local.top))
-        return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
-
-    def bar(self, name):
-        return self.box(self.unit.bars[name])
-
-    def left(self):
-        return min(self.x, self.x + self.sx * self.unit.width)
-
-
-def riser(x, bar, track, width=RISER):
-    """Metal3 from a Metal2 bar to a Metal4 track"""
-    wire = rect(top, METAL[3], x, min(bar.bottom, track.bottom), x + width, max(bar.top, track.top))
-    joint(top, 2, bar, wire)
-    joint(top, 3, wire, track)
+def Placed(unit, x, y, flip=False, turn=False):
+    return primitives.Placed(top, unit, x, y, flip=flip, turn=turn)
 
 
 def resistor(name, x, y):
-    """Resistor PCell, terminal bars bottom first"""
     kind, width, length, _ = DEVICES[name]
-    device = pcell(kind, w=width, l=length)
-    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
-    return sorted((b.moved(x, y) for b in shapes(device, METAL[1])), key=lambda b: b.bottom)
-
-
-def pad(head, outward):
-    """Terminal bar grown away from the body"""
-    if outward < 0:
-        return db.DBox(head.left, snap(head.bottom - 0.12), head.right, head.top)
-    return db.DBox(head.left, head.bottom, head.right, snap(head.top + 0.12))
+    return primitives.resistor(top, kind, width, length, x, y)
 
 
 def track(y1, y2, x1, x2):
@@ -289,7 +129,7 @@ for row, offsets in ((lower_row, (1.0, 2.8, 4.6)), (upper_row, (7.0, 8.8, 10.6))
     for placed, side in row:
         nets = ("inp", "sp", "outp") if side == "A" else ("inn", "sn", "outn")
         for bar, net, offset in zip("gsd", nets, offsets):
-            riser(placed.left() + offset, placed.bar(bar), pair_tracks[net])
+            riser(top, placed.left() + offset, placed.bar(bar), pair_tracks[net])
 
 # substrate ties at the row ends, which the dummies are strapped to
 ties = []
@@ -317,9 +157,9 @@ for sign, sides in ((1, "ABBA"), (-1, "BAAB")):
     tracks = {"vbn": band(5.20, 5.70), "vss": band(6.00, 7.20), "sp": band(7.70, 8.50), "sn": band(9.00, 9.80)}
     for x, side in zip(tail_columns, sides):
         placed = Placed(TAIL, x, sign * TAIL_Y, flip=sign < 0)
-        riser(placed.left() + 2.0, placed.bar("g"), tracks["vbn"])
-        riser(placed.left() + 8.0, placed.bar("s"), tracks["vss"])
-        riser(placed.left() + 15.0, placed.bar("d"), tracks["sp" if side == "A" else "sn"])
+        riser(top, placed.left() + 2.0, placed.bar("g"), tracks["vbn"])
+        riser(top, placed.left() + 8.0, placed.bar("s"), tracks["vss"])
+        riser(top, placed.left() + 15.0, placed.bar("d"), tracks["sp" if side == "A" else "sn"])
     tail_tracks[sign] = tracks
 
 # ------------------------------------------------------------------------------
@@ -464,9 +304,7 @@ outer = inner.enlarged(1.0, 1.0)
 
 
 def tap(x1, y1, x2, y2):
-    tie = pcell("ptap1", w=f"{snap(x2 - x1)}u", l=f"{snap(y2 - y1)}u")
-    top.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(snap(x1), snap(y1)))))
-    return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+    return primitives.tap(top, x1, y1, x2, y2)
 
 
 ring = [tap(outer.left, outer.bottom, outer.right, inner.bottom),
@@ -497,23 +335,18 @@ for tie in ties:
 # Labels
 # ------------------------------------------------------------------------------
 
-label("vdd", 4, vdd)
-label("vss", 4, tail_tracks[-1]["vss"])
-label("vcm", 4, vcm)
+label(top, "vdd", 4, vdd)
+label(top, "vss", 4, tail_tracks[-1]["vss"])
+label(top, "vcm", 4, vcm)
 for net in ("inp", "inn", "sp", "sn"):
-    label(net, 4, pair_tracks[net])
+    label(top, net, 4, pair_tracks[net])
 for net in ("outp", "outn", "vbn"):
-    label(net, 5, trunks[net])
+    label(top, net, 5, trunks[net])
 for k, gate in gate_pads.items():
-    label(f"g{k}", 5, db.DBox(gate.left, vcm.bottom, gate.right, vcm.bottom + 0.5))
+    label(top, f"g{k}", 5, db.DBox(gate.left, vcm.bottom, gate.right, vcm.bottom + 0.5))
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
-target = os.environ.get("PGA_STAGE1_GDS", "build/layout/pga_stage1.gds")
-os.makedirs(os.path.dirname(target), exist_ok=True)
-options = db.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(target, options)
-print(f"pga_stage1.py: wrote {target}, {extent.width():.1f} x {extent.height():.1f} um inside the ring")
+primitives.write("pga_stage1", extent)
