@@ -9,7 +9,5 @@
 * 30 fF; on the gate side it would eat into the next input.
 xcp    outp inp  cap_cmim w=57.7u l=57.7u               $ 5.0 pF
 xcn    outn inn  cap_cmim w=57.7u l=57.7u
-xcbp   inp  vss  cparasitic c=30f                       $ bottom plate, 7 aF/um2 and 27 aF/um of edge
-xcbn   inn  vss  cparasitic c=30f
 
 .ends pga_coupling
