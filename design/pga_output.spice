@@ -45,12 +45,4 @@ xrbin  vcm  inn  vss rhigh w=1u l=50u
 xrd0a  sp   m0   vss rppd w=40u l=0.65u                 $ 6 ohm halves, wide to stay above the minimum length
 xrd0b  m0   sn   vss rppd w=40u l=0.65u
 
-* estimated wire loads
-xwop   outp vss cparasitic c=50f                        $ route to the pads
-xwon   outn vss cparasitic c=50f
-xwsp   sp   vss cparasitic c=20f
-xwsn   sn   vss cparasitic c=20f
-xwip   inp  vss cparasitic c=15f
-xwin   inn  vss cparasitic c=15f
-
 .ends pga_output
