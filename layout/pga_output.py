@@ -109,13 +109,14 @@ def resistor(name, x, y):
 
 
 def band(start, direction, nets, spans):
-    """Metal4 tracks stacked away from start, first net nearest"""
+    """Metal4 tracks stacked away from start, first net nearest, None for a gap"""
     tracks = {}
     y = start
     for net, height in nets:
         far = y + direction * height
-        x1, x2 = spans[net]
-        tracks[net] = rect(top, METAL[4], x1, min(y, far), x2, max(y, far))
+        if net:
+            x1, x2 = spans[net]
+            tracks[net] = rect(top, METAL[4], x1, min(y, far), x2, max(y, far))
         y = far + direction * SPACE
     return tracks
 
@@ -157,8 +158,8 @@ vss_x = snap(rhigh_x + 2.0)
 
 # Metal4 tracks, x from and to
 SPANS = {
-    "inp":  (-rhigh_x - 1.0, rhigh_x + 1.0),
-    "inn":  (-rhigh_x - 1.0, rhigh_x + 1.0),
+    "inp":  (-rhigh_x - 1.0, pair_right + GAP),
+    "inn":  (-pair_right - GAP, rhigh_x + 1.0),
     "vcm":  (-rhigh_x - 1.0, rhigh_x + 1.0),
     "sp":   (pair_left, pair_right),
     "sn":   (pair_left, pair_right),
@@ -183,11 +184,13 @@ output_tracks = {
 }
 
 # The risers of both rows cross the middle band, so the rows use different
-# offsets to keep them apart.
+# offsets to keep them apart. The source tracks lie between inp and inn,
+# whose coupling would count twice on the differential input, with a gap
+# on each side to keep them off the inputs.
 pair_bands = {}
 for sign, row, offset in ((1, upper_row, 3.0), (-1, lower_row, 0.4)):
     start = sign * (PAIR_Y - UNIT_BOTTOM + 0.6)
-    nets = [("inp", THIN), ("inn", THIN), ("sp", MEDIUM), ("sn", MEDIUM)]
+    nets = [("inp", THIN), (None, THIN), ("sp", MEDIUM), ("sn", MEDIUM), (None, THIN), ("inn", THIN)]
     if sign < 0:
         nets.append(("vcm", THIN))
     tracks = band(start, sign, nets, SPANS)
