@@ -27,7 +27,7 @@ for line in DEVICE_TABLE.strip().splitlines():
 
 TOP_METAL = (126, 0)
 TOP_LABEL = (126, 25)
-GAP = 3.0           # between the bottom plates
+GAP       = 3.0         # between the bottom plates
 
 top = layout.create_cell("pga_coupling")
 
@@ -42,8 +42,8 @@ for name, bottom_net, top_net in (("xcp", "inp", "outp"), ("xcn", "inn", "outn")
     kind, width, length = DEVICES[name]
     device = pcell(kind, w=width, l=length)
     bottom_plate = shapes(device, METAL[5])[0]
-    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(snap(x - bottom_plate.left), 0))))
     shift = snap(x - bottom_plate.left)
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(shift, 0))))
     plates[bottom_net] = bottom_plate.moved(shift, 0)
     plates[top_net] = shapes(device, TOP_METAL)[0].moved(shift, 0)
     x = plates[bottom_net].right + GAP
