@@ -4,6 +4,7 @@
 
 .include ../design/pga_channel.spice
 .include ../design/pga_reference.spice
+.include fingers.inc
 
 .param vdd=1.2 ibench=100u code=0 amp=0.1
 .param tone=20meg tramp=100n
@@ -65,54 +66,29 @@ foreach code 00 15
   reset
 
   * ramp, two cycles to settle, then four whole cycles
+  * A 200 ps step reads HD3 within 0.005 dB of a 50 ps one.
   save loadp loadn
-  save xdut.o1p xdut.o1n xdut.xs1.sp xdut.xs1.sn
-  save xdut.o2p xdut.o2n xdut.xs2.sp xdut.xs2.sn
-  save @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
-  save xdut.o3p xdut.o3n xdut.xs3.sp xdut.xs3.sn
-  save @n.xdut.xs3.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt1a.nsg13_lv_nmos[vdss] @n.xdut.xs3.xt2a.nsg13_lv_nmos[vdss]
-  save outp outn xdut.xout.sp xdut.xout.sn
-  save @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss] @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss] @n.xdut.xout.xt10.nsg13_lv_nmos[vdss] @n.xdut.xout.xt20.nsg13_lv_nmos[vdss]
-  tran 50p 400n 0 50p
+  foreach stage s1 s2 s3 out
+    foreach part pair tail
+      foreach side p n
+        save x{$part}{$stage}{$side}.dc x{$part}{$stage}{$side}.sc @n.x{$part}{$stage}{$side}.xm.nsg13_lv_nmos[vdss]
+      end
+    end
+  end
+  tran 200p 400n 0 200p
   let vload = v(loadp) - v(loadn)
   wrdata tran_code$code$ext vload
 
-  * smallest Vds - Vdsat of each pair and tail over the window
-  * Extraction renames stage 1's devices finger by finger, so its Vds comes
-  * from its own labelled nets and its Vdsat from the same fingers of S2,
-  * which sit on the same gate lines at the same current density.
-  let pairp = v(xdut.o1p) - v(xdut.xs1.sp) - @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss]
-  let pairn = v(xdut.o1n) - v(xdut.xs1.sn) - @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xs1.sp) - @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xs1.sn) - @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s1_pairp_code$code min pairp from=200n to=400n
-  meas tran margin_s1_pairn_code$code min pairn from=200n to=400n
-  meas tran margin_s1_tailp_code$code min tailp from=200n to=400n
-  meas tran margin_s1_tailn_code$code min tailn from=200n to=400n
-  let pairp = v(xdut.o2p) - v(xdut.xs2.sp) - @n.xdut.xs2.xm1a.nsg13_lv_nmos[vdss]
-  let pairn = v(xdut.o2n) - v(xdut.xs2.sn) - @n.xdut.xs2.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xs2.sp) - @n.xdut.xs2.xt1a.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xs2.sn) - @n.xdut.xs2.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s2_pairp_code$code min pairp from=200n to=400n
-  meas tran margin_s2_pairn_code$code min pairn from=200n to=400n
-  meas tran margin_s2_tailp_code$code min tailp from=200n to=400n
-  meas tran margin_s2_tailn_code$code min tailn from=200n to=400n
-  let pairp = v(xdut.o3p) - v(xdut.xs3.sp) - @n.xdut.xs3.xm1a.nsg13_lv_nmos[vdss]
-  let pairn = v(xdut.o3n) - v(xdut.xs3.sn) - @n.xdut.xs3.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xs3.sp) - @n.xdut.xs3.xt1a.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xs3.sn) - @n.xdut.xs3.xt2a.nsg13_lv_nmos[vdss]
-  meas tran margin_s3_pairp_code$code min pairp from=200n to=400n
-  meas tran margin_s3_pairn_code$code min pairn from=200n to=400n
-  meas tran margin_s3_tailp_code$code min tailp from=200n to=400n
-  meas tran margin_s3_tailn_code$code min tailn from=200n to=400n
-  let pairp = v(outp) - v(xdut.xout.sp) - @n.xdut.xout.xm1a.nsg13_lv_nmos[vdss]
-  let pairn = v(outn) - v(xdut.xout.sn) - @n.xdut.xout.xm2a.nsg13_lv_nmos[vdss]
-  let tailp = v(xdut.xout.sp) - @n.xdut.xout.xt10.nsg13_lv_nmos[vdss]
-  let tailn = v(xdut.xout.sn) - @n.xdut.xout.xt20.nsg13_lv_nmos[vdss]
-  meas tran margin_out_pairp_code$code min pairp from=200n to=400n
-  meas tran margin_out_pairn_code$code min pairn from=200n to=400n
-  meas tran margin_out_tailp_code$code min tailp from=200n to=400n
-  meas tran margin_out_tailn_code$code min tailn from=200n to=400n
+  * smallest Vds - Vdsat of each pair and tail over the window, from the
+  * shadow fingers
+  foreach stage s1 s2 s3 out
+    foreach part pair tail
+      foreach side p n
+        let margin = v(x{$part}{$stage}{$side}.dc) - v(x{$part}{$stage}{$side}.sc) - @n.x{$part}{$stage}{$side}.xm.nsg13_lv_nmos[vdss]
+        meas tran margin_{$stage}_{$part}{$side}_code{$code} min margin from=200n to=400n
+      end
+    end
+  end
   destroy all
 end
 .endc
