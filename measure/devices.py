@@ -33,10 +33,9 @@ VGS_TOLERANCE   = 1e-9
 WIDTH_TOLERANCE = 1e-3
 RGATE_SPREAD    = 0.01
 
-# finger widths swept at each length, and those given tables of their own
+# swept and tabled finger widths per length
 FINGERS_UM      = {0.13: (2, 5, 10), 0.26: (10,)}
 TABLED_UM       = {0.13: (5, 10), 0.26: (10,)}
-LENGTHS_UM      = tuple(FINGERS_UM)
 
 # densities of the finger width table
 COST_JD         = (8.75, 20)
@@ -45,11 +44,11 @@ COST_JD         = (8.75, 20)
 # sg13g2_moslv_parm.lib (sg13g2_lv_nmos_psp)
 FRINGE_F        = 2e-16
 
-# Salicided n+ gate poly from "SG13G2 Process Specification", Rev. 1.2: sheet
-# resistance and temperature coefficients of section 2.7 (Rsil), reference
-# temperature of attachment A.af, gate contact of section 2.14 (RCM1NPLY).
-# The model has no lateral gate resistance (RSHG is zero unless rfmode=1), so
-# it is computed from these.
+# Salicided n+ gate poly, from "SG13G2 Process Specification", Rev. 1.2. The
+# sheet resistance and temperature coefficients are those of Rsil in section 2.7,
+# with T0 from Attachment A (A.af), and the gate contact is RCM1NPLY in section
+# 2.14. The model has no lateral gate resistance (RSHG is zero unless rfmode=1),
+# so it is computed from these.
 POLY_SHEET_OHM  = 7.0
 POLY_TC1        = 3100e-6
 POLY_TC2        = 0.3e-6
@@ -411,7 +410,7 @@ def main_table(data):
 
 
 def spanned_table(spans, units, body):
-    # Widen the columns under a title one character at a time until the title fits
+    # widen spanned columns to fit their titles
     widths = column_widths([units] + body)
     groups = []
     first = 0
@@ -496,13 +495,14 @@ def page(results, deck, version, made_by):
               "given per um of total gate width.",
               "",
               f"The model gives a device an outer fringe capacitance of {FRINGE_F * 1e15:g} fF "
-              "per um of finger width on each of its source and drain sides, whatever its "
+              "per um of finger width on the source side and on the drain side, whatever the "
               "number of fingers, because the kit divides cfrw by ng. Per um of total width "
               f"this is {FRINGE_F * 1e15:g}/n fF for n fingers, from "
               f"{FRINGE_F * 1e15 / max(counts):.3g} to "
               f"{FRINGE_F * 1e15 / min(counts):.3g} fF/um on this page. A device with "
               "fewer fingers than the swept one therefore has more Cgg, Cgd and Cdd per um "
-              "than the tables give, by the difference of the two.",
+              "than the tables give. The excess is the difference between the two values "
+              f"of {FRINGE_F * 1e15:g}/n.",
               "",
               "Every figure is interpolated linearly in log(jd) onto fixed current densities "
               "to line up the rows across corners, lengths and fingers. A density outside the "
@@ -518,8 +518,8 @@ def page(results, deck, version, made_by):
                   for corner in CORNERS for length, fingers in FINGERS_UM.items()]
     widths = column_widths([conditions_header] + conditions)
     lines += ["Every table on this page comes from the make target device-table. It makes "
-              "one run per corner, length and finger width, and each run sweeps every Vds "
-              "in Table 1.",
+              "one run per corner, length and finger width, and each run covers the Vds "
+              "values listed in Table 1.",
               "",
               ".. table:: Table 1. Simulation runs",
               ""]
@@ -574,7 +574,7 @@ def cost_section(results, section, table):
     hot = max(CORNERS, key=lambda corner: corner.temp_c)
 
     lines = heading(f"{section} Finger Width", "=")
-    lines += ["The gate resistance Rg has two parts. The kit's model contains only the "
+    lines += ["The gate resistance Rg has two parts. The model in the kit contains only the "
               "resistance between the silicide and the gate poly, RINT/(W L) in PSP 103.6, "
               "because its sheet resistance term RSHG is zero unless rfmode=1. The deck reads "
               f"this part as the real part of the gate input impedance at {GATE_FREQ_GHZ} GHz. "
@@ -583,18 +583,19 @@ def cost_section(results, section, table):
               "",
               "The lateral resistance of the fingers is not in the model, so it is computed "
               "from the sheet resistance of salicided n+ gate poly. This is "
-              f"{significant(POLY_SHEET_OHM, 2)} Ohm/sq at {POLY_T0_K:g} K with TC1 = {POLY_TC1 * 1e6:g} ppm/K "
-              f"and TC2 = {POLY_TC2 * 1e6:g} ppm/K^2, which gives "
-              f"{significant(poly_sheet(hot.temp_c))} Ohm/sq at {hot.temp_c} C (SG13G2 Process "
-              "Specification, Rev. 1.2, section 2.7, Rsil). The layout contacts every finger "
-              "at one end from a poly strap (layout/pga_stage1.py), so a finger of width Wf "
-              "has Rsh Wf/(3 L) and a device of n fingers has 1/n of it. The gate contact of "
-              f"each finger ({CONTACT_OHM} Ohm, section 2.14), the strap and the specified "
-              "spread of the sheet resistance are not included.",
+              f"{significant(POLY_SHEET_OHM, 2)} Ohm/sq at {POLY_T0_K:g} K with "
+              f"TC1 = {POLY_TC1 * 1e6:g} ppm/K and TC2 = {POLY_TC2 * 1e6:g} ppm/K^2, which "
+              f"gives {significant(poly_sheet(hot.temp_c))} Ohm/sq at {hot.temp_c} C (SG13G2 "
+              "Process Specification, Rev. 1.2, section 2.7, Rsil). The layout "
+              "(layout/pga_stage1.py) contacts each finger at one end from a poly strap. A "
+              "finger of width Wf therefore has Rsh Wf/(3 L), and a device of n fingers has "
+              f"1/n of it. The gate contact of each finger ({CONTACT_OHM} Ohm, section 2.14), "
+              "the strap and the specified spread of the sheet resistance are not included.",
               "",
-              f"Table {table} gives Rg of one finger and of the whole {WIDTH_UM:g} um device, "
-              f"both parts included, with Cgd, fT and gm/Id at Vds = {VDS_MAIN:.2f} V and the "
-              "densities of the gain pairs and of the output pair.",
+              f"Table {table} gives Rg of one finger and of the whole {WIDTH_UM:g} um device "
+              "with both parts included. Cgd, fT and gm/Id are given at "
+              f"Vds = {VDS_MAIN:.2f} V and at the densities of the gain pairs and of the "
+              "output pair.",
               "",
               f".. table:: Table {table}. Cost of the finger width, W = {WIDTH_UM:g} um, "
               f"Vds = {VDS_MAIN:.2f} V",
