@@ -57,7 +57,8 @@ rln    loadn 0   50
 set wr_singlescale
 set wr_vecnames
 save loadp loadn inp inn vdd i(vdd)
-tran 0.5n 6.2u 0 0.5n
+* 1 ns steps read the same gain and power as 0.5 ns steps at tt
+tran 1n 6.2u 0 1n
 
 * idle supply power, bench current or reference included, 4 to 5 us
 let supply = -i(vdd) * v(vdd)
