@@ -28,15 +28,18 @@ typical: decoder layout model
 	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch+reference+startup/spec/table.md
 
 # ------------------------------------------------------------------------------
-# Tests: unit tests, then the whole sign-off
+# Tests: unit tests, then the whole sign-off of the channel and each drawn block
 # ------------------------------------------------------------------------------
 
 unit: decoder
 	$(PYTHON3) -m pytest -q tests
 
 test: unit layout model
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/pga_stage1.toml
+	status=0; \
+	for config in $(CONFIG) $(LAYOUT_BLOCKS:%=signoff/%.toml); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 clean: decoder-clean layout-clean logic-clean model-clean
 	rm -rf build
