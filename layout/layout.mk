@@ -6,6 +6,7 @@
 
 LAYOUT_MK      := layout/layout.mk
 LAYOUT_BLOCKS  := pga_stage1
+LAYOUT_STAGES  := pga_stage1
 LAYOUT_COMMON  := layout/primitives.py
 LAYOUT_VIEW    := layout/view.py
 LAYOUT_GDS     := $(LAYOUT_BLOCKS:%=build/layout/%.gds)
@@ -26,6 +27,10 @@ build/layout/%.gds: layout/%.py $(LAYOUT_COMMON) $(LAYOUT_MK)
 	@test -n "$(PDK_ROOT)" || { echo "$(LAYOUT_MK): PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(@D)
 	$(KLAYOUT_KIT) LAYOUT_GDS=$@ $(KLAYOUT) -zz -r $<
+
+# The gain-stage scripts share one floorplan and check their sizes against
+# their netlists.
+$(LAYOUT_STAGES:%=build/layout/%.gds): build/layout/%.gds: layout/gain_stage.py design/%.spice
 
 doc/%_layout.png: build/layout/%.gds $(LAYOUT_VIEW)
 	$(KLAYOUT_KIT) LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -zz -r $(LAYOUT_VIEW)
