@@ -47,8 +47,8 @@ tran 1n 300n
 let reference = @n.xdut.xbias.xmpr.nsg13_lv_pmos[ids]
 let replica_gain = @n.xdut.xbias.xmpv.nsg13_lv_pmos[ids]
 let replica_out = @n.xdut.xbias.xmpo.nsg13_lv_pmos[ids]
-let tail_s2 = 7 * (@n.xdut.xs2.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs2.xt2a.nsg13_lv_nmos[ids]) / 2
-let tail_s3 = 7 * (@n.xdut.xs3.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs3.xt2a.nsg13_lv_nmos[ids]) / 2
+let tail_s2 = 4 * (@n.xdut.xs2.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs2.xt2a.nsg13_lv_nmos[ids]) / 2
+let tail_s3 = 4 * (@n.xdut.xs3.xt1a.nsg13_lv_nmos[ids] + @n.xdut.xs3.xt2a.nsg13_lv_nmos[ids]) / 2
 let tail_out = 8 * (@n.xdut.xout.xt10.nsg13_lv_nmos[ids] + @n.xdut.xout.xt20.nsg13_lv_nmos[ids]) / 2
 meas tran reference_a avg reference from=200n to=300n
 meas tran replica_gain_a avg replica_gain from=200n to=300n

@@ -20,20 +20,16 @@ xm2c   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
 xm2d   outn inn sn vss sg13_lv_nmos w=50u l=0.13u ng=10
 
 * split tails, 28 units of the bias finger (10 um, L 0.26 um, 62.5 uA) a side
-xt1a   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4     $ 4 units each, 1.75 mA a side
-xt1b   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt1c   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt1d   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt1e   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt1f   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt1g   sp vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2a   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2b   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2c   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2d   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2e   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2f   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
-xt2g   sn vbn vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+* Four instances a side, as in stage 1, so each side's tails can be split
+* evenly around the pair's centroid in the layout.
+xt1a   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7     $ 7 units each, 1.75 mA a side
+xt1b   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt1c   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt1d   sp vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2a   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2b   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2c   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
+xt2d   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
 
 * gate bias
 xrbp   vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, sets the input pins' dc level
@@ -63,17 +59,9 @@ xrd5b  b5   sn   vss rppd w=20u l=1.13u
 
 * neutralisation, 0.45 fF/um of pair width, the pair's own Cgd
 * Over-neutralising by a quarter widened the spread of bandwidth over codes.
-xcnp   outp inn  cap_cmim w=7.75u l=7.75u               $ 90 fF
-xcnn   outn inp  cap_cmim w=7.75u l=7.75u
-xcbp   outp vss  cparasitic c=1.3f                      $ bottom plates on the drains
-xcbn   outn vss  cparasitic c=1.3f
-
-* estimated wire loads
-xwop   outp vss cparasitic c=15f
-xwon   outn vss cparasitic c=15f
-xwsp   sp   vss cparasitic c=10f
-xwsn   sn   vss cparasitic c=10f
-xwip   inp  vss cparasitic c=10f
-xwin   inn  vss cparasitic c=10f
+* The top plate comes first, so the bottom plates sit on the drains, which
+* take their capacitance to substrate better than the gates.
+xcnp   inn  outp cap_cmim w=7.75u l=7.75u               $ 90 fF
+xcnn   inp  outn cap_cmim w=7.75u l=7.75u
 
 .ends pga_stage

@@ -47,6 +47,18 @@ TIERS = [[4, 2, 1, 3], [5, 0]]
 
 NETS = {"A": {"g": "inp", "s": "sp", "d": "outp"}, "B": {"g": "inn", "s": "sn", "d": "outn"}}
 
+# Rows that every gain stage draws alike; a script's own table overrides them.
+SHARED_TABLE = """
+xrlp    rppd   5u     5.31u   -
+xrln    rppd   5u     5.31u   -
+pair    nmos   50u    0.13u   10
+tail    nmos   70u    0.26u   7
+dummy   nmos   10u    0.13u   2
+xrbp    rhigh  1u     50u     -
+xrbn    rhigh  1u     50u     -
+xrd0    rppd   5u     4.08u   -
+"""
+
 
 # ------------------------------------------------------------------------------
 # Device table, checked against the block's netlist
@@ -91,7 +103,7 @@ class Stage:
 
     def __init__(self, name, table):
         self.name = name
-        self.devices = parse(table)
+        self.devices = {**parse(SHARED_TABLE), **parse(table)}
         check(name, self.devices)
         self.top = layout.create_cell(name)
 

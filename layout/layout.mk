@@ -5,8 +5,8 @@
 # The pictures doc/BLOCK_layout.png are committed and made by `make layout`.
 
 LAYOUT_MK      := layout/layout.mk
-LAYOUT_BLOCKS  := pga_stage1
-LAYOUT_STAGES  := pga_stage1
+LAYOUT_BLOCKS  := pga_stage1 pga_stage
+LAYOUT_STAGES  := pga_stage1 pga_stage
 LAYOUT_COMMON  := layout/primitives.py
 LAYOUT_VIEW    := layout/view.py
 LAYOUT_GDS     := $(LAYOUT_BLOCKS:%=build/layout/%.gds)

@@ -9,18 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gain_stage
 
 # ------------------------------------------------------------------------------
-# Devices, sizes as in design/pga_stage1.spice
+# Segments and switches, sizes as in design/pga_stage1.spice
 # ------------------------------------------------------------------------------
 
 DEVICE_TABLE = """
-xrlp    rppd   5u     5.31u   -
-xrln    rppd   5u     5.31u   -
-pair    nmos   50u    0.13u   10
-tail    nmos   70u    0.26u   7
-dummy   nmos   10u    0.13u   2
-xrbp    rhigh  1u     50u     -
-xrbn    rhigh  1u     50u     -
-xrd0    rppd   5u     4.08u   -
 xrd1    rppd   4u     5.80u   -
 xs1     nmos   24u    0.13u   2
 xrd2    rppd   5u     4.58u   -

@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# pga_stage.py    drawn gain stage for S2 and S3
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gain_stage
+from primitives import METAL, layout, pcell, rect, snap, um
+
+TOP_VIA1 = (125, 0)
+TOP_METAL1 = (126, 0)
+
+# ------------------------------------------------------------------------------
+# Segments and switches, sizes as in design/pga_stage.spice
+# ------------------------------------------------------------------------------
+
+DEVICE_TABLE = """
+xrd1    rppd   4u     5.76u   -
+xs1     nmos   24u    0.13u   2
+xrd2    rppd   5u     4.54u   -
+xs2     nmos   40u    0.13u   4
+xrd3    rppd   8u     4.15u   -
+xs3     nmos   68u    0.13u   8
+xrd4    rppd   10u    2.39u   -
+xs4     nmos   140u   0.13u   14
+xrd5    rppd   20u    1.13u   -
+xs5     nmos   220u   0.13u   22
+xcn     cmim   7.75u  7.75u   -
+"""
+
+stage = gain_stage.Stage("pga_stage", DEVICE_TABLE)
+top = stage.top
+
+# ------------------------------------------------------------------------------
+# Neutralisation: each drain's plate over its half of the pair, top plate
+# across to the opposite gate joiner
+# ------------------------------------------------------------------------------
+
+_, width, length, _ = stage.devices["xcn"]
+capacitor = pcell("cmim", w=width, l=length)
+side = um(width)
+enclosure = 0.6     # Metal5 around the MIM, the PCell's own
+
+for drain, gate, sign in (("outp", "inn", -1), ("outn", "inp", 1)):
+    trunk = stage.trunks[drain]
+    inner_edge = trunk.left if sign > 0 else trunk.right
+    x = snap(inner_edge + sign * enclosure) if sign > 0 else snap(inner_edge - enclosure - side)
+    y = snap(-side / 2)
+    top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    # The top plate needs 1.64 um of TopMetal1 and 0.42 um around its via.
+    joiner = stage.trunks[f"{gate}_joiner"]
+    centre = joiner.center().x
+    rect(top, TOP_VIA1, centre - 0.21, -0.21, centre + 0.21, 0.21)
+    near, far = (x + side - 1.0, centre - 0.7) if sign < 0 else (x + 1.0, centre + 0.7)
+    rect(top, TOP_METAL1, near, -1.0, far, 1.0)
+
+stage.finish()
