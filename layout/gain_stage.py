@@ -29,6 +29,13 @@ TRUNK = 1.2          # width of every Metal5 trunk
 JOINER = 1.0         # width of the Metal5 lines joining the two gate tracks
 GATE_LINE = 0.5      # width of a switch gate line
 
+# Each side's 1.75 mA runs on 1.2 um Metal5 trunks, which each half's track
+# meets through four vias (0.875 mA). A pair or tail unit passes 0.44 mA
+# through a 0.8 um Metal3 riser with two vias at its bar and four or more at
+# its track. The upper tails' 1.75 mA reaches the vss pin through two 0.9 um
+# Metal5 trunks with six vias at each vss track. A tail's 0.16 um drain strips
+# carry at most 125 uA at their upper ends.
+
 # pair tracks in the upper half, from the centre out: net of side A or B,
 # height; the lower half mirrors them with the sides swapped
 PAIR_TRACKS = [("d", "A", 1.0), ("d", "B", 1.0), ("s", "A", 0.9), ("s", "B", 0.9),
@@ -259,16 +266,19 @@ class Stage:
             span = (snap(centres[0] - widths[0] / 2), snap(centres[-1] + widths[-1] / 2))
 
             # switch bottoms on one line, set by the tallest upper half
-            upper = [self.column_rise(k) for k in tier]
+            half = max([self.switch(k).bars["d"].top for k in tier if k] + [0.0]) / 2
+            upper = [self.column_rise(k, half) for k in tier]
             switch_y = snap(top_edge - BUS - TIER_GAP - max(upper))
-            heads = [self.draw_column(k, centre, switch_y, taken) for k, centre in zip(tier, centres)]
+            middle = snap(switch_y + half)
+            heads = [self.draw_column(k, centre, switch_y, middle, taken) for k, centre in zip(tier, centres)]
 
             sp_bus = self.track(snap(top_edge - BUS), top_edge, -self.side_x[1], span[1])
             lowest = min(bottom.bottom for _, bottom in heads)
             sn_bus = self.track(snap(lowest - TIER_GAP - BUS), snap(lowest - TIER_GAP), span[0], self.side_x[1])
             for upper, lower in heads:
-                rect(self.top, METAL[4], upper.left, upper.bottom, upper.right, sp_bus.top)
-                rect(self.top, METAL[4], lower.left, sn_bus.bottom, lower.right, lower.top)
+                x = upper.center().x
+                rect(self.top, METAL[4], x - 0.5, upper.bottom, x + 0.5, sp_bus.top)
+                rect(self.top, METAL[4], x - 0.5, sn_bus.bottom, x + 0.5, lower.top)
             self.buses["sp"].append(sp_bus)
             self.buses["sn"].append(sn_bus)
 
@@ -278,10 +288,10 @@ class Stage:
             top_edge = snap(strip_top - 1.0 - TIER_GAP)
         self.array_bottom = min(bus.bottom for bus in self.buses["sn"])
 
-    def column_rise(self, k):
+    def column_rise(self, k, half):
         """Switch bottom to the top of the upper resistor's outer head"""
         length = um(self.devices[f"xrd{k}"][2])
-        height = self.switch(k).bars["d"].top if k else 0.0
+        height = self.switch(k).bars["d"].top if k else half
         return height + 0.5 + 0.55 + length + 0.55
 
     def switch(self, k):
@@ -289,15 +299,15 @@ class Stage:
             self.switches[k] = self.unit(f"xs{k}")
         return self.switches[k]
 
-    def draw_column(self, k, centre, switch_y, taken):
-        kind, width, length, _ = self.devices[f"xrd{k}"]
+    def draw_column(self, k, centre, switch_y, middle, taken):
+        _, width, length, _ = self.devices[f"xrd{k}"]
         width, length = um(width), um(length)
         left = centre - width / 2
 
         if k == 0:
-            # always-in segment, halves joined at m0
-            upper_y = snap(switch_y + 0.5 + 0.55)
-            lower_y = snap(switch_y - 0.5 - 0.55 - length)
+            # always-in segment, halves joined at m0 halfway up the switches
+            upper_y = snap(middle + 0.5 + 0.55)
+            lower_y = snap(middle - 0.5 - 0.55 - length)
             upper = self.resistor("xrd0", left, upper_y)
             lower = self.resistor("xrd0", left, lower_y)
             inner_top, inner_bottom = pad(upper[0], -1), pad(lower[1], 1)
@@ -358,7 +368,7 @@ class Stage:
     # --------------------------------------------------------------------------
 
     def draw_gate_bias(self):
-        kind, width, length, _ = self.devices["xrbp"]
+        length = self.devices["xrbp"][2]
         head_top = snap(self.tracks["inp", 1].bottom - 0.3)
         y = snap(head_top - um(length) - 0.55)
         self.vcm_heads = []
