@@ -47,8 +47,10 @@ enclosure = 0.6     # Metal5 around the MIM, the PCell's own
 
 for drain, gate, sign in (("outp", "inn", -1), ("outn", "inp", 1)):
     trunk = stage.trunks[drain]
-    inner_edge = trunk.left if sign > 0 else trunk.right
-    x = snap(inner_edge + sign * enclosure) if sign > 0 else snap(inner_edge - enclosure - side)
+    if sign > 0:
+        x = snap(trunk.left + enclosure)
+    else:
+        x = snap(trunk.right - enclosure - side)
     y = snap(-side / 2)
     top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(db.DVector(x, y))))
 
