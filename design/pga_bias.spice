@@ -59,8 +59,8 @@ xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
-xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=128u l=2u ng=64    $ 200 uA, the output pair's 20 uA/um in one 10 um finger
-xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=128u l=0.3u ng=64
+xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=184u l=2u ng=92    $ 287.5 uA, the output pair's 28.6 uA/um in one 10 um finger
+xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=184u l=0.3u ng=92
 xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=10u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u
 

@@ -8,16 +8,16 @@
 xrbp   vdd  outp vss rppd w=24u l=4.35u                 $ 50 ohm, 0.33 mA/um at 8 mA
 xrbn   vdd  outn vss rppd w=24u l=4.35u
 
-* pair, 400 um a side at 20 uA/um (gm/Id 10, fT 25 GHz)
-* The density is twice the gain stages' to keep the input, S3's load, small.
-xm1a   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10  $ 10 um fingers, four instances a side
-xm1b   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm1c   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm1d   outp inp sp vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm2a   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm2b   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm2c   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
-xm2d   outn inn sn vss sg13_lv_nmos w=100u l=0.13u ng=10
+* pair, 280 um a side at 28.6 uA/um (gm/Id 9, fT 29 GHz)
+* The density is three times the gain stages' to keep the input, S3's load, small.
+xm1a   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7  $ 10 um fingers, four instances a side
+xm1b   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm1c   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm1d   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm2a   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm2b   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm2c   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
+xm2d   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
 
 * split tails, 128 units of the bias finger a side
 xt10   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16   $ 16 units each, 8 mA a side
@@ -41,8 +41,8 @@ xt27   sn vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16
 xrbip  vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, with the coupling sets the lower corner
 xrbin  vcm  inn  vss rhigh w=1u l=50u
 
-* degeneration, 12 ohm across the sources (n about 0.5)
-xrd0a  sp   m0   vss rppd w=40u l=0.65u                 $ 6 ohm halves, wide to stay above the minimum length
-xrd0b  m0   sn   vss rppd w=40u l=0.65u
+* degeneration, 9 ohm across the sources (n about 0.4)
+xrd0a  sp   m0   vss rppd w=44u l=0.5u                  $ 4.5 ohm halves, wide at the 0.5 um minimum length
+xrd0b  m0   sn   vss rppd w=44u l=0.5u
 
 .ends pga_output

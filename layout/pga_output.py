@@ -18,13 +18,13 @@ from primitives import ACTIV, CONT, METAL, POLY, layout, pad, rect, fill, stack,
 DEVICE_TABLE = """
 xrbp    rppd   24u    4.35u   -
 xrbn    rppd   24u    4.35u   -
-pair    nmos   100u   0.13u   10
+pair    nmos   70u    0.13u   7
 tail    nmos   160u   0.26u   16
 dummy   nmos   20u    0.13u   2
 xrbip   rhigh  1u     50u     -
 xrbin   rhigh  1u     50u     -
-xrd0a   rppd   40u    0.65u   -
-xrd0b   rppd   40u    0.65u   -
+xrd0a   rppd   44u    0.5u    -
+xrd0b   rppd   44u    0.5u    -
 """
 
 DEVICES = {}
