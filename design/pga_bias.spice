@@ -43,9 +43,10 @@ xcfo   vbn_out  vss cap_cmim w=36.5u l=36.5u
 * The level sits near 0.23 V at 1.08 V, where the tails and the pairs share
 * the little headroom there is, and stays low enough at 1.32 V for xmc to
 * hold the reference fingers at the tails' drain voltage. The replica
-* current adds only 0.08 V on the 300 ohm divider, so rppd moves it by 8 mV.
-xrga   vdd  mid  vss rppd w=4u l=32.5u                $ 2.11 kohm
-xrgb   mid  vss  vss rppd w=4u l=5.4u                 $ 350 ohm
+* current (0.46 mA with the output pair's 10 um finger) adds only 0.08 V on
+* the 167 ohm divider, so rppd moves it by 8 mV.
+xrga   vdd  mid  vss rppd w=7.2u l=32.5u              $ 1.17 kohm
+xrgb   mid  vss  vss rppd w=7.2u l=5.4u               $ 194 ohm
 
 * pair replicas on the source level
 * Four instances of the pairs' 5 um finger, so a replica offset, which moves
