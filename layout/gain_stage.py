@@ -19,34 +19,40 @@ MODELS = {"nmos": "sg13_lv_nmos", "rppd": "rppd", "rhigh": "rhigh", "cmim": "cap
 # ------------------------------------------------------------------------------
 
 GAP = 1.0            # between units in a row
-CENTRE_GAP = 0.8     # between the drain combs of the two pair rows
-TAIL_OFFSET = 1.9    # pair row origin to tail row origin
+CENTRE_GAP = 2.0     # between the drain combs of the two pair rows
+TAIL_OFFSET = 2.1    # pair row origin to tail row origin
 STRIP_GAP = 0.6      # tail row to its substrate strip
 COLUMN_GAP = 1.2     # between degeneration columns
 TIER_GAP = 0.6       # bus to strip, strip to bus
 BUS = 0.8            # degeneration bus height
-TRUNK = 1.2          # width of every Metal5 trunk
+TRUNK = 1.2          # width of the source trunks
+DRAIN_TRUNK = 1.0    # width of the drain trunks
 JOINER = 1.0         # width of the Metal5 lines joining the two gate tracks
 GATE_LINE = 0.5      # width of a switch gate line
 
-# Each side's 1.75 mA runs on 1.2 um Metal5 trunks, which each half's track
-# meets through four vias (0.875 mA). A pair or tail unit passes 0.44 mA
-# through a 0.8 um Metal3 riser with two vias at its bar and four or more at
-# its track. The upper tails' 1.75 mA reaches the vss pin through two 0.9 um
-# Metal5 trunks with six vias at each vss track. A tail's 0.16 um drain strips
-# carry at most 125 uA at their upper ends.
+# Each side's 1.75 mA runs on a 1.0 um Metal5 drain trunk and a 1.2 um source
+# trunk, which each half's 0.8 um track meets through four vias (0.875 mA). A
+# pair or tail unit passes 0.44 mA through a 0.8 um Metal3 riser with two vias
+# at its bar and four at its track. A pair unit's drain comb carries it on
+# 0.6 um of Metal1, and each source strip takes at most 90 uA through its two
+# vias. The upper tails' 1.75 mA reaches the vss pin through two 0.9 um Metal5
+# trunks with six vias at each vss track. A tail's 0.16 um drain strips carry
+# at most 125 uA at their upper ends.
 
 # pair tracks in the upper half, from the centre out: net of side A or B,
-# height; the lower half mirrors them with the sides swapped
-PAIR_TRACKS = [("d", "A", 1.0), ("d", "B", 1.0), ("s", "A", 0.9), ("s", "B", 0.9),
-               ("g", "A", 0.6), ("g", "B", 0.6)]
-TRACK_GAP = 0.4
+# height, gap to the next; the lower half mirrors them with the sides swapped
+# Each drain track is kept 1 um from the other drain and 0.9 um from the
+# other side's source, and each gate track lies beside its own source, to
+# keep wiring off the outputs and the inputs. The former order, with every
+# gap 0.4 um, added about 6 fF to each output.
+PAIR_TRACKS = [("d", "A", 0.8, 1.0), ("d", "B", 0.8, 0.9), ("s", "A", 0.8, 0.25), ("g", "A", 0.5, 0.5),
+               ("s", "B", 0.8, 0.25), ("g", "B", 0.5, 0.0)]
 
 # tail tracks of the upper row from its origin; the lower row mirrors them
 TAIL_TRACKS = {"vbn": (-0.75, -0.15), "vss": (7.6, 8.9), "s_inner": (9.3, 10.2), "s_outer": (10.6, 11.5)}
 
 # riser x within a unit
-PAIR_RISERS = {"g": 0.3, "s": 2.3, "d": 4.3}
+PAIR_RISERS = {"g": 0.3, "s": 2.3, "d": 3.9}
 TAIL_RISERS = {"g": 0.4, "s": 2.0, "d": 3.1}
 
 # degeneration columns by segment, each tier left to right
@@ -114,7 +120,7 @@ class Stage:
         check(name, self.devices)
         self.top = layout.create_cell(name)
 
-        self.pair = self.unit("pair")
+        self.pair = self.unit("pair", drain_riser=PAIR_RISERS["d"])
         self.tail = self.unit("tail")
         self.dummy = self.unit("dummy", dummy=True)
 
@@ -141,8 +147,8 @@ class Stage:
         self.draw_gate_bias()
         self.draw_trunks()
 
-    def unit(self, name, dummy=False):
-        return primitives.Unit(name, *self.devices[name], dummy=dummy)
+    def unit(self, name, dummy=False, drain_riser=None):
+        return primitives.Unit(name, *self.devices[name], dummy=dummy, drain_riser=drain_riser)
 
     def place(self, unit, x, y, flip=False, turn=False):
         return primitives.Placed(self.top, unit, x, y, flip=flip, turn=turn)
@@ -164,7 +170,7 @@ class Stage:
         # The two halves carry their own six tracks, so the risers of one row
         # never cross those of the other and a unit needs only three.
         y = CENTRE_GAP / 2
-        for terminal, side, height in PAIR_TRACKS:
+        for terminal, side, height, gap in PAIR_TRACKS:
             for half in (1, -1):
                 net = NETS[side if half > 0 else "AB".replace(side, "")][terminal]
                 x1, x2 = left, right
@@ -178,7 +184,7 @@ class Stage:
                     x1 = -self.rhigh_x - 1.0
                 y1, y2 = sorted((half * y, half * (y + height)))
                 self.tracks[net, half] = self.track(snap(y1), snap(y2), x1, x2)
-            y += height + TRACK_GAP
+            y += height + gap
 
         columns = [left + k * (self.pair.width + GAP) for k in range(4)]
         for half, sides in ((1, "ABBA"), (-1, "BAAB")):
@@ -403,7 +409,7 @@ class Stage:
 
         # outputs either side of vbn, up to the load plates
         for net, sign in (("outp", -1), ("outn", 1)):
-            x1, x2 = sorted((sign * 0.9, sign * (0.9 + TRUNK)))
+            x1, x2 = sorted((sign * 1.3, sign * (1.3 + DRAIN_TRUNK)))
             lower, upper = self.tracks[net, -1], self.tracks[net, 1]
             self.trunk(net, x1, x2, lower.bottom, self.load_plates[net].top, [lower, upper])
         self.trunk("vbn", -0.3, 0.3, tails[-1]["vbn"].bottom, tails[1]["vbn"].top, [tails[-1]["vbn"], tails[1]["vbn"]])

@@ -36,8 +36,8 @@ stage = gain_stage.Stage("pga_stage", DEVICE_TABLE)
 top = stage.top
 
 # ------------------------------------------------------------------------------
-# Neutralisation: each drain's plate over its half of the pair, top plate
-# across to the opposite gate joiner
+# Neutralisation: each drain's plate over the upper tail row, top plate down
+# to the opposite gate joiner
 # ------------------------------------------------------------------------------
 
 _, width, length, _ = stage.devices["xcn"]
@@ -45,20 +45,24 @@ capacitor = pcell("cmim", w=width, l=length)
 side = um(width)
 enclosure = 0.6     # Metal5 around the MIM, the PCell's own
 
+# The plates lie over the tails, between their vbn and source tracks, where
+# little but vss is below. Over the pair they coupled about 3.5 fF from
+# each drain to the other drain and to the sources.
+y = snap(stage.tail_tracks[1]["vbn"].top + 0.25 + enclosure)
 for drain, gate, sign in (("outp", "inn", -1), ("outn", "inp", 1)):
     trunk = stage.trunks[drain]
     if sign > 0:
         x = snap(trunk.left + enclosure)
     else:
         x = snap(trunk.right - enclosure - side)
-    y = snap(-side / 2)
     top.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(db.DVector(x, y))))
 
     # The top plate needs 1.64 um of TopMetal1 and 0.42 um around its via.
     joiner = stage.trunks[f"{gate}_joiner"]
     centre = joiner.center().x
-    rect(top, TOP_VIA1, centre - 0.21, -0.21, centre + 0.21, 0.21)
-    near, far = (x + side - 1.0, centre - 0.7) if sign < 0 else (x + 1.0, centre + 0.7)
-    rect(top, TOP_METAL1, near, -1.0, far, 1.0)
+    via_y = snap(joiner.top - 0.5)
+    rect(top, TOP_VIA1, centre - 0.21, via_y - 0.21, centre + 0.21, via_y + 0.21)
+    near, far = (x + 1.0, centre - 0.82) if sign < 0 else (x + side - 1.0, centre + 0.82)
+    rect(top, TOP_METAL1, near, via_y - 0.82, far, y + 2.0)
 
 stage.finish()

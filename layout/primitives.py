@@ -122,7 +122,7 @@ def riser(cell, x, bar, track, width=RISER):
 class Unit:
     """Transistor with its local wiring"""
 
-    def __init__(self, name, kind, width, length, fingers, dummy=False):
+    def __init__(self, name, kind, width, length, fingers, dummy=False, drain_riser=None):
         device = pcell(kind, w=width, l=length, ng=fingers)
         self.cell = layout.create_cell(f"unit_{name}")
         self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
@@ -158,6 +158,11 @@ class Unit:
 
         rect(cell, METAL[2], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
         fill(cell, 1, gate_bar.enlarged(-0.05, -0.05))
+        self.gate_bar = gate_bar
+
+        if drain_riser is not None:
+            self.lean(odd, even, top_edge, drain_riser)
+            return
 
         # drain comb: even strips up to a Metal1 bar, then Via1 to a Metal2 bar
         for strip in even:
@@ -177,6 +182,33 @@ class Unit:
                      odd[-1].center().x + 0.11, top_edge + 0.85)
 
         self.bars = {"g": gate_bar, "s": lower, "d": upper}
+
+    def lean(self, drains, sources, top_edge, drain_riser):
+        """Drain on the inner strips and kept apart from the source wiring"""
+        cell = self.cell
+
+        # The drain takes the inner strips, as the kit's model assumes for an
+        # even finger count, so the outer junctions and unit edges are source.
+        # Its comb is held above the source bar, with Metal2 only under the
+        # riser. A full Metal2 bar beside the source bar and source fingers of
+        # Metal2 down the strips added about 5 fF from each drain to its source.
+        for strip in drains:
+            rect(cell, METAL[1], strip.left, top_edge, strip.right, top_edge + 0.90)
+        rect(cell, METAL[1], drains[0].left, top_edge + 0.90, drains[-1].right, top_edge + 1.50)
+        upper = db.DBox(drain_riser, snap(top_edge + 1.10), snap(drain_riser + RISER), snap(top_edge + 1.50))
+        rect(cell, METAL[2], upper.left, upper.bottom, upper.right, upper.top)
+        fill(cell, 1, upper.enlarged(-0.05, -0.05))
+
+        # source fingers: Via1 near the top of each strip only
+        for strip in sources:
+            x = strip.center().x
+            rect(cell, METAL[1], x - 0.105, strip.top - 0.90, x + 0.105, strip.top)
+            fill(cell, 1, db.DBox(x - 0.1, strip.top - 0.85, x + 0.1, strip.top - 0.15))
+            rect(cell, METAL[2], x - 0.11, strip.top - 0.90, x + 0.11, top_edge + 0.85)
+        lower = rect(cell, METAL[2], sources[0].center().x - 0.11, top_edge + 0.40,
+                     sources[-1].center().x + 0.11, top_edge + 0.85)
+
+        self.bars = {"g": self.gate_bar, "s": lower, "d": upper}
 
 
 class Placed:
