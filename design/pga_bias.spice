@@ -43,7 +43,7 @@ xcfo   vbn_out  vss cap_cmim w=36.5u l=36.5u
 * The level sits near 0.23 V at 1.08 V, where the tails and the pairs share
 * the little headroom there is, and stays low enough at 1.32 V for xmc to
 * hold the reference fingers at the tails' drain voltage. The replica
-* current (0.46 mA with the output pair's 10 um finger) adds only 0.08 V on
+* current (0.43 mA with the output pair's 10 um finger) adds only 0.08 V on
 * the 167 ohm divider, so rppd moves it by 8 mV.
 xrga   vdd  mid  vss rppd w=7.2u l=32.5u              $ 1.17 kohm
 xrgb   mid  vss  vss rppd w=7.2u l=5.4u               $ 194 ohm
@@ -60,8 +60,8 @@ xmv1   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmv2   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmv3   vcm_gain vcm_gain mid vss sg13_lv_nmos w=5u l=0.13u ng=1
 xcvg   vcm_gain vss cap_cmim w=36.5u l=36.5u          $ 2 pF, quiets the shared gate-bias node
-xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=184u l=2u ng=92    $ 287.5 uA, the output pair's 28.6 uA/um in one 10 um finger
-xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=184u l=0.3u ng=92
+xmpo   ppo  pbg   vdd vdd sg13_lv_pmos w=160u l=2u ng=80    $ 250 uA, the output pair's 25 uA/um in one 10 um finger
+xcpo   vcm_out ibias ppo vdd sg13_lv_pmos w=160u l=0.3u ng=80
 xmvo0  vcm_out vcm_out mid vss sg13_lv_nmos w=10u l=0.13u ng=1
 xcvo   vcm_out vss cap_cmim w=36.5u l=36.5u
 

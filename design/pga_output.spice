@@ -8,16 +8,16 @@
 xrbp   vdd  outp vss rppd w=24u l=4.35u                 $ 50 ohm, 0.33 mA/um at 8 mA
 xrbn   vdd  outn vss rppd w=24u l=4.35u
 
-* pair, 280 um a side at 28.6 uA/um (gm/Id 9, fT 29 GHz)
-* The density is three times the gain stages' to keep the input, S3's load, small.
-xm1a   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7  $ 10 um fingers, four instances a side
-xm1b   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm1c   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm1d   outp inp sp vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm2a   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm2b   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm2c   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
-xm2d   outn inn sn vss sg13_lv_nmos w=70u l=0.13u ng=7
+* pair, 320 um a side at 25 uA/um (gm/Id 9.5, fT 28 GHz)
+* The density is about three times the gain stages' to keep the input, S3's load, small.
+xm1a   outp inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8  $ 10 um fingers, four instances a side
+xm1b   outp inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm1c   outp inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm1d   outp inp sp vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm2a   outn inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm2b   outn inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm2c   outn inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8
+xm2d   outn inn sn vss sg13_lv_nmos w=80u l=0.13u ng=8
 
 * split tails, 128 units of the bias finger a side
 xt10   sp vbn vss vss sg13_lv_nmos w=160u l=0.26u ng=16   $ 16 units each, 8 mA a side

@@ -57,11 +57,15 @@ xrd5a  sp   a5   vss rppd w=20u l=1.13u                 $ 18 ohm halves, 23 um2
 xs5    a5   g5   b5  vss sg13_lv_nmos w=220u l=0.13u ng=22   $ 4.7 ohm on, 10%: a 5% switch doubles the source-node load
 xrd5b  b5   sn   vss rppd w=20u l=1.13u
 
-* neutralisation, 0.45 fF/um of pair width, the pair's own Cgd
-* Over-neutralising by a quarter widened the spread of bandwidth over codes.
+* neutralisation, twice the pair's own Cgd (0.45 fF/um of pair width)
+* The extracted output wiring and the source-node zero left the top codes at
+* 545 MHz against 1020 MHz at code 0 (ff_cold). Twice Cgd takes the most
+* input capacitance off at the top settings, where the stage's gain is
+* highest, and adds a little at setting 0, so both ends move together. The
+* coupling's 5 pF stays far above the negative part of the input.
 * The top plate comes first, so the bottom plates sit on the drains, which
 * take their capacitance to substrate better than the gates.
-xcnp   inn  outp cap_cmim w=7.75u l=7.75u               $ 90 fF
-xcnn   inp  outn cap_cmim w=7.75u l=7.75u
+xcnp   inn  outp cap_cmim w=11u l=11u                   $ 180 fF
+xcnn   inp  outn cap_cmim w=11u l=11u
 
 .ends pga_stage

@@ -18,7 +18,7 @@ from primitives import ACTIV, CONT, METAL, POLY, layout, pad, rect, fill, stack,
 DEVICE_TABLE = """
 xrbp    rppd   24u    4.35u   -
 xrbn    rppd   24u    4.35u   -
-pair    nmos   70u    0.13u   7
+pair    nmos   80u    0.13u   8
 tail    nmos   160u   0.26u   16
 dummy   nmos   20u    0.13u   2
 xrbip   rhigh  1u     50u     -

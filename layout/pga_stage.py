@@ -29,7 +29,7 @@ xrd4    rppd   10u    2.39u   -
 xs4     nmos   140u   0.13u   14
 xrd5    rppd   20u    1.13u   -
 xs5     nmos   220u   0.13u   22
-xcn     cmim   7.75u  7.75u   -
+xcn     cmim   11u    11u     -
 """
 
 stage = gain_stage.Stage("pga_stage", DEVICE_TABLE)
@@ -62,7 +62,8 @@ for drain, gate, sign in (("outp", "inn", -1), ("outn", "inp", 1)):
     centre = joiner.center().x
     via_y = snap(joiner.top - 0.5)
     rect(top, TOP_VIA1, centre - 0.21, via_y - 0.21, centre + 0.21, via_y + 0.21)
-    near, far = (x + 1.0, centre - 0.82) if sign < 0 else (x + side - 1.0, centre + 0.82)
-    rect(top, TOP_METAL1, near, via_y - 0.82, far, y + 2.0)
+    if not x + 1.0 < centre < x + side - 1.0:
+        raise RuntimeError(f"the {gate} joiner at x = {centre} misses the plate of {drain}")
+    rect(top, TOP_METAL1, centre - 0.82, via_y - 0.82, centre + 0.82, y + 2.0)
 
 stage.finish()
