@@ -11,7 +11,7 @@
 * channel's gain at fixed gm RL falls with temperature.
 xm1    g    g    vss  vss sg13_lv_nmos w=192u l=0.26u ng=96   $ unit, 0.4 uA/um at tt
 xm2    d2   g    s2   vss sg13_lv_nmos w=1536u l=0.26u ng=768 $ 8 units: 70 mV of dVgs against 0.5 mV of offset
-xrs    s2   vss  vss  rppd w=4u l=12.8u                       $ about 850 ohm, 75 uA at tt
+xrs    s2   vss  vss  rppd w=4u l=13.35u                      $ about 890 ohm, 72 uA at tt
 xm2c   pg   vcas d2   vss sg13_lv_nmos w=192u l=0.26u ng=96
 
 * pmos mirror, 160 um, L 2 um, in moderate inversion for its Vsg at 1.08 V

@@ -35,7 +35,7 @@ xt2d   sn vbn vss vss sg13_lv_nmos w=70u l=0.26u ng=7
 xrbp   vcm  inp  vss rhigh w=1u l=50u                   $ 70 kohm, sets the input pins' dc level
 xrbn   vcm  inn  vss rhigh w=1u l=50u
 
-* degeneration array, setting 0 to 5: 452 292 188 116 65 27 ohm
+* degeneration array, setting 0 to 5: 452 292 188 116 65 33 ohm
 * Each segment is R/2, switch, R/2, so an on switch sits at the virtual ground.
 * Total resistances include the tails' output resistance (about 500 ohm a
 * side), which shunts the array at every setting.
@@ -53,9 +53,9 @@ xrd3b  b3   sn   vss rppd w=8u  l=4.15u
 xrd4a  sp   a4   vss rppd w=10u l=2.39u                 $ 69 ohm halves, 24 um2
 xs4    a4   g4   b4  vss sg13_lv_nmos w=140u l=0.13u ng=14   $ 7.4 ohm on, 5%
 xrd4b  b4   sn   vss rppd w=10u l=2.39u
-xrd5a  sp   a5   vss rppd w=20u l=1.13u                 $ 18 ohm halves, 23 um2
+xrd5a  sp   a5   vss rppd w=20u l=1.6u                  $ 25 ohm halves: the neutralisation's gain at setting 5 taken back
 xs5    a5   g5   b5  vss sg13_lv_nmos w=220u l=0.13u ng=22   $ 4.7 ohm on, 10%: a 5% switch doubles the source-node load
-xrd5b  b5   sn   vss rppd w=20u l=1.13u
+xrd5b  b5   sn   vss rppd w=20u l=1.6u
 
 * neutralisation, twice the pair's own Cgd (0.45 fF/um of pair width)
 * The extracted output wiring and the source-node zero left the top codes at

@@ -27,7 +27,7 @@ xrd3    rppd   8u     4.15u   -
 xs3     nmos   68u    0.13u   8
 xrd4    rppd   10u    2.39u   -
 xs4     nmos   140u   0.13u   14
-xrd5    rppd   20u    1.13u   -
+xrd5    rppd   20u    1.6u    -
 xs5     nmos   220u   0.13u   22
 xcn     cmim   11u    11u     -
 """
