@@ -138,9 +138,10 @@ table:
     make typical
 
 The tests run the unit tests of the measurement code and the decoder netlist,
-build the stage-1 layout, then run the whole sign-off of the channel
-(signoff/pga.toml) and of the drawn stage 1 (signoff/pga_stage1.toml) over
-every corner, mismatch and planted fault:
+draw the four blocks of the signal path, then run the whole sign-off of the
+channel (signoff/pga.toml) and of each drawn block on its own
+(signoff/pga_stage1.toml, pga_stage.toml, pga_output.toml and
+pga_coupling.toml) over every corner, mismatch and planted fault:
 
     make test
 
@@ -166,10 +167,20 @@ of settling. Eight cycles, as in that run, gave the same HD3 within 0.002 dB
 at tt and ss_cold in both modes.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
-in doc/ that the stages are sized from is rebuilt by `make device-table`. The
-stage-1 layout (build/layout/pga_stage1.gds) and its picture
-(doc/pga_stage1_layout.png) are made by `make layout`, which both other jobs
-call first.
+in doc/ that the stages are sized from is rebuilt by `make device-table`.
+`make layout`, which both other jobs call first, draws stage 1, pga_stage (S2
+and S3), pga_output and pga_coupling into build/layout/BLOCK.gds and their
+pictures into doc/BLOCK_layout.png. The drawing steps that the block scripts
+share are in layout/primitives.py, and the floorplan of the two gain stages
+in layout/gain_stage.py.
+
+Extraction renames every finger of a drawn block, so no bench probes a device
+of the signal path by name. The hd3 and bias benches include
+benches/fingers.inc, which puts one shadow finger of every pair and tail on
+voltage copies of its labelled nets. A shadow finger draws nothing from the
+channel, so its Vdsat and current are those of one finger of the drawn block:
+the hd3 bench prints the smallest Vds - Vdsat of every pair and tail at both
+codes from them, and the bias bench every tail's current.
 
 Two records are made outside CI, each into a generated page in doc/.
 `make mismatch-200` draws 200 seeded mismatch samples at tt and at
