@@ -9,6 +9,11 @@
 .param setting=5 amp=0.1 tone=20meg tramp=50n rload=50
 .csparam swing = {swing}
 
+* Extraction leaves each resistor's poly end pieces as nets that only
+* capacitors reach. At the default abstol of 1 pA the transient of the drawn
+* output stage stopped at 19 ps with its timestep too small.
+.option abstol=1e-10
+
 * supply, bench current and bias
 vdd    vdd  0    {vdd}
 vsense vdd  vdds 0
