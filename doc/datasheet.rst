@@ -32,14 +32,15 @@ Figure 1. Block diagram.
 The bias pin draws a bench current of 100 uA, and every row of the
 specification is judged with it. pga_reference, a constant-gm reference
 shared by the I and Q channels, can draw the pin instead and holds the gain
-over the corners (section 10).
+over the corners (section 9).
 
-Every figure in this datasheet comes from the sign-off run of revision
-fff7f17 (`signoff run signoff/pga.toml` on this machine, whose verdict was
-SIGNOFF PASS) unless its text names another run. That revision's design is
-the one described here. Stage 1 is simulated as extracted from its drawn layout
-(capacitance only) and the other blocks as schematics. Figures marked model
-come from the Verilog-A model of section 8.
+Every figure in this datasheet comes from the clean-clone CI run of
+revision 7ad784b (`.ci/run`, which ran `signoff run` on every configuration
+on this machine, whose verdicts were SIGNOFF PASS) unless its text names
+another run. That revision's design is the one described here. The four
+blocks of the signal path are simulated as extracted from their drawn
+layouts (capacitance only) and pga_bias, pga_reference and the decoder as
+schematics. Figures marked model come from the Verilog-A model of section 7.
 
 2 Pins
 ======
@@ -81,10 +82,10 @@ decoder's gate-level netlist or the OpenROAD flow.
 Three crossings of the ranges are corners of the sign-off run too. They hold
 the extremes of the channel, at 1.08 V and 85 C:
 
-- ss_hot_res_bcs (slow MOS, res bcs): top-code gain 29.97 dB.
-- ff_hot_low (fast MOS, passives wcs): HD3 -48.4 dBc at code 0 and
-  -50.0 dBc at code 15.
-- ff_hot_bcs (fast MOS, passives bcs): top-code gain 28.55 dB, the
+- ss_hot_res_bcs (slow MOS, res bcs): top-code gain 31.05 dB.
+- ff_hot_low (fast MOS, passives wcs): HD3 -49.7 dBc at code 0 and
+  -50.4 dBc at code 15, and the smallest bandwidth, 524 MHz.
+- ff_hot_bcs (fast MOS, passives bcs): top-code gain 29.63 dB, the
   lowest of every corner.
 
 Figure 2 shows the gain at 10 MHz against code at every corner of the run, and
@@ -124,8 +125,8 @@ Network of Rev B, section 3).
 5 Power
 =======
 
-One channel draws 37.5 mW from vdd at tt, the bench current included
-(row power of Table 2), which is 31.3 mA. Table 4 gives the design currents
+One channel draws 38.1 mW from vdd at tt, the bench current included
+(row power of Table 2), which is 31.7 mA. Table 4 gives the design currents
 that make it up, at 1.2 V and typical resistance.
 
 .. table:: Table 4. Supply current by block, design values
@@ -135,12 +136,12 @@ that make it up, at 1.2 V and typical resistance.
    ==============================  ========
    S1, S2, S3, each two tails      3.5 mA
    Output stage, two tails         16 mA
-   Tail reference                  3.6 mA
-   Source-level divider            0.49 mA
-   Replica feeds                   0.26 mA
+   Tail reference                  3.5 mA
+   Source-level divider            0.88 mA
+   Replica feeds                   0.43 mA
    Bench current                   0.1 mA
    Decoder                         leakage
-   Total                           31.0 mA
+   Total                           31.4 mA
    ==============================  ========
 
 6 Matching and Image Rejection
@@ -150,7 +151,9 @@ The untrimmed gain difference between two channels at code 15 is drawn with 30
 seeded samples at each locked corner in the sign-off run (row gain_mismatch).
 Figure 5 shows the samples. The 200-sample record, made on the schematic, gives
 0.094 dB at tt and 0.117 dB at ff_cold (Gain Mismatch over Seeded Samples,
-section 2).
+section 2). That record and the model sweep below were made before the move
+to wider fingers and the drawing of the signal path, on the revisions that
+their pages name, and have not been made again.
 
 .. figure:: figures/gain_mismatch.png
 
@@ -175,20 +178,7 @@ The lowest rejection falls at code 0, where the bandwidth spreads most between
 samples. The slow corners take the ff_cold mismatch, the largest recorded, and
 give the same figures within 0.2 dB.
 
-7 Layout of Stage 1
-===================
-
-Stage 1 is drawn by a klayout.db script with its pair in common centroid and
-its loads and degeneration interdigitated with dummies. It covers
-8385 um2, and its extracted wiring adds 855 fF. DRC is clean and LVS
-matches in the same run. Its lowest bandwidth alone, driven by the mixer
-model and loaded by the coupling and S2, is 1394 MHz at ss_cold.
-
-.. figure:: pga_stage1_layout.png
-
-   Figure 6. Stage 1 layout.
-
-8 Behavioural Model
+7 Behavioural Model
 ===================
 
 The Verilog-A model (model/pga_channel.va) describes each gain stage and the
@@ -201,32 +191,32 @@ simulations of every stage alone, biased by pga_bias and loaded by what follows
 it in the channel. The limits of S3 and of the output stage are fitted to
 their blocks' HD3 at 20 MHz and their swing in the channel at code 15, and S1
 and S2, on the same tail line as S3, take its limit. Table 6 compares the
-model with the transistor channel at code 15. Tables 6 and 7 come from the
-sign-off run, whose model bench still fitted S1 and S2 from transients of
-their own. With S3's limit the HD3 error at tt is 0.19 dB instead of 0.17 dB
-(Compression of the Behavioural Model, section 5).
+model with the transistor channel at code 15.
 
 .. table:: Table 6. Model against transistors at code 15
 
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
    Corner   Gain error  Gain, model  Gain, trans  BW, model   BW, trans   Noise, model   Noise, trans
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
-   tt       0.021 dB    33.14 dB     33.16 dB     605 MHz     612 MHz     1.88 nV/rtHz   1.98 nV/rtHz
-   ss_hot   0.015 dB    32.18 dB     32.19 dB     594 MHz     609 MHz     2.14 nV/rtHz   2.23 nV/rtHz
-   ss_cold  0.009 dB    37.28 dB     37.29 dB     548 MHz     560 MHz     1.63 nV/rtHz   1.67 nV/rtHz
-   ff_cold  0.033 dB    34.22 dB     34.25 dB     607 MHz     609 MHz     1.59 nV/rtHz   1.71 nV/rtHz
+   tt       0.020 dB    34.35 dB     34.37 dB     592 MHz     702 MHz     1.86 nV/rtHz   1.96 nV/rtHz
+   ss_hot   0.014 dB    33.39 dB     33.40 dB     570 MHz     712 MHz     2.11 nV/rtHz   2.20 nV/rtHz
+   ss_cold  0.008 dB    38.82 dB     38.82 dB     543 MHz     726 MHz     1.60 nV/rtHz   1.65 nV/rtHz
+   ff_cold  0.032 dB    35.40 dB     35.44 dB     608 MHz     686 MHz     1.58 nV/rtHz   1.69 nV/rtHz
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
 
 The gain error is the row model_agreement (at most 0.5 dB). It stays below
-0.06 dB at the three crossed corners too. Away from code 15 the model reads
+0.06 dB at the three project corners too. Away from code 15 the model reads
 low, by 0.19 dB at codes 0 to 5 and less as S2 and S3 reach their top
 settings (Behavioural Model over Codes and Corners, section 2, against
 Table 3). The fit takes each coupling's divider with the next stage at its top
 setting, where that stage's input capacitance is largest. With S3 at setting 0
 the divider behind S2 passes 0.083 dB more at tt (the model bench's stage-2
 deck of the `make model-sweep` run, rerun once with its load stage's taps
-low), which accounts for the offset. The model's bandwidth falls 1%
-to 3% short of the transistors', and its noise 2% to 7% short.
+low), which accounts for the offset. The model's bandwidth now falls 11%
+to 25% short of the transistors' at code 15, because its one pole a stage
+does not hold the over-neutralisation of S2 and S3, which takes input
+capacitance off at the top settings, and its noise falls 2% to 11% short.
+No row judges the model's bandwidth.
 
 The model bench also simulates the transistor channel and the model at
 code 15 with a 20 MHz tone of 200 mVppd across the load. Table 7 gives the HD3
@@ -238,25 +228,25 @@ model_hd3_agreement (at most 2 dB).
    ==============  ===========  ============  =========
    Corner          HD3, model   HD3, trans    Error
    ==============  ===========  ============  =========
-   tt              -54.1 dBc    -54.3 dBc     0.17 dB
-   ss_hot          -51.5 dBc    -51.5 dBc     0.03 dB
-   ss_cold         -53.7 dBc    -53.8 dBc     0.09 dB
-   ff_cold         -53.9 dBc    -54.1 dBc     0.18 dB
-   ss_hot_res_bcs  -52.2 dBc    -52.3 dBc     0.08 dB
-   ff_hot_low      -50.1 dBc    -50.1 dBc     0.005 dB
-   ff_hot_bcs      -52.1 dBc    -52.3 dBc     0.16 dB
+   tt              -54.1 dBc    -54.2 dBc     0.14 dB
+   ss_hot          -51.8 dBc    -51.7 dBc     0.06 dB
+   ss_cold         -53.9 dBc    -53.9 dBc     0.02 dB
+   ff_cold         -53.9 dBc    -54.1 dBc     0.16 dB
+   ss_hot_res_bcs  -52.2 dBc    -52.3 dBc     0.04 dB
+   ff_hot_low      -50.5 dBc    -50.4 dBc     0.09 dB
+   ff_hot_bcs      -52.1 dBc    -52.2 dBc     0.11 dB
    ==============  ===========  ============  =========
 
-Figure 7 gives the HD3 of the fitted model against the output level at tt,
+Figure 6 gives the HD3 of the fitted model against the output level at tt,
 from `make model-hd3` with the model card of the sign-off run. Hand runs of
 the fitted model against the transistors at tt, at other levels and at
 code 0, are recorded in Compression of the Behavioural Model, section 4.
 
 .. figure:: figures/model_hd3.png
 
-   Figure 7. HD3 of the fitted model against output level at tt.
+   Figure 6. HD3 of the fitted model against output level at tt.
 
-9 Gain Decoder
+8 Gain Decoder
 ==============
 
 The decoder is combinational and static. It is synthesised by Yosys to kit
@@ -282,21 +272,23 @@ Table 8 gives the results.
 
 The flow drives every code pin from sg13g2_buf_1 and loads every tap with
 the gate of its degeneration switch (1.36 fF per um of width, the largest
-Cgg of the device table) and 300 um of Metal3. The platform's KLayout DRC
+Cgg of the device table at 2 um fingers, above the 1.32 fF/um of the table at
+today's fingers) and 300 um of Metal3. The platform's KLayout DRC
 deck runs on the final GDS without its density rules, which belong to the
 whole chip's fill.
 
-10 Bias Reference
-=================
+9 Bias Reference
+================
 
 pga_reference is a constant-gm reference on rppd that can draw the ibias pins
 of the I and Q channels in place of the bench current, one output each. Its
-core is a beta multiplier whose devices are the tails' own finger (2 um at
-L 0.26 um) in weak inversion, with its partner's drain held at the gate level
+core is a beta multiplier whose devices are 2 um fingers at L 0.26 um (the
+tails' finger before the tails moved to 10 um fingers) in weak inversion, with its partner's drain held at the gate level
 by a cascode, so the current rises as T/R and hardly moves with the supply.
 At a fixed current the channel loses gain with temperature and with low-side
 poly, and the reference gives it more current exactly there: 53 uA at
-ss_cold, 77 uA at tt and 102 uA at ff_hot_bcs. Each output is a wide-swing
+ss_cold, 77 uA at tt and 102 uA at ff_hot_bcs before its retrim to the
+drawn channel, and 49 uA, 71 uA and 95 uA now (Table 12). Each output is a wide-swing
 cascode mirror of 1600 um2 devices that holds its current within 0.7% from
 0.25 to 0.70 V on the pin, the range that pga_bias gives over the corners.
 The core has a zero-current state, which a start-up branch leaves as soon as
@@ -320,15 +312,16 @@ at code 15 stays inside one 2 dB window (28.5 to 30.5 dB) and the gain at
 code 0 inside another (-0.25 to 1.75 dB) at every corner of the run, where
 the bench current lets code 15 spread over 8.7 dB. HD3 with the reference is
 worst at the cold corners, where the reference gives its least current and
-the output stage is least linear, so CI judges it at ss_cold alone. The run
-of every corner gave -48.7 dBc at ff_cold and -50.5 dBc or better at tt and
-the hot corners.
+the output stage is least linear, so CI judges it at ss_cold alone. The
+sign-off run of revision fff7f17, before the wider fingers and the drawn
+path, judged every corner and gave -48.7 dBc at ff_cold and -50.5 dBc or
+better at tt and the hot corners; the crossed corners record it now.
 
 .. include:: datasheet_tables.rst
    :start-after: .. reference characteristics table
    :end-before: .. reference gain table
 
-Table 11 gives the gain against code with the reference, and Figure 8 the
+Table 11 gives the gain against code with the reference, and Figure 7 the
 gain at every corner of the run, on the same scale as Figure 2.
 
 .. include:: datasheet_tables.rst
@@ -337,7 +330,7 @@ gain at every corner of the run, on the same scale as Figure 2.
 
 .. figure:: figures/gain_vs_code_reference.png
 
-   Figure 8. Gain at 10 MHz against code with pga_reference on ibias.
+   Figure 7. Gain at 10 MHz against code with pga_reference on ibias.
 
 Table 12 gives the reference's output current into 0.45 V and the tail
 reference current that pga_bias settles to after a 20 us supply ramp, at
@@ -348,16 +341,16 @@ caught by the row startup.
 .. include:: datasheet_tables.rst
    :start-after: .. reference currents table
 
-With the reference, one channel draws 29.7 mW from vdd at tt (row
-power_reference), the whole reference included, against 37.5 mW with the
-bench current, because the reference gives 77 uA in place of 100 uA.
+With the reference, one channel draws 28.2 mW from vdd at tt (row
+power_reference), the whole reference included, against 38.1 mW with the
+bench current, because the reference gives 71 uA in place of 100 uA.
 
 One reference feeds both channels, so its own error moves both gains
 together. Over 30 mismatch samples its output current has a sigma of 1.4% at
 tt and 1.7% at ff_cold, which moves both gains by about 0.2 dB together
 (reference bench, `signoff sim signoff/pga.toml reference --corner
-tt,ff_cold --samples 30` on revision 3c7d2b9). Its two outputs differ by
-0.38% at most (sigma, row reference_iq_mismatch), which adds about 0.05 dB
+tt,ff_cold --samples 30` on revision 3c7d2b9, before its retrim). Its two
+outputs differ by 0.39% at most (sigma, row reference_iq_mismatch), which adds about 0.05 dB
 to the gain difference of the two channels.
 
 At the crossed corners of the ranges (Crossed Corners, section 3), run on
@@ -368,17 +361,85 @@ sign-off corners are judged by: code 0 at ss_cold_rbcb (-0.39 dB) and
 tt_cold_rwcb (-0.44 dB), and code 15 at tt_hot_rbcb (28.27 dB). They are
 listed open.
 
+10 Layout
+=========
+
+The four blocks of the signal path are drawn by klayout.db scripts on the
+kit's PCells and extracted with capacitance only into every run of the
+channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 13 gives
+each block's area inside its substrate ring, its extracted wiring capacitance
+and its MOS fingers after extraction, from the block configurations of
+the clean-clone CI run of 7ad784b.
+
+.. table:: Table 13. Drawn blocks
+
+   ============  ==========  ===========  ===========  ============================================
+   Block         Area (um2)  Wiring (fF)  MOS fingers  Row on the block alone, worst
+   ============  ==========  ===========  ===========  ============================================
+   pga_stage1    5210        536          189          bandwidth over six settings, 1819 MHz
+   pga_stage     5239        559          194          bandwidth as S3 into pga_output, 582 MHz
+   pga_output    13440       1330         328          gain 1.12 to 1.98 dB, bandwidth 24.2 GHz
+   pga_coupling  8241        85           0            lower corner into pga_output, 0.49 MHz
+   ============  ==========  ===========  ===========  ============================================
+
+The stage rows are worst at ss_cold and the coupling's at ff_cold. The signal
+path extracts to 905 MOS fingers, against 726 for stage 1 alone at 2 um
+fingers. Every row at tt on the schematic against the same row with the
+signal path extracted is given in Table 2 of the README, which shows what the
+layout costs.
+
+In each gain stage the input pair is drawn as four units a side in common
+centroid, ABBA over BAAB, with the drains of the two rows facing each other
+and one dummy at each row end, strapped to a substrate tie. The tails are
+four units a side in a row above and a row below the pair, ABBA and BAAB, so
+that each side's centroid sits on the pair's. The two loads sit side by side
+above the upper tails. Each degeneration segment is a column with its switch
+in the middle and its two halves above and below it, mirrored about the
+switch, and the columns stand in two tiers between an sp bus and an sn bus.
+The source tracks run clear of the drain combs, because a drain's coupling to
+its own source acts partly as Miller capacitance (Wiring on the gain-stage
+outputs). In pga_stage the two neutralisation capacitors sit as mirror images
+over the upper tail row, bottom plates on the drain trunks and top plates
+across to the opposite gates.
+
+The output stage's pair is drawn in common centroid, ABBA over BAAB, with the
+outputs in a band between the two rows and a dummy at each row end. Its tails
+are eight units a side, ABBAABBA above the pair and BAABBAAB below. The two
+50 ohm back-termination resistors sit side by side under one vdd plate, and
+the degeneration halves side by side below the tails. Every path that
+carries a side's 8 mA keeps the kit's current densities (Metal1 1 mA/um,
+Metal2 to Metal5 2 mA/um, 0.4 mA a via): the outputs and vdd run on 4.4 um
+of Metal4 and Metal5 with 81 Via4 at each joint. A coupling is two matched
+cmim side by side, with their bottom plates on the driving drains.
+
+DRC is clean and LVS matches for every block. Each block's configuration
+plants no fault of its own except stage 1 (a pair unit wired to the wrong
+side) and pga_output (a tail unit's drain on the wrong side's source track),
+both caught by LVS.
+
+.. figure:: pga_stage1_layout.png
+
+   Figure 8. Stage 1 layout.
+
+.. figure:: pga_stage_layout.png
+
+   Figure 9. pga_stage (S2 and S3) layout.
+
+.. figure:: pga_output_layout.png
+
+   Figure 10. Output stage layout.
+
 11 Open Items
 =============
 
-Table 13 lists what stays open in the sign-off run.
+Table 14 lists what stays open in the sign-off run.
 
-.. table:: Table 13. Open items
+.. table:: Table 14. Open items
 
    =============================  ======================================================================
    Item                           State
    =============================  ======================================================================
-   bandwidth_stretch              stretch row, 500 MHz at ss_cold against 700 MHz, gating nothing
+   bandwidth_stretch              stretch row, 524 MHz at ff_hot_low against 700 MHz, gating nothing
    top_setting_degeneration       out of reach in this architecture after three recorded attempts: the
                                   degeneration factor at setting 5 stays near 0.2, so the top code
                                   moves 0.13 dB for 1% of bench current
@@ -387,12 +448,13 @@ Table 13 lists what stays open in the sign-off run.
                                   the pairs' source level by about 5 mV
    reference_windows_crossings    the gain windows with pga_reference miss at three of the twelve
                                   crossed corners by up to 0.23 dB, after three other core densities
-                                  were tried (section 10)
+                                  were tried (section 9)
    =============================  ======================================================================
 
-Every row of Tables 2 and 10 is met at every corner of the run. The five
+Every row of Tables 2 and 10 is met at every corner of the run. The six
 planted faults are each caught: a degeneration switch on the wrong
 thermometer line (row step_min), a coupling wired to the wrong stage (row
 model_agreement), a strict comparison in the decoder (row logic_bench), the
-reference's start-up pull-down on the wrong gate line (row startup) and a
-pair unit drawn on the wrong side of stage 1 (LVS).
+reference's start-up pull-down on the wrong gate line (row startup), a pair
+unit drawn on the wrong side of stage 1 (LVS) and a tail unit of the output
+stage drawn on the wrong side's source track (LVS).

@@ -241,7 +241,7 @@ page (doc/crossings.rst) holds every crossed corner.
      - Corrected.
      - reading of the files
 
-2 Past the Specification
+3 Past the Specification
 ========================
 
 Table 3 holds the finding of the review of the plan past the specification
@@ -330,3 +330,58 @@ that each note names.
        compares the model's HD3 at code 15 with the transistor channel's.
      - the project row model_hd3_agreement (at most 2 dB) at every corner
        in CI
+
+4 The Signal Path Drawn
+=======================
+
+Table 5 holds the finding of the review of the plan past the specification
+that bears on drawing the signal path (D1) and the three repairs asked for
+with it after the review of revision afd0e64. The runs named are the clean
+clone `.ci/run` of revision @CI_REV@ on this machine (@CI_WALL@ minutes on 8
+cores) and the bench runs that each note names.
+
+.. list-table:: Table 5. The drawn signal path: finding, repairs and the runs that cover them
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Extraction keeps every finger. At 2 um fingers the drawn S2, S3 and
+       output stage would have brought the channel to about 4,100 devices
+       and its CI run to about two hours.
+     - serious
+     - The pairs went to 5 um fingers and the tails, switches, output stage
+       and bias mirror to 10 um fingers (Gain after the move to wider
+       fingers). The signal path extracts to @MOS_TOTAL@ MOS fingers, stage 1
+       to @MOS_S1@ where it had 726. The hd3 transient steps at 200 ps and the
+       power-up transient at 1 ns, each checked against the finer step. Every
+       drawn block is extracted in the channel at every corner.
+     - CI wall time and CPU time, split by bench and corner, in the README
+   * - F1
+     - The hd3 bench took stage 1's Vdsat from S2's schematic fingers, which
+       no longer exist once S2, S3 and the output stage are extracted.
+     - moderate
+     - benches/fingers.inc puts one shadow finger of every pair and tail on
+       voltage copies of its labelled nets. The hd3 bench prints the smallest
+       Vds - Vdsat of each from them, and the bias bench each tail's current.
+       At tt on the schematic the shadow tails gave the S2 and output tails'
+       own currents to five digits.
+     - margin_* figures of every hd3 run; copy_accuracy at every corner in CI
+   * - F2
+     - No table set the channel's rows on the schematic against the rows with
+       the signal path extracted, so the layout's cost could not be read.
+     - minor
+     - The README and the datasheet give every row at tt both ways.
+     - README Table 2; datasheet section 7
+   * - F3
+     - The datasheet said that stage 1's loads and degeneration were
+       interdigitated with dummies, which the script never drew.
+     - minor
+     - Section 7 of the datasheet describes each block as its script draws
+       it.
+     - reading of layout/gain_stage.py, layout/pga_stage1.py,
+       layout/pga_stage.py, layout/pga_output.py and layout/pga_coupling.py

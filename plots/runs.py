@@ -459,7 +459,8 @@ def spread(values, corners, typical=TYPICAL, narrower=(), declared=()):
     A row with values at every corner, at every one of the narrower set, or
     at exactly the corners that it declares, gives its range, with the
     typical value where the typical corner is among them. One at the typical
-    corner alone gives the typical value only. Anything else is an error.
+    corner alone gives the typical value only, and one declared at a single
+    other corner gives that value as its range. Anything else is an error.
     """
     present = {corner: value for corner, value in values.items() if corner in corners}
     for whole in (corners, narrower, declared):
@@ -467,6 +468,9 @@ def spread(values, corners, typical=TYPICAL, narrower=(), declared=()):
             return min(present.values()), present.get(typical), max(present.values())
     if set(present) == {typical}:
         return None, present[typical], None
+    if len(declared) == 1 and set(present) == set(declared):
+        value = present[declared[0]]
+        return value, None, value
     every = f"every corner of {', '.join(corners)}"
     if narrower:
         every += f", nor of {', '.join(narrower)}"

@@ -39,9 +39,11 @@ def characteristics_table(title, lines, extracted, corners):
 
     notes = []
     if extracted:
-        cells = " and ".join(f"{plain(cell)} (by {plain(tool)})" for cell, tool in extracted.items())
-        notes.append(f"In the rows marked extracted, {cells} is simulated as extracted from "
-                     "its layout and the other blocks as schematics.")
+        names = [f"{plain(cell)} (by {plain(tool)})" for cell, tool in extracted.items()]
+        cells = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        verb, whose = ("is", "its layout") if len(names) == 1 else ("are", "their layouts")
+        notes.append(f"In the rows marked extracted, {cells} {verb} simulated as extracted from "
+                     f"{whose} and the other blocks as schematics.")
     if any(line.kind == "schematic" for line in lines):
         notes.append("The rows marked schematic come from benches of schematics alone.")
     if any(line.minimum is None for line in lines):
@@ -52,8 +54,9 @@ def characteristics_table(title, lines, extracted, corners):
             narrower.setdefault(line.corners, []).append(plain(line.row))
     for where, names in narrower.items():
         ranges = "range of {} is" if len(names) == 1 else "ranges of {} are"
+        pronoun = "it is" if len(names) == 1 else "they are"
         notes.append(f"The {ranges.format(' and '.join(names))} taken over {', '.join(where)}, "
-                     "where it is drawn.")
+                     f"where {pronoun} drawn.")
     return text + [" ".join(notes), ""] if notes else text
 
 

@@ -197,6 +197,14 @@ def test_spread_over_the_declared_corners(declared):
         spread({"ss_cold": -44.3}, CORNERS, declared=declared)
 
 
+def test_spread_at_one_declared_corner():
+    assert spread({"ss_cold": -43.7}, CORNERS, declared=("ss_cold",)) == (-43.7, None, -43.7)
+    with pytest.raises(MeasureError, match="neither"):
+        spread({"ss_cold": -43.7, "tt": -50.1}, CORNERS, declared=("ss_cold",))
+    with pytest.raises(MeasureError, match="neither"):
+        spread({"ff_cold": -48.7}, CORNERS, declared=("ss_cold",))
+
+
 def test_spread_rejects_partial_corners():
     with pytest.raises(MeasureError, match="neither"):
         spread({"tt": 1.0, "ss_hot": 2.0}, LOCKED)

@@ -27,108 +27,132 @@ fff7f17, Table 1).
 
 The datasheet, doc/datasheet.rst, gives the channel's characteristics over
 the corners, its gain code table, power, matching and image rejection, the
-stage-1 layout, the behavioural model, the decoder, the bias reference and
-the open items, with its figures in doc/figures/.
+behavioural model, the decoder, the bias reference, the drawn blocks and the
+open items, with its figures in doc/figures/.
 
-Table 1 is signoff's results table (spec/table.md) from the whole
-`signoff run signoff/pga.toml` of revision fff7f17 on this machine, run with
-`-j 5` while other simulations shared the cores. Stage 1 is simulated as
-extracted from its drawn layout (capacitance only, 855 fF of wiring) in every
-row at every corner, and the other blocks, pga_reference among them, are
-schematics, which is why signoff's status column says "on the schematic". The
-Where column gives the corner of the worst value, and ibench=0 marks a run
-with pga_reference on the bias pin. The corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs) and
-ff_cold (1.32 V, -40 C, passives bcs) from the specification, and three of
-the project's own at 1.08 V and 85 C: ss_hot_res_bcs (slow MOS, res bcs),
-ff_hot_low (fast MOS, passives wcs) and ff_hot_bcs (fast MOS, passives bcs).
-The model rows compare the Verilog-A model with the transistor channel at
-code 15, and the logic rows come from the decoder's Icarus testbench and its
-OpenROAD flow. In that run the two HD3 rows with pga_reference were drawn at
-every corner. CI now draws them at ss_cold alone, where they are worst
-(section 2).
+Table 1 is signoff's results table (spec/table.md) of the channel from the
+clean-clone `.ci/run` of revision 7ad784b on this machine. The four blocks of
+the signal path (stage 1, pga_stage as S2 and S3, pga_output and the three
+pga_coupling instances) are simulated as extracted from their drawn layouts,
+capacitance only, in every row at every corner. pga_bias, pga_reference and
+the decoder are schematics, which is why signoff's status column says "on the
+schematic". The Where column gives the corner of the worst value, and
+ibench=0 marks a run with pga_reference on the bias pin. The corners are tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C,
+passives wcs) and ff_cold (1.32 V, -40 C, passives bcs) from the
+specification, and three of the project's own at 1.08 V and 85 C:
+ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
+ff_hot_bcs (fast MOS, passives bcs). The model rows compare the Verilog-A
+model with the transistor channel at code 15, and the logic rows come from the
+decoder's Icarus testbench and its OpenROAD flow. The HD3 rows with
+pga_reference are drawn at ss_cold alone (section 2).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 37.287 | met on the schematic |
-| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7987 | dB | ff_hot_bcs | 1.7987 | 2.0092 | met on the schematic |
-| largest of the 15 steps at 10 MHz | at most 2.5 | 2.2858 | dB | ss_cold | 1.8914 | 2.2858 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 499.94 | MHz | ss_cold | 499.94 | 631.25 | met on the schematic |
-| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.3275 |  | ff_cold | 1.1652 | 1.3275 | met on the schematic |
-| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3002 | MHz | ff_hot_bcs | 0.49307 | 1.3002 | met on the schematic |
-| bandwidth_stretch | at least 700 | 499.94 | MHz | ss_cold | 499.94 | 631.25 | missed on the schematic (stretch) |
-| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.3587 | nV/rtHz | ff_hot_bcs | 1.6673 | 2.3587 | met on the schematic |
-| noise_stretch | at most 3.5 | 2.3587 | nV/rtHz | ff_hot_bcs | 1.6673 | 2.3587 | met on the schematic (stretch) |
-| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -48.418 | dBc | ff_hot_low | -55.745 | -48.418 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.02 | dBc | ff_hot_low | -54.211 | -50.02 | met on the schematic |
-| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11776 | dB | ff_cold, sigma of 30 samples | 0.061577 | 0.11776 | met on the schematic |
-| one channel from vdd, the bench current included | at most 40 | 37.538 | mW | tt | 37.538 | 37.538 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 33.147 | dB | tt | 33.147 | 33.147 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 28.542 | dB | ff_hot_bcs | 28.542 | 37.307 | met on the schematic |
-| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057968 | dB | ff_hot_bcs | 0.0086901 | 0.057968 | met on the schematic |
+| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.628 | dB | ff_hot_bcs | 29.628 | 38.825 | met on the schematic |
+| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7077 | dB | ff_hot_bcs | 1.7077 | 2.0392 | met on the schematic |
+| largest of the 15 steps at 10 MHz | at most 2.5 | 2.3072 | dB | ss_cold | 1.9483 | 2.3072 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 523.82 | MHz | ff_hot_low | 523.82 | 654.82 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.4186 |  | ff_cold | 1.285 | 1.4186 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3076 | MHz | ff_hot_bcs | 0.50541 | 1.3076 | met on the schematic |
+| bandwidth_stretch | at least 700 | 523.82 | MHz | ff_hot_low | 523.82 | 654.82 | missed on the schematic (stretch) |
+| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.3299 | nV/rtHz | ff_hot_bcs | 1.6471 | 2.3299 | met on the schematic |
+| noise_stretch | at most 3.5 | 2.3299 | nV/rtHz | ff_hot_bcs | 1.6471 | 2.3299 | met on the schematic (stretch) |
+| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.681 | dBc | ff_hot_low | -56.052 | -49.681 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.365 | dBc | ff_hot_low | -54.17 | -50.365 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11601 | dB | ff_cold, sigma of 30 samples | 0.064249 | 0.11601 | met on the schematic |
+| one channel from vdd, the bench current included | at most 40 | 38.07 | mW | tt | 38.07 | 38.07 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.35 | dB | tt | 34.35 | 34.35 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.614 | dB | ff_hot_bcs | 29.614 | 38.823 | met on the schematic |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057575 | dB | ff_hot_bcs | 0.0075142 | 0.057575 | met on the schematic |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_slack_slow | at least 0 | 1.6441 | ns | tt | 1.6441 | 1.6441 | met |
 | logic_slack_fast | at least 0 | 2.4497 | ns | tt | 2.4497 | 2.4497 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 29.969 | dB | ss_hot_res_bcs | 29.969 | 29.969 | met on the schematic |
-| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 28.555 | dB | ff_hot_bcs | 28.555 | 28.555 | met on the schematic |
-| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3667 | % | ff_cold | 0.32049 | 2.3667 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -48.418 | dBc | ff_hot_low | -48.418 | -48.418 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.02 | dBc | ff_hot_low | -50.02 | -50.02 | met on the schematic |
-| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.18095 | dB | ff_cold | 0.0049871 | 0.18095 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.704 | dBc | ss_cold ibench=0 | -43.704 | -43.704 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.902 | dBc | ss_cold ibench=0 | -42.902 | -42.902 | met on the schematic |
+| one channel from vdd with the whole of pga_reference | at most 35 | 28.172 | mW | tt ibench=0 | 28.172 | 28.172 | met on the schematic |
+| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.281 | dB | tt ibench=0 | 29.025 | 30.281 | met on the schematic |
+| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.037842 | dB | ff_cold ibench=0 | -0.037842 | 1.5095 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6845 | dB | ff_hot_bcs ibench=0 | 1.6845 | 1.7597 | met on the schematic |
+| largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9714 | 2.2323 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 531.68 | MHz | ff_hot_low ibench=0 | 531.68 | 660.45 | met on the schematic |
+| largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.6764 | % | ss_hot | 0.46879 | 0.6764 | met on the schematic |
+| standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.38643 | % | ss_cold, sigma of 30 samples | 0.23297 | 0.38643 | met on the schematic |
+| pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 1.7294 | mA | ss_cold | 1.7294 | 3.3098 | met on the schematic |
+| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.049 | dB | ss_hot_res_bcs | 31.049 | 31.049 | met on the schematic |
+| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.628 | dB | ff_hot_bcs | 29.628 | 29.628 | met on the schematic |
+| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.4032 | % | ff_hot_bcs | 0.087475 | 2.4032 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.681 | dBc | ff_hot_low | -49.681 | -49.681 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.365 | dBc | ff_hot_low | -50.365 | -50.365 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15831 | dB | ff_cold | 0.023401 | 0.15831 | met on the schematic |
 | violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
-| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 28.702 | dB | ff_hot_bcs ibench=0 | 28.702 | 30.163 | met on the schematic |
-| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | 1.4334 | dB | ss_hot ibench=0 | 0.086796 | 1.4334 | met on the schematic |
-| smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.8023 | dB | ff_hot_bcs ibench=0 | 1.8023 | 1.9044 | met on the schematic |
-| largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.1777 | dB | ff_cold ibench=0 | 1.8876 | 2.1777 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 501.81 | MHz | ss_cold ibench=0 | 501.81 | 633.5 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -45.183 | dBc | ss_cold ibench=0 | -55.188 | -45.183 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -44.286 | dBc | ss_cold ibench=0 | -52.255 | -44.286 | met on the schematic |
-| one channel from vdd with the whole of pga_reference | at most 35 | 29.693 | mW | tt ibench=0 | 29.693 | 29.693 | met on the schematic |
-| largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.67184 | % | ss_hot | 0.4593 | 0.67184 | met on the schematic |
-| standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.37923 | % | ss_cold, sigma of 30 samples | 0.22841 | 0.37923 | met on the schematic |
-| pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 1.9158 | mA | ss_cold | 1.9158 | 3.6612 | met on the schematic |
 
-Table 2 is the results table of the drawn stage 1 alone from
-`signoff run signoff/pga_stage1.toml` of the same revision. DRC is clean,
-LVS matches and the planted layout fault is caught by LVS. Stage 1 covers
-8385 um2 (101.5 x 74.9 um inside its substrate ring) and its extracted wiring
-adds 855 fF.
+Table 2 sets every row at tt on the schematic, with the estimated wire loads
+gone, against the same row with the signal path extracted, so that the
+layout's cost can be read. The schematic column is `signoff sim
+signoff/pga.toml ac noise hd3 powerup bias reference startup mismatch model --corner tt --schematic` on revision 7ad784b;
+the extracted column is Table 1's run at tt.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+@TABLE2@
+
+Table 3 gives the rows of each drawn block on its own (signoff/BLOCK.toml),
+from the same CI run. DRC is clean and LVS matches for every block, and the
+planted layout faults of stage 1 and pga_output are each caught by LVS.
+
+| Block and row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1393.9 | MHz | ss_cold | 1393.9 | 1635.1 | met |
+| pga_stage1  smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1819.4 | MHz | ss_cold | 1819.4 | 2017.5 | met |
+| pga_stage  smallest upper -3 dB frequency of the stage as S3 over its six settings, from its gates to its output loaded by the coupling and pga_output | at least 500 | 582.18 | MHz | ss_cold | 582.18 | 735.92 | met |
+| pga_output  gain at 10 MHz from an ideal source through a coupling to 50 ohm a side | at least 0.2, at most 2 | 1.9782 | dB | ss_cold | 1.1154 | 1.9782 | met |
+| pga_output  upper -3 dB frequency against the 10 MHz gain, 50 ohm a side | at least 4500 | 24239 | MHz | ss_cold | 24239 | 27922 | met |
+| pga_coupling  lower -3 dB frequency of one coupling into the output stage's input | at most 1 | 0.48616 | MHz | ff_cold | 0.24497 | 0.48616 | met |
 
-The verdicts were SIGNOFF PASS for the channel and for stage 1. Every row is
-met, and the only missed row is the stretch row bandwidth_stretch. The four
-planted faults of the channel (step_min, model_agreement, logic_bench and
-startup) and the layout fault of stage 1 were each caught.
+The verdicts were SIGNOFF PASS for the channel and for each of the four
+drawn blocks. Every row is met, and the only missed row is the stretch row
+bandwidth_stretch. The four planted faults of the channel (step_min,
+model_agreement, logic_bench and startup) and the layout faults of stage 1
+and pga_output (lvs) were each caught. The blocks cover 5210 um2 (stage 1),
+5239 um2 (pga_stage), 13440 um2 (pga_output) and 8241 um2 (pga_coupling)
+inside their substrate rings, with 536, 559, 1330 and 85 fF of extracted
+wiring, and the signal path extracts to 905 MOS fingers (189 in stage 1, 194
+in each of S2 and S3 and 328 in the output stage) where stage 1 alone had 726
+at 2 um fingers.
 
-The last `.ci/run` in a fresh clone with an empty HOME, of revision 2b9d9b9,
-ended SIGNOFF PASS for both configurations and took 41.3 minutes on 8 cores:
-1.6 minutes to install, build and run the unit tests, 29.7 minutes for the
-channel's benches over seven corners and the mismatch samples, 9.0 minutes
-for its planted faults, which signoff runs side by side on a share of the
-cores each, and 1 minute for stage 1. Its figures equal Table 1's except the
-HD3 rows with pga_reference, which it drew at ss_cold alone, and
-model_hd3_agreement, whose worst is 0.22 dB at ff_cold with S1 and S2 on
-S3's compression limit. Table 3 gives the time of each bench in that run,
-summed over its runs, each of which takes one core.
+Table 4 gives the CPU time of each bench of the channel in that run, by
+corner, each run taking one core. The `.ci/run` took 36.6 minutes on 8 cores: 20.8
+minutes for the channel's benches over seven corners and the mismatch
+samples, 12.3 minutes for its planted faults, which signoff runs side by side
+on a share of the cores each, and 3.5 minutes to install, build, run the 483
+unit tests (63 s), extract the cells and sign off the four block
+configurations. The benches
+took 161.7 core-minutes and the faults 38.0 (model bench 22.3, ac bench 15.4,
+startup and logic 0.3), about 205 in all with the blocks and the build, which
+sits at the edge of what a 2-core machine fits in CI's 120 minutes. An
+extracted hd3 run now takes 3 to 4 minutes of one core, where it took about 8
+with stage 1 alone extracted at 2 um fingers and 50 ps steps.
 
-| Bench | Runs | Time (min) | Bench | Runs | Time (min) |
-|---|---|---|---|---|---|
-| hd3 | 7 | 56.8 | model | 7 | 17.0 |
-| hd3 with pga_reference | 1 | 9.1 | ac | 7 | 13.5 |
-| powerup | 7 | 51.9 | ac with pga_reference | 7 | 17.4 |
-| powerup with pga_reference | 1 | 7.4 | noise, bias, reference, startup | 148 | 7.4 |
-| mismatch | 120 | 31.5 | logic, flow | 2 | 1.7 |
+| Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_res_bcs | ff_hot_low | ff_hot_bcs | Sum (min) |
+|---|---|---|---|---|---|---|---|---|
+| ac | 1.8 | 1.9 | 2.8 | 2.3 | 1.9 | 2.4 | 3.2 | 16.2 |
+| ac ref | 2.4 | 2.6 | 2.4 | 3.3 | 2.2 | 3.0 | 2.4 | 18.4 |
+| bias | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.9 |
+| flow | 1.8 |  |  |  |  |  |  | 1.8 |
+| hd3 | 3.1 | 3.2 | 3.3 | 3.5 | 3.2 | 3.8 | 3.1 | 23.2 |
+| hd3 ref |  |  | 3.6 |  |  |  |  | 3.6 |
+| logic | 0.0 |  |  |  |  |  |  | 0.0 |
+| mismatch | 8.6 | 8.0 | 10.3 | 9.0 |  |  |  | 35.9 |
+| model | 3.4 | 3.0 | 3.5 | 3.4 | 3.0 | 4.1 | 3.3 | 23.7 |
+| noise | 0.3 | 0.3 | 0.5 | 0.4 | 0.3 | 0.4 | 0.4 | 2.6 |
+| powerup | 3.9 | 4.0 | 4.3 | 4.2 | 3.9 | 4.1 | 4.0 | 28.3 |
+| powerup ref | 3.8 |  |  |  |  |  |  | 3.8 |
+| reference | 0.5 | 0.4 | 0.4 | 0.5 | 0.0 | 0.0 | 0.0 | 1.9 |
+| startup | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
-model_sweep.rst). At three of the twelve crossings the gain with
-pga_reference falls up to 0.23 dB outside the windows that the sign-off
-corners are judged by, and signoff/pending lists it.
+model_sweep.rst). @CROSSINGS_TEXT@
 
 ## 2 Use
 
@@ -251,7 +275,7 @@ against the locked limits in signoff/pga.limits.toml. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failed item stands in signoff/pending with its reason.
 
-Table 4 lists the other tools that the build and the benches call.
+Table 5 lists the other tools that the build and the benches call.
 
 | Tool | Use |
 |---|---|
@@ -267,7 +291,7 @@ Table 4 lists the other tools that the build and the benches call.
 
 ## 4 Contents
 
-Table 5 gives the folders of the project.
+Table 6 gives the folders of the project.
 
 | Folder | Contents |
 |---|---|
