@@ -337,7 +337,7 @@ that each note names.
 Table 5 holds the finding of the review of the plan past the specification
 that bears on drawing the signal path (D1) and the three repairs asked for
 with it after the review of revision afd0e64. The runs named are the clean
-clone `.ci/run` of revision @CI_REV@ on this machine (@CI_WALL@ minutes on 8
+clone `.ci/run` of revision 7ad784b on this machine (36.6 minutes on 8
 cores) and the bench runs that each note names.
 
 .. list-table:: Table 5. The drawn signal path: finding, repairs and the runs that cover them
@@ -356,9 +356,12 @@ cores) and the bench runs that each note names.
      - serious
      - The pairs went to 5 um fingers and the tails, switches, output stage
        and bias mirror to 10 um fingers (Gain after the move to wider
-       fingers). The signal path extracts to @MOS_TOTAL@ MOS fingers, stage 1
-       to @MOS_S1@ where it had 726. The hd3 transient steps at 200 ps and the
-       power-up transient at 1 ns, each checked against the finer step. Every
+       fingers). The signal path extracts to 905 MOS fingers, stage 1
+       to 189 where it had 726. The hd3 transient steps at 200 ps, which
+       read HD3 within 0.005 dB of 50 ps at ss_cold in both bias modes on
+       revision 4e0c134 (Known traps: signoff, ngspice and the kit here,
+       Extraction and CPU time), and the power-up transient at 1 ns, which
+       gave the same gain and power as 0.5 ns at tt on the schematic. Every
        drawn block is extracted in the channel at every corner.
      - CI wall time and CPU time, split by bench and corner, in the README
    * - F1

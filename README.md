@@ -95,7 +95,41 @@ layout's cost can be read. The schematic column is `signoff sim
 signoff/pga.toml ac noise hd3 powerup bias reference startup mismatch model --corner tt --schematic` on revision 7ad784b;
 the extracted column is Table 1's run at tt.
 
-@TABLE2@
+| Row at tt | Schematic | Extracted | Extracted less schematic | Unit |
+|---|---|---|---|---|
+| gain_top | 34.78 | 34.37 | -0.4118 | dB |
+| step_min | 1.935 | 1.919 | -0.01576 | dB |
+| step_max | 2.092 | 2.085 | -0.00675 | dB |
+| bandwidth | 698.5 | 587.5 | -111 | MHz |
+| bandwidth_ratio | 1.486 | 1.288 | -0.1983 |  |
+| lower_corner | 0.8053 | 0.7924 | -0.0129 | MHz |
+| bandwidth_stretch | 698.5 | 587.5 | -111 | MHz |
+| noise | 1.961 | 1.961 | 0.0002886 | nV/rtHz |
+| noise_stretch | 1.961 | 1.961 | 0.0002886 | nV/rtHz |
+| hd3_bottom | -55.54 | -55.82 | -0.2735 | dBc |
+| hd3_top | -54.02 | -54.17 | -0.1484 | dBc |
+| gain_mismatch (30 samples) | 0.1112 | 0.08905 | -0.02214 | dB |
+| power | 38.07 | 38.07 | 0.0002 | mW |
+| function_typical | 34.76 | 34.35 | -0.4103 | dB |
+| function | 34.76 | 34.35 | -0.4103 | dB |
+| model_agreement | 0.01984 | 0.01992 | 8.46e-05 | dB |
+| power_reference | 28.17 | 28.17 | 0.00013 | mW |
+| gain_top_reference | 30.7 | 30.28 | -0.4185 | dB |
+| gain_bottom_reference | 1.082 | 0.7727 | -0.3096 | dB |
+| step_min_reference | 1.759 | 1.744 | -0.01454 | dB |
+| step_max_reference | 2.137 | 2.13 | -0.00724 | dB |
+| bandwidth_reference | 725.9 | 583.8 | -142.1 | MHz |
+| reference_pin | 0.534 | 0.534 | 0 | % |
+| reference_iq_mismatch (30 samples) | 0.2812 | 0.2812 | 0 | % |
+| startup | 2.508 | 2.508 | 0 | mA |
+| copy_accuracy | 1.638 | 1.638 | 0.0001125 | % |
+| model_hd3_agreement | 0.107 | 0.1428 | 0.03578 | dB |
+
+The drawn path costs 111 MHz of the smallest bandwidth at tt (142 MHz with
+pga_reference) and 0.41 dB of gain at code 15: the couplings' plates and the
+extracted inputs load each coupling's divider more than the bare schematic
+does. The bandwidth ratio at tt is lower extracted (1.29) than on the
+schematic (1.49); no run was made to separate its causes.
 
 Table 3 gives the rows of each drawn block on its own (signoff/BLOCK.toml),
 from the same CI run. DRC is clean and LVS matches for every block, and the
@@ -180,15 +214,14 @@ spread of its I and Q outputs over mismatch samples, and the tail reference
 current that pga_bias settles to after a 20 us supply ramp.
 
 CI runs every row at every corner of the configuration, except the HD3 rows
-with pga_reference, which it draws at ss_cold alone. An hd3 run takes about
-8 minutes of one core, and the other six corners would hold up the whole
-run. The reference gives its least current at ss_cold, where the output
-stage is least linear: in the sign-off run of fff7f17, which drew every
-corner, HD3 with the reference was -44.3 dBc at ss_cold, -48.7 dBc at
-ff_cold, and -50.5 dBc or better elsewhere (Table 1). The crossed corners
-record it at every crossing. The hd3 bench reads four whole cycles after two
-of settling. Eight cycles, as in that run, gave the same HD3 within 0.002 dB
-at tt and ss_cold in both modes.
+with pga_reference, which it draws at ss_cold alone, where the reference
+gives its least current and the output stage is least linear. The sign-off
+run of fff7f17, before the wider fingers and the drawn path, drew every
+corner and gave -44.3 dBc at ss_cold, -48.7 dBc at ff_cold and -50.5 dBc or
+better elsewhere; the crossed corners record it at every crossing of today's
+design. The hd3 bench reads four whole cycles after two of settling, at a
+200 ps step. Eight cycles, as in the run of fff7f17, gave the same HD3
+within 0.002 dB at tt and ss_cold in both modes.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
 in doc/ that the stages are sized from is rebuilt by `make device-table`.
@@ -218,10 +251,10 @@ puts pga_reference on the bias pin) is given in a mode of its own. A crossing
 whose settings are already a corner of the configuration is not run again. The
 make variables of both targets are the ?= settings at the top of mismatch.mk
 and crossings.mk.
-The committed pages were made with `--schematic` (MISMATCH_FLAGS and
-CROSSING_FLAGS), because stage 1's extraction adds only capacitance, which
-moves neither the 10 MHz gain nor the operating points, and an extracted hd3
-run takes four times as long.
+The mismatch page was made with `--schematic` (MISMATCH_FLAGS) before the
+signal path was drawn. The crossings page was made with every drawn block
+extracted, because the extracted couplings move the 10 MHz gain by about
+0.4 dB, which the windows with pga_reference feel.
 
 The Verilog-A model is compiled by `make model`, which `make test` calls. The
 model bench of the sign-off fits it at each corner to block simulations of the
