@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import primitives
-from primitives import ACTIV, CONT, METAL, POLY, layout, pad, rect, fill, stack, joint, pcell, riser, shapes, snap, label
+from primitives import METAL, layout, pad, rect, fill, stack, joint, riser, snap, label
 
 # ------------------------------------------------------------------------------
 # Devices, sizes as in design/pga_output.spice
@@ -55,23 +55,12 @@ class Strapped:
     """Transistor with Metal2 on every strip, drains out the top, sources out the bottom"""
 
     def __init__(self, name):
-        kind, width, length, fingers = DEVICES[name]
-        device = pcell(kind, w=width, l=length, ng=fingers)
-        self.cell = layout.create_cell(f"unit_{name}")
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        self.cell, strips, gates, activ = primitives.transistor(name, *DEVICES[name])
         cell = self.cell
-
-        strips = shapes(device, METAL[1])
-        gates = shapes(device, POLY)
-        activ = shapes(device, ACTIV)[0]
         self.width = activ.width()
         top_edge = activ.top
 
-        # gate strap below, run out to a pad beside the device
-        rect(cell, POLY, gates[0].left - 0.16, -0.50, gates[-1].right + 0.16, -0.18)
-        for gate in gates:
-            x = gate.center().x
-            rect(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
+        # gate strap run out to a pad beside the device
         source_top = -0.92
         gate_pad = db.DBox(snap(self.width + 0.25), snap(source_top - BAR), snap(self.width + 1.05), -0.24)
         rect(cell, METAL[1], gates[0].center().x - 0.13, -0.62, gate_pad.right, -0.24)

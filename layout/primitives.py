@@ -136,28 +136,37 @@ def riser(cell, x, bar, track, width=RISER):
 # MOS unit: PCell, gate strap below, drain comb and source fingers above
 # ------------------------------------------------------------------------------
 
+def transistor(name, kind, width, length, fingers):
+    """MOS PCell in a unit cell of its own, with a poly gate strap below
+
+    Returns the cell, the device's Metal1 strips and poly gates, and its active
+    area.
+    """
+    device = pcell(kind, w=width, l=length, ng=fingers)
+    cell = layout.create_cell(f"unit_{name}")
+    cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+    strips = shapes(device, METAL[1])
+    gates = shapes(device, POLY)
+    activ = shapes(device, ACTIV)[0]
+    rect(cell, POLY, gates[0].left - 0.16, -0.50, gates[-1].right + 0.16, -0.18)
+    for gate in gates:
+        x = gate.center().x
+        rect(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
+    return cell, strips, gates, activ
+
+
 class Unit:
     """Transistor with its local wiring"""
 
     def __init__(self, name, kind, width, length, fingers, dummy=False, drain_riser=None):
-        device = pcell(kind, w=width, l=length, ng=fingers)
-        self.cell = layout.create_cell(f"unit_{name}")
-        self.cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        self.cell, strips, gates, activ = transistor(name, kind, width, length, fingers)
         cell = self.cell
-
-        strips = shapes(device, METAL[1])
-        gates = shapes(device, POLY)
-        activ = shapes(device, ACTIV)[0]
         self.width = activ.width()
         self.height = activ.height()
         top_edge = activ.top
 
-        # gate strap
+        # gate bar
         first, last = gates[0].center().x, gates[-1].center().x
-        rect(cell, POLY, gates[0].left - 0.16, -0.50, gates[-1].right + 0.16, -0.18)
-        for gate in gates:
-            x = gate.center().x
-            rect(cell, CONT, x - 0.08, -0.42, x + 0.08, -0.26)
         gate_bar = db.DBox(snap(first - 0.13), -0.62, snap(last + 0.13), -0.24)
         rect(cell, METAL[1], gate_bar.left, gate_bar.bottom, gate_bar.right, gate_bar.top)
 
