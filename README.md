@@ -319,7 +319,7 @@ Table 5 lists the other tools that the build and the benches call.
 | OpenROAD-flow-scripts under FLOW_HOME, platform ihp-sg13g2 | the decoder's place and route, slack and routing check |
 | Python 3.11 with numpy and pytest | measurement code and unit tests |
 | matplotlib, installed by `make plots` | datasheet figures |
-| KLayout 0.30 with the kit's PCells (library SG13_dev) | stage 1 layout and its picture, the decoder's DRC |
+| KLayout 0.30 with the kit's PCells (library SG13_dev) | the drawn blocks and their pictures, the decoder's DRC |
 | IHP SG13G2 kit under PDK_ROOT | device models, standard cells and PCells |
 
 ## 4 Contents
@@ -332,10 +332,10 @@ Table 6 gives the folders of the project.
 | rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE and a Verilog netlist |
 | flow/ | the decoder through the stock OpenROAD flow: script, configuration and SDC |
 | model/ | the Verilog-A model of the channel and its make fragment |
-| layout/ | stage 1 drawn by a klayout.db script, and its make fragment |
-| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, reference, startup, stage1, the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
+| layout/ | the four drawn blocks, one klayout.db script each, with their shared drawing steps, the gain stages' floorplan and the make fragment |
+| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, reference, startup, the drawn blocks' stage1, stage, output and coupling, the shadow fingers (fingers.inc), the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
 | measure/ | measurement code run by the benches' post scripts, the model fit and the image-rejection estimate |
 | plots/ | datasheet figures and tables from a sign-off run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, test inputs (tests/cases/) and planted faults (tests/faults/) |
-| doc/ | datasheet with its figures and generated tables, device table, bias network, design review table, crossed-corner, mismatch and model records, stage-1 picture and design notes |
+| doc/ | datasheet with its figures and generated tables, device table, bias network, design review table, crossed-corner, mismatch and model records, block pictures and design notes |
