@@ -353,13 +353,13 @@ tt,ff_cold --samples 30` on revision 3c7d2b9, before its retrim). Its two
 outputs differ by 0.39% at most (sigma, row reference_iq_mismatch), which adds about 0.05 dB
 to the gain difference of the two channels.
 
-At the crossed corners of the ranges (Crossed Corners, section 3), run on
-the schematic, code 15 spans 28.27 to 29.51 dB and code 0 spans -0.44 to
-1.29 dB with the reference. Over the corners and the crossings together each
-spans just under 2 dB, and three crossings fall outside the windows that the
-sign-off corners are judged by: code 0 at ss_cold_rbcb (-0.39 dB) and
-tt_cold_rwcb (-0.44 dB), and code 15 at tt_hot_rbcb (28.27 dB). They are
-listed open.
+At the crossed corners of the ranges (Crossed Corners, section 3), run with
+every drawn block extracted on revision 840880e, code 15 spans 28.47 to
+29.61 dB and code 0 spans -0.63 to 1.36 dB with the reference. Six
+crossings fall outside the windows that the sign-off corners are judged by:
+code 0 at the cold crossings ss_cold_rbcb (-0.63 dB), tt_cold_rwcb
+(-0.58 dB), ss_cold_rwcb and tt_cold_rbcw (-0.40 dB) and ss_cold_rbcw
+(-0.253 dB), and code 15 at tt_hot_rbcb (28.47 dB). They are listed open.
 
 10 Layout
 =========
@@ -446,8 +446,8 @@ Table 14 lists what stays open in the sign-off run.
    replica_feed_copies            out of reach after three recorded attempts: the copies that feed the
                                   pair replicas run up to 15% low with slow MOS at 1.08 V, which moves
                                   the pairs' source level by about 5 mV
-   reference_windows_crossings    the gain windows with pga_reference miss at three of the twelve
-                                  crossed corners by up to 0.23 dB, after three other core densities
+   reference_windows_crossings    the gain windows with pga_reference miss at six of the twelve
+                                  crossed corners by up to 0.38 dB, after three other core densities
                                   were tried (section 9)
    =============================  ======================================================================
 

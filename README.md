@@ -186,7 +186,13 @@ with stage 1 alone extracted at 2 um fingers and 50 ps steps.
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
-model_sweep.rst). @CROSSINGS_TEXT@
+model_sweep.rst). The crossings were run once outside CI on revision
+840880e with every drawn block extracted, for the channel and each block's
+configuration. Every locked row holds at every crossing, and the smallest
+Vds - Vdsat of any pair or tail is 14.7 mV (tt_hot_rbcb). With pga_reference
+the gain leaves its windows at six of the twelve crossings, by up to 0.38 dB
+at code 0 (ss_cold_rbcb) and 0.03 dB at code 15 (tt_hot_rbcb), and
+signoff/pending lists it.
 
 ## 2 Use
 
