@@ -354,7 +354,7 @@ outputs differ by 0.39% at most (sigma, row reference_iq_mismatch), which adds a
 to the gain difference of the two channels.
 
 At the crossed corners of the ranges (Crossed Corners, section 3), run with
-every drawn block extracted on revision 840880e, code 15 spans 28.47 to
+every drawn block extracted on revision 7ad784b, code 15 spans 28.47 to
 29.61 dB and code 0 spans -0.63 to 1.36 dB with the reference. Six
 crossings fall outside the windows that the sign-off corners are judged by:
 code 0 at the cold crossings ss_cold_rbcb (-0.63 dB), tt_cold_rwcb

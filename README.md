@@ -187,7 +187,7 @@ with stage 1 alone extracted at 2 um fingers and 50 ps steps.
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
 model_sweep.rst). The crossings were run once outside CI on revision
-840880e with every drawn block extracted, for the channel and each block's
+7ad784b with every drawn block extracted, for the channel and each block's
 configuration. Every locked row holds at every crossing, and the smallest
 Vds - Vdsat of any pair or tail is 14.7 mV (tt_hot_rbcb). With pga_reference
 the gain leaves its windows at six of the twelve crossings, by up to 0.38 dB
