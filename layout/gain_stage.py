@@ -436,18 +436,7 @@ class Stage:
         extent = top.dbbox()
         inner = db.DBox(snap(extent.left - 1.0), snap(extent.bottom - 1.0),
                         snap(extent.right + 1.0), snap(extent.top + 1.0))
-        outer = inner.enlarged(1.0, 1.0)
-
-        for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
-                               (outer.left, inner.top, outer.right, outer.top),
-                               (outer.left, inner.bottom, inner.left, inner.top),
-                               (inner.right, inner.bottom, outer.right, inner.top)):
-            primitives.tap(top, x1, y1, x2, y2)
-        for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
-                               (outer.left, inner.top, outer.right, outer.top),
-                               (outer.left, outer.bottom, inner.left, outer.top),
-                               (inner.right, outer.bottom, outer.right, outer.top)):
-            rect(top, METAL[1], x1 + 0.08, y1 + 0.08, x2 - 0.08, y2 - 0.08)
+        primitives.ring(top, inner, corner_gap=0.0, inset=0.08)
 
         # Strips above and below the tails reach the vss trunks; the upper one
         # and those between the tiers are also bridged to the ring.

@@ -108,20 +108,20 @@ def tap(cell, x1, y1, x2, y2):
     return db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
-def ring(cell, inner, width=1.0):
+def ring(cell, inner, width=1.0, corner_gap=0.4, inset=0.05):
     """Substrate ring around inner, Metal1 over it, pieces bottom, top, left, right"""
     # The side pieces stop short of the corners, because the contact rows of
     # two abutting ties can fall closer than Cnt.b allows.
     outer = inner.enlarged(width, width)
     pieces = [tap(cell, outer.left, outer.bottom, outer.right, inner.bottom),
               tap(cell, outer.left, inner.top, outer.right, outer.top),
-              tap(cell, outer.left, inner.bottom + 0.4, inner.left, inner.top - 0.4),
-              tap(cell, inner.right, inner.bottom + 0.4, outer.right, inner.top - 0.4)]
+              tap(cell, outer.left, inner.bottom + corner_gap, inner.left, inner.top - corner_gap),
+              tap(cell, inner.right, inner.bottom + corner_gap, outer.right, inner.top - corner_gap)]
     for x1, y1, x2, y2 in ((outer.left, outer.bottom, outer.right, inner.bottom),
                            (outer.left, inner.top, outer.right, outer.top),
                            (outer.left, outer.bottom, inner.left, outer.top),
                            (inner.right, outer.bottom, outer.right, outer.top)):
-        rect(cell, METAL[1], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+        rect(cell, METAL[1], x1 + inset, y1 + inset, x2 - inset, y2 - inset)
     return pieces
 
 
