@@ -5,7 +5,8 @@
 .include ../design/pga_channel.spice
 .include ../design/pga_reference.spice
 
-.param vdd=1.2 ibench=100u code=0
+.param vdd=1.2 ibench=100u code=0 att=0
+.csparam att_high = {att}
 
 * supply, and the bench current or, with ibench = 0, pga_reference
 * The reference's Q output feeds a second pga_bias, the Q channel's pin, on
@@ -37,8 +38,10 @@ rc0    c0   code0 1k
 rc1    c1   code1 1k
 rc2    c2   code2 1k
 rc3    c3   code3 1k
+vatt   a    0    {vdd*att}
+ratt   a    att  1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
 
 * 50 ohm loads behind dc blocks; 100 nF adds 16 kHz to the lower corner
 cop    outp loadp 100n
@@ -50,13 +53,39 @@ rln    loadn 0   50
 set wr_singlescale
 set wr_vecnames
 set ext = .txt
+
+* the mode is kept as a variable, because destroy all takes the vector
+set attenuated = $&att_high
+
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code = $code
-  reset
-  ac dec 40 100k 5g
-  let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
-  wrdata ac_code$code$ext h
-  destroy all
+  if $attenuated > 0.5
+
+    * att high: the upper band, then the att-low gain at 10 MHz for the
+    * loss (three points, because a record needs two rows and ngspice's lin
+    * sweep of two points gives one)
+    alterparam att = 1
+    reset
+    ac dec 20 10meg 3g
+    let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+    wrdata att_code$code$ext h
+    destroy all
+    alterparam att = 0
+    reset
+    ac lin 3 10meg 11meg
+    let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+    wrdata through_code$code$ext h
+    destroy all
+  else
+
+    * Twenty points a decade read every corner's upper and lower -3 dB
+    * frequencies within 0.41% and 0.23% of forty (CI run of 7ad784b).
+    reset
+    ac dec 20 100k 5g
+    let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+    wrdata ac_code$code$ext h
+    destroy all
+  end
 end
 .endc
 

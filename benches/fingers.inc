@@ -14,8 +14,8 @@ bs     sc   vss  v = v(s)
 .ends finger
 
 * gain pairs, 5 um fingers
-xpairs1p   xdut.o1p     inp           xdut.xs1.sp  0 finger
-xpairs1n   xdut.o1n     inn           xdut.xs1.sn  0 finger
+xpairs1p   xdut.o1p     xdut.g1p      xdut.xs1.sp  0 finger
+xpairs1n   xdut.o1n     xdut.g1n      xdut.xs1.sn  0 finger
 xpairs2p   xdut.o2p     xdut.i2p      xdut.xs2.sp  0 finger
 xpairs2n   xdut.o2n     xdut.i2n      xdut.xs2.sn  0 finger
 xpairs3p   xdut.o3p     xdut.i3p      xdut.xs3.sp  0 finger

@@ -6,7 +6,8 @@
 .include ../design/pga_reference.spice
 .include fingers.inc
 
-.param vdd=1.2 ibench=100u code=0 amp=0.1
+.param vdd=1.2 ibench=100u code=0 att=0 amp=0.1
+.csparam att_high = {att}
 .param tone=20meg tramp=100n
 
 * supply, and the bench current or, with ibench = 0, pga_reference
@@ -41,8 +42,10 @@ rc0    c0   code0 1k
 rc1    c1   code1 1k
 rc2    c2   code2 1k
 rc3    c3   code3 1k
+vatt   a    0    {vdd*att}
+ratt   a    att  1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
 
 cop    outp loadp 100n
 con    outn loadn 100n
@@ -53,7 +56,15 @@ rln    loadn 0   50
 set wr_singlescale
 set wr_vecnames
 set ext = .txt
-foreach code 00 15
+
+* With att high only the lowest code is judged, at four times the pin level.
+if att_high > 0.5
+  set codes = ( "00" )
+else
+  set codes = ( "00" "15" )
+end
+
+foreach code $codes
   alterparam code = $code
   alterparam amp = 0.1
   reset

@@ -27,7 +27,10 @@ rc1    c    code1 1k
 rc2    c    code2 1k
 rc3    c    code3 1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+* attenuator out
+ratt   att  0    1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
 
 cop    outp loadp 100n
 con    outn loadn 100n

@@ -44,7 +44,10 @@ rc1    c    code1 1k
 rc2    c    code2 1k
 rc3    c    code3 1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel
+* attenuator out
+ratt   att  0    1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
 
 * 4.7 nF blocks settle in 0.5 us, so their charging current is gone from the
 * idle window, and still cost under 0.01 dB at 10 MHz

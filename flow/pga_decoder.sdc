@@ -9,7 +9,7 @@ current_design pga_decoder
 # ------------------------------------------------------------------------------
 
 # The decoder has no clock. A 5 ns period less 1 ns at each end leaves the
-# 3 ns in which every tap must settle after a code change.
+# 3 ns in which every output must settle after a change of code or att.
 set clk_period 5.0
 create_clock -name code_clock -period $clk_period
 
@@ -18,11 +18,11 @@ set_input_delay  1.0 -clock code_clock [all_inputs]
 set_output_delay 1.0 -clock code_clock [all_outputs]
 
 # ------------------------------------------------------------------------------
-# Code drivers
+# Input drivers
 # ------------------------------------------------------------------------------
 
-# Each code pin is driven by sg13g2_buf_1, the weakest buffer of the kit, to
-# take the slowest edge that a register or pin buffer holding the code gives.
+# Each code pin and att is driven by sg13g2_buf_1, the weakest buffer of the
+# kit, to take the slowest edge that a register or pin buffer holding them gives.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
 # ------------------------------------------------------------------------------
@@ -46,6 +46,26 @@ set switch_width {
 
 foreach {port width} $switch_width {
   set_load [expr {$width * $gate_pf_per_um + $wire_pf}] [get_ports $port]
+}
+
+# ------------------------------------------------------------------------------
+# Attenuator loads
+# ------------------------------------------------------------------------------
+
+# The attenuator's sg13_lv_pmos switches are at L 0.13 um with 10 um fingers.
+# Their Cgg peaks at 1.45 fF per um of width (ngspice, tt, 27 C) with the gate
+# at 0 V and the channel and nwell at 0.85 V, the top of the stage-1 gate level.
+# Each line gets the same 300 um of Metal3 as the taps.
+set pmos_pf_per_um 0.00145
+
+# Switch widths in um, with both 320 um bypass switches on att_bypass_n
+set attenuator_width {
+  att_shunt_n   360
+  att_bypass_n  640
+}
+
+foreach {port width} $attenuator_width {
+  set_load [expr {$width * $pmos_pf_per_um + $wire_pf}] [get_ports $port]
 }
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 # The pictures doc/BLOCK_layout.png are committed and made by `make layout`.
 
 LAYOUT_MK      := layout/layout.mk
-LAYOUT_BLOCKS  := pga_stage1 pga_stage pga_output pga_coupling
+LAYOUT_BLOCKS  := pga_stage1 pga_stage pga_output pga_coupling pga_attenuator
 LAYOUT_STAGES  := pga_stage1 pga_stage
 LAYOUT_COMMON  := layout/primitives.py
 LAYOUT_VIEW    := layout/view.py

@@ -5,7 +5,16 @@
 from measure.core import MeasureError, read_transient, third_harmonic
 from measure.post import run, setting, signoff_dir
 
-ENDS = (("bottom", 0), ("top", 15))
+CODES_OF_ENDS = {"bottom": 0, "top": 15}
+
+
+def ends_setting():
+    # ENDS names the records that the run made, such as "bottom,top"
+    names = [name.strip() for name in setting("ENDS", str).split(",")]
+    unknown = [name for name in names if name not in CODES_OF_ENDS]
+    if unknown or not names:
+        raise MeasureError(f"ENDS: unknown end {', '.join(unknown) or '(none)'}")
+    return [(name, CODES_OF_ENDS[name]) for name in names]
 
 
 def measure():
@@ -16,10 +25,15 @@ def measure():
             settings[name] = setting(name, kind)
         except MeasureError as error:
             problems.append(str(error))
+    try:
+        ends = ends_setting()
+    except MeasureError as error:
+        problems.append(str(error))
+        ends = []
 
-    # Read both records before measuring either
+    # Read every record before measuring any
     records = {}
-    for end, code in ENDS:
+    for end, code in ends:
         try:
             records[end] = read_transient(folder / f"tran_code{code:02d}.txt")
         except MeasureError as error:
@@ -28,18 +42,14 @@ def measure():
         raise MeasureError("\n".join(problems))
 
     tone_hz, cycles = settings["TONE_HZ"], settings["CYCLES"]
-    hd3, swing = {}, {}
-    for end, code in ENDS:
+    figures = []
+    for end, code in ends:
         try:
-            hd3[end], amplitude = third_harmonic(*records[end], tone_hz, cycles)
+            hd3, amplitude = third_harmonic(*records[end], tone_hz, cycles)
         except MeasureError as error:
             raise MeasureError(f"{folder / f'tran_code{code:02d}.txt'}: {error}") from None
-        swing[end] = 2.0 * amplitude * 1e3
-
-    return [("hd3_bottom_dbc",     hd3["bottom"]),
-            ("hd3_top_dbc",        hd3["top"]),
-            ("swing_bottom_mvppd", swing["bottom"]),
-            ("swing_top_mvppd",    swing["top"])]
+        figures += [(f"hd3_{end}_dbc", hd3), (f"swing_{end}_mvppd", 2.0 * amplitude * 1e3)]
+    return figures
 
 
 if __name__ == "__main__":

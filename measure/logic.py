@@ -10,9 +10,11 @@ from measure.core import MeasureError
 from measure.post import run
 
 CODES    = 16
+STATES   = 2 * CODES
 TAPS     = 15
-VECTORS  = 2 * CODES + 2 * CODES * (CODES - 1)
-BITS     = CODES * TAPS
+OUTPUTS  = TAPS + 2
+VECTORS  = 2 * STATES + 2 * STATES * (STATES - 1)
+BITS     = STATES * OUTPUTS
 COUNTERS = {"vectors": VECTORS, "failures": None, "reset_bits": BITS, "unknown_outputs": None}
 COUNTER  = re.compile(r"^(\w+) = (\d+)$")
 MESSAGE  = re.compile(r"^(mismatch|unknown): \S")

@@ -25,12 +25,19 @@ SWING_V     = 0.2           # peak-to-peak across the load for the HD3 figures
 
 # Each block is placed as xs between the deck's pins and loaded by what
 # follows it in the channel: the next coupling and stage, or the 50 ohm loads.
+# The attenuator drives stage 1 at the top setting through the probes vgp and
+# vgn.
 NEXT_STAGE = ("xc   outp outn nextp nextn 0 pga_coupling\n"
               "xn   nextp nextn lop lon vdd vdd vdd vdd vdd vcm_gain vbn_gain vdd 0 pga_stage\n")
 OUTPUT_LOAD = ("cop  {out}p {load}p 100n\n"
                "con  {out}n {load}n 100n\n"
                "rlp  {load}p 0 {{rload}}\n"
                "rln  {load}n 0 {{rload}}\n")
+ATTENUATOR = ("xa   inp inn ap an shunt_n bypass_n vcm_gain 0 pga_attenuator\n"
+              "vgp  ap gp 0\n"
+              "vgn  an gn 0\n"
+              "xs   gp gn outp outn vdd vdd vdd vdd vdd vcm_gain vbn_gain vdd 0 pga_stage1\n"
+              + NEXT_STAGE)
 BLOCKS = {
     "stage1": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage1\n" + NEXT_STAGE,
     "stage2": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage\n" + NEXT_STAGE,
@@ -91,19 +98,21 @@ def channel_lines():
     """The channel's top level, with its own includes left to the netlist."""
     text = CHANNEL.read_text()
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 ibias vdd 0 pga_channel\n"
+    return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel\n"
 
 
 def model_lines(card, osdi=OSDI):
     return (f".control\npre_osdi {osdi}\n.endc\n" + card +
-            f"npga inp inn outp outn code0 code1 code2 code3 vdd 0 {MODEL_NAME}\n")
+            f"npga inp inn outp outn code0 code1 code2 code3 att vdd 0 {MODEL_NAME}\n")
 
 
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
 
-POINT = ["vin", "vsrc", "vout", "vnext", "vblock"]
+POINT       = ["vin", "vsrc", "vout", "vnext", "vblock"]
+DIVIDER     = ["vin", "vgate", "vdrop", "iin"]
+ATT_CODES   = (0, 15)
 
 
 def fit_block(folder, name, temp_c, vdd):
@@ -116,6 +125,11 @@ def fit_block(folder, name, temp_c, vdd):
     if name == "output":
         return model_fit.output_stage(settings[-1], impedance, LOAD_OHM, density, idle), settings, idle
     return model_fit.gain_stage(settings, idle, vdd, sweep, density, temp_c), settings, idle
+
+
+def fit_attenuator(folder, pins):
+    low, high = (model_fit.read_point(folder / f"attenuator_att{state}.txt", DIVIDER) for state in (0, 1))
+    return model_fit.attenuator(low, high, pins)
 
 
 def hd3_record(path):
@@ -161,6 +175,12 @@ def chain_figures(folder):
     return gain, corner / 1e6, 1e9 * density / 10.0 ** (gain / 20.0)
 
 
+def attenuated_gains(folder):
+    """Gain in dB at 10 MHz with att high, at each of ATT_CODES."""
+    return [-model_fit.loss_db(model_fit.read_point(folder / f"chain_att{code:02d}.txt", ["h"])["h"])
+            for code in ATT_CODES]
+
+
 def measure():
     folder = signoff_dir()
     header, netlist = environment()
@@ -178,15 +198,24 @@ def measure():
     compression(folder, fits, header, netlist)
     stages = [fits[name][0] for name in ("stage1", "stage2", "stage3")]
     pins = model_fit.input_pins(fits["stage1"][1][-1], fits["stage1"][2])
-    card = model_fit.card(MODEL_NAME, pins, stages, fits["output"][0])
+
+    # attenuator alone, into stage 1
+    spice(folder / "attenuator", "attenuator.sp", header, netlist, ATTENUATOR)
+    try:
+        divider = fit_attenuator(folder / "attenuator", pins)
+    except MeasureError as error:
+        raise MeasureError(f"attenuator: {error}") from None
+
+    card = model_fit.card(MODEL_NAME, divider, pins, stages, fits["output"][0])
     (folder / "model_card.spice").write_text(card)
 
-    # channel on transistors and on the model, code 15
+    # channel on transistors and on the model, att low then high
     spice(folder / "transistors", "chain.sp", header, netlist, channel_lines())
     spice(folder / "model", "chain.sp", header, netlist, model_lines(card))
     spice(folder / "sweep", "sweep.sp", header, netlist, model_lines(card))
     transistors = chain_figures(folder / "transistors")
     model = chain_figures(folder / "model")
+    attenuated = [attenuated_gains(folder / run) for run in ("model", "transistors")]
 
     # the same at 20 MHz and 200 mVppd across the load
     level = {"swing": SWING_V}
@@ -195,7 +224,7 @@ def measure():
     hd3_transistors, _ = hd3_record(folder / "transistors_hd3" / "chain_hd3.txt")
     hd3_model, _ = hd3_record(folder / "model_hd3" / "chain_hd3.txt")
 
-    return [
+    figures = [
         ("gain_top_error_db", abs(model[0] - transistors[0])),
         ("gain_top_model_db", model[0]),
         ("gain_top_transistors_db", transistors[0]),
@@ -206,7 +235,16 @@ def measure():
         ("hd3_top_error_db", abs(hd3_model - hd3_transistors)),
         ("hd3_top_model_dbc", hd3_model),
         ("hd3_top_transistors_dbc", hd3_transistors),
+        ("att_high_loss_db", divider["loss_high_db"]),
+        ("att_low_loss_db", divider["loss_low_db"]),
     ]
+    for code, model_gain, transistor_gain in zip(ATT_CODES, *attenuated):
+        figures += [
+            (f"gain_att{code:02d}_error_db", abs(model_gain - transistor_gain)),
+            (f"gain_att{code:02d}_model_db", model_gain),
+            (f"gain_att{code:02d}_transistors_db", transistor_gain),
+        ]
+    return figures
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -32,6 +33,29 @@ def read_complex(path, names):
         if len(columns) != 2 or columns[1] != columns[0] + 1:
             raise MeasureError(f"{path}: no complex vector '{name}'")
         values[name] = complex(data[1, columns[0]], data[1, columns[1]])
+    return values
+
+
+def read_point(path, names):
+    """Complex vectors of a one-point ac analysis, which read_wrdata does not take."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if len(lines) != 2 or not lines[0] or lines[0][0] != "frequency" or len(lines[1]) != len(lines[0]):
+        raise MeasureError(f"{path}: expected one frequency point under its vector names")
+    try:
+        row = [float(field) for field in lines[1]]
+    except ValueError:
+        raise MeasureError(f"{path}: non-numeric field") from None
+    if not all(math.isfinite(value) for value in row):
+        raise MeasureError(f"{path}: non-finite value")
+    header, values = lines[0], {}
+    for name in names:
+        columns = [index for index, found in enumerate(header) if found == name]
+        if len(columns) != 2 or columns[1] != columns[0] + 1:
+            raise MeasureError(f"{path}: no complex vector '{name}'")
+        values[name] = complex(row[columns[0]], row[columns[1]])
     return values
 
 
@@ -255,12 +279,52 @@ def input_pins(point, idle):
 
 
 # ------------------------------------------------------------------------------
+# Attenuator
+# ------------------------------------------------------------------------------
+
+def loss_db(ratio):
+    return -20.0 * math.log10(abs(ratio))
+
+
+def attenuator(low, high, pins):
+    """Series, shunt and bypass resistance of the input attenuator.
+
+    low and high: complex vin, vgate and vdrop (differential) and iin (into one
+    pin) in each state. The series resistor is the drop across it over its
+    current with att high. The shunt is then the one that gives the block's
+    loss into the stage-1 gates of the model: the block's Vin / Vgate is
+    1 + rs Y + 2 rs / rsh, with Y each gate's admittance. With att low the drop
+    gives the bypass in parallel with the series resistor.
+    """
+    series = (high["vdrop"] / (2.0 * high["iin"])).real
+    ratio = abs(high["vgate"] / high["vin"])
+    gate = 1.0 / pins["rin"] + 2j * math.pi * REFERENCE_HZ * pins["cin"]
+    real_part = 1.0 + series * gate.real
+    square = 1.0 / ratio ** 2 - (series * gate.imag) ** 2
+    if not (series > 0 and square > real_part ** 2):
+        raise MeasureError(f"attenuator at att high ({series:.4g} ohm series, loss "
+                           f"{loss_db(ratio):.4g} dB) is not a divider into the stage-1 gates")
+    through = (low["vdrop"] / (2.0 * low["iin"])).real
+    if not 0 < through < series:
+        raise MeasureError(f"attenuator at att low has {through:.4g} ohm in series, "
+                           f"against {series:.4g} ohm without the bypass")
+    return {
+        "rs": series,
+        "rsh": 2.0 * series / (math.sqrt(square) - real_part),
+        "rby": 1.0 / (1.0 / through - 1.0 / series),
+        "loss_high_db": loss_db(ratio),
+        "loss_low_db": loss_db(low["vgate"] / low["vin"]),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Model card
 # ------------------------------------------------------------------------------
 
-def card(name, pins, stages, output):
+def card(name, divider, pins, stages, output):
     """.model line for the Verilog-A module, one parameter a line."""
-    values = dict(pins)
+    values = {key: divider[key] for key in ("rs", "rsh", "rby")}
+    values.update(pins)
     for number, stage in enumerate(stages, start=1):
         values[f"gm{number}"] = stage["gm"]
         values[f"rl{number}"] = stage["rl"]

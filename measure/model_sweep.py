@@ -18,9 +18,13 @@ GENERATOR    = "measure/model_sweep.py"
 REFERENCE_HZ = 10e6
 BAND_EDGE_HZ = 450e6
 SPREADS      = (1, 3)
+STATES       = ("low", "high")
 FIGURES      = ("gain_top_error_db", "gain_top_model_db", "gain_top_transistors_db",
                 "bw_top_model_mhz", "bw_top_transistors_mhz",
                 "noise_top_model_nv", "noise_top_transistors_nv")
+ATT_FIGURES  = ("att_high_loss_db", "att_low_loss_db",
+                "gain_att00_error_db", "gain_att00_model_db", "gain_att00_transistors_db",
+                "gain_att15_error_db", "gain_att15_model_db", "gain_att15_transistors_db")
 
 
 # ------------------------------------------------------------------------------
@@ -46,14 +50,15 @@ def parse_pairs(text, kind):
     return pairs
 
 
-def model_responses(folder):
-    """Model response at each code, as a list of (freq, h)."""
-    return [read_ac(folder / "sweep" / f"model_code{code:02d}.txt", "h") for code in range(CODES)]
+def model_responses(folder, state):
+    """Model response at each code with att low (state 0) or high (1), as a list of (freq, h)."""
+    return [read_ac(folder / "sweep" / f"model_att{state}_code{code:02d}.txt", "h") for code in range(CODES)]
 
 
 def bench_figures(folder):
-    figures = read_figures(folder / "command.log", lambda name: name in FIGURES)
-    missing = [name for name in FIGURES if name not in figures]
+    wanted = FIGURES + ATT_FIGURES
+    figures = read_figures(folder / "command.log", lambda name: name in wanted)
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise MeasureError(f"{folder / 'command.log'}: {', '.join(missing)} not printed")
     return figures
@@ -108,8 +113,9 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
 
     lines += heading("1 Method", "=")
     lines += [
-        "The model bench fits the Verilog-A model to block simulations of the three gain stages "
-        "and the output stage at each corner, then runs the model at every code. "
+        "The model bench fits the Verilog-A model to block simulations of the input attenuator, "
+        "the three gain stages and the output stage at each corner, then runs the model at every "
+        "code with att low and with att high. "
         f"The runs were made on revision {revision} by ``{sweep_command}``. "
         "Gain is read at 10 MHz and bandwidth is the upper -3 dB frequency against it.",
         "",
@@ -118,24 +124,27 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
         "bandwidth difference. The second channel's response is the model's own, scaled in gain and "
         "in frequency, so every pole moves together. The gain sigma is the one recorded at code 15 "
         "and is applied at every code, while the bandwidth sigma is taken at each code. The table "
-        "gives the lowest rejection over the 16 codes, for one and three sigma of both mismatches "
-        "at once.",
+        "gives the lowest rejection over the 16 codes with att low, for one and three sigma of both "
+        "mismatches at once. Neither record holds samples with att high, so no rejection is given "
+        "for it.",
         "",
     ]
 
     lines += heading("2 Gain against code", "=")
-    lines += ["Table 1 gives the model's gain at 10 MHz at every code and corner.", ""]
+    lines += ["Tables 1 and 2 give the model's gain at 10 MHz at every code and corner, with att low "
+              "and with att high. The last row is the lowest bandwidth over the codes.", ""]
     header = ["Code"] + [f"{corner} (dB)" for corner in corners]
-    body = []
-    for code in range(CODES):
-        body.append([str(code)] + [significant(corners[corner]["gains"][code], 4)
-                                   for corner in corners])
-    body.append(["Bandwidth"] + [f"{significant(min(corners[corner]['bandwidths']) / 1e6, 4)} MHz"
-                                 for corner in corners])
-    lines += table("Table 1. Model gain at 10 MHz", header, body)
+    for number, state in enumerate(STATES, start=1):
+        body = []
+        for code in range(CODES):
+            body.append([str(code)] + [significant(corners[corner]["gains"][state][code], 4)
+                                       for corner in corners])
+        body.append(["Bandwidth"] + [f"{significant(min(corners[corner]['bandwidths'][state]) / 1e6, 4)} MHz"
+                                     for corner in corners])
+        lines += table(f"Table {number}. Model gain at 10 MHz, att {state}", header, body)
 
     lines += heading("3 Model against transistors", "=")
-    lines += ["Table 2 compares the model with the transistor channel at code 15, "
+    lines += ["Table 3 compares the model with the transistor channel at code 15 with att low, "
               "stage 1 extracted, as printed by the model bench.", ""]
     header = ["Corner", "Gain error (dB)", "Gain model (dB)", "Gain transistors (dB)",
               "BW model (MHz)", "BW transistors (MHz)", "Noise model (nV/rtHz)",
@@ -144,11 +153,23 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
     for corner, data in corners.items():
         figures = data["figures"]
         body.append([corner] + [significant(figures[name], 4) for name in FIGURES])
-    lines += table("Table 2. Model and transistors at code 15", header, body)
+    lines += table("Table 3. Model and transistors at code 15, att low", header, body)
+
+    lines += ["Table 4 gives the attenuator's loss at 10 MHz in each state, simulated on the block "
+              "alone into stage 1, and the model against the transistor channel at 10 MHz with att "
+              "high at codes 0 and 15.", ""]
+    header = ["Corner", "Loss att high (dB)", "Loss att low (dB)",
+              "Code 0 error (dB)", "Code 0 model (dB)", "Code 0 transistors (dB)",
+              "Code 15 error (dB)", "Code 15 model (dB)", "Code 15 transistors (dB)"]
+    body = []
+    for corner, data in corners.items():
+        figures = data["figures"]
+        body.append([corner] + [significant(figures[name], 4) for name in ATT_FIGURES])
+    lines += table("Table 4. Attenuator, and model and transistors with att high", header, body)
 
     lines += heading("4 Image rejection", "=")
-    lines += ["Table 3 gives the mismatch that each corner uses and the lowest image rejection "
-              f"over the codes at 10 MHz and at the band edge of {BAND_EDGE_HZ / 1e6:g} MHz.", ""]
+    lines += ["Table 5 gives the mismatch that each corner uses and the lowest image rejection "
+              f"over the codes with att low at 10 MHz and at the band edge of {BAND_EDGE_HZ / 1e6:g} MHz.", ""]
     header = ["Corner", "Gain sigma (dB)", "Gain sigma from", "BW sigma (%)", "BW sigma from"]
     for spread in SPREADS:
         header += [f"{spread} sigma, 10 MHz (dB)", f"{spread} sigma, {BAND_EDGE_HZ / 1e6:g} MHz (dB)"]
@@ -161,7 +182,7 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
                 code, value = data["rejection"][(spread, at_hz)]
                 cells.append(f"{value:.1f} (code {code})")
         body.append(cells)
-    lines += table("Table 3. Image rejection, lowest over codes", header, body)
+    lines += table("Table 5. Image rejection with att low, lowest over codes", header, body)
 
     lines += heading("5 Inputs", "=")
     lines += [f"The bandwidth sigma is the sigma of one channel's upper corner over {samples} "
@@ -208,17 +229,19 @@ def main(argv=None):
         corners = {}
         for corner in names:
             folder = args.sweep / "spec" / "model" / corner
-            responses = model_responses(folder)
+            responses = {state: model_responses(folder, index) for index, state in enumerate(STATES)}
             data = {
-                "gains": [gain_db(freq, h, REFERENCE_HZ) for freq, h in responses],
-                "bandwidths": [upper_corner_hz(freq, h, REFERENCE_HZ) for freq, h in responses],
+                "gains": {state: [gain_db(freq, h, REFERENCE_HZ) for freq, h in responses[state]]
+                          for state in STATES},
+                "bandwidths": {state: [upper_corner_hz(freq, h, REFERENCE_HZ) for freq, h in responses[state]]
+                               for state in STATES},
                 "figures": bench_figures(folder),
                 "rejection": {},
             }
             for spread in SPREADS:
                 for at_hz in (REFERENCE_HZ, BAND_EDGE_HZ):
                     data["rejection"][(spread, at_hz)] = rejection(
-                        responses, gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
+                        responses["low"], gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
             corners[corner] = data
 
         if not re.fullmatch(r"[0-9a-f]{7,40}(-modified)?", args.revision):

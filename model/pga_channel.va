@@ -5,18 +5,25 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Differential signals are carried as one voltage on an internal node. Every
-// resistor and capacitor written below is noiseless, so the only noise is the
-// white input-referred density of each stage. Each pair is a square-law pair
-// inside its degeneration, and its gate-source difference is solved on its own
-// internal node (p1, p2, p3, po).
-module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss);
+// Differential signals are carried as one voltage on an internal node. The
+// attenuator's resistors are thermal. Every other resistor and capacitor written
+// below is noiseless, so the rest of the noise is the white input-referred
+// density of each stage. Each pair is a square-law pair inside its
+// degeneration, and its gate-source difference is solved on its own internal
+// node (p1, p2, p3, po).
+module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, vdd, vss);
   inout inp, inn, outp, outn;
-  input code0, code1, code2, code3, vdd, vss;
-  electrical inp, inn, outp, outn, code0, code1, code2, code3, vdd, vss;
-  electrical x1, x2, x3, n1, n2, n3, no, p1, p2, p3, po;
+  input code0, code1, code2, code3, att, vdd, vss;
+  electrical inp, inn, outp, outn, code0, code1, code2, code3, att, vdd, vss;
+  electrical gp, gn, x1, x2, x3, n1, n2, n3, no, p1, p2, p3, po;
 
-  // stage-1 input pins
+  // attenuator: series resistor a side, the shunt across stage 1's gates (both
+  // halves and the switch between them) and the bypass switch a side
+  parameter real rs  = 199    from (0:inf);
+  parameter real rsh = 134    from (0:inf);
+  parameter real rby = 14     from (0:inf);
+
+  // stage-1 gates
   parameter real vin_dc = 0.6    from (0:inf);
   parameter real rin    = 70e3   from (0:inf);
   parameter real cin    = 100e-15 from [0:inf);
@@ -75,7 +82,8 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
   parameter real vout_dc = 0.8;
   parameter real svo    = 1e-18  from [0:inf);
 
-  real half, b0, b1, b2, b3, code;
+  real half, b0, b1, b2, b3, code, high;
+  real gseries, gshunt;
   real s1, s2, s3;
   real ga1, ga2, ga3, gdeg1, gdeg2, gdeg3;
   real sv1, sv2, sv3, kt4, i1, i2, i3, isig;
@@ -118,6 +126,7 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
     b2 = V(code2, vss) > half ? 1 : 0;
     b3 = V(code3, vss) > half ? 1 : 0;
     code = b0 + 2 * b1 + 4 * b2 + 8 * b3;
+    high = V(att, vss) > half ? 1 : 0;
 
     // thermometer split over the stages
     s1 = min(code, 5);
@@ -148,16 +157,24 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, vdd, 
     I(no) <+ V(no);
     I(no) <+ white_noise(svo, "output");
 
-    // stage-1 input pins
-    I(inp, vss) <+ (V(inp, vss) - vin_dc) / rin + cin * ddt(V(inp, vss));
-    I(inn, vss) <+ (V(inn, vss) - vin_dc) / rin + cin * ddt(V(inn, vss));
+    // attenuator: with att high the divider gives rsh / (rsh + 2 rs) unloaded,
+    // with att low the bypass shorts the series resistors and the shunt is open
+    gseries = 1 / rs + (high ? 0 : 1 / rby);
+    gshunt = high ? 1 / rsh : 0;
+    I(inp, gp) <+ gseries * V(inp, gp) + white_noise(kt4 * gseries, "series_p");
+    I(inn, gn) <+ gseries * V(inn, gn) + white_noise(kt4 * gseries, "series_n");
+    I(gp, gn) <+ gshunt * V(gp, gn) + white_noise(kt4 * gshunt, "shunt");
+
+    // stage-1 gates
+    I(gp, vss) <+ (V(gp, vss) - vin_dc) / rin + cin * ddt(V(gp, vss));
+    I(gn, vss) <+ (V(gn, vss) - vin_dc) / rin + cin * ddt(V(gn, vss));
 
     // pairs: input = vd + i / G, with G the conductance between the sources
     i1 = pair(V(p1), gm1, ilim1);
     i2 = pair(V(p2), gm2, ilim2);
     i3 = pair(V(p3), gm3, ilim3);
     isig = pair(V(po), gmo, ilimo);
-    I(p1) <+ V(p1) + i1 / ga1 - (V(inp, inn) + V(n1));
+    I(p1) <+ V(p1) + i1 / ga1 - (V(gp, gn) + V(n1));
     I(p2) <+ V(p2) + i2 / ga2 - (k1 * V(x1) + V(n2));
     I(p3) <+ V(p3) + i3 / ga3 - (k2 * V(x2) + V(n3));
     I(po) <+ V(po) + isig / go - (k3 * V(x3) + V(no));

@@ -86,6 +86,32 @@ def gain_against_code(responses, title, scale, caption, path):
     return finish(figure, caption, path)
 
 
+def gain_in_both_modes(low, high, shades, caption, path):
+    figure, (axes,) = new_figure()
+    codes = np.arange(CODES)
+    for corner in low:
+        width = 2.0 if corner == TYPICAL else 1.0
+        for responses, style, label in ((low, "-", corner), (high, "--", None)):
+            axes.plot(codes, [result.gain_db for result in responses[corner]], marker="o",
+                      markersize=3, linewidth=width, linestyle=style, color=shades[corner],
+                      label=label)
+
+    # Line style key, in grey beside the corners' colors
+    for style, mode in (("-", "att low"), ("--", "att high")):
+        axes.plot([], [], color="0.4", linewidth=1.0, linestyle=style, label=mode)
+
+    gains = [result.gain_db for responses in (low, high)
+             for results in responses.values() for result in results]
+    axes.set_ylim(min(gains) - GAIN_ROOM_DB, max(gains) + GAIN_ROOM_DB)
+    axes.set_xticks(codes)
+    axes.set_xlabel("Gain code")
+    axes.set_ylabel("Gain at 10 MHz (dB)")
+    axes.set_title("Gain against code at 10 MHz with att low and att high")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, ncol=3)
+    return finish(figure, caption, path)
+
+
 def frequency_response(responses, caption, path):
     smallest = {corner: min(result.bandwidth_hz for result in results)
                 for corner, results in responses.items()}
@@ -195,6 +221,8 @@ def main():
         gain_against_code(data["reference_responses"],
                           "Gain against code at 10 MHz with pga_reference on ibias",
                           scale, run, folder / "gain_vs_code_reference.png"),
+        gain_in_both_modes(data["responses"], data["attenuated"], scale[0], run,
+                           folder / "gain_vs_code_attenuator.png"),
         frequency_response(data["responses"], run, folder / "frequency_response.png"),
         input_noise(data["spectra"], f"Run: {data['noise_label']}", folder / "input_noise.png"),
         gain_mismatch(data["samples"], run, folder / "gain_mismatch.png"),

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.attenuation import measure_code
 from measure.core import CODES, MeasureError, gain_db, read_ac, read_wrdata, upper_corner_hz
 from measure.records import (NUMBER, load_toml, read_configuration, read_csv, read_figures,
                              read_text, read_values, sample_folders)
@@ -17,10 +18,14 @@ from measure.records import (NUMBER, load_toml, read_configuration, read_csv, re
 TYPICAL           = "tt"
 BENCH_CURRENT     = ()
 REFERENCE         = (("ibench", 0.0),)
+ATTENUATED        = (("att", 1.0),)
+MODES             = (BENCH_CURRENT, REFERENCE, ATTENUATED)
+ATTENUATION_BENCH = "attenuation"
 REFERENCE_BENCHES = ("reference", "startup")
 REFERENCE_OUTPUT  = ("reference", "i_out_ua")
 TAIL_REFERENCE    = ("startup", "tail_ref_ma")
 REFERENCE_HZ      = 10e6
+STEP_DB           = 2.0
 SPECTRUM_FILE     = "noise_spectrum.txt"
 SPECTRUM_NAMES    = ["frequency", "vn_nv"]
 SPECTRUM_FIGURE   = "vn_in_nv"
@@ -82,7 +87,7 @@ def ordered(names, locked):
 
 
 # ------------------------------------------------------------------------------
-# Bench current and pga_reference
+# Bench current, pga_reference and att high
 # ------------------------------------------------------------------------------
 
 def settings_where(settings):
@@ -123,6 +128,8 @@ def mode_words(settings):
         return "with the bench current"
     if settings == REFERENCE:
         return f"with pga_reference ({settings_where(settings)})"
+    if settings == ATTENUATED:
+        return f"with att high ({settings_where(settings)})"
     return f"at {settings_where(settings)}"
 
 
@@ -240,14 +247,15 @@ def read_responses(run, corners, settings=BENCH_CURRENT):
     return responses
 
 
-def same_corners(run, bench, current, reference):
-    """The runs with pga_reference must stand at the corners of those with the bench current."""
-    base = Path(run) / "spec" / bench
+def same_corners(run, *kinds):
+    """Runs of each kind, as (bench, settings, corner -> data), must stand at the same corners."""
+    every = list(dict.fromkeys(corner for _, _, found in kinds for corner in found))
     problems = []
-    for have, lack, settings in [(current, reference, REFERENCE), (reference, current, BENCH_CURRENT)]:
-        missing = [corner for corner in have if corner not in lack]
+    for bench, settings, found in kinds:
+        missing = [corner for corner in every if corner not in found]
         if missing:
-            problems.append(f"{base}: no run {mode_words(settings)} at {', '.join(missing)}")
+            problems.append(f"{Path(run) / 'spec' / bench}: no run {mode_words(settings)} "
+                            f"at {', '.join(missing)}")
     if problems:
         raise MeasureError("\n".join(problems))
 
@@ -275,6 +283,60 @@ def gain_table(gains, typical=TYPICAL):
         step = gains[typical][code + 1] - gains[typical][code] if code + 1 < CODES else None
         rows.append((code, gains[typical][code], min(over), max(over), step))
     return rows
+
+
+# ------------------------------------------------------------------------------
+# Gain with att high and loss against att low
+# ------------------------------------------------------------------------------
+
+def read_attenuation(run, corners):
+    """Responses with att high and losses of the 16 codes at every corner, as two corner -> list.
+
+    The loss is recomputed from through_codeNN.txt and att_codeNN.txt by the
+    attenuation post's own measure_code, not read from its log.
+    """
+    folders = corner_folders(run, ATTENUATION_BENCH, corners, ATTENUATED)
+    if TYPICAL not in folders:
+        raise MeasureError(f"{Path(run) / 'spec' / ATTENUATION_BENCH}: no {TYPICAL} run")
+    responses, losses, problems = {}, {}, []
+    for corner, folder in folders.items():
+        responses[corner], losses[corner] = [], []
+        for code in range(CODES):
+            try:
+                response = read_response(folder / f"att_code{code:02d}.txt")
+                _, _, loss = measure_code(folder, code)
+            except MeasureError as error:
+                problems.append(str(error))
+                continue
+            responses[corner].append(response)
+            losses[corner].append(loss)
+    if problems:
+        raise MeasureError("\n".join(problems))
+    return responses, losses
+
+
+def attenuator_table(low, high, losses, typical=TYPICAL):
+    """Per code: gain at the typical corner with att low and att high, least and most of att
+    high over corners, and the loss at the typical corner with its least and most."""
+    high_rows = gain_table(high, typical)
+    loss_rows = gain_table(losses, typical)
+    if typical not in low or len(low[typical]) != CODES:
+        raise MeasureError(f"no {CODES} gains with att low at {typical}")
+    return [(code, low[typical][code], high_typical, high_least, high_most,
+             loss_typical, loss_least, loss_most)
+            for (code, high_typical, high_least, high_most, _),
+                (_, loss_typical, loss_least, loss_most, _) in zip(high_rows, loss_rows)]
+
+
+def combined_range(low, high, step_db=STEP_DB):
+    """Least and most gain over both modes' codes at one corner, as (gain, code, att) each,
+    and the whole range in steps of step_db."""
+    states = [(gain, code, att) for att, gains in ((0, low), (1, high))
+              for code, gain in enumerate(gains)]
+    if len(states) != 2 * CODES or not all(math.isfinite(gain) for gain, _, _ in states):
+        raise MeasureError(f"{len(states)} gains, {2 * CODES} finite ones expected")
+    least, most = min(states), max(states)
+    return least, most, round((most[0] - least[0]) / step_db)
 
 
 # ------------------------------------------------------------------------------
@@ -540,7 +602,7 @@ def rows_of_mode(values, config, corners, mode, root="."):
     found = {}
     for name, (corner_values, unit) in by_row(values, corners, rows).items():
         shown = table_mode(rows[name])
-        if shown not in (BENCH_CURRENT, REFERENCE):
+        if shown not in MODES:
             raise MeasureError(f"row {name}: values {mode_words(shown)} belong to no table")
         if shown == mode:
             found[name] = (rows[name], corner_values, unit)
@@ -581,19 +643,19 @@ def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", 
     return lines, extracted or {}
 
 
-def reference_characteristics(run, values, config, corners, locked, root="."):
-    """Lines of the rows with pga_reference over the corners where they have values.
+def spanned_characteristics(run, values, config, corners, locked, mode, root="."):
+    """Lines of the rows of a mode over the corners where they have values.
 
-    Rows drawn at the locked corners alone, such as the sampled ones, keep
-    their range over those.
+    Every locked corner must be among them. Rows drawn at the locked corners
+    alone, such as the sampled ones, keep their range over those.
     """
-    rows = rows_of_mode(values, config, corners, REFERENCE, root)
+    rows = rows_of_mode(values, config, corners, mode, root)
     spanned = {corner for _, corner_values, _ in rows.values() for corner in corner_values}
     missing = [corner for corner in locked if corner not in spanned]
     if missing:
-        raise MeasureError(f"no row {mode_words(REFERENCE)} has a value at {', '.join(missing)}")
+        raise MeasureError(f"no row {mode_words(mode)} has a value at {', '.join(missing)}")
     span = tuple(ordered(spanned, corners))
-    lines, extracted = characteristics(run, values, config, span, REFERENCE, root, narrower=locked)
+    lines, extracted = characteristics(run, values, config, span, mode, root, narrower=locked)
     return lines, extracted, span
 
 
@@ -615,6 +677,7 @@ def figure_data(config, run, run_name, noise_run, model_hd3):
     steps = [("noise_label",         lambda: label if same else run_label(noise_run)),
              ("responses",           lambda: read_responses(run, corners)),
              ("reference_responses", lambda: read_responses(run, corners, REFERENCE)),
+             ("attenuated",          lambda: read_attenuation(run, corners)[0]),
              ("spectra",             lambda: read_spectra(noise_run, corners)),
              ("samples",             lambda: read_samples(run, locked)),
              ("hd3",                 lambda: read_hd3_sweep(model_hd3)),
@@ -625,9 +688,11 @@ def figure_data(config, run, run_name, noise_run, model_hd3):
             data[name] = step()
         except MeasureError as error:
             problems.append(str(error))
-    if "responses" in data and "reference_responses" in data:
+    kinds = [("ac", BENCH_CURRENT, "responses"), ("ac", REFERENCE, "reference_responses"),
+             (ATTENUATION_BENCH, ATTENUATED, "attenuated")]
+    if all(name in data for _, _, name in kinds):
         try:
-            same_corners(run, "ac", data["responses"], data["reference_responses"])
+            same_corners(run, *[(bench, settings, data[name]) for bench, settings, name in kinds])
         except MeasureError as error:
             problems.append(str(error))
     if problems:

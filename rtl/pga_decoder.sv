@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// rtl/pga_decoder.sv    binary to thermometer gain decoder
+// rtl/pga_decoder.sv    binary to thermometer gain decoder, attenuator lines
 // ------------------------------------------------------------------------------
 
 // Keep the ports scalar and in this order, because the generated SPICE
@@ -9,6 +9,7 @@ module pga_decoder (
   input  logic code1,
   input  logic code2,
   input  logic code3,   // MSB
+  input  logic att,     // high: the input attenuator's 12 dB loss is in
   output logic t1,
   output logic t2,
   output logic t3,
@@ -23,7 +24,9 @@ module pga_decoder (
   output logic t12,
   output logic t13,
   output logic t14,
-  output logic t15
+  output logic t15,
+  output logic att_shunt_n,    // pmos shunt switch, low (on) with att high
+  output logic att_bypass_n    // pmos bypass switches, low (on) with att low
 );
 
   logic [3:0]  code;
@@ -37,5 +40,10 @@ module pga_decoder (
   end
 
   assign {t15, t14, t13, t12, t11, t10, t9, t8, t7, t6, t5, t4, t3, t2, t1} = therm;
+
+  // The attenuator's switches are pmos devices at the stage-1 gate level, on
+  // when their gate line is low. Shunt and bypass are never on together.
+  assign att_shunt_n  = ~att;
+  assign att_bypass_n = att;
 
 endmodule

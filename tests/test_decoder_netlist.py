@@ -18,8 +18,11 @@ VDD             = 1.2
 TEMP            = 27
 CODES           = range(16)
 TAPS            = range(1, 16)
-PORTS           = ([f"code{b}" for b in range(4)] + [f"t{k}" for k in TAPS]
-                   + ["vdd", "vss"])
+STATES          = [(code, att) for att in (0, 1) for code in CODES]
+LINES           = ("att_shunt_n", "att_bypass_n")
+INPUTS          = [f"code{b}" for b in range(4)] + ["att"]
+OUTPUTS         = [f"t{k}" for k in TAPS] + list(LINES)
+PORTS           = INPUTS + OUTPUTS + ["vdd", "vss"]
 NGSPICE_TIMEOUT = 300
 
 
@@ -36,8 +39,15 @@ def pdk_root():
     return Path(root)
 
 
-def node(code, name):
-    return f"c{code}_{name}"
+def node(code, att, name):
+    return f"c{code}a{att}_{name}"
+
+
+# Reference model
+def expected(code, att):
+    levels = {f"t{k}": code >= k for k in TAPS}
+    levels.update(att_shunt_n=not att, att_bypass_n=bool(att))
+    return levels
 
 
 @pytest.fixture(scope="module")
@@ -60,7 +70,7 @@ def deck_text(root, netlist_path):
     models = root / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
     cells = root / PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines = [
-        "* pga_decoder netlist: all 16 codes, typical corner",
+        "* pga_decoder netlist: all 16 codes with att low and high, typical corner",
         f".lib {models} mos_tt",
         f".include {cells}",
         f".include {netlist_path}",
@@ -68,21 +78,22 @@ def deck_text(root, netlist_path):
         f"Vvdd vdd 0 {VDD}",
         "Vvss vss 0 0",
     ]
-    # Code bits from DC sources
-    for code in CODES:
-        for bit in range(4):
-            level = VDD if (code >> bit) & 1 else 0
-            lines.append(f"Vc{code}b{bit} {node(code, f'code{bit}')} 0 {level}")
-        nodes = [node(code, f"code{b}") for b in range(4)]
-        nodes += [node(code, f"t{k}") for k in TAPS]
-        lines.append(f"Xdec{code} {' '.join(nodes)} vdd vss pga_decoder")
+    # Code bits and att from DC sources
+    for code, att in STATES:
+        bits = [(code >> bit) & 1 for bit in range(4)] + [att]
+        for name, bit in zip(INPUTS, bits):
+            net = node(code, att, name)
+            lines.append(f"V{net} {net} 0 {VDD if bit else 0}")
+        nodes = [node(code, att, name) for name in INPUTS + OUTPUTS]
+        lines.append(f"Xdec_c{code}a{att} {' '.join(nodes)} vdd vss pga_decoder")
     lines += [".control", "op"]
-    lines += [f"print v({node(code, f't{k}')})" for code in CODES for k in TAPS]
+    lines += [f"print v({node(code, att, name)})"
+              for code, att in STATES for name in OUTPUTS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# One operating point of sixteen decoders, one per code
+# One operating point of 32 decoders, one per code and att
 @pytest.fixture(scope="module")
 def levels(netlist, tmp_path_factory):
     root = pdk_root()
@@ -113,15 +124,17 @@ def levels(netlist, tmp_path_factory):
                     f"{run_dir / 'ngspice.log'}:\n{run.stdout[-3000:]}"
                     f"\n{run.stderr[-3000:]}")
 
-    # Tap voltages by code
+    # Output voltages by code and att
     found = {}
-    pattern = re.compile(r"^\s*v\(c(\d+)_t(\d+)\)\s*=\s*(\S+)\s*$",
+    pattern = re.compile(r"^\s*v\(c(\d+)a([01])_(\w+)\)\s*=\s*(\S+)\s*$",
                          re.IGNORECASE)
     for line in run.stdout.splitlines():
         match = pattern.match(line)
         if match:
-            found[(int(match[1]), int(match[2]))] = float(match[3])
-    missing = [(c, k) for c in CODES for k in TAPS if (c, k) not in found]
+            key = (int(match[1]), int(match[2]), match[3].lower())
+            found[key] = float(match[4])
+    missing = [(code, att, name) for code, att in STATES for name in OUTPUTS
+               if (code, att, name) not in found]
     if missing:
         pytest.fail(f"{len(missing)} values missing from ngspice output, "
                     f"first {missing[:5]}; log in {run_dir / 'ngspice.log'}")
@@ -144,15 +157,22 @@ def test_header_and_ports(netlist):
     assert "sg13_lv_nmos" not in text, "kit cell netlists must not be copied in"
 
 
-@pytest.mark.parametrize("code", CODES)
-def test_code_decodes(levels, code):
+@pytest.mark.parametrize("code, att", STATES)
+def test_state_decodes(levels, code, att):
     wrong = []
-    for k in TAPS:
-        volts = levels[(code, k)]
-        if code >= k:
+    for name, high in expected(code, att).items():
+        volts = levels[(code, att, name)]
+        if high:
             ok = volts > 0.9 * VDD
         else:
             ok = volts < 0.1 * VDD
         if not ok:
-            wrong.append(f"t{k}={volts:.4g} V (want {'high' if code >= k else 'low'})")
-    assert not wrong, f"code {code}: " + ", ".join(wrong)
+            wrong.append(f"{name}={volts:.4g} V (want {'high' if high else 'low'})")
+    assert not wrong, f"code {code} att {att}: " + ", ".join(wrong)
+
+
+@pytest.mark.parametrize("code, att", STATES)
+def test_attenuator_lines_never_both_low(levels, code, att):
+    volts = {name: levels[(code, att, name)] for name in LINES}
+    assert max(volts.values()) > 0.9 * VDD, \
+        f"code {code} att {att}: both attenuator lines low, {volts}"

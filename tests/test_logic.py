@@ -11,7 +11,8 @@ from postrun import ROOT, assert_failed, figure_lines
 from measure.core import MeasureError
 from measure.logic import measure, read_log
 
-CASES = ROOT / "tests" / "cases" / "logic"
+CASES   = ROOT / "tests" / "cases" / "logic"
+VECTORS = 2048   # vectors of the full bench, 32 states of 17 outputs
 
 
 def run_logic(*arguments):
@@ -29,6 +30,7 @@ def test_clean_log():
 
 def test_misses_and_unknown_bits_are_counted():
     assert read_log(CASES / "misses.log") == (2, 0)
+    assert read_log(CASES / "overlap.log") == (2, 0)
     assert read_log(CASES / "unknown.log") == (1, 1)
 
 
@@ -55,7 +57,7 @@ def test_command_prints_figures():
     ("missing.log",   "log missing"),
     ("empty.log",     "did not finish"),
     ("truncated.log", "reset_bits, unknown_outputs not printed"),
-    ("short.log",     "vectors is 511"),
+    ("short.log",     f"vectors is {VECTORS - 1}"),
     ("silent.log",    "disagree"),
     ("garbled.log",   "unreadable line"),
     ("stray.log",     "unreadable line"),
@@ -68,9 +70,9 @@ def test_bad_log_fails(name, culprit):
 
 
 @pytest.mark.parametrize("arguments, culprit", [
-    ([],                                  "no LEVEL=LOG"),
-    ([str(CASES / "clean.log")],          "is not LEVEL=LOG"),
-    ([f"rtl={CASES / 'clean.log'}"] * 2, "given twice"),
+    ([],                    "no LEVEL=LOG"),
+    (["clean.log"],         "is not LEVEL=LOG"),
+    (["rtl=clean.log"] * 2, "given twice"),
 ])
 def test_bad_arguments_fail(arguments, culprit):
     assert_failed(run_logic(*arguments), culprit)

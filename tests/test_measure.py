@@ -387,7 +387,51 @@ def test_ac_script_without_run_folder():
     assert_failed(run_post("measure.ac", None), "SIGNOFF_DIR")
 
 
-HD3_SETTINGS = {"TONE_HZ": "20e6", "CYCLES": "10"}
+ATT_SWEEP   = np.logspace(7, math.log10(3e9), 51)
+ATT_THROUGH = np.array([10e6, 10.5e6, 11e6])
+
+
+def att_loss(code):
+    return 12.0 + 0.01 * code
+
+
+@pytest.fixture
+def att_folder(tmp_path):
+    for code in range(16):
+        high = 900e6 - 20e6 * code
+        write_ac(tmp_path / f"att_code{code:02d}.txt", ATT_SWEEP,
+                 band_pass(ATT_SWEEP, 2.0 * code - att_loss(code), None, high))
+        write_ac(tmp_path / f"through_code{code:02d}.txt", ATT_THROUGH,
+                 band_pass(ATT_THROUGH, 2.0 * code, None, high))
+    return tmp_path
+
+
+def test_attenuation_script_figures(att_folder):
+    figures = figures_of(run_post("measure.attenuation", att_folder))
+    assert len(figures) == 16 * 3 + 7
+    for code in range(16):
+        assert figures[f"loss_code{code:02d}_db"] == pytest.approx(att_loss(code), abs=1e-3)
+    assert figures["loss_min_db"] == pytest.approx(att_loss(0), abs=1e-3)
+    assert figures["loss_max_db"] == pytest.approx(att_loss(15), abs=1e-3)
+    assert figures["step_min_db"] == pytest.approx(2.0 - 0.01, abs=0.01)
+    assert figures["gain_bottom_db"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["bw_min_mhz"] == pytest.approx(exact_corner_hz(0.0, None, 600e6, True) / 1e6,
+                                                 rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["att_code04.txt", "through_code11.txt"])
+def test_attenuation_script_missing_file(att_folder, name):
+    (att_folder / name).unlink()
+    assert_failed(run_post("measure.attenuation", att_folder), name)
+
+
+def test_attenuation_script_band_too_narrow(att_folder):
+    write_ac(att_folder / "att_code02.txt", ATT_SWEEP[:5],
+             band_pass(ATT_SWEEP[:5], -8.0, None, 900e6))
+    assert_failed(run_post("measure.attenuation", att_folder), "att_code02.txt")
+
+
+HD3_SETTINGS = {"TONE_HZ": "20e6", "CYCLES": "10", "ENDS": "bottom,top"}
 
 
 @pytest.fixture
@@ -406,6 +450,21 @@ def test_hd3_script_figures(tran_folder):
         "swing_bottom_mvppd": pytest.approx(200.0, rel=1e-3),
         "swing_top_mvppd":    pytest.approx(180.0, rel=1e-3),
     }
+
+
+def test_hd3_script_bottom_alone(tran_folder):
+    (tran_folder / "tran_code15.txt").unlink()
+    settings = dict(HD3_SETTINGS, ENDS="bottom")
+    figures = figures_of(run_post("measure.hd3", tran_folder, **settings))
+    assert figures == {
+        "hd3_bottom_dbc":     pytest.approx(-52.0, abs=0.1),
+        "swing_bottom_mvppd": pytest.approx(200.0, rel=1e-3),
+    }
+
+
+def test_hd3_script_unknown_end(tran_folder):
+    settings = dict(HD3_SETTINGS, ENDS="bottom,middle")
+    assert_failed(run_post("measure.hd3", tran_folder, **settings), "middle")
 
 
 def test_hd3_script_missing_file(tran_folder):

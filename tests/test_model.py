@@ -113,14 +113,77 @@ def test_card_lists_every_parameter_once():
              "g": list(model_fit.segments(CUMULATIVE))}
     output = {"gmo": 74e-3, "go": 0.095, "ro": 42.5, "co": 0.8e-12, "ilimo": 8e-3,
               "vout_dc": 0.79, "svo": 1.7e-18}
-    text = model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
-                          [stage, stage, stage], output)
+    divider = {"rs": 199.0, "rsh": 131.0, "rby": 9.9, "loss_high_db": 12.1, "loss_low_db": 0.001}
+    text = model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output)
     names = [line.split()[1] for line in text.splitlines()[1:]]
-    assert len(names) == len(set(names)) == 3 + 3 * 12 + 7
+    assert len(names) == len(set(names)) == 3 + 3 + 3 * 12 + 7
+    assert "loss_high_db" not in names
     stage["gm"] = math.nan
     with pytest.raises(MeasureError):
-        model_fit.card("pga_model", {"vin_dc": 0.81, "rin": 7e4, "cin": 0.6e-12},
-                       [stage, stage, stage], output)
+        model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output)
+
+
+# ------------------------------------------------------------------------------
+# Attenuator
+# ------------------------------------------------------------------------------
+
+PINS = {"vin_dc": 0.79, "rin": 73e3, "cin": 0.62e-12}
+
+
+def divider_point(series, shunt, pins=PINS):
+    """vin, vgate, vdrop and iin of a divider into the stage-1 gates, 1 V across the gates.
+
+    shunt None is the open shunt of att low.
+    """
+    gate = 1 / pins["rin"] + 2j * math.pi * model_fit.REFERENCE_HZ * pins["cin"]
+    current = 0.5 * gate + (0 if shunt is None else 1 / shunt)
+    drop = 2 * series * current
+    return {"vin": 1 + drop, "vgate": 1 + 0j, "vdrop": drop, "iin": current}
+
+
+def test_attenuator_fit_recovers_the_divider():
+    series, shunt, bypass = 199.0, 131.0, 9.9
+    through = 1 / (1 / series + 1 / bypass)
+    high, low = divider_point(series, shunt), divider_point(through, None)
+    fit = model_fit.attenuator(low, high, PINS)
+    assert fit["rs"] == pytest.approx(series)
+    assert fit["rsh"] == pytest.approx(shunt)
+    assert fit["rby"] == pytest.approx(bypass)
+    assert fit["loss_high_db"] == pytest.approx(20 * math.log10(abs(high["vin"])))
+    assert 0 < fit["loss_low_db"] < 0.01
+
+
+def test_unloaded_divider_loses_12_db():
+    # rsh / (rsh + 2 rs) = 0.2512 with the gates' load taken away
+    pins = {"vin_dc": 0.79, "rin": 1e15, "cin": 0.0}
+    fit = model_fit.attenuator(divider_point(10.0, None, pins), divider_point(200.0, 134.3, pins), pins)
+    assert fit["loss_high_db"] == pytest.approx(12.0, abs=0.01)
+    assert fit["rsh"] == pytest.approx(134.3)
+
+
+def test_an_attenuator_that_is_no_divider_fails():
+    series, shunt = 199.0, 131.0
+    high = divider_point(series, shunt)
+    with pytest.raises(MeasureError):
+        # the bypass adds resistance instead of taking it away
+        model_fit.attenuator(divider_point(250.0, None), high, PINS)
+    with pytest.raises(MeasureError):
+        # less loss than the series resistor gives into the gates with no shunt at all
+        model_fit.attenuator(divider_point(9.0, None), dict(high, vgate=high["vin"]), PINS)
+
+
+def test_one_point_records_parse_and_others_fail(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" frequency  h  h\n 1.0e+07  3.96e-01  4.19e-02\n")
+    assert model_fit.read_point(path, ["h"])["h"] == pytest.approx(0.396 + 0.0419j)
+    path.write_text(" frequency  h  h\n 1.0e+07  3.96e-01  4.19e-02\n 2.0e+07  3.9e-01  4.1e-02\n")
+    with pytest.raises(MeasureError):
+        model_fit.read_point(path, ["h"])
+    path.write_text(" frequency  h  h\n 1.0e+07  3.96e-01  nan\n")
+    with pytest.raises(MeasureError):
+        model_fit.read_point(path, ["h"])
+    with pytest.raises(MeasureError):
+        model_fit.read_point(tmp_path / "no_such_point.txt", ["h"])
 
 
 # ------------------------------------------------------------------------------
@@ -196,6 +259,20 @@ def test_channel_lines_leave_the_cells_to_the_netlist():
     assert ".include" not in lines.lower()
     assert ".subckt pga_channel" in lines
     assert lines.rstrip().endswith("pga_channel")
+
+
+def test_model_pins_follow_the_channel_order():
+    channel = next(line for line in model_bench.channel_lines().splitlines()
+                   if line.startswith(".subckt pga_channel")).split()[2:]
+    placed = model_bench.model_lines("", "pga_channel.osdi").splitlines()[-1].split()[1:-1]
+    module = (ROOT / "model" / "pga_channel.va").read_text()
+    ports = module.split("module pga_channel_model(")[1].split(")")[0]
+    ports = [name.strip() for name in ports.split(",")]
+
+    # the model has no ibias pin, and the benches tie vss to node 0
+    assert ports == [name for name in channel if name != "ibias"]
+    assert placed == ["0" if name == "vss" else name for name in ports]
+    assert ports.index("att") == ports.index("code3") + 1
 
 
 # ------------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -13,13 +14,14 @@ from postrun import ROOT
 
 from measure.core import CODES, MeasureError
 from measure.records import read_configuration
-from plots.runs import (BENCH_CURRENT, REFERENCE, by_row, characteristics, figure_data,
-                        gain_table, in_settings, place, read_hd3_sweep, read_reference_currents,
+from plots.runs import (ATTENUATED, BENCH_CURRENT, REFERENCE, attenuator_table, by_row,
+                        characteristics, combined_range, figure_data, gain_table, in_settings,
+                        place, read_attenuation, read_hd3_sweep, read_reference_currents,
                         read_response, read_responses, read_run_values, read_samples,
-                        read_spectra, read_spectrum, reference_characteristics, run_corners,
-                        run_label, spread, table_mode, worst_corner)
-from plots.tables import (CURRENTS_MARK, GAIN_CODE_MARK, REFERENCE_GAIN_MARK, REFERENCE_MARK,
-                          page)
+                        read_spectra, read_spectrum, run_corners, run_label,
+                        spanned_characteristics, spread, table_mode, worst_corner)
+from plots.tables import (ATTENUATOR_GAIN_MARK, ATTENUATOR_MARK, CURRENTS_MARK, GAIN_CODE_MARK,
+                          REFERENCE_GAIN_MARK, REFERENCE_MARK, page)
 
 CASES   = ROOT / "tests" / "cases" / "plots"
 CONFIG  = "signoff/pga.toml"
@@ -27,6 +29,8 @@ LOCKED  = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CORNERS = LOCKED + ("ff_hot_bcs", "ff_hot_low", "ss_hot_res_bcs")
 RUN     = LOCKED + ("ff_hot_bcs",)
 GRID    = np.logspace(5.05, 9.75, 48)    # 10 MHz falls between two points
+ATT     = np.logspace(7, math.log10(3e9), 50)
+THROUGH = np.array([10e6, 10.5e6, 11e6])
 
 # Base gain at code 0 (dB) and upper pole (Hz) of each corner of the case run
 CURRENT_CORNERS   = [("tt", 3, 600e6), ("ss_hot", 2, 520e6), ("ss_cold", 5, 480e6),
@@ -34,6 +38,10 @@ CURRENT_CORNERS   = [("tt", 3, 600e6), ("ss_hot", 2, 520e6), ("ss_cold", 5, 480e
 REFERENCE_CORNERS = [("tt", 0.9, 580e6), ("ss_hot", 0.7, 500e6), ("ss_cold", 1.3, 470e6),
                      ("ff_cold", 1.0, 620e6), ("ff_hot_bcs", 0.5, 540e6)]
 REFERENCE_STEP_DB = 1.9
+
+# Loss (dB) and upper pole (Hz) with att high; att low keeps the bench current's corner
+ATTENUATED_CORNERS = [("tt", 12.14, 660e6), ("ss_hot", 12.15, 600e6), ("ss_cold", 12.16, 590e6),
+                      ("ff_cold", 12.12, 700e6), ("ff_hot_bcs", 12.13, 610e6)]
 
 
 # ------------------------------------------------------------------------------
@@ -62,6 +70,21 @@ def write_corner(run, corner, base_db, high_hz, step_db=2.0):
                  GRID, band_pass(GRID, base_db + step_db * code, high_hz))
 
 
+def write_attenuation(run, corner, base_db, high_hz, loss_db, attenuated_hz):
+    folder = run / "spec" / "attenuation" / f"{corner}_att_1"
+    for code in range(CODES):
+        gain = base_db + 2.0 * code
+        write_ac(folder / f"att_code{code:02d}.txt", ATT,
+                 band_pass(ATT, gain - loss_db, attenuated_hz))
+        write_ac(folder / f"through_code{code:02d}.txt", THROUGH, band_pass(THROUGH, gain, high_hz))
+
+
+def exact_loss_db(corner):
+    (base, high), = [(base, high) for name, base, high in CURRENT_CORNERS if name == corner]
+    (loss, pole), = [(loss, pole) for name, loss, pole in ATTENUATED_CORNERS if name == corner]
+    return exact_gain_db(base, high) - exact_gain_db(base - loss, pole)
+
+
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "run"
@@ -70,6 +93,8 @@ def run(tmp_path):
         write_corner(folder, corner, base, high)
     for corner, base, high in REFERENCE_CORNERS:
         write_corner(folder, f"{corner}_ibench_0", base, high, REFERENCE_STEP_DB)
+    for (corner, base, high), (_, loss, attenuated) in zip(CURRENT_CORNERS, ATTENUATED_CORNERS):
+        write_attenuation(folder, corner, base, high, loss, attenuated)
     return folder
 
 
@@ -451,6 +476,8 @@ def test_modes_of_the_rows():
     assert table_mode(rows["power_reference"]) == REFERENCE
     assert table_mode(rows["reference_pin"]) == REFERENCE
     assert table_mode(rows["startup"]) == REFERENCE
+    assert table_mode(rows["hd3_attenuated"]) == ATTENUATED
+    assert table_mode(rows["attenuation_loss_low"]) == ATTENUATED
 
 
 def test_both_modes_from_one_run(run):
@@ -481,8 +508,8 @@ def test_run_at_an_unknown_corner_fails(run):
 
 
 def test_reference_characteristics_of_the_case_run(run):
-    lines, extracted, span = reference_characteristics(run, read_run_values(run), CONFIG,
-                                                       CORNERS, LOCKED)
+    lines, extracted, span = spanned_characteristics(run, read_run_values(run), CONFIG,
+                                                     CORNERS, LOCKED, REFERENCE)
     found = {line.row: line for line in lines}
     assert span == RUN
     assert list(found) == ["gain_top_reference", "gain_bottom_reference", "hd3_top_reference",
@@ -520,21 +547,21 @@ def test_reference_row_missing_a_corner_fails(run):
     values = read_run_values(run)
     del values[("gain_bottom_reference", "ss_cold ibench=0")]
     with pytest.raises(MeasureError, match="row gain_bottom_reference: .*neither every corner"):
-        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, REFERENCE)
 
 
 def test_sampled_reference_row_missing_a_corner_fails(run):
     values = read_run_values(run)
     del values[("reference_iq_mismatch", "ss_hot, sigma of 3 samples")]
     with pytest.raises(MeasureError, match="row reference_iq_mismatch: .*neither every corner"):
-        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, REFERENCE)
 
 
 def test_reference_rows_lacking_a_locked_corner_fail(run):
     values = {key: value for key, value in read_run_values(run).items()
               if not key[1].startswith("ss_cold")}
     with pytest.raises(MeasureError, match="no row with pga_reference .* at ss_cold"):
-        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, REFERENCE)
 
 
 def test_reference_rows_missing_everywhere_fail(run):
@@ -542,7 +569,7 @@ def test_reference_rows_missing_everywhere_fail(run):
               if not key[0].endswith("_reference")
               and key[0] not in ("reference_pin", "reference_iq_mismatch", "startup")}
     with pytest.raises(MeasureError, match="no row with pga_reference"):
-        reference_characteristics(run, values, CONFIG, CORNERS, LOCKED)
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, REFERENCE)
 
 
 def test_missing_reference_ac_run_fails(run):
@@ -623,14 +650,130 @@ def test_reference_currents_need_the_typical_corner(run):
 
 
 # ------------------------------------------------------------------------------
+# Gain with att high and loss against att low
+# ------------------------------------------------------------------------------
+
+def attenuated_gain_db(corner, code):
+    (base, _), = [(base, high) for name, base, high in CURRENT_CORNERS if name == corner]
+    (loss, pole), = [(loss, pole) for name, loss, pole in ATTENUATED_CORNERS if name == corner]
+    return exact_gain_db(base + 2.0 * code - loss, pole)
+
+
+def test_attenuation_of_every_corner(run):
+    responses, losses = read_attenuation(run, CORNERS)
+    assert list(responses) == list(losses) == list(RUN)
+    assert all(len(codes) == CODES for codes in responses.values())
+
+    # Both files hold 10 MHz as a point, so nothing is interpolated
+    code = responses["ss_cold"][15]
+    assert code.gain_db == pytest.approx(attenuated_gain_db("ss_cold", 15), abs=1e-6)
+    assert code.bandwidth_hz == pytest.approx(590e6, rel=0.02)
+    assert losses["ss_cold"][15] == pytest.approx(exact_loss_db("ss_cold"), abs=1e-6)
+    assert losses["tt"][0] == pytest.approx(exact_loss_db("tt"), abs=1e-6)
+
+
+def test_loss_comes_from_the_through_run(run):
+    path = run / "spec" / "attenuation" / "tt_att_1" / "through_code04.txt"
+    write_ac(path, THROUGH, band_pass(THROUGH, 3.0 + 8.0 + 0.5, 600e6))
+    _, losses = read_attenuation(run, CORNERS)
+    assert losses["tt"][4] == pytest.approx(exact_loss_db("tt") + 0.5, abs=1e-6)
+    assert losses["tt"][5] == pytest.approx(exact_loss_db("tt"), abs=1e-6)
+
+
+def test_attenuator_table_rows():
+    low = {"tt": [4 + 2 * code for code in range(CODES)]}
+    high = {"tt":      [-8 + 2 * code for code in range(CODES)],
+            "ss_cold": [-5 + 2 * code for code in range(CODES)]}
+    losses = {"tt": [12.0] * CODES, "ss_cold": [12.0 + code / 100 for code in range(CODES)]}
+    rows = attenuator_table(low, high, losses)
+    assert rows[3] == (3, 10, -2, -2, 1, 12.0, 12.0, pytest.approx(12.03))
+    with pytest.raises(MeasureError, match="att low at tt"):
+        attenuator_table({"ss_cold": low["tt"]}, high, losses)
+
+
+def test_combined_range_in_steps():
+    low = [4.1 + 2 * code for code in range(CODES)]
+    high = [-8.0 + 2 * code for code in range(CODES)]
+    least, most, steps = combined_range(low, high)
+    assert least == (-8.0, 0, 1) and most == (pytest.approx(34.1), 15, 0) and steps == 21
+    with pytest.raises(MeasureError, match="32 finite"):
+        combined_range(low, high[:-1])
+
+
+def test_attenuator_characteristics_of_the_case_run(run):
+    lines, extracted, span = spanned_characteristics(run, read_run_values(run), CONFIG,
+                                                     CORNERS, LOCKED, ATTENUATED)
+    found = {line.row: line for line in lines}
+    assert span == RUN
+    assert list(found) == ["hd3_attenuated", "attenuation_loss_low", "attenuation_loss_high",
+                           "attenuation_step_min", "attenuation_step_max", "attenuation_bandwidth"]
+    loss = found["attenuation_loss_low"]
+    assert (loss.minimum, loss.typical, loss.maximum) == (12.1207, 12.1388, 12.1598)
+    assert found["hd3_attenuated"].maximum == -50.8931
+    assert {line.kind for line in lines} == {"extracted"}
+    assert extracted == {"pga_stage1": "Magic"}
+
+
+def test_attenuator_row_missing_a_corner_fails(run):
+    values = read_run_values(run)
+    del values[("hd3_attenuated", "ff_cold att=1")]
+    with pytest.raises(MeasureError, match="row hd3_attenuated: .*neither every corner"):
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, ATTENUATED)
+
+
+def test_attenuator_rows_missing_everywhere_fail(run):
+    values = {key: value for key, value in read_run_values(run).items()
+              if not key[1].endswith("att=1")}
+    with pytest.raises(MeasureError, match=r"no row with att high \(att=1.0\) has a value at tt"):
+        spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, ATTENUATED)
+
+
+MISSING = [
+    ("attenuation",                         r"spec/attenuation: no runs of bench attenuation"),
+    ("attenuation/ss_hot_att_1/att_code07.txt", r"ss_hot_att_1/att_code07.txt: cannot read"),
+    ("attenuation/tt_att_1/through_code03.txt", r"tt_att_1/through_code03.txt: cannot read"),
+    ("attenuation/ff_cold_att_1",
+     r"spec/attenuation: no run with att high \(att=1.0\) at ff_cold"),
+    ("attenuation/tt_att_1",                r"spec/attenuation: no tt run")]
+
+
+def remove(run, where):
+    path = run / "spec" / where
+    if path.is_dir():
+        shutil.rmtree(path)
+    else:
+        path.unlink()
+
+
+@pytest.mark.parametrize("where, message", MISSING + [
+    ("hd3_att", r"spec/hd3_att: no runs of bench hd3_att"),
+    ("hd3_att/ss_cold_att_1/cells.spice", r"ss_cold_att_1/cells.spice: cannot read")])
+def test_missing_attenuator_data_fails_the_tables(run, where, message):
+    remove(run, where)
+    with pytest.raises(MeasureError, match=message):
+        page(run, "label", "make plots", CONFIG)
+
+
+@pytest.mark.parametrize("where, message", MISSING)
+def test_missing_attenuator_data_fails_the_figures(run, where, message):
+    remove(run, where)
+    with pytest.raises(MeasureError, match=message):
+        figure_data(CONFIG, run, "", run, CASES / "model_hd3.csv")
+
+
+# ------------------------------------------------------------------------------
 # Generated tables
 # ------------------------------------------------------------------------------
+
+MARKS = (GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK, ATTENUATOR_MARK,
+         ATTENUATOR_GAIN_MARK)
+
 
 def sections(text):
     """The page cut at its markers, as marker -> lines, the text above the first under ''."""
     found, marker = {"": []}, ""
     for line in text.splitlines():
-        if line in (GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK):
+        if line in MARKS:
             marker = line
             found[marker] = []
         else:
@@ -648,7 +791,7 @@ def test_page(run):
     assert lines[0] == ".. Generated by plots/tables.py through 'make plots RUN=x'."
     assert lines[1] == ".. Run: CI run of abc1234."
     parts = sections(text)
-    assert list(parts) == ["", GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK]
+    assert list(parts) == ["", *MARKS]
 
     first = "\n".join(parts[""])
     assert ".. table:: Table 2. Electrical characteristics over tt, ss_hot, ss_cold, ff_cold" in first
@@ -696,6 +839,42 @@ def test_page_with_pga_reference(run):
     assert currents["ff_cold"] == ["74.87", "3.125"]
 
 
+def test_page_with_att_high(run):
+    parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
+    table = "\n".join(parts[ATTENUATOR_MARK])
+    assert (".. table:: Table 13. Electrical characteristics with att high, "
+            "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
+    loss = next(line.split() for line in parts[ATTENUATOR_MARK]
+                if line.strip().startswith("attenuation_loss_low "))
+    assert loss[-5:] == ["12.12", "12.14", "12.16", "dB", "extracted"]
+    hd3 = next(line.split() for line in parts[ATTENUATOR_MARK]
+               if line.strip().startswith("hd3_attenuated "))
+    assert hd3[-5:] == ["-55.10", "-55.10", "-50.89", "dBc", "extracted"]
+    assert "pga_reference" not in table and "gain_top" not in table
+
+    # Code 15: att low from the ac bench, att high and the loss from the attenuation bench
+    gains = parts[ATTENUATOR_GAIN_MARK]
+    assert any("Table 14. Gain at 10 MHz against code in both attenuator modes, least and most "
+               "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs" in line for line in gains)
+    row = [float(cell) for cell in code_row(gains, 15)]
+    high = [attenuated_gain_db(corner, 15) for corner in RUN]
+    losses = [exact_loss_db(corner) for corner in RUN]
+    assert row[1] == pytest.approx(exact_gain_db(33, 600e6), abs=0.01)
+    assert row[2:5] == pytest.approx([high[0], min(high), max(high)], abs=0.01)
+    assert row[5:8] == pytest.approx([losses[0], min(losses), max(losses)], abs=0.01)
+
+    # One sentence under the table: code 0 with att high to code 15 with att low at tt
+    sentence, = [line for line in gains if line.startswith("At tt")]
+    match = re.fullmatch(r"At tt the gain over the 32 states of code and att runs from (\S+) dB "
+                         r"\(code 0 with att high\) to (\S+) dB \(code 15 with att low\), a range "
+                         r"of (\S+) dB or 21 steps of 2 dB\.", sentence)
+    assert match, sentence
+    least, most, span = (float(text) for text in match.groups())
+    assert least == pytest.approx(attenuated_gain_db("tt", 0), abs=0.01)
+    assert most == pytest.approx(exact_gain_db(33, 600e6), abs=0.01)
+    assert span == pytest.approx(most - least, abs=0.01)
+
+
 def test_tables_command(run, tmp_path):
     output = tmp_path / "tables.rst"
     command = [sys.executable, "-m", "plots.tables", "--config", CONFIG, "--run", str(run),
@@ -708,6 +887,12 @@ def test_tables_command(run, tmp_path):
     (run / "spec" / "ac" / "ff_cold" / "ac_code15.txt").unlink()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1 and "ac_code15.txt: cannot read" in result.stderr
+    assert not output.exists()
+
+    write_corner(run, "ff_cold", 4, 640e6)
+    shutil.rmtree(run / "spec" / "attenuation")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1 and "no runs of bench attenuation" in result.stderr
     assert not output.exists()
 
 

@@ -6,41 +6,80 @@
 
 module pga_decoder_tb;
 
-  localparam int  CODES  = 16;
-  localparam int  TAPS   = 15;
-  localparam time SETTLE = 3ns;
-  localparam time IDLE   = 10ns;
+  localparam int  CODES   = 16;
+  localparam int  STATES  = 2 * CODES;
+  localparam int  TAPS    = 15;
+  localparam int  SHUNT   = TAPS + 1;
+  localparam int  BYPASS  = TAPS + 2;
+  localparam int  OUTPUTS = BYPASS;
+  localparam time SETTLE  = 3ns;
+  localparam time IDLE    = 10ns;
 
-  // Reference model
-  function automatic logic [TAPS:1] expected(input int code);
+  // A state is {att, code}, so states 16 to 31 have the attenuator in.
+  function automatic int code_of(input int state);
+    return state % CODES;
+  endfunction
+
+  function automatic logic att_of(input int state);
+    return logic'(state / CODES);
+  endfunction
+
+  function automatic string describe(input int state);
+    return $sformatf("code %0d att %0d", code_of(state), att_of(state));
+  endfunction
+
+  // Reference model, outputs as {att_bypass_n, att_shunt_n, t15 .. t1}
+  function automatic logic [OUTPUTS:1] expected(input int state);
     logic [TAPS:1] ones;
     ones = '1;
-    return ones >> (TAPS - code);
+    return {att_of(state), ~att_of(state), ones >> (TAPS - code_of(state))};
+  endfunction
+
+  function automatic string show(input logic [OUTPUTS:1] lines);
+    return $sformatf("taps %b shunt_n %b bypass_n %b", lines[TAPS:1], lines[SHUNT], lines[BYPASS]);
+  endfunction
+
+  function automatic string output_name(input int k);
+    if (k == SHUNT)
+      return "att_shunt_n";
+    if (k == BYPASS)
+      return "att_bypass_n";
+    return $sformatf("t%0d", k);
   endfunction
 
   // ------------------------------------------------------------------------------
-  // Code changes
+  // State changes
   // ------------------------------------------------------------------------------
 
-  logic [3:0]    code;
-  logic [TAPS:1] taps;
+  logic [3:0]       code;
+  logic             att;
+  logic [OUTPUTS:1] outputs;
 
   pga_decoder dut (
-    .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]),
-    .t1(taps[1]),   .t2(taps[2]),   .t3(taps[3]),   .t4(taps[4]),   .t5(taps[5]),
-    .t6(taps[6]),   .t7(taps[7]),   .t8(taps[8]),   .t9(taps[9]),   .t10(taps[10]),
-    .t11(taps[11]), .t12(taps[12]), .t13(taps[13]), .t14(taps[14]), .t15(taps[15])
+    .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .att(att),
+    .t1(outputs[1]),   .t2(outputs[2]),   .t3(outputs[3]),   .t4(outputs[4]),
+    .t5(outputs[5]),   .t6(outputs[6]),   .t7(outputs[7]),   .t8(outputs[8]),
+    .t9(outputs[9]),   .t10(outputs[10]), .t11(outputs[11]), .t12(outputs[12]),
+    .t13(outputs[13]), .t14(outputs[14]), .t15(outputs[15]),
+    .att_shunt_n(outputs[SHUNT]), .att_bypass_n(outputs[BYPASS])
   );
 
   int vectors  = 0;
   int failures = 0;
   int previous = -1;
 
-  task automatic check(input logic [TAPS:1] seen, input int now, input string after);
+  // Both lines low is checked apart from the reference model, so that an
+  // error in the model cannot hide it.
+  task automatic check(input logic [OUTPUTS:1] seen, input int now, input string after);
     vectors++;
     if (seen !== expected(now)) begin
       failures++;
-      $display("mismatch: code %0d after %s gives %b, expected %b", now, after, seen, expected(now));
+      $display("mismatch: %s after %s gives %s, expected %s",
+               describe(now), after, show(seen), show(expected(now)));
+    end
+    if (seen[SHUNT] === 1'b0 && seen[BYPASS] === 1'b0) begin
+      failures++;
+      $display("mismatch: %s after %s drives both attenuator lines low", describe(now), after);
     end
   endtask
 
@@ -48,29 +87,32 @@ module pga_decoder_tb;
     string after;
     after = "power-up";
     if (previous >= 0)
-      after = $sformatf("code %0d", previous);
-    code = next[3:0];
+      after = describe(previous);
+    code = 4'(code_of(next));
+    att  = att_of(next);
     #SETTLE;
-    check(taps, next, after);
+    check(outputs, next, after);
     previous = next;
   endtask
 
   // ------------------------------------------------------------------------------
-  // Power-up, one fresh decoder for each code
+  // Power-up, one fresh decoder for each state
   // ------------------------------------------------------------------------------
 
-  // Inputs and taps of the copies
-  logic [3:0]    start [CODES];
-  logic [TAPS:1] start_taps [CODES];
+  // Inputs and outputs of the copies
+  logic [4:0]       start [STATES];
+  logic [OUTPUTS:1] start_outputs [STATES];
 
-  for (genvar c = 0; c < CODES; c++) begin : g_start
+  for (genvar s = 0; s < STATES; s++) begin : g_start
     pga_decoder copy (
-      .code0(start[c][0]), .code1(start[c][1]), .code2(start[c][2]), .code3(start[c][3]),
-      .t1(start_taps[c][1]),   .t2(start_taps[c][2]),   .t3(start_taps[c][3]),
-      .t4(start_taps[c][4]),   .t5(start_taps[c][5]),   .t6(start_taps[c][6]),
-      .t7(start_taps[c][7]),   .t8(start_taps[c][8]),   .t9(start_taps[c][9]),
-      .t10(start_taps[c][10]), .t11(start_taps[c][11]), .t12(start_taps[c][12]),
-      .t13(start_taps[c][13]), .t14(start_taps[c][14]), .t15(start_taps[c][15])
+      .code0(start[s][0]), .code1(start[s][1]), .code2(start[s][2]), .code3(start[s][3]),
+      .att(start[s][4]),
+      .t1(start_outputs[s][1]),   .t2(start_outputs[s][2]),   .t3(start_outputs[s][3]),
+      .t4(start_outputs[s][4]),   .t5(start_outputs[s][5]),   .t6(start_outputs[s][6]),
+      .t7(start_outputs[s][7]),   .t8(start_outputs[s][8]),   .t9(start_outputs[s][9]),
+      .t10(start_outputs[s][10]), .t11(start_outputs[s][11]), .t12(start_outputs[s][12]),
+      .t13(start_outputs[s][13]), .t14(start_outputs[s][14]), .t15(start_outputs[s][15]),
+      .att_shunt_n(start_outputs[s][SHUNT]), .att_bypass_n(start_outputs[s][BYPASS])
     );
   end
 
@@ -78,15 +120,16 @@ module pga_decoder_tb;
   int unknown_outputs = 0;
 
   task automatic check_start();
-    for (int c = 0; c < CODES; c++) begin
-      for (int k = 1; k <= TAPS; k++) begin
+    for (int s = 0; s < STATES; s++) begin
+      for (int k = 1; k <= OUTPUTS; k++) begin
         reset_bits++;
-        if (start_taps[c][k] === 1'bx || start_taps[c][k] === 1'bz) begin
+        if (start_outputs[s][k] === 1'bx || start_outputs[s][k] === 1'bz) begin
           unknown_outputs++;
-          $display("unknown: t%0d is %b after power-up with code %0d", k, start_taps[c][k], c);
+          $display("unknown: %s is %b after power-up with %s", output_name(k),
+                   start_outputs[s][k], describe(s));
         end
       end
-      check(start_taps[c], c, "power-up");
+      check(start_outputs[s], s, "power-up");
     end
   endtask
 
@@ -98,18 +141,18 @@ module pga_decoder_tb;
     #IDLE;
 
     // Release the power-up copies
-    for (int c = 0; c < CODES; c++)
-      start[c] = c[3:0];
+    for (int s = 0; s < STATES; s++)
+      start[s] = s[4:0];
     #SETTLE;
     check_start();
 
-    // Every code in turn
-    for (int c = 0; c < CODES; c++)
-      apply(c);
+    // Every state in turn
+    for (int s = 0; s < STATES; s++)
+      apply(s);
 
-    // Every ordered change
-    for (int from = 0; from < CODES; from++)
-      for (int to = 0; to < CODES; to++)
+    // Every ordered change, so code and att each step up and down
+    for (int from = 0; from < STATES; from++)
+      for (int to = 0; to < STATES; to++)
         if (to != from) begin
           apply(from);
           apply(to);

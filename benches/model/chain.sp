@@ -1,11 +1,11 @@
 *-------------------------------------------------------------------------------
-* chain.sp    transistor channel or model at the top code
+* chain.sp    transistor channel or model, top code and att high
 *-------------------------------------------------------------------------------
 
 .include header.spice
 .include dut.spice
 
-.param code=15
+.param code=15 att=0
 
 * supply and bench current
 vdd    vdd  0    {vdd}
@@ -21,7 +21,7 @@ csn    mixn 0    0.5p
 cbp    mixp inp  50p
 cbn    mixn inn  50p
 
-* code pins, static levels through 1 kohm
+* code and att pins, static levels through 1 kohm
 vc0    c0   0    {vdd*(code-2*floor(code/2))}
 vc1    c1   0    {vdd*(floor(code/2)-2*floor(code/4))}
 vc2    c2   0    {vdd*(floor(code/4)-2*floor(code/8))}
@@ -30,6 +30,8 @@ rc0    c0   code0 1k
 rc1    c1   code1 1k
 rc2    c2   code2 1k
 rc3    c3   code3 1k
+vatt   a    0    {vdd*att}
+ratt   a    att  1k
 
 * 50 ohm loads behind dc blocks
 cop    outp loadp 100n
@@ -41,8 +43,9 @@ rln    loadn 0   50
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
+set ext = .txt
 
-* response at the top code
+* response at the top code, att low
 ac dec 40 1meg 5g
 let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
 wrdata chain_ac.txt h
@@ -52,6 +55,18 @@ destroy all
 noise v(loadp, loadn) vsp lin 3 9.9meg 10.1meg 1
 setplot noise1
 wrdata chain_noise.txt onoise_spectrum
+destroy all
+
+* gain at 10 MHz with att high, one point a code
+alterparam att = 1
+foreach code 00 15
+  alterparam code = $code
+  reset
+  ac lin 1 10meg 10meg
+  let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
+  wrdata chain_att$code$ext h
+  destroy all
+end
 .endc
 
 .end

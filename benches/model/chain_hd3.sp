@@ -34,6 +34,7 @@ rc0    c0   code0 1k
 rc1    c1   code1 1k
 rc2    c2   code2 1k
 rc3    c3   code3 1k
+ratt   att  0    1k                                   $ att low
 
 * 50 ohm loads behind dc blocks
 cop    outp loadp 100n
