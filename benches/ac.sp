@@ -5,6 +5,10 @@
 .include ../design/pga_channel.spice
 .include ../design/pga_reference.spice
 
+* KLU runs the extracted channel about twice as fast in ac and a fifth faster
+* in a transient, with the same results; .noise needs the default solver.
+.option klu
+
 .param vdd=1.2 ibench=100u code=0 att=0
 .csparam att_high = {att}
 

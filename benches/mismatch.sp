@@ -4,6 +4,10 @@
 
 .include ../design/pga_channel.spice
 
+* KLU runs the extracted channel about twice as fast in ac and a fifth faster
+* in a transient, with the same results; .noise needs the default solver.
+.option klu
+
 .param vdd=1.2
 
 vdd    vdd  0    {vdd}
