@@ -4,13 +4,16 @@
 
 .include ../design/pga_channel.spice
 .include ../design/pga_reference.spice
+.include nodeset.inc
 
-* KLU runs the extracted channel about twice as fast in ac and a fifth faster
-* in a transient, with the same results; .noise needs the default solver.
+* KLU solves the extracted channel about twice as fast, with the same
+* figures. It is kept out of the transients, where it stalled the att-high
+* hd3 run at ss_cold, and out of .noise, which it breaks.
 .option klu
 
 .param vdd=1.2 ibench=100u code=0 att=0
 .csparam att_high = {att}
+.csparam supply_v = {vdd}
 
 * supply, and the bench current or, with ibench = 0, pga_reference
 * The reference's Q output feeds a second pga_bias, the Q channel's pin, on
@@ -58,37 +61,41 @@ set wr_singlescale
 set wr_vecnames
 set ext = .txt
 
-* the mode is kept as a variable, because destroy all takes the vector
+* The code and att pins are stepped by altering their sources, because an
+* alterparam and reset of the extracted channel took longer than its sweep.
+set supply = $&supply_v
 set attenuated = $&att_high
 
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  alterparam code = $code
+  let level = $code
+  let bit0 = $supply * (level - 2 * floor(level / 2))
+  let bit1 = $supply * (floor(level / 2) - 2 * floor(level / 4))
+  let bit2 = $supply * (floor(level / 4) - 2 * floor(level / 8))
+  let bit3 = $supply * floor(level / 8)
+  alter vc0 dc = bit0
+  alter vc1 dc = bit1
+  alter vc2 dc = bit2
+  alter vc3 dc = bit3
   if $attenuated > 0.5
 
     * att high: the upper band, then the att-low gain at 10 MHz for the
     * loss (three points, because a record needs two rows and ngspice's lin
     * sweep of two points gives one)
-    alterparam att = 1
-    reset
+    alter vatt dc = $supply
     ac dec 20 10meg 3g
     let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
     wrdata att_code$code$ext h
-    destroy all
-    alterparam att = 0
-    reset
+    alter vatt dc = 0
     ac lin 3 10meg 11meg
     let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
     wrdata through_code$code$ext h
-    destroy all
   else
 
     * Twenty points a decade read every corner's upper and lower -3 dB
     * frequencies within 0.41% and 0.23% of forty (CI run of 7ad784b).
-    reset
     ac dec 20 100k 5g
     let h = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
     wrdata ac_code$code$ext h
-    destroy all
   end
 end
 .endc

@@ -5,10 +5,6 @@
 .include ../design/pga_channel.spice
 .include fingers.inc
 
-* KLU runs the extracted channel about twice as fast in ac and a fifth faster
-* in a transient, with the same results; .noise needs the default solver.
-.option klu
-
 .param vdd=1.2
 
 * supply and bench current

@@ -6,10 +6,6 @@
 .include ../design/pga_reference.spice
 .include fingers.inc
 
-* KLU runs the extracted channel about twice as fast in ac and a fifth faster
-* in a transient, with the same results; .noise needs the default solver.
-.option klu
-
 .param vdd=1.2 ibench=100u code=0 att=0 amp=0.1
 .csparam att_high = {att}
 .param tone=20meg tramp=100n

@@ -4,8 +4,9 @@
 
 .include ../design/pga_channel.spice
 
-* KLU runs the extracted channel about twice as fast in ac and a fifth faster
-* in a transient, with the same results; .noise needs the default solver.
+* KLU solves the extracted channel about twice as fast, with the same
+* figures. It is kept out of the transients, where it stalled the att-high
+* hd3 run at ss_cold, and out of .noise, which it breaks.
 .option klu
 
 .param vdd=1.2

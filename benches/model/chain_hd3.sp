@@ -6,10 +6,6 @@
 .include dut.spice
 .include params.spice
 
-* KLU runs the extracted channel about twice as fast in ac and a fifth faster
-* in a transient, with the same results; .noise needs the default solver.
-.option klu
-
 .param code=15 amp=0.1 tone=20meg tramp=50n
 .csparam swing = {swing}
 
