@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from measure import model_fit
@@ -181,13 +182,17 @@ def attenuated_gains(folder):
             for code in ATT_CODES]
 
 
-def measure():
-    folder = signoff_dir()
-    header, netlist = environment()
-    temp_c = setting("SIGNOFF_TEMP", float)
-    vdd = setting("SIGNOFF_VDD", float)
+# Limits a side at the tails' own currents, for a card that only small-signal
+# runs use: no ac or noise figure depends on them.
+TAIL_LIMITS = {"stage": 1.75e-3, "output": 8e-3}
 
-    # blocks alone
+
+def fitted_card(folder, header, netlist, temp_c, vdd, limits):
+    """Blocks alone, then the attenuator into stage 1, then the model card.
+
+    With limits False the pairs' limits stay at the tails' currents, which
+    saves the two block transients that fit them.
+    """
     fits = {}
     for name, lines in BLOCKS.items():
         spice(folder / name, "block.sp", header, netlist, lines)
@@ -195,7 +200,12 @@ def measure():
             fits[name] = fit_block(folder / name, name, temp_c, vdd)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
-    compression(folder, fits, header, netlist)
+    if limits:
+        compression(folder, fits, header, netlist)
+    else:
+        for name in ("stage1", "stage2", "stage3"):
+            fits[name][0]["ilim"] = TAIL_LIMITS["stage"]
+        fits["output"][0]["ilimo"] = TAIL_LIMITS["output"]
     stages = [fits[name][0] for name in ("stage1", "stage2", "stage3")]
     pins = model_fit.input_pins(fits["stage1"][1][-1], fits["stage1"][2])
 
@@ -208,6 +218,11 @@ def measure():
 
     card = model_fit.card(MODEL_NAME, divider, pins, stages, fits["output"][0])
     (folder / "model_card.spice").write_text(card)
+    return card, divider
+
+
+def gain_figures(folder, header, netlist, temp_c, vdd):
+    card, divider = fitted_card(folder, header, netlist, temp_c, vdd, limits=False)
 
     # channel on transistors and on the model, att low then high
     spice(folder / "transistors", "chain.sp", header, netlist, channel_lines())
@@ -217,13 +232,6 @@ def measure():
     model = chain_figures(folder / "model")
     attenuated = [attenuated_gains(folder / run) for run in ("model", "transistors")]
 
-    # the same at 20 MHz and 200 mVppd across the load
-    level = {"swing": SWING_V}
-    spice(folder / "transistors_hd3", "chain_hd3.sp", header, netlist, channel_lines(), level)
-    spice(folder / "model_hd3", "chain_hd3.sp", header, netlist, model_lines(card), level)
-    hd3_transistors, _ = hd3_record(folder / "transistors_hd3" / "chain_hd3.txt")
-    hd3_model, _ = hd3_record(folder / "model_hd3" / "chain_hd3.txt")
-
     figures = [
         ("gain_top_error_db", abs(model[0] - transistors[0])),
         ("gain_top_model_db", model[0]),
@@ -232,9 +240,6 @@ def measure():
         ("bw_top_transistors_mhz", transistors[1]),
         ("noise_top_model_nv", model[2]),
         ("noise_top_transistors_nv", transistors[2]),
-        ("hd3_top_error_db", abs(hd3_model - hd3_transistors)),
-        ("hd3_top_model_dbc", hd3_model),
-        ("hd3_top_transistors_dbc", hd3_transistors),
         ("att_high_loss_db", divider["loss_high_db"]),
         ("att_low_loss_db", divider["loss_low_db"]),
     ]
@@ -245,6 +250,38 @@ def measure():
             (f"gain_att{code:02d}_transistors_db", transistor_gain),
         ]
     return figures
+
+
+def hd3_figures(folder, header, netlist, temp_c, vdd):
+    card, _ = fitted_card(folder, header, netlist, temp_c, vdd, limits=True)
+
+    # channel and model at 20 MHz and 200 mVppd across the load
+    level = {"swing": SWING_V}
+    spice(folder / "transistors_hd3", "chain_hd3.sp", header, netlist, channel_lines(), level)
+    spice(folder / "model_hd3", "chain_hd3.sp", header, netlist, model_lines(card), level)
+    hd3_transistors, _ = hd3_record(folder / "transistors_hd3" / "chain_hd3.txt")
+    hd3_model, _ = hd3_record(folder / "model_hd3" / "chain_hd3.txt")
+    return [
+        ("hd3_top_error_db", abs(hd3_model - hd3_transistors)),
+        ("hd3_top_model_dbc", hd3_model),
+        ("hd3_top_transistors_dbc", hd3_transistors),
+    ]
+
+
+# The gain and the HD3 comparisons are separate commands, so that a fault
+# aimed at the gain reruns no transient.
+MODES = {"gain": gain_figures, "hd3": hd3_figures}
+
+
+def measure(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        raise MeasureError(f"usage: model_bench {{{'|'.join(MODES)}}}")
+    folder = signoff_dir()
+    header, netlist = environment()
+    temp_c = setting("SIGNOFF_TEMP", float)
+    vdd = setting("SIGNOFF_VDD", float)
+    return MODES[arguments[0]](folder, header, netlist, temp_c, vdd)
 
 
 if __name__ == "__main__":

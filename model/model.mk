@@ -76,8 +76,8 @@ $(MODEL_BUILD)/mismatch/%/command.txt: | $(DECODER_SPICE) $(LAYOUT_GDS)
 # ------------------------------------------------------------------------------
 
 model-hd3: $(MODEL_OSDI)
-	$(PYTHON3) -m measure.model_hd3 --card $(MODEL_RUN)/spec/model/tt/model_card.spice \
-	  --header $(MODEL_RUN)/spec/model/tt/header.spice --osdi $(MODEL_OSDI) \
+	$(PYTHON3) -m measure.model_hd3 --card $(MODEL_RUN)/spec/model_hd3/tt/model_card.spice \
+	  --header $(MODEL_RUN)/spec/model_hd3/tt/header.spice --osdi $(MODEL_OSDI) \
 	  --folder $(MODEL_BUILD)/hd3 --output $(MODEL_HD3)
 
 model-clean:

@@ -35,7 +35,8 @@ MISMATCH_FIGURE   = "gain_diff_db"
 HD3_HEADER        = ["code", "out_mvppd", "hd3_dbc"]
 SAMPLE            = re.compile(r"^(\w+?)_sample_(\d+)$")
 EXTRACTED         = re.compile(r"^\*\s+(\w+), extracted by (.+?)\s*$")
-KINDS             = {"model": "model", "logic": "gate level", "flow": "flow"}
+KINDS             = {"model": "model", "model_hd3": "model", "logic": "gate level",
+                     "flow": "flow"}
 
 
 # ------------------------------------------------------------------------------

@@ -352,3 +352,9 @@ def test_a_corner_without_a_record_takes_the_largest_in_either_order():
     assert values == {"ss_cold": [0.1, 0.4]}
     with pytest.raises(MeasureError):
         model_sweep.fill_corners(["tt"], {}, max)
+
+
+@pytest.mark.parametrize("arguments", [[], ["both"], ["gain", "hd3"]])
+def test_model_bench_needs_one_mode(arguments):
+    with pytest.raises(MeasureError, match="usage"):
+        model_bench.measure(arguments)
