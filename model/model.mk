@@ -16,7 +16,7 @@ MODEL_MISMATCH_CORNERS := tt ff_cold
 MODEL_SAMPLES          ?= 30
 
 # Gain sigma of the 200-sample record (Gain Mismatch over Seeded Samples, table 1)
-MODEL_GAIN_SIGMA := tt=0.09408,ff_cold=0.1168
+MODEL_GAIN_SIGMA := tt=0.1088,ff_cold=0.1357
 
 # HD3 curve: the model card fitted in one named run
 MODEL_RUN     ?= $(RUN)
