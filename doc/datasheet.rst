@@ -10,9 +10,11 @@ IHP SG13G2. It amplifies the differential output of a passive mixer by 0 to
 30 dB in 16 steps of 2 dB, set by a static 4-bit code, and drives an external
 50 ohm load on each side. The I and Q paths are two identical instances.
 
-The chain holds three gain stages, three AC couplings, an output stage, a bias
-network fed from a bench current and a combinational gain decoder. Each gain
-stage is an NMOS differential pair with split tails, fixed rppd loads and an
+A static pin, att, puts a 12 dB input attenuator ahead of the chain, so the
+two modes together cover -12 to 30 dB in 2 dB steps (section 10). The chain
+holds the attenuator, three gain stages, three AC couplings, an output stage,
+a bias network fed from a bench current and a combinational gain decoder.
+Each gain stage is an NMOS differential pair with split tails, fixed rppd loads and an
 array of rppd segments between its sources. The decoder turns the code into a
 15-bit thermometer, and every step of the code switches exactly one segment in
 one stage. The loads and output nodes never change, so the bandwidth follows
@@ -22,10 +24,12 @@ pair with a 50 ohm rppd back-termination on each side.
 
 ::
 
-    inp ─┬─►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
-    inn ─┘    ▲                  ▲                  ▲                 │      outn
-    code[3:0]─►[ DEC ] t1..t5 ───┘ t6..t10 ─────────┘ t11..t15        │
-    ibias ───►[ BIAS ] vbn_gain, vcm_gain (S1..S3)   vbn_out, vcm_out ┘
+    inp ─┬─►[ ATT ]──►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
+    inn ─┘     ▲         ▲                  ▲                  ▲                 │      outn
+               │ switch  │ t1..t5           │ t6..t10          │ t11..t15        │
+    att ──────►[                        DEC                    ]                 │
+    code[3:0]─►[                                               ]                 │
+    ibias ───►[ BIAS ] vbn_gain, vcm_gain (ATT, S1..S3)          vbn_out, vcm_out ┘
 
 Figure 1. Block diagram.
 
@@ -58,6 +62,7 @@ Table 1 lists the pins of the channel.
    code1       input      gain code
    code2       input      gain code
    code3       input      gain code, most significant bit
+   att         input      input attenuator, high for 12 dB of loss, static CMOS level
    ibias       input      bias current drawn out of the pin, 100 uA or pga_reference
    vdd         supply     1.08 to 1.32 V
    vss         supply     ground
@@ -149,11 +154,14 @@ that make it up, at 1.2 V and typical resistance.
 
 The untrimmed gain difference between two channels at code 15 is drawn with 30
 seeded samples at each locked corner in the sign-off run (row gain_mismatch).
-Figure 5 shows the samples. The 200-sample record, made on the schematic, gives
-0.094 dB at tt and 0.117 dB at ff_cold (Gain Mismatch over Seeded Samples,
-section 2). That record and the model sweep below were made before the move
-to wider fingers and the drawing of the signal path, on the revisions that
-their pages name, and have not been made again.
+Figure 5 shows the samples. The 200-sample record, made with every drawn block
+extracted, gives 0.109 dB at tt and 0.136 dB at ff_cold, with a 90% interval
+of 0.125 to 0.148 dB at ff_cold (Gain Mismatch over Seeded Samples,
+section 2). The record made on the schematic before the wider fingers and the
+drawn path gave 0.094 and 0.117 dB. No run took the change apart. With att
+low the attenuator takes only 0.0014 dB of the 10 MHz gain at tt (model
+bench), so a mismatch of its parts can move the gain by a share of that
+alone.
 
 .. figure:: figures/gain_mismatch.png
 
@@ -170,25 +178,27 @@ ff_cold.
    =======  ===============  ============  ===============  ================  ===============  ================
    Corner   Gain sigma (dB)  BW sigma (%)  1 sigma, 10 MHz  1 sigma, 450 MHz  3 sigma, 10 MHz  3 sigma, 450 MHz
    =======  ===============  ============  ===============  ================  ===============  ================
-   tt       0.094            0.31          45.3 dB          44.1 dB           35.8 dB          34.6 dB
-   ff_cold  0.117            0.32          43.4 dB          42.5 dB           33.9 dB          33.0 dB
+   tt       0.109            0.36          44.1 dB          42.9 dB           34.5 dB          33.3 dB
+   ff_cold  0.136            0.37          42.1 dB          41.2 dB           32.6 dB          31.7 dB
    =======  ===============  ============  ===============  ================  ===============  ================
 
 The lowest rejection falls at code 0, where the bandwidth spreads most between
 samples. The slow corners take the ff_cold mismatch, the largest recorded, and
-give the same figures within 0.2 dB.
+give the same figures within 0.2 dB. Every figure of the table is with att
+low, because neither mismatch record holds samples with att high.
 
 7 Behavioural Model
 ===================
 
-The Verilog-A model (model/pga_channel.va) describes each gain stage and the
-output stage as a square-law pair inside its degeneration, so its
+The Verilog-A model (model/pga_channel.va) places the attenuator as its
+divider of Rs, the shunt and the bypass, switched by att, and describes each
+gain stage and the output stage as a square-law pair inside its degeneration, so its
 transconductance is gm / (1 + gm / 2G), with G the conductance between the
 sources, and its signal current a side stops at a limit ilim once one side is
 off. Each gain stage has a load RL and one pole, and white input-referred noise
 is added at each stage. The parameters are fitted at each corner to
-simulations of every stage alone, biased by pga_bias and loaded by what follows
-it in the channel. The limits of S3 and of the output stage are fitted to
+simulations of the attenuator and every stage alone, biased by pga_bias and
+loaded by what follows it in the channel. The limits of S3 and of the output stage are fitted to
 their blocks' HD3 at 20 MHz and their swing in the channel at code 15, and S1
 and S2, on the same tail line as S3, take its limit. Table 6 compares the
 model with the transistor channel at code 15.
@@ -198,25 +208,30 @@ model with the transistor channel at code 15.
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
    Corner   Gain error  Gain, model  Gain, trans  BW, model   BW, trans   Noise, model   Noise, trans
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
-   tt       0.020 dB    34.35 dB     34.37 dB     592 MHz     702 MHz     1.86 nV/rtHz   1.96 nV/rtHz
-   ss_hot   0.014 dB    33.39 dB     33.40 dB     570 MHz     712 MHz     2.11 nV/rtHz   2.20 nV/rtHz
-   ss_cold  0.008 dB    38.82 dB     38.82 dB     543 MHz     726 MHz     1.60 nV/rtHz   1.65 nV/rtHz
-   ff_cold  0.032 dB    35.40 dB     35.44 dB     608 MHz     686 MHz     1.58 nV/rtHz   1.69 nV/rtHz
+   tt       0.020 dB    34.35 dB     34.37 dB     592 MHz     692 MHz     1.94 nV/rtHz   2.13 nV/rtHz
+   ss_hot   0.014 dB    33.39 dB     33.40 dB     570 MHz     700 MHz     2.23 nV/rtHz   2.43 nV/rtHz
+   ss_cold  0.007 dB    38.82 dB     38.82 dB     543 MHz     714 MHz     1.68 nV/rtHz   1.81 nV/rtHz
+   ff_cold  0.032 dB    35.40 dB     35.43 dB     608 MHz     678 MHz     1.64 nV/rtHz   1.81 nV/rtHz
    =======  ==========  ===========  ===========  ==========  ==========  =============  =============
 
 The gain error is the row model_agreement (at most 0.5 dB). It stays below
 0.06 dB at the three project corners too. Away from code 15 the model reads
-low, by 0.19 dB at codes 0 to 5 and less as S2 and S3 reach their top
-settings (Behavioural Model over Codes and Corners, section 2, against
-Table 3). The fit takes each coupling's divider with the next stage at its top
-setting, where that stage's input capacitance is largest. With S3 at setting 0
-the divider behind S2 passes 0.083 dB more at tt (the model bench's stage-2
-deck of the `make model-sweep` run, rerun once with its load stage's taps
-low), which accounts for the offset. The model's bandwidth now falls 11%
-to 25% short of the transistors' at code 15, because its one pole a stage
-does not hold the over-neutralisation of S2 and S3, which takes input
-capacitance off at the top settings, and its noise falls 2% to 11% short.
-No row judges the model's bandwidth.
+high, by 0.45 dB at codes 0 to 5 at tt and 0.68 dB at ss_cold, and less as S2
+and S3 reach their top settings (0.22 and 0.34 dB at code 10), against the ac
+bench of the CI run (Behavioural Model over Codes and Corners, section 2,
+against Table 3). The page of revision a22db26 had the model 0.19 dB low
+there, before the wider fingers and the drawn path; the cause of the change
+was not run down, and no row judges the model away from code 15. With att
+high the model and the transistors differ by the same amount at code 0 and
+by 0.02 dB at code 15, and the attenuator's own loss agrees within 0.001 dB,
+so the divider adds nothing to the error. The model's bandwidth falls 8% to
+24% short of the transistors' at code 15 over the seven corners, because its
+one pole a stage does not hold the over-neutralisation of S2 and S3, which
+takes input capacitance off at the top settings. Its noise falls 7% to 14%
+short, partly because each bypass switch of the attenuator makes about twice
+the thermal noise of its on-resistance in the kit's model, where the model's
+divider gives only the thermal noise of its resistance. No row judges
+the model's bandwidth.
 
 The model bench also simulates the transistor channel and the model at
 code 15 with a 20 MHz tone of 200 mVppd across the load. Table 7 gives the HD3
@@ -251,10 +266,14 @@ code 0, are recorded in Compression of the Behavioural Model, section 4.
 
 The decoder is combinational and static. It is synthesised by Yosys to kit
 standard cells for the transistor chain and taken through the kit's stock
-OpenROAD flow with a 5 ns virtual clock and 1 ns input and output delays. Its
-self-checking testbench checks every code and every code change on the RTL and
-on the gate-level netlist, and a reset test applies every code from power-up.
-Table 8 gives the results.
+OpenROAD flow with a 5 ns virtual clock and 1 ns input and output delays.
+Besides the 15 thermometer lines it drives the attenuator's two switch lines
+from att: att_shunt_n is the inverse of att and att_bypass_n follows it, so
+in a settled state the shunt and the bypass switches are never on together.
+Its self-checking testbench checks all 32 states of code and att and every
+change between two of them on the RTL and on the gate-level netlist, with the
+two attenuator lines and the rule that they are never both low, and a reset
+test applies every state from power-up. Table 8 gives the results.
 
 .. table:: Table 8. Gain decoder
 
@@ -263,17 +282,21 @@ Table 8 gives the results.
    ==========================================  ========  ===========
    testbench failures, RTL and gates           0         0
    unknown outputs after power-up              0         0
-   setup slack, slow corner, 5% derate         1.64 ns   at least 0
-   setup slack, fast corner, 5% derate         2.45 ns   at least 0
-   hold slack, slow and fast corners           2.24 ns   none
+   setup slack, slow corner, 5% derate         1.58 ns   at least 0
+   setup slack, fast corner, 5% derate         2.43 ns   at least 0
+   hold slack, slow and fast corners           2.28 ns   none
    routing violations                          0         0
    KLayout DRC violations, final GDS           0         0
    ==========================================  ========  ===========
 
-The flow drives every code pin from sg13g2_buf_1 and loads every tap with
-the gate of its degeneration switch (1.36 fF per um of width, the largest
-Cgg of the device table at 2 um fingers, above the 1.32 fF/um of the table at
-today's fingers) and 300 um of Metal3. The platform's KLayout DRC
+The flow drives every code pin and att from sg13g2_buf_1 and loads every tap
+with the gate of its degeneration switch (1.36 fF per um of width, the
+largest Cgg of the device table at 2 um fingers, above the 1.32 fF/um of the
+table at today's fingers) and 300 um of Metal3. The attenuator lines carry
+their pmos gates at 1.45 fF per um, the largest Cgg of an ngspice sweep of the
+kit's lv pmos at tt with its channel at 0.67 and 0.85 V, and the same wire
+allowance: 0.58 pF in all on att_shunt_n (360 um) and 0.98 pF on
+att_bypass_n (two of 320 um). The platform's KLayout DRC
 deck runs on the final GDS without its density rules, which belong to the
 whole chip's fill.
 
@@ -340,6 +363,7 @@ caught by the row startup.
 
 .. include:: datasheet_tables.rst
    :start-after: .. reference currents table
+   :end-before: .. attenuator characteristics table
 
 With the reference, one channel draws 28.2 mW from vdd at tt (row
 power_reference), the whole reference included, against 38.1 mW with the
@@ -354,37 +378,94 @@ outputs differ by 0.39% at most (sigma, row reference_iq_mismatch), which adds a
 to the gain difference of the two channels.
 
 At the crossed corners of the ranges (Crossed Corners, section 3), run with
-every drawn block extracted on revision 7ad784b, code 15 spans 28.47 to
-29.61 dB and code 0 spans -0.63 to 1.36 dB with the reference. Six
-crossings fall outside the windows that the sign-off corners are judged by:
-code 0 at the cold crossings ss_cold_rbcb (-0.63 dB), tt_cold_rwcb
-(-0.58 dB), ss_cold_rwcb and tt_cold_rbcw (-0.40 dB) and ss_cold_rbcw
-(-0.253 dB), and code 15 at tt_hot_rbcb (28.47 dB). They are listed open.
+every drawn block and the attenuator extracted on revision 23020a2, code 15
+spans 28.47 to 29.61 dB and code 0 spans -0.63 to 1.36 dB with the
+reference. Six crossings fall outside the windows that the sign-off corners
+are judged by: code 0 at the cold crossings ss_cold_rbcb (-0.63 dB),
+tt_cold_rwcb (-0.59 dB), ss_cold_rwcb (-0.41 dB), tt_cold_rbcw (-0.40 dB) and
+ss_cold_rbcw (-0.255 dB), and code 15 at tt_hot_rbcb (28.465 dB). They are
+listed open.
 
-10 Layout
+10 Input Attenuator
+===================
+
+pga_attenuator sits between the input pins and stage 1's gates. With att
+high each side passes through a series resistor Rs (199 ohm) into half of a
+shunt resistor (59.7 ohm a half) whose two halves meet at a pmos switch, so
+the switch sits at the differential virtual ground and carries no swing of
+its own. The loss is (2 Rh + Ron) / (2 Rh + Ron + 2 Rs), 12 dB. With att low
+the shunt switch opens and a pmos bypass switch across each Rs closes, about
+14 ohm a side, so stage 1 sees the pins as before. The decoder drives the two
+switch lines, att_shunt_n and att_bypass_n, from att, and never drives both
+low in a settled state.
+
+Every resistor is one rppd unit of 2 um by 4.35 um (597 ohm), three in
+parallel for Rs and ten for each shunt half, because the rppd corners move a
+short and a long resistor by different shares. The three switches sit at the
+stage-1 gate level, 0.67 to 0.85 V over the corners, so they are pmos devices
+with their nwell on vcm_gain, the gate level itself: they keep the whole gate
+level as drive and no body effect. The shunt switch (360 um) is about 11% of
+the shunt, and its Ron against the rppd units sets what spread the loss keeps
+over the corners (Attenuator loss over the corners).
+
+Table 13 gives the rows with att high over the corners of the sign-off run.
+With att low every row of Table 2 holds with the attenuator in place, and the
+bypass switches add about 0.8 nV/rtHz in quadrature to the noise at code 15
+(2.50 nV/rtHz at ff_hot_bcs, against 2.33 before). The smallest Vds - Vdsat
+of any pair or tail in the att-high HD3 runs is 13.7 mV (S3's tail at
+ss_hot_res_bcs), the same as with att low.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. attenuator characteristics table
+   :end-before: .. attenuator gain table
+
+Table 14 gives the gain of both modes at every code, and Figure 8 the gain
+against code at every corner in both modes.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. attenuator gain table
+
+.. figure:: figures/gain_vs_code_attenuator.png
+
+   Figure 8. Gain at 10 MHz against code with att low and att high.
+
+The loss is read against att low at each code and corner, so it holds the
+attenuator alone: within 0.002 dB over the codes at every corner. At the
+twelve crossed corners (Crossed Corners, section 3) the att-high rows hold
+too: the loss spans 11.98 dB (tt_hot_rbcb) to 12.23 dB (tt_cold_rwcw), the
+steps 1.70 to 2.31 dB, the smallest bandwidth is 489.9 MHz (tt_cold_rwcw),
+HD3 at code 0 is -49.5 dBc or better and the smallest Vds - Vdsat 15.2 mV
+(tt_hot_rbcb). The block alone gives the same loss at its fourteen
+crossings. A planted
+fault that wires the shunt switch to the bypass line, so that it takes the
+bypass switches' polarity, takes the loss with att high to about -1.4 dB at
+tt and is caught by the row attenuation_loss_low.
+
+11 Layout
 =========
 
-The four blocks of the signal path are drawn by klayout.db scripts on the
+The five blocks of the signal path are drawn by klayout.db scripts on the
 kit's PCells and extracted with capacitance only into every run of the
-channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 13 gives
+channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 15 gives
 each block's area inside its substrate ring, its extracted wiring capacitance
 and its MOS fingers after extraction, from the block configurations of
-the clean-clone CI run of 7ad784b.
+the clean-clone CI run of {CI_REV}.
 
-.. table:: Table 13. Drawn blocks
+.. table:: Table 15. Drawn blocks
 
-   ============  ==========  ===========  ===========  ============================================
-   Block         Area (um2)  Wiring (fF)  MOS fingers  Row on the block alone, worst
-   ============  ==========  ===========  ===========  ============================================
-   pga_stage1    5210        536          189          bandwidth over six settings, 1819 MHz
-   pga_stage     5239        559          194          bandwidth as S3 into pga_output, 582 MHz
-   pga_output    13440       1330         328          gain 1.12 to 1.98 dB, bandwidth 24.2 GHz
-   pga_coupling  8241        85           0            lower corner into pga_output, 0.49 MHz
-   ============  ==========  ===========  ===========  ============================================
+   ==============  ==========  ===========  ===========  ============================================
+   Block           Area (um2)  Wiring (fF)  MOS fingers  Row on the block alone, worst
+   ==============  ==========  ===========  ===========  ============================================
+   pga_stage1      5210        536          189          bandwidth over six settings, 1819 MHz
+   pga_stage       5239        559          194          bandwidth as S3 into pga_output, 582 MHz
+   pga_output      13440       1330         328          gain 1.12 to 1.98 dB, bandwidth 24.2 GHz
+   pga_coupling    8241        85           0            lower corner into pga_output, 0.49 MHz
+   pga_attenuator  2182        323          100          loss with att high into stage 1, 12.04 to 12.24 dB
+   ==============  ==========  ===========  ===========  ============================================
 
-The stage rows are worst at ss_cold and the coupling's at ff_cold. The signal
-path extracts to 905 MOS fingers, against 726 for stage 1 alone at 2 um
-fingers. Every row at tt on the schematic against the same row with the
+The stage rows are worst at ss_cold, the coupling's and the attenuator's at
+ff_cold. The signal path extracts to 1005 MOS fingers, the attenuator's 100
+included, against 726 for stage 1 alone at 2 um fingers. Every row at tt on the schematic against the same row with the
 signal path extracted is given in Table 2 of the README, which shows what the
 layout costs.
 
@@ -412,6 +493,14 @@ Metal2 to Metal5 2 mA/um, 0.4 mA a via): the outputs and vdd run on 4.4 um
 of Metal4 and Metal5 with 81 Via4 at each joint. A coupling is two matched
 cmim side by side, with their bottom plates on the driving drains.
 
+The attenuator's series row holds the P and N units interleaved, PNPNPN, with
+a dummy at each end, and its two bypass switches stand on either side of it
+as mirror images, each in its own nwell tied to vcm_gain. The shunt halves
+are two rows of five units each, with dummies at the row ends, mirrored left
+and right of the shunt switch, whose mp and mn fingers alternate along it.
+The inputs reach the bypass switches' outer diffusion strips, so the stage-1
+gates take the inner ones with less junction area.
+
 DRC is clean and LVS matches for every block. Each block's configuration
 plants no fault of its own except stage 1 (a pair unit wired to the wrong
 side) and pga_output (a tail unit's drain on the wrong side's source track),
@@ -419,27 +508,31 @@ both caught by LVS.
 
 .. figure:: pga_stage1_layout.png
 
-   Figure 8. Stage 1 layout.
+   Figure 9. Stage 1 layout.
 
 .. figure:: pga_stage_layout.png
 
-   Figure 9. pga_stage (S2 and S3) layout.
+   Figure 10. pga_stage (S2 and S3) layout.
 
 .. figure:: pga_output_layout.png
 
-   Figure 10. Output stage layout.
+   Figure 11. Output stage layout.
 
-11 Open Items
+.. figure:: pga_attenuator_layout.png
+
+   Figure 12. Input attenuator layout.
+
+12 Open Items
 =============
 
-Table 14 lists what stays open in the sign-off run.
+Table 16 lists what stays open in the sign-off run.
 
-.. table:: Table 14. Open items
+.. table:: Table 16. Open items
 
    =============================  ======================================================================
    Item                           State
    =============================  ======================================================================
-   bandwidth_stretch              stretch row, 524 MHz at ff_hot_low against 700 MHz, gating nothing
+   bandwidth_stretch              stretch row, 517 MHz at ff_hot_low against 700 MHz, gating nothing
    top_setting_degeneration       out of reach in this architecture after three recorded attempts: the
                                   degeneration factor at setting 5 stays near 0.2, so the top code
                                   moves 0.13 dB for 1% of bench current
@@ -451,10 +544,11 @@ Table 14 lists what stays open in the sign-off run.
                                   were tried (section 9)
    =============================  ======================================================================
 
-Every row of Tables 2 and 10 is met at every corner of the run. The six
-planted faults are each caught: a degeneration switch on the wrong
+Every row of Tables 2, 10 and 13 is met at every corner of the run. The
+seven planted faults are each caught: a degeneration switch on the wrong
 thermometer line (row step_min), a coupling wired to the wrong stage (row
 model_agreement), a strict comparison in the decoder (row logic_bench), the
-reference's start-up pull-down on the wrong gate line (row startup), a pair
-unit drawn on the wrong side of stage 1 (LVS) and a tail unit of the output
-stage drawn on the wrong side's source track (LVS).
+reference's start-up pull-down on the wrong gate line (row startup), the
+attenuator's shunt switch on the bypass line (row attenuation_loss_low), a
+pair unit drawn on the wrong side of stage 1 (LVS) and a tail unit of the
+output stage drawn on the wrong side's source track (LVS).

@@ -388,3 +388,72 @@ cores) and the bench runs that each note names.
        it.
      - reading of layout/gain_stage.py, layout/pga_stage1.py,
        layout/pga_stage.py, layout/pga_output.py and layout/pga_coupling.py
+
+5 The Wider Gain Range
+======================
+
+Table 6 holds the finding of the review of the plan past the specification
+that bears on the input attenuator (D2) and what building it turned up
+(G1 to G4). The runs named are the clean-clone `.ci/run` of revision
+{CI_REV} on this machine and the bench runs that each note names.
+
+.. list-table:: Table 6. The input attenuator: findings, fixes and the runs that cover them
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D2
+     - The shunt's midpoint sits at the stage-1 gate level, 0.67 to 0.85 V
+       over the corners, where an nmos switch driven to vdd has 0.24 V of
+       drive with slow MOS and stays open. Series resistors left in the path
+       with att low must stay under 169 ohm a side for 3.5 nV/rtHz.
+     - serious
+     - Every switch is a pmos device whose nwell sits on vcm_gain, the gate
+       level itself, so its drive is the full gate level and it has no body
+       effect. Its Ron per 100 um spans 43 to 60 ohm over the corners, where
+       an nwell on vdd spans 50 to 90 ohm. The series resistors (199 ohm a
+       side) are bypassed with att low by 320 um pmos switches, about 14
+       ohm a side, and the attenuator was built after the reference.
+     - attenuation_loss_low and attenuation_loss_high at every corner in CI
+       (11.88 dB at ss_hot_res_bcs to 12.24 dB at ff_cold); noise and noise_stretch with att low at every corner
+       (at most 2.51 nV/rtHz, ff_hot_bcs); bandwidth with att low and attenuation_bandwidth at
+       every corner, the switch junctions extracted (at least 516.6 MHz with att low and 496.2 MHz with att high, both at
+       ff_hot_low)
+   * - G1
+     - With the series resistors left in the path at 100 ohm a side, the
+       smallest bandwidth with att low fell 15% at tt on the schematic, from
+       697 to 589 MHz, because stage 1's input presents about 1.5 pF.
+     - serious
+     - Bypass switches with att low (D2). The att-low bandwidth at tt on
+       the schematic then fell only from 697 to 687 MHz.
+     - Attenuator loss over the corners; bandwidth at every corner in CI
+   * - G2
+     - With Rs and the shunt halves as rppd of one width and lengths in
+       ratio, the loss moved 0.34 dB with the res corner alone and spanned
+       11.82 to 12.38 dB over the channel's corners, because the rppd
+       heads and bodies move differently over the corners.
+     - moderate
+     - Every resistor is one rppd unit (2 um by 4.35 um), three in parallel
+       for Rs and ten for each shunt half, so only the switch's Ron (11% of
+       the shunt) departs from the ratio.
+     - attenuation_loss_low and attenuation_loss_high at every corner and
+       the pga_attenuator configuration's loss row (12.04 to 12.24 dB extracted)
+   * - G3
+     - The hd3 bench's shadow finger of stage 1 took its gate from the input
+       pin, which with the attenuator in place is no longer stage 1's gate.
+     - moderate
+     - The shadow fingers of stage 1 take the labelled gate nets g1p and g1n
+       after the attenuator.
+     - margin_s1_* figures of every hd3 and hd3_att run
+   * - G4
+     - KLU, which solves the extracted channel's ac about twice as fast,
+       stalled the att-high hd3 transient at ss_cold at 14 fs with a time
+       step too small; the default solver ran it.
+     - minor
+     - KLU is kept to the ac and mismatch decks. The transients and the
+       noise decks use the default solver.
+     - hd3_attenuated at every corner in CI

@@ -245,6 +245,23 @@ def row_mode(row, where):
     return " ".join(settings)
 
 
+def bench_modes(rows, bench, where):
+    """The runs of a bench, as its at settings -> the rows shown from each.
+
+    A bench runs once for every at table of its rows, and in its default mode
+    only if one of its rows has none: a bench whose rows all set att = 1 runs
+    with att = 1 alone.
+    """
+    own = [row for row in rows if row.bench == bench]
+    modes = {"": []} if not own or any(not row.at for row in own) else {}
+    for row in own:
+        mode = row_mode(row, where)
+        modes.setdefault(mode, [])
+        if shown(row):
+            modes[mode].append(row)
+    return modes
+
+
 def bench_outcome(log, bench, at, where):
     """signoff's line for a bench's run: (True, '') if it ran, else (False, reason)."""
     prefix = f"{bench} {at}: "
@@ -302,14 +319,9 @@ def read_run(folder, crossing, plan):
     if status not in (0, 1):
         return whole_run_failed(plan, status, log), True
 
-    # Each bench runs once in its default mode and once for every at table of its rows
     verdicts = read_verdicts(log, where)
-    modes = {}
-    for bench in plan.benches:
-        rows = [row for row in plan.configuration.rows if row.bench == bench and shown(row)]
-        modes[bench] = {"": []}
-        for row in rows:
-            modes[bench].setdefault(row_mode(row, plan.configuration.path), []).append(row)
+    modes = {bench: bench_modes(plan.configuration.rows, bench, plan.configuration.path)
+             for bench in plan.benches}
     ran = {(bench, suffix): bench_outcome(log, bench, f"{crossing} {suffix}".strip(), where)
            for bench in plan.benches for suffix in modes[bench]}
     values = read_values(folder / "spec" / "values.csv") if any(ok for ok, _ in ran.values()) else {}

@@ -11,8 +11,8 @@ import pytest
 from postrun import ROOT
 
 from measure.core import MeasureError
-from measure.crossings import (configure, make_plan, read_crossings, row_mode, run_copy_errors,
-                               shown, smallest_margin)
+from measure.crossings import (bench_modes, configure, make_plan, read_crossings, row_mode,
+                               run_copy_errors, shown, smallest_margin)
 from measure.records import read_configuration
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
@@ -298,6 +298,19 @@ def test_rows_on_the_page():
          "gain_top_reference", "hd3_top_reference", "reference_pin"]
     assert row_mode(rows["gain_top_reference"], CONFIG) == "ibench=0"
     assert row_mode(rows["reference_pin"], CONFIG) == ""
+
+
+def test_bench_runs_by_the_at_tables_of_its_rows():
+    rows = read_configuration(CONFIG, ROOT).rows
+    names = lambda modes: {mode: [row.name for row in shown_rows] for mode, shown_rows in modes.items()}
+    assert names(bench_modes(rows, "ac", CONFIG)) == \
+        {"": ["gain_top", "bandwidth", "bandwidth_stretch"], "ibench=0": ["gain_top_reference"]}
+    assert names(bench_modes(rows, "reference", CONFIG)) == {"": ["reference_pin"]}
+    assert bench_modes(rows, "bias", CONFIG) == {"": []}
+
+    # A bench whose rows all carry an at table never runs in its default mode
+    attenuated = [row for row in rows if row.bench == "hd3" and row.at]
+    assert names(bench_modes(attenuated, "hd3", CONFIG)) == {"ibench=0": ["hd3_top_reference"]}
 
 
 @pytest.mark.parametrize("at", ["{ibench = [0, 1]}", '{ibench = "0"}', "{ibench = true}"])

@@ -5,7 +5,9 @@ IHP SG13G2. It amplifies the differential output of a passive mixer by 0 to
 30 dB in 2 dB steps, set by a 4-bit static code, and drives an external 50 ohm
 load on each side. Gain is stepped only by switching rppd segments between the
 sources of each gain stage, whose loads and output nodes stay fixed, so the
-bandwidth follows the load poles and not the code.
+bandwidth follows the load poles and not the code. A static pin, att, puts a
+12 dB rppd attenuator between the input pins and the first stage, so the two
+modes together cover -12 to 30 dB in 2 dB steps.
 
 The bias pin ibias takes a current drawn out of it. The benches draw an ideal
 100 uA, and every locked row is judged with it. pga_reference, a constant-gm
@@ -17,10 +19,12 @@ bench current lets code 15 spread from 28.6 to 37.3 dB (sign-off run of
 fff7f17, Table 1).
 
 ```
- inp ─┬─►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
- inn ─┘    ▲                  ▲                  ▲                 │      outn
- code[3:0]─►[ DEC ] t1..t5 ───┘ t6..t10 ─────────┘ t11..t15        │
- ibias ───►[ BIAS ] vbn_gain, vcm_gain (S1..S3)   vbn_out, vcm_out ┘
+ inp ─┬─►[ ATT ]──►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
+ inn ─┘     ▲         ▲                  ▲                  ▲                 │      outn
+            │ switch  │ t1..t5           │ t6..t10          │ t11..t15        │
+ att ──────►[                        DEC                    ]                 │
+ code[3:0]─►[                                               ]                 │
+ ibias ───►[ BIAS ] vbn_gain, vcm_gain (ATT, S1..S3)          vbn_out, vcm_out ┘
 ```
 
 ## 1 Results
@@ -186,13 +190,16 @@ with stage 1 alone extracted at 2 um fingers and 50 ps steps.
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
-model_sweep.rst). The crossings were run once outside CI on revision
-7ad784b with every drawn block extracted, for the channel and each block's
-configuration. Every locked row holds at every crossing, and the smallest
-Vds - Vdsat of any pair or tail is 14.7 mV (tt_hot_rbcb). With pga_reference
-the gain leaves its windows at six of the twelve crossings, by up to 0.38 dB
-at code 0 (ss_cold_rbcb) and 0.03 dB at code 15 (tt_hot_rbcb), and
-signoff/pending lists it.
+model_sweep.rst). The crossings were run once outside CI on revision 23020a2
+with every drawn block extracted, the attenuator included, for the channel
+and each block's configuration. Every locked row holds at every crossing, and
+so does every att-high row (loss 11.98 to 12.23 dB, smallest bandwidth
+489.9 MHz). The smallest Vds - Vdsat of any pair or tail is 14.6 mV
+(tt_hot_rbcb, with pga_reference), and 15.2 mV there with the bench current
+in either att state. With pga_reference the gain leaves its windows at six of the
+twelve crossings, by up to 0.38 dB at code 0 (ss_cold_rbcb) and 0.035 dB at
+code 15 (tt_hot_rbcb), and signoff/pending lists it. The 200-sample record
+gives a gain mismatch sigma of 0.109 dB at tt and 0.136 dB at ff_cold.
 
 ## 2 Use
 
@@ -202,10 +209,10 @@ table:
     make typical
 
 The tests run the unit tests of the measurement code and the decoder netlist,
-draw the four blocks of the signal path, then run the whole sign-off of the
+draw the five blocks of the signal path, then run the whole sign-off of the
 channel (signoff/pga.toml) and of each drawn block on its own
-(signoff/pga_stage1.toml, pga_stage.toml, pga_output.toml and
-pga_coupling.toml) over every corner, mismatch and planted fault:
+(signoff/pga_stage1.toml, pga_stage.toml, pga_output.toml, pga_coupling.toml
+and pga_attenuator.toml) over every corner, mismatch and planted fault:
 
     make test
 
@@ -219,6 +226,19 @@ current over 0.25 to 0.70 V on the pin with the margins of its devices, the
 spread of its I and Q outputs over mismatch samples, and the tail reference
 current that pga_bias settles to after a 20 us supply ramp.
 
+The benches ac and hd3 also take the deck parameter att (0 by default). The
+bench attenuation runs the ac deck with att = 1: at every code it sweeps the
+upper band with att high and reads the gain with att low at 10 MHz, and its
+post script prints the loss of every code against att low, the att-high
+steps and bandwidth. The bench hd3_att runs the hd3 deck with att = 1 at
+code 0 alone. The rows named attenuation_* and hd3_attenuated judge them at
+every corner. The ac deck steps the code and att pins by altering their
+sources and starts its operating point from the channel's bias levels in
+benches/nodeset.inc, and the ac and mismatch decks solve with KLU, which
+together made the ac bench about four times faster than in the run of
+7ad784b. The transients keep the default solver: KLU stalled the att-high
+hd3 run at ss_cold.
+
 CI runs every row at every corner of the configuration, except the HD3 rows
 with pga_reference, which it draws at ss_cold alone, where the reference
 gives its least current and the output stage is least linear. The sign-off
@@ -231,9 +251,9 @@ within 0.002 dB at tt and ss_cold in both modes.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
 in doc/ that the stages are sized from is rebuilt by `make device-table`.
-`make layout`, which both other jobs call first, draws stage 1, pga_stage (S2
-and S3), pga_output and pga_coupling into build/layout/BLOCK.gds and their
-pictures into doc/BLOCK_layout.png. The drawing steps that the block scripts
+`make layout`, which both other jobs call first, draws pga_attenuator, stage
+1, pga_stage (S2 and S3), pga_output and pga_coupling into
+build/layout/BLOCK.gds and their pictures into doc/BLOCK_layout.png. The drawing steps that the block scripts
 share are in layout/primitives.py, and the floorplan of the two gain stages
 in layout/gain_stage.py.
 
@@ -257,26 +277,33 @@ puts pga_reference on the bias pin) is given in a mode of its own. A crossing
 whose settings are already a corner of the configuration is not run again. The
 make variables of both targets are the ?= settings at the top of mismatch.mk
 and crossings.mk.
-The mismatch page was made with `--schematic` (MISMATCH_FLAGS) before the
-signal path was drawn. The crossings page was made with every drawn block
-extracted, because the extracted couplings move the 10 MHz gain by about
+Both pages were made with every drawn block extracted, the attenuator
+included, because the extracted couplings move the 10 MHz gain by about
 0.4 dB, which the windows with pga_reference feel.
 
-The Verilog-A model is compiled by `make model`, which `make test` calls. The
-model bench of the sign-off fits it at each corner to block simulations of the
-three gain stages and the output stage, the limits of S3 and the output
-stage from their blocks' HD3 at 20 MHz, then runs it and the transistor channel at code 15 in
-ac, noise and a 20 MHz transient. `make model-sweep` runs that bench at the
-four locked corners, runs the model at every code, draws 30 mismatch samples
-of the ac bench at tt and ff_cold, and writes the gain table and the
-image-rejection estimate to doc/model_sweep.rst. `make model-hd3` writes the
-HD3 of the model fitted at tt against output level (build/model/hd3_sweep.csv)
-from the model card of the run in RUN.
+The Verilog-A model is compiled by `make model`, which `make test` calls. It
+takes att, and writes the attenuator as its divider of Rs, the shunt and the
+bypass. Two command benches of the sign-off fit it at each corner to block
+simulations of the attenuator, the three gain stages and the output stage.
+The bench model runs it and the transistor channel at code 15 in ac and noise
+(row model_agreement), and with att high at codes 0 and 15. The bench
+model_hd3 fits the limits of S3 and the output stage from their blocks' HD3
+at 20 MHz as well and runs both in a 20 MHz transient (row
+model_hd3_agreement). They are apart so that the planted coupling fault,
+aimed at model_agreement, reruns no transient. `make model-sweep` runs the
+model bench at the four locked corners, runs the model at every code in both
+att states, draws 30 mismatch samples of the ac bench at tt and ff_cold, and
+writes the gain tables and the image-rejection estimate to
+doc/model_sweep.rst. `make model-hd3` writes the HD3 of the model fitted at
+tt against output level (build/model/hd3_sweep.csv) from the model card of
+the model_hd3 bench in RUN.
 
-The decoder's testbench runs by `make -s logic` and prints failures and
-unknown_outputs, and `flow/run` takes the decoder through the stock OpenROAD
-flow in build/flow, with each code pin driven by sg13g2_buf_1 and each tap
-loaded by its switch gate and a wire allowance. It prints the slack at the
+The decoder's testbench runs by `make -s logic` over all 32 states of code
+and att, and every change between two of them, and prints failures and
+unknown_outputs. `flow/run` takes the decoder through the stock OpenROAD
+flow in build/flow, with each code pin and att driven by sg13g2_buf_1, each
+tap loaded by its switch gate and the two attenuator lines by theirs (0.58 pF
+on att_shunt_n and 0.98 pF on att_bypass_n), each with a wire allowance. It prints the slack at the
 slow and fast corners, the routing violations and the violations of the
 platform's KLayout DRC deck on the final GDS. That deck runs without its
 density rules, which belong to the whole chip. The testbench and the flow are
@@ -338,8 +365,8 @@ Table 6 gives the folders of the project.
 | rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE and a Verilog netlist |
 | flow/ | the decoder through the stock OpenROAD flow: script, configuration and SDC |
 | model/ | the Verilog-A model of the channel and its make fragment |
-| layout/ | the four drawn blocks, one klayout.db script each, with their shared drawing steps, the gain stages' floorplan and the make fragment |
-| benches/ | ngspice decks: ac, noise, hd3, bias, mismatch, powerup, reference, startup, the drawn blocks' stage1, stage, output and coupling, the shadow fingers (fingers.inc), the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
+| layout/ | the five drawn blocks, one klayout.db script each, with their shared drawing steps, the gain stages' floorplan and the make fragment |
+| benches/ | ngspice decks: ac (also run with att high as the bench attenuation), noise, hd3, bias, mismatch, powerup, reference, startup, the drawn blocks' attenuator, stage1, stage, output and coupling, the shadow fingers (fingers.inc), the operating-point guesses (nodeset.inc), the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
 | measure/ | measurement code run by the benches' post scripts, the model fit and the image-rejection estimate |
 | plots/ | datasheet figures and tables from a sign-off run |
 | signoff/ | sign-off configuration, locked limits and the pending list |
