@@ -39,9 +39,9 @@ shared by the I and Q channels, can draw the pin instead and holds the gain
 over the corners (section 9).
 
 Every figure in this datasheet comes from the clean-clone CI run of
-revision 7ad784b (`.ci/run`, which ran `signoff run` on every configuration
+revision 50c5a05 (`.ci/run`, which ran `signoff run` on every configuration
 on this machine, whose verdicts were SIGNOFF PASS) unless its text names
-another run. That revision's design is the one described here. The four
+another run. That revision's design is the one described here. The five
 blocks of the signal path are simulated as extracted from their drawn
 layouts (capacitance only) and pga_bias, pga_reference and the decoder as
 schematics. Figures marked model come from the Verilog-A model of section 7.
@@ -89,7 +89,7 @@ the extremes of the channel, at 1.08 V and 85 C:
 
 - ss_hot_res_bcs (slow MOS, res bcs): top-code gain 31.05 dB.
 - ff_hot_low (fast MOS, passives wcs): HD3 -49.7 dBc at code 0 and
-  -50.4 dBc at code 15, and the smallest bandwidth, 524 MHz.
+  -50.4 dBc at code 15, and the smallest bandwidth, 517 MHz.
 - ff_hot_bcs (fast MOS, passives bcs): top-code gain 29.63 dB, the
   lowest of every corner.
 
@@ -158,10 +158,12 @@ Figure 5 shows the samples. The 200-sample record, made with every drawn block
 extracted, gives 0.109 dB at tt and 0.136 dB at ff_cold, with a 90% interval
 of 0.125 to 0.148 dB at ff_cold (Gain Mismatch over Seeded Samples,
 section 2). The record made on the schematic before the wider fingers and the
-drawn path gave 0.094 and 0.117 dB. No run took the change apart. With att
-low the attenuator takes only 0.0014 dB of the 10 MHz gain at tt (model
-bench), so a mismatch of its parts can move the gain by a share of that
-alone.
+drawn path gave 0.094 and 0.117 dB. With the same 30 seeds at tt the
+schematic gives 0.093 dB and the extracted channel 0.118 dB (README, Table 2),
+so the rise comes with the extracted blocks, in which every finger is a
+device of its own, and not with the attenuator, which with att low takes only
+0.0014 dB of the 10 MHz gain at tt (model bench). No run took apart which part
+of the extraction raises it.
 
 .. figure:: figures/gain_mismatch.png
 
@@ -410,8 +412,9 @@ over the corners (Attenuator loss over the corners).
 
 Table 13 gives the rows with att high over the corners of the sign-off run.
 With att low every row of Table 2 holds with the attenuator in place, and the
-bypass switches add about 0.8 nV/rtHz in quadrature to the noise at code 15
-(2.50 nV/rtHz at ff_hot_bcs, against 2.33 before). The smallest Vds - Vdsat
+bypass switches add about 0.9 nV/rtHz in quadrature to the noise at code 15
+(2.50 nV/rtHz at ff_hot_bcs, against 2.33 in the run of 7ad784b). The
+smallest Vds - Vdsat
 of any pair or tail in the att-high HD3 runs is 13.7 mV (S3's tail at
 ss_hot_res_bcs), the same as with att low.
 
@@ -438,8 +441,8 @@ HD3 at code 0 is -49.5 dBc or better and the smallest Vds - Vdsat 15.2 mV
 (tt_hot_rbcb). The block alone gives the same loss at its fourteen
 crossings. A planted
 fault that wires the shunt switch to the bypass line, so that it takes the
-bypass switches' polarity, takes the loss with att high to about -1.4 dB at
-tt and is caught by the row attenuation_loss_low.
+bypass switches' polarity, takes the loss with att high to -1.24 to -1.93 dB
+over the corners and is caught by the row attenuation_loss_low.
 
 11 Layout
 =========
@@ -449,7 +452,7 @@ kit's PCells and extracted with capacitance only into every run of the
 channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 15 gives
 each block's area inside its substrate ring, its extracted wiring capacitance
 and its MOS fingers after extraction, from the block configurations of
-the clean-clone CI run of {CI_REV}.
+the clean-clone CI run of 50c5a05.
 
 .. table:: Table 15. Drawn blocks
 
@@ -542,6 +545,8 @@ Table 16 lists what stays open in the sign-off run.
    reference_windows_crossings    the gain windows with pga_reference miss at six of the twelve
                                   crossed corners by up to 0.38 dB, after three other core densities
                                   were tried (section 9)
+   ci_time                        the clean-clone CI run took 45.3 minutes on 8 cores against 45, and
+                                  about 240 core-minutes against 200, after three recorded attempts
    =============================  ======================================================================
 
 Every row of Tables 2, 10 and 13 is met at every corner of the run. The

@@ -395,7 +395,7 @@ cores) and the bench runs that each note names.
 Table 6 holds the finding of the review of the plan past the specification
 that bears on the input attenuator (D2) and what building it turned up
 (G1 to G4). The runs named are the clean-clone `.ci/run` of revision
-{CI_REV} on this machine and the bench runs that each note names.
+50c5a05 on this machine and the bench runs that each note names.
 
 .. list-table:: Table 6. The input attenuator: findings, fixes and the runs that cover them
    :header-rows: 1

@@ -35,10 +35,10 @@ behavioural model, the decoder, the bias reference, the drawn blocks and the
 open items, with its figures in doc/figures/.
 
 Table 1 is signoff's results table (spec/table.md) of the channel from the
-clean-clone `.ci/run` of revision 7ad784b on this machine. The four blocks of
-the signal path (stage 1, pga_stage as S2 and S3, pga_output and the three
-pga_coupling instances) are simulated as extracted from their drawn layouts,
-capacitance only, in every row at every corner. pga_bias, pga_reference and
+clean-clone `.ci/run` of revision 50c5a05 on this machine. The five blocks of
+the signal path (pga_attenuator, stage 1, pga_stage as S2 and S3, pga_output
+and the three pga_coupling instances) are simulated as extracted from their
+drawn layouts, capacitance only, in every row at every corner. pga_bias, pga_reference and
 the decoder are schematics, which is why signoff's status column says "on the
 schematic". The Where column gives the corner of the worst value, and
 ibench=0 marks a run with pga_reference on the bias pin. The corners are tt
@@ -49,91 +49,108 @@ ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
 ff_hot_bcs (fast MOS, passives bcs). The model rows compare the Verilog-A
 model with the transistor channel at code 15, and the logic rows come from the
 decoder's Icarus testbench and its OpenROAD flow. The HD3 rows with
-pga_reference are drawn at ss_cold alone (section 2).
+pga_reference are drawn at ss_cold alone (section 2), and att=1 marks the
+rows with the input attenuator's 12 dB in.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.628 | dB | ff_hot_bcs | 29.628 | 38.825 | met on the schematic |
+| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.626 | dB | ff_hot_bcs | 29.626 | 38.824 | met on the schematic |
 | smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7077 | dB | ff_hot_bcs | 1.7077 | 2.0392 | met on the schematic |
 | largest of the 15 steps at 10 MHz | at most 2.5 | 2.3072 | dB | ss_cold | 1.9483 | 2.3072 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 523.82 | MHz | ff_hot_low | 523.82 | 654.82 | met on the schematic |
-| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.4186 |  | ff_cold | 1.285 | 1.4186 | met on the schematic |
-| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3076 | MHz | ff_hot_bcs | 0.50541 | 1.3076 | met on the schematic |
-| bandwidth_stretch | at least 700 | 523.82 | MHz | ff_hot_low | 523.82 | 654.82 | missed on the schematic (stretch) |
-| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.3299 | nV/rtHz | ff_hot_bcs | 1.6471 | 2.3299 | met on the schematic |
-| noise_stretch | at most 3.5 | 2.3299 | nV/rtHz | ff_hot_bcs | 1.6471 | 2.3299 | met on the schematic (stretch) |
-| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.681 | dBc | ff_hot_low | -56.052 | -49.681 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 516.59 | MHz | ff_hot_low | 516.59 | 640.04 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.4229 |  | ff_cold | 1.2894 | 1.4229 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3079 | MHz | ff_hot_bcs | 0.50576 | 1.3079 | met on the schematic |
+| bandwidth_stretch | at least 700 | 516.59 | MHz | ff_hot_low | 516.59 | 640.04 | missed on the schematic (stretch) |
+| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.505 | nV/rtHz | ff_hot_bcs | 1.8092 | 2.505 | met on the schematic |
+| noise_stretch | at most 3.5 | 2.505 | nV/rtHz | ff_hot_bcs | 1.8092 | 2.505 | met on the schematic (stretch) |
+| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.687 | dBc | ff_hot_low | -56.027 | -49.687 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.365 | dBc | ff_hot_low | -54.17 | -50.365 | met on the schematic |
-| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11601 | dB | ff_cold, sigma of 30 samples | 0.064249 | 0.11601 | met on the schematic |
-| one channel from vdd, the bench current included | at most 40 | 38.07 | mW | tt | 38.07 | 38.07 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.35 | dB | tt | 34.35 | 34.35 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.614 | dB | ff_hot_bcs | 29.614 | 38.823 | met on the schematic |
-| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057575 | dB | ff_hot_bcs | 0.0075142 | 0.057575 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.14524 | dB | ff_cold, sigma of 30 samples | 0.082714 | 0.14524 | met on the schematic |
+| one channel from vdd, the bench current included | at most 40 | 38.064 | mW | tt | 38.064 | 38.064 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.352 | dB | tt | 34.352 | 34.352 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.613 | dB | ff_hot_bcs | 29.613 | 38.837 | met on the schematic |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057373 | dB | ff_hot_bcs | 0.0074216 | 0.057373 | met on the schematic |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| logic_slack_slow | at least 0 | 1.6441 | ns | tt | 1.6441 | 1.6441 | met |
-| logic_slack_fast | at least 0 | 2.4497 | ns | tt | 2.4497 | 2.4497 | met |
+| logic_slack_slow | at least 0 | 1.5837 | ns | tt | 1.5837 | 1.5837 | met |
+| logic_slack_fast | at least 0 | 2.4278 | ns | tt | 2.4278 | 2.4278 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.704 | dBc | ss_cold ibench=0 | -43.704 | -43.704 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.698 | dBc | ss_cold ibench=0 | -43.698 | -43.698 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.902 | dBc | ss_cold ibench=0 | -42.902 | -42.902 | met on the schematic |
-| one channel from vdd with the whole of pga_reference | at most 35 | 28.172 | mW | tt ibench=0 | 28.172 | 28.172 | met on the schematic |
-| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.281 | dB | tt ibench=0 | 29.025 | 30.281 | met on the schematic |
-| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.037842 | dB | ff_cold ibench=0 | -0.037842 | 1.5095 | met on the schematic |
+| code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.687 | dBc | ff_hot_low att=1 | -56.04 | -49.687 | met on the schematic |
+| one channel from vdd with the whole of pga_reference | at most 35 | 28.168 | mW | tt ibench=0 | 28.168 | 28.168 | met on the schematic |
+| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.279 | dB | tt ibench=0 | 29.023 | 30.279 | met on the schematic |
+| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.039331 | dB | ff_cold ibench=0 | -0.039331 | 1.5091 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6845 | dB | ff_hot_bcs ibench=0 | 1.6845 | 1.7597 | met on the schematic |
 | largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9714 | 2.2323 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 531.68 | MHz | ff_hot_low ibench=0 | 531.68 | 660.45 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 523.68 | MHz | ff_hot_low ibench=0 | 523.68 | 644.6 | met on the schematic |
 | largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.6764 | % | ss_hot | 0.46879 | 0.6764 | met on the schematic |
 | standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.38643 | % | ss_cold, sigma of 30 samples | 0.23297 | 0.38643 | met on the schematic |
 | pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 1.7294 | mA | ss_cold | 1.7294 | 3.3098 | met on the schematic |
-| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.049 | dB | ss_hot_res_bcs | 31.049 | 31.049 | met on the schematic |
-| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.628 | dB | ff_hot_bcs | 29.628 | 29.628 | met on the schematic |
-| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.4032 | % | ff_hot_bcs | 0.087475 | 2.4032 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.681 | dBc | ff_hot_low | -49.681 | -49.681 | met on the schematic |
+| smallest loss of att high against att low over the 16 codes at 10 MHz | at least 11.5 | 11.878 | dB | ss_hot_res_bcs att=1 | 11.878 | 12.238 | met on the schematic |
+| largest loss of att high against att low over the 16 codes at 10 MHz | at most 12.5 | 12.238 | dB | ff_cold att=1 | 11.879 | 12.238 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with att high; positive, so the gain is monotonic | at least 1.5 | 1.7077 | dB | ff_hot_bcs att=1 | 1.7077 | 2.0392 | met on the schematic |
+| largest of the 15 steps at 10 MHz with att high | at most 2.5 | 2.3072 | dB | ss_cold att=1 | 1.9483 | 2.3072 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 496.23 | MHz | ff_hot_low att=1 | 496.23 | 618.39 | met on the schematic |
+| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.046 | dB | ss_hot_res_bcs | 31.046 | 31.046 | met on the schematic |
+| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.626 | dB | ff_hot_bcs | 29.626 | 29.626 | met on the schematic |
+| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.4034 | % | ff_hot_bcs | 0.08745 | 2.4034 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.687 | dBc | ff_hot_low | -49.687 | -49.687 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.365 | dBc | ff_hot_low | -50.365 | -50.365 | met on the schematic |
-| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15831 | dB | ff_cold | 0.023401 | 0.15831 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15849 | dB | ff_cold | 0.023985 | 0.15849 | met on the schematic |
 | violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Table 2 sets every row at tt on the schematic, with the estimated wire loads
 gone, against the same row with the signal path extracted, so that the
 layout's cost can be read. The schematic column is `signoff sim
-signoff/pga.toml ac noise hd3 powerup bias reference startup mismatch model --corner tt --schematic` on revision 7ad784b;
-the extracted column is Table 1's run at tt.
+signoff/pga.toml ac attenuation noise hd3 hd3_att powerup bias reference
+startup mismatch model model_hd3 --corner tt --schematic` on revision
+23020a2; the extracted column is Table 1's run at tt.
 
 | Row at tt | Schematic | Extracted | Extracted less schematic | Unit |
 |---|---|---|---|---|
 | gain_top | 34.78 | 34.37 | -0.4118 | dB |
 | step_min | 1.935 | 1.919 | -0.01576 | dB |
 | step_max | 2.092 | 2.085 | -0.00675 | dB |
-| bandwidth | 698.5 | 587.5 | -111 | MHz |
-| bandwidth_ratio | 1.486 | 1.288 | -0.1983 |  |
-| lower_corner | 0.8053 | 0.7924 | -0.0129 | MHz |
-| bandwidth_stretch | 698.5 | 587.5 | -111 | MHz |
-| noise | 1.961 | 1.961 | 0.0002886 | nV/rtHz |
-| noise_stretch | 1.961 | 1.961 | 0.0002886 | nV/rtHz |
-| hd3_bottom | -55.54 | -55.82 | -0.2735 | dBc |
-| hd3_top | -54.02 | -54.17 | -0.1484 | dBc |
-| gain_mismatch (30 samples) | 0.1112 | 0.08905 | -0.02214 | dB |
-| power | 38.07 | 38.07 | 0.0002 | mW |
-| function_typical | 34.76 | 34.35 | -0.4103 | dB |
-| function | 34.76 | 34.35 | -0.4103 | dB |
-| model_agreement | 0.01984 | 0.01992 | 8.46e-05 | dB |
-| power_reference | 28.17 | 28.17 | 0.00013 | mW |
+| bandwidth | 689 | 577.6 | -111.5 | MHz |
+| bandwidth_ratio | 1.476 | 1.297 | -0.1789 |  |
+| lower_corner | 0.8057 | 0.7934 | -0.01233 | MHz |
+| bandwidth_stretch | 689 | 577.6 | -111.5 | MHz |
+| noise | 2.133 | 2.132 | -0.0006228 | nV/rtHz |
+| noise_stretch | 2.133 | 2.132 | -0.0006228 | nV/rtHz |
+| hd3_bottom | -55.54 | -55.81 | -0.2709 | dBc |
+| hd3_top | -54.02 | -54.17 | -0.1485 | dBc |
+| gain_mismatch (30 samples) | 0.09316 | 0.1182 | 0.02507 | dB |
+| power | 38.06 | 38.06 | 0.00105 | mW |
+| function_typical | 34.76 | 34.35 | -0.4088 | dB |
+| function | 34.76 | 34.35 | -0.4088 | dB |
+| model_agreement | 0.01958 | 0.01972 | 0.000143 | dB |
+| hd3_attenuated | -55.54 | -55.81 | -0.273 | dBc |
+| power_reference | 28.17 | 28.17 | 0.00075 | mW |
 | gain_top_reference | 30.7 | 30.28 | -0.4185 | dB |
-| gain_bottom_reference | 1.082 | 0.7727 | -0.3096 | dB |
+| gain_bottom_reference | 1.081 | 0.7711 | -0.3096 | dB |
 | step_min_reference | 1.759 | 1.744 | -0.01454 | dB |
 | step_max_reference | 2.137 | 2.13 | -0.00724 | dB |
-| bandwidth_reference | 725.9 | 583.8 | -142.1 | MHz |
+| bandwidth_reference | 714 | 574.1 | -139.9 | MHz |
 | reference_pin | 0.534 | 0.534 | 0 | % |
 | reference_iq_mismatch (30 samples) | 0.2812 | 0.2812 | 0 | % |
 | startup | 2.508 | 2.508 | 0 | mA |
-| copy_accuracy | 1.638 | 1.638 | 0.0001125 | % |
-| model_hd3_agreement | 0.107 | 0.1428 | 0.03578 | dB |
+| attenuation_loss_low | 12.14 | 12.14 | 0 | dB |
+| attenuation_loss_high | 12.14 | 12.14 | 0 | dB |
+| attenuation_step_min | 1.935 | 1.919 | -0.01576 | dB |
+| attenuation_step_max | 2.092 | 2.085 | -0.00675 | dB |
+| attenuation_bandwidth | 660.3 | 553.4 | -106.9 | MHz |
+| copy_accuracy | 1.638 | 1.638 | 0.0001 | % |
+| model_hd3_agreement | 0.1071 | 0.1429 | 0.0358 | dB |
 
-The drawn path costs 111 MHz of the smallest bandwidth at tt (142 MHz with
-pga_reference) and 0.41 dB of gain at code 15: the couplings' plates and the
-extracted inputs load each coupling's divider more than the bare schematic
-does. The bandwidth ratio at tt is lower extracted (1.29) than on the
-schematic (1.49); no run was made to separate its causes.
+The drawn path costs 111 MHz of the smallest bandwidth at tt (140 MHz with
+pga_reference, 107 MHz with att high) and 0.41 dB of gain at code 15: the
+couplings' plates and the extracted inputs load each coupling's divider more
+than the bare schematic does. The attenuator's loss is the same to 0.0001 dB
+either way. The bandwidth ratio at tt is lower extracted (1.30) than on the
+schematic (1.48); no run was made to separate its causes. With the same 30
+seeds, the gain mismatch at tt is 0.093 dB on the schematic and 0.118 dB
+extracted.
 
 Table 3 gives the rows of each drawn block on its own (signoff/BLOCK.toml),
 from the same CI run. DRC is clean and LVS matches for every block, and the
@@ -146,47 +163,57 @@ planted layout faults of stage 1 and pga_output are each caught by LVS.
 | pga_output  gain at 10 MHz from an ideal source through a coupling to 50 ohm a side | at least 0.2, at most 2 | 1.9782 | dB | ss_cold | 1.1154 | 1.9782 | met |
 | pga_output  upper -3 dB frequency against the 10 MHz gain, 50 ohm a side | at least 4500 | 24239 | MHz | ss_cold | 24239 | 27922 | met |
 | pga_coupling  lower -3 dB frequency of one coupling into the output stage's input | at most 1 | 0.48616 | MHz | ff_cold | 0.24497 | 0.48616 | met |
+| pga_attenuator  loss at 10 MHz with att high, ideal drive at vcm, into stage 1 at its top setting | at least 11.5, at most 12.5 | 12.239 | dB | ff_cold | 12.045 | 12.239 | met |
 
-The verdicts were SIGNOFF PASS for the channel and for each of the four
+The verdicts were SIGNOFF PASS for the channel and for each of the five
 drawn blocks. Every row is met, and the only missed row is the stretch row
-bandwidth_stretch. The four planted faults of the channel (step_min,
-model_agreement, logic_bench and startup) and the layout faults of stage 1
-and pga_output (lvs) were each caught. The blocks cover 5210 um2 (stage 1),
-5239 um2 (pga_stage), 13440 um2 (pga_output) and 8241 um2 (pga_coupling)
-inside their substrate rings, with 536, 559, 1330 and 85 fF of extracted
-wiring, and the signal path extracts to 905 MOS fingers (189 in stage 1, 194
+bandwidth_stretch. The five planted faults of the channel (step_min,
+model_agreement, logic_bench, startup and attenuation_loss_low) and the
+layout faults of stage 1 and pga_output (lvs) were each caught. The blocks
+cover 2182 um2 (pga_attenuator), 5210 um2 (stage 1), 5239 um2 (pga_stage),
+13440 um2 (pga_output) and 8241 um2 (pga_coupling) inside their substrate
+rings, with 323, 536, 559, 1330 and 85 fF of extracted wiring, and the signal
+path extracts to 1005 MOS fingers (100 in the attenuator, 189 in stage 1, 194
 in each of S2 and S3 and 328 in the output stage) where stage 1 alone had 726
 at 2 um fingers.
 
-Table 4 gives the CPU time of each bench of the channel in that run, by
-corner, each run taking one core. The `.ci/run` took 36.6 minutes on 8 cores: 20.8
-minutes for the channel's benches over seven corners and the mismatch
-samples, 12.3 minutes for its planted faults, which signoff runs side by side
-on a share of the cores each, and 3.5 minutes to install, build, run the 483
-unit tests (63 s), extract the cells and sign off the four block
-configurations. The benches
-took 161.7 core-minutes and the faults 38.0 (model bench 22.3, ac bench 15.4,
-startup and logic 0.3), about 205 in all with the blocks and the build, which
-sits at the edge of what a 2-core machine fits in CI's 120 minutes. An
-extracted hd3 run now takes 3 to 4 minutes of one core, where it took about 8
-with stage 1 alone extracted at 2 um fingers and 50 ps steps.
+Table 4 gives the wall time of each bench run of the channel in that run, by
+corner, each run taking one core, from the run folders' file times. The
+`.ci/run` took 45.3 minutes on 8 cores: 23.8 minutes for the channel's benches
+over seven corners and the mismatch samples, 17.2 minutes for its planted
+faults, which signoff runs side by side on a share of the cores each, and 4.3
+minutes to install, build, run the 568 unit tests, extract the cells and sign
+off the five block configurations. The benches took 178.4 core-minutes and
+the faults 59.7 (model bench 31.8, attenuation bench 17.4, ac bench 10.1,
+startup and logic 0.5), about 240 in all with the blocks and the build. That
+is over the 45 minutes asked for on 8 cores and over the 200 core-minutes
+that a 2-core machine fits in CI's 120 minutes; signoff/pending lists it as
+ci_time, and the three attempts on it are recorded in 'CI time with the
+attenuator'. The faults' share is set by the coupling fault, whose model
+bench runs its seven corners one after another. Run by run the times read
+longer than in the run of 42e1fca (147.1 core-minutes of benches), whose
+runs were the same but for the model bench's split, so the file times carry
+the load of the machine as much as the runs themselves.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_res_bcs | ff_hot_low | ff_hot_bcs | Sum (min) |
 |---|---|---|---|---|---|---|---|---|
-| ac | 1.8 | 1.9 | 2.8 | 2.3 | 1.9 | 2.4 | 3.2 | 16.2 |
-| ac ref | 2.4 | 2.6 | 2.4 | 3.3 | 2.2 | 3.0 | 2.4 | 18.4 |
-| bias | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 1.9 |
-| flow | 1.8 |  |  |  |  |  |  | 1.8 |
-| hd3 | 3.1 | 3.2 | 3.3 | 3.5 | 3.2 | 3.8 | 3.1 | 23.2 |
-| hd3 ref |  |  | 3.6 |  |  |  |  | 3.6 |
+| ac | 0.6 | 0.8 | 1.1 | 0.8 | 0.9 | 0.5 | 0.5 | 5.2 |
+| ac ref | 1.5 | 1.3 | 1.3 | 2.1 | 1.1 | 1.3 | 0.8 | 9.4 |
+| attenuation | 1.2 | 1.6 | 2.2 | 1.8 | 1.5 | 1.2 | 1.0 | 10.5 |
+| bias | 0.4 | 0.3 | 0.5 | 0.3 | 0.3 | 0.3 | 0.3 | 2.3 |
+| flow | 1.3 |  |  |  |  |  |  | 1.3 |
+| hd3 | 4.1 | 3.7 | 4.2 | 4.4 | 4.1 | 4.3 | 5.7 | 30.5 |
+| hd3 ref |  |  | 4.4 |  |  |  |  | 4.4 |
+| hd3_att | 2.1 | 1.9 | 1.8 | 1.8 | 1.9 | 1.8 | 1.9 | 13.2 |
 | logic | 0.0 |  |  |  |  |  |  | 0.0 |
-| mismatch | 8.6 | 8.0 | 10.3 | 9.0 |  |  |  | 35.9 |
-| model | 3.4 | 3.0 | 3.5 | 3.4 | 3.0 | 4.1 | 3.3 | 23.7 |
-| noise | 0.3 | 0.3 | 0.5 | 0.4 | 0.3 | 0.4 | 0.4 | 2.6 |
-| powerup | 3.9 | 4.0 | 4.3 | 4.2 | 3.9 | 4.1 | 4.0 | 28.3 |
-| powerup ref | 3.8 |  |  |  |  |  |  | 3.8 |
-| reference | 0.5 | 0.4 | 0.4 | 0.5 | 0.0 | 0.0 | 0.0 | 1.9 |
-| startup | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
+| mismatch | 7.3 | 5.5 | 6.4 | 6.9 |  |  |  | 26.1 |
+| model | 2.3 | 2.0 | 2.6 | 2.1 | 1.8 | 3.2 | 3.0 | 16.9 |
+| model_hd3 | 2.5 | 2.1 | 2.6 | 2.4 | 2.2 | 3.3 | 2.6 | 17.7 |
+| noise | 0.3 | 0.4 | 0.6 | 0.5 | 0.3 | 0.4 | 0.4 | 2.9 |
+| powerup | 4.4 | 4.7 | 4.5 | 4.4 | 4.4 | 4.3 | 4.4 | 31.2 |
+| powerup ref | 4.6 |  |  |  |  |  |  | 4.6 |
+| reference | 0.4 | 0.5 | 0.4 | 0.4 | 0.0 | 0.0 | 0.0 | 1.8 |
+| startup | 0.1 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.3 |
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
