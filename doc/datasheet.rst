@@ -545,8 +545,9 @@ Table 16 lists what stays open in the sign-off run.
    reference_windows_crossings    the gain windows with pga_reference miss at six of the twelve
                                   crossed corners by up to 0.38 dB, after three other core densities
                                   were tried (section 9)
-   ci_time                        the clean-clone CI run took 45.3 minutes on 8 cores against 45, and
-                                  about 240 core-minutes against 200, after three recorded attempts
+   ci_time                        clean-clone CI runs took 45.3 and 55.6 minutes on 8 cores against
+                                  45, and about 240 core-minutes against 200, after three recorded
+                                  attempts
    =============================  ======================================================================
 
 Every row of Tables 2, 10 and 13 is met at every corner of the run. The

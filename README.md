@@ -187,7 +187,9 @@ off the five block configurations. The benches took 178.4 core-minutes and
 the faults 59.7 (model bench 31.8, attenuation bench 17.4, ac bench 10.1,
 startup and logic 0.5), about 240 in all with the blocks and the build. That
 is over the 45 minutes asked for on 8 cores and over the 200 core-minutes
-that a 2-core machine fits in CI's 120 minutes; signoff/pending lists it as
+that a 2-core machine fits in CI's 120 minutes. A second clean-clone run, of
+revision 0a3668c with the same design and benches, took 55.6 minutes (30.0
+for the benches and 20.1 for the faults); signoff/pending lists it as
 ci_time, and the three attempts on it are recorded in 'CI time with the
 attenuator'. The faults' share is set by the coupling fault, whose model
 bench runs its seven corners one after another. Run by run the times read
