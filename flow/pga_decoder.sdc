@@ -9,7 +9,7 @@ current_design pga_decoder
 # ------------------------------------------------------------------------------
 
 # The decoder has no clock. A 5 ns period less 1 ns at each end leaves the
-# 3 ns in which every output must settle after a change of code or att.
+# 3 ns in which every output must settle after a change of code, att or dcoc.
 set clk_period 5.0
 create_clock -name code_clock -period $clk_period
 
@@ -21,8 +21,9 @@ set_output_delay 1.0 -clock code_clock [all_outputs]
 # Input drivers
 # ------------------------------------------------------------------------------
 
-# Each code pin and att is driven by sg13g2_buf_1, the weakest buffer of the
-# kit, to take the slowest edge that a register or pin buffer holding them gives.
+# Each code pin, att and dcoc is driven by sg13g2_buf_1, the weakest buffer of
+# the kit, to take the slowest edge that a register or pin buffer holding them
+# gives.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 
 # ------------------------------------------------------------------------------
@@ -66,6 +67,19 @@ set attenuator_width {
 
 foreach {port width} $attenuator_width {
   set_load [expr {$width * $pmos_pf_per_um + $wire_pf}] [get_ports $port]
+}
+
+# ------------------------------------------------------------------------------
+# Offset-loop loads
+# ------------------------------------------------------------------------------
+
+# pga_dcoc is not drawn yet, so each of its lines takes the heavier attenuator
+# load, 640 um at the pmos Cgg above plus the same Metal3. The switches that
+# pga_dcoc hangs on either line must stay within that gate width.
+set loop_width 640
+
+foreach port {dcoc_on dcoc_off} {
+  set_load [expr {$loop_width * $pmos_pf_per_um + $wire_pf}] [get_ports $port]
 }
 
 # ------------------------------------------------------------------------------

@@ -10,9 +10,9 @@ from measure.core import MeasureError
 from measure.post import run
 
 CODES    = 16
-STATES   = 2 * CODES
+STATES   = 4 * CODES
 TAPS     = 15
-OUTPUTS  = TAPS + 2
+OUTPUTS  = TAPS + 4
 VECTORS  = 2 * STATES + 2 * STATES * (STATES - 1)
 BITS     = STATES * OUTPUTS
 COUNTERS = {"vectors": VECTORS, "failures": None, "reset_bits": BITS, "unknown_outputs": None}

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// rtl/pga_decoder.sv    binary to thermometer gain decoder, attenuator lines
+// rtl/pga_decoder.sv    gain decoder, attenuator and offset-loop lines
 // ------------------------------------------------------------------------------
 
 // Keep the ports scalar and in this order, because the generated SPICE
@@ -10,6 +10,7 @@ module pga_decoder (
   input  logic code2,
   input  logic code3,   // MSB
   input  logic att,     // high: the input attenuator's 12 dB loss is in
+  input  logic dcoc,    // high: the offset-cancellation loop runs
   output logic t1,
   output logic t2,
   output logic t3,
@@ -26,7 +27,9 @@ module pga_decoder (
   output logic t14,
   output logic t15,
   output logic att_shunt_n,    // pmos shunt switch, low (on) with att high
-  output logic att_bypass_n    // pmos bypass switches, low (on) with att low
+  output logic att_bypass_n,   // pmos bypass switches, low (on) with att low
+  output logic dcoc_on,        // loop switches, high with dcoc high
+  output logic dcoc_off        // integrator reset and bias clamp, high with dcoc low
 );
 
   logic [3:0]  code;
@@ -45,5 +48,9 @@ module pga_decoder (
   // when their gate line is low. Shunt and bypass are never on together.
   assign att_shunt_n  = ~att;
   assign att_bypass_n = att;
+
+  // Offset-loop enable, both polarities
+  assign dcoc_on  = dcoc;
+  assign dcoc_off = ~dcoc;
 
 endmodule

@@ -18,10 +18,11 @@ VDD             = 1.2
 TEMP            = 27
 CODES           = range(16)
 TAPS            = range(1, 16)
-STATES          = [(code, att) for att in (0, 1) for code in CODES]
+STATES          = [(code, att, dcoc) for dcoc in (0, 1) for att in (0, 1) for code in CODES]
 LINES           = ("att_shunt_n", "att_bypass_n")
-INPUTS          = [f"code{b}" for b in range(4)] + ["att"]
-OUTPUTS         = [f"t{k}" for k in TAPS] + list(LINES)
+LOOP_LINES      = ("dcoc_on", "dcoc_off")
+INPUTS          = [f"code{b}" for b in range(4)] + ["att", "dcoc"]
+OUTPUTS         = [f"t{k}" for k in TAPS] + list(LINES) + list(LOOP_LINES)
 PORTS           = INPUTS + OUTPUTS + ["vdd", "vss"]
 NGSPICE_TIMEOUT = 300
 
@@ -39,14 +40,15 @@ def pdk_root():
     return Path(root)
 
 
-def node(code, att, name):
-    return f"c{code}a{att}_{name}"
+def node(code, att, dcoc, name):
+    return f"c{code}a{att}d{dcoc}_{name}"
 
 
 # Reference model
-def expected(code, att):
+def expected(code, att, dcoc):
     levels = {f"t{k}": code >= k for k in TAPS}
     levels.update(att_shunt_n=not att, att_bypass_n=bool(att))
+    levels.update(dcoc_on=bool(dcoc), dcoc_off=not dcoc)
     return levels
 
 
@@ -70,7 +72,7 @@ def deck_text(root, netlist_path):
     models = root / PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
     cells = root / PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lines = [
-        "* pga_decoder netlist: all 16 codes with att low and high, typical corner",
+        "* pga_decoder netlist: all 16 codes with att and dcoc low and high, typical corner",
         f".lib {models} mos_tt",
         f".include {cells}",
         f".include {netlist_path}",
@@ -78,22 +80,22 @@ def deck_text(root, netlist_path):
         f"Vvdd vdd 0 {VDD}",
         "Vvss vss 0 0",
     ]
-    # Code bits and att from DC sources
-    for code, att in STATES:
-        bits = [(code >> bit) & 1 for bit in range(4)] + [att]
+    # Code bits, att and dcoc from DC sources
+    for code, att, dcoc in STATES:
+        bits = [(code >> bit) & 1 for bit in range(4)] + [att, dcoc]
         for name, bit in zip(INPUTS, bits):
-            net = node(code, att, name)
+            net = node(code, att, dcoc, name)
             lines.append(f"V{net} {net} 0 {VDD if bit else 0}")
-        nodes = [node(code, att, name) for name in INPUTS + OUTPUTS]
-        lines.append(f"Xdec_c{code}a{att} {' '.join(nodes)} vdd vss pga_decoder")
+        nodes = [node(code, att, dcoc, name) for name in INPUTS + OUTPUTS]
+        lines.append(f"Xdec_c{code}a{att}d{dcoc} {' '.join(nodes)} vdd vss pga_decoder")
     lines += [".control", "op"]
-    lines += [f"print v({node(code, att, name)})"
-              for code, att in STATES for name in OUTPUTS]
+    lines += [f"print v({node(code, att, dcoc, name)})"
+              for code, att, dcoc in STATES for name in OUTPUTS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-# One operating point of 32 decoders, one per code and att
+# One operating point of 64 decoders, one per code, att and dcoc
 @pytest.fixture(scope="module")
 def levels(netlist, tmp_path_factory):
     root = pdk_root()
@@ -124,17 +126,17 @@ def levels(netlist, tmp_path_factory):
                     f"{run_dir / 'ngspice.log'}:\n{run.stdout[-3000:]}"
                     f"\n{run.stderr[-3000:]}")
 
-    # Output voltages by code and att
+    # Output voltages by code, att and dcoc
     found = {}
-    pattern = re.compile(r"^\s*v\(c(\d+)a([01])_(\w+)\)\s*=\s*(\S+)\s*$",
+    pattern = re.compile(r"^\s*v\(c(\d+)a([01])d([01])_(\w+)\)\s*=\s*(\S+)\s*$",
                          re.IGNORECASE)
     for line in run.stdout.splitlines():
         match = pattern.match(line)
         if match:
-            key = (int(match[1]), int(match[2]), match[3].lower())
-            found[key] = float(match[4])
-    missing = [(code, att, name) for code, att in STATES for name in OUTPUTS
-               if (code, att, name) not in found]
+            key = (int(match[1]), int(match[2]), int(match[3]), match[4].lower())
+            found[key] = float(match[5])
+    missing = [(code, att, dcoc, name) for code, att, dcoc in STATES for name in OUTPUTS
+               if (code, att, dcoc, name) not in found]
     if missing:
         pytest.fail(f"{len(missing)} values missing from ngspice output, "
                     f"first {missing[:5]}; log in {run_dir / 'ngspice.log'}")
@@ -157,22 +159,30 @@ def test_header_and_ports(netlist):
     assert "sg13_lv_nmos" not in text, "kit cell netlists must not be copied in"
 
 
-@pytest.mark.parametrize("code, att", STATES)
-def test_state_decodes(levels, code, att):
+@pytest.mark.parametrize("code, att, dcoc", STATES)
+def test_state_decodes(levels, code, att, dcoc):
     wrong = []
-    for name, high in expected(code, att).items():
-        volts = levels[(code, att, name)]
+    for name, high in expected(code, att, dcoc).items():
+        volts = levels[(code, att, dcoc, name)]
         if high:
             ok = volts > 0.9 * VDD
         else:
             ok = volts < 0.1 * VDD
         if not ok:
             wrong.append(f"{name}={volts:.4g} V (want {'high' if high else 'low'})")
-    assert not wrong, f"code {code} att {att}: " + ", ".join(wrong)
+    assert not wrong, f"code {code} att {att} dcoc {dcoc}: " + ", ".join(wrong)
 
 
-@pytest.mark.parametrize("code, att", STATES)
-def test_attenuator_lines_never_both_low(levels, code, att):
-    volts = {name: levels[(code, att, name)] for name in LINES}
+@pytest.mark.parametrize("code, att, dcoc", STATES)
+def test_attenuator_lines_never_both_low(levels, code, att, dcoc):
+    volts = {name: levels[(code, att, dcoc, name)] for name in LINES}
     assert max(volts.values()) > 0.9 * VDD, \
-        f"code {code} att {att}: both attenuator lines low, {volts}"
+        f"code {code} att {att} dcoc {dcoc}: both attenuator lines low, {volts}"
+
+
+# One high, one low
+@pytest.mark.parametrize("code, att, dcoc", STATES)
+def test_loop_lines_never_equal(levels, code, att, dcoc):
+    volts = {name: levels[(code, att, dcoc, name)] for name in LOOP_LINES}
+    assert max(volts.values()) > 0.9 * VDD and min(volts.values()) < 0.1 * VDD, \
+        f"code {code} att {att} dcoc {dcoc}: loop lines not complementary, {volts}"

@@ -12,7 +12,7 @@ from measure.core import MeasureError
 from measure.logic import measure, read_log
 
 CASES   = ROOT / "tests" / "cases" / "logic"
-VECTORS = 2048   # vectors of the full bench, 32 states of 17 outputs
+VECTORS = 8192   # vectors of the full bench, 64 states of 19 outputs
 
 
 def run_logic(*arguments):
@@ -31,6 +31,7 @@ def test_clean_log():
 def test_misses_and_unknown_bits_are_counted():
     assert read_log(CASES / "misses.log") == (2, 0)
     assert read_log(CASES / "overlap.log") == (2, 0)
+    assert read_log(CASES / "loop.log") == (2, 0)
     assert read_log(CASES / "unknown.log") == (1, 1)
 
 
@@ -58,6 +59,7 @@ def test_command_prints_figures():
     ("empty.log",     "did not finish"),
     ("truncated.log", "reset_bits, unknown_outputs not printed"),
     ("short.log",     f"vectors is {VECTORS - 1}"),
+    ("stale.log",     "vectors is 2048"),
     ("silent.log",    "disagree"),
     ("garbled.log",   "unreadable line"),
     ("stray.log",     "unreadable line"),
