@@ -13,8 +13,14 @@ CROSSINGS_DOC    := doc/crossings.rst
 CROSSING_CONFIGS ?= signoff/pga.toml
 CROSSING_BENCHES ?= ac hd3
 CROSSING_NAMES   ?=
+CROSSING_MODES   ?=
 CROSSING_JOBS    ?= 2
 CROSSING_FLAGS   ?=
+
+# The revision is marked when the circuit's sources differ from it
+CROSSING_SOURCES  := design layout rtl synth signoff benches/*.sp
+CROSSING_REVISION ?= $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(if \
+  $(shell git status --porcelain --untracked-files=no -- $(CROSSING_SOURCES) 2>/dev/null), with uncommitted changes)
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
@@ -29,16 +35,20 @@ crossings_made_by = $(strip make crossings \
   $(if $(filter-out ac hd3,$(CROSSING_BENCHES))$(filter-out $(CROSSING_BENCHES),ac hd3),CROSSING_BENCHES="$(CROSSING_BENCHES)") \
   $(if $(filter-out signoff/pga.toml,$(CROSSING_CONFIGS))$(filter-out $(CROSSING_CONFIGS),signoff/pga.toml),CROSSING_CONFIGS="$(CROSSING_CONFIGS)") \
   $(if $(CROSSING_NAMES),CROSSING_NAMES="$(CROSSING_NAMES)") \
+  $(if $(CROSSING_MODES),CROSSING_MODES="$(CROSSING_MODES)") \
   $(if $(CROSSING_FLAGS),CROSSING_FLAGS="$(CROSSING_FLAGS)"))
 
 crossings_plan = $(PYTHON3) -m $(CROSSINGS_MODULE) $(1) --list $(CROSSINGS_LIST) \
   --build $(CROSSINGS_BUILD) --benches "$(CROSSING_BENCHES)" --names "$(CROSSING_NAMES)" \
-  --made-by '$(crossings_made_by)' $(CROSSING_CONFIGS)
+  --modes "$(CROSSING_MODES)" --made-by '$(crossings_made_by)' --revision '$(CROSSING_REVISION)' \
+  $(CROSSING_CONFIGS)
 
-# A run is CONFIG_STEM/CROSSING under $(CROSSINGS_BUILD)
-crossing_command = $(SIGNOFF) sim $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/crossings.toml \
-  $(strip $(file < $(CROSSINGS_BUILD)/$(patsubst %/,%,$(dir $(1)))/benches)) \
-  --corner $(notdir $(1)) -j 1 $(CROSSING_FLAGS) --out $(CROSSINGS_BUILD)/$(1)
+# A run is CONFIG_STEM/CROSSING, or CONFIG_STEM/MODE/CROSSING for the benches
+# held to one mode, under $(CROSSINGS_BUILD)
+crossing_command = $(strip $(SIGNOFF) sim \
+  $(CROSSINGS_BUILD)/$(firstword $(subst /, ,$(1)))/crossings.toml \
+  $(file < $(CROSSINGS_BUILD)/$(dir $(1))benches) $(file < $(CROSSINGS_BUILD)/$(dir $(1))at) \
+  --corner $(notdir $(1)) -j 1 $(CROSSING_FLAGS) --out $(CROSSINGS_BUILD)/$(1))
 
 .PHONY: crossings crossing-runs crossings-clean crossings-force
 
@@ -67,7 +77,8 @@ $(CROSSINGS_BUILD)/%.status: crossings-force
 
 crossings-force:
 
-# The page itself is committed by whoever records the final design.
+# Earlier runs are kept for the page until this removes them. The page itself
+# is committed by whoever records the final design.
 crossings-clean:
 	rm -rf $(CROSSINGS_BUILD)
 

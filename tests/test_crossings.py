@@ -11,8 +11,9 @@ import pytest
 from postrun import ROOT
 
 from measure.core import MeasureError
-from measure.crossings import (bench_modes, configure, make_plan, read_crossings, row_mode,
-                               run_copy_errors, shown, smallest_margin)
+from measure.crossings import (Group, bench_modes, command_benches, configure, make_plan,
+                               printed_mode, read_crossings, read_modes, row_mode, run_copy_errors,
+                               shown, smallest_margin)
 from measure.records import read_configuration
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
@@ -22,8 +23,8 @@ OTHER   = "tests/cases/crossings/other.toml"
 PROJECT = ROOT / "benches" / "crossings.toml"
 
 
-def plan(names=(), benches=("ac", "hd3"), configs=(CONFIG,)):
-    return make_plan(ROOT / LIST, list(configs), list(benches), list(names), ROOT)
+def plan(names=(), benches=("ac", "hd3"), configs=(CONFIG,), modes=None):
+    return make_plan(ROOT / LIST, list(configs), list(benches), list(names), ROOT, modes)
 
 
 def states(plans):
@@ -37,13 +38,27 @@ def states(plans):
 
 def test_project_list():
     crossings = read_crossings(PROJECT)
-    assert len(crossings) == 15
-    assert all(crossing.vdd == 1.08 and crossing.hbt == crossing.cap for crossing in crossings)
-    settings = {(crossing.process, crossing.temp, crossing.res, crossing.cap) for crossing in crossings}
-    assert len(settings) == 15
-    assert ("ss", -40, "wcs", "wcs") not in settings
+    assert len(crossings) == 43
+    assert all(crossing.hbt == crossing.cap for crossing in crossings)
+    assert all(("_high_" in crossing.name) == (crossing.vdd == 1.32) for crossing in crossings)
+    settings = {(crossing.process, crossing.vdd, crossing.temp, crossing.res, crossing.cap)
+                for crossing in crossings}
+    assert len(settings) == 43
+
+    # 1.08 V: tt, ss and ff at the ends where they were crossed first
+    low = {item[:1] + item[2:] for item in settings if item[1] == 1.08}
+    assert ("ss", -40, "wcs", "wcs") not in low
     for process, temp in (("ff", 85), ("tt", -40), ("tt", 85)):
-        assert sum(1 for item in settings if item[:2] == (process, temp)) == 4
+        assert sum(1 for item in low if item[:2] == (process, temp)) == 4
+
+    # Both passive extremes at every process and end of temperature with 1.32 V,
+    # and at the skewed processes with 1.08 V
+    for process in ("tt", "ss", "ff", "sf", "fs"):
+        for temp in (-40, 85):
+            for side in ("bcs", "wcs"):
+                assert (process, 1.32, temp, side, side) in settings
+                if process in ("sf", "fs"):
+                    assert (process, 1.08, temp, side, side) in settings
 
 
 @pytest.mark.parametrize("old, new", [('res     = "bcs"', 'res     = "typ"'),
@@ -105,7 +120,7 @@ def test_corner_name_taken_with_other_settings_fails(tmp_path):
 
 def test_generated_configuration(tmp_path):
     build = tmp_path / "crossings"
-    configure(plan(), build, LIST, "make crossings")
+    configure(plan(), build, LIST, "make crossings", "1a2b3c4")
     data = tomllib.loads((build / "case" / "crossings.toml").read_text())
     assert data["include"] == CONFIG
     assert [corner["name"] for corner in data["corner"]] == ["ss_cold_rbcb", "tt_hot_rbcw"]
@@ -113,6 +128,132 @@ def test_generated_configuration(tmp_path):
                                  "res": "bcs", "cap": "wcs", "hbt": "wcs"}
     assert (build / "runs").read_text().split() == ["case/ss_cold_rbcb", "case/tt_hot_rbcw"]
     assert (build / "case" / "benches").read_text().split() == ["ac", "hd3"]
+    assert (build / "case" / "at").read_text() == "\n"
+    assert (build / "case" / "tt_hot_rbcw.made").read_text() == "make crossings\n1a2b3c4\n"
+
+
+# ------------------------------------------------------------------------------
+# Benches held to one mode
+# ------------------------------------------------------------------------------
+
+def test_modes_read():
+    assert read_modes([]) == {}
+    assert read_modes(["ac:ibench=0", "hd3:att=1"]) == {"ac": "ibench=0", "hd3": "att=1"}
+
+
+@pytest.mark.parametrize("words", [["ac"], ["ac:ibench"], ["ac=ibench:0"], ["ac:ibench=0,1"],
+                                   ["ac:ibench=0", "ac:att=1"]])
+def test_bad_modes_fail(words):
+    with pytest.raises(MeasureError):
+        read_modes(words)
+
+
+def test_signoff_prints_a_number_mode_as_a_float():
+    assert printed_mode("ibench=0") == "ibench=0.0"
+    assert printed_mode("cload=1p") == "cload=1p"
+
+
+def test_mode_splits_the_benches():
+    groups = plan(benches=["ac", "hd3", "reference"], modes={"ac": "ibench=0"})[0].groups
+    assert groups == (Group("", ("hd3", "reference")), Group("ibench_0", ("ac",), "ibench=0"))
+    assert groups[1].at() == "--at ibench=0"
+
+    # Every bench in one mode leaves no call for the others
+    groups = plan(benches=["ac", "hd3"], modes={"ac": "ibench=0", "hd3": "ibench=0"})[0].groups
+    assert groups == (Group("ibench_0", ("ac", "hd3"), "ibench=0"),)
+
+
+@pytest.mark.parametrize("benches, modes", [(["ac"], {"ac": "ibench=1"}),
+                                            (["reference"], {"reference": "ibench=0"}),
+                                            (["ac"], {"hd3": "ibench=0"})])
+def test_mode_without_rows_or_run_fails(benches, modes):
+    with pytest.raises(MeasureError):
+        plan(benches=benches, modes=modes)
+
+
+def test_configuration_of_a_mode(tmp_path):
+    build = tmp_path / "crossings"
+    configure(plan(benches=["ac", "reference"], modes={"ac": "ibench=0"}), build, LIST,
+              "make crossings", "1a2b3c4")
+    assert (build / "runs").read_text().split() == ["case/ss_cold_rbcb", "case/tt_hot_rbcw",
+                                                    "case/ibench_0/ss_cold_rbcb",
+                                                    "case/ibench_0/tt_hot_rbcw"]
+    assert (build / "case" / "benches").read_text().split() == ["reference"]
+    assert (build / "case" / "ibench_0" / "benches").read_text().split() == ["ac"]
+    assert (build / "case" / "ibench_0" / "at").read_text() == "--at ibench=0\n"
+    assert (build / "case" / "ibench_0" / "tt_hot_rbcw.made").exists()
+
+
+def test_run_commands_of_make(tmp_path):
+    build = tmp_path / "crossings"
+    configure(plan(benches=["ac", "reference"], modes={"ac": "ibench=0"}), build, LIST,
+              "make crossings", "1a2b3c4")
+    result = subprocess.run(["make", "-n", "--no-print-directory", "-f", "crossings.mk",
+                             "crossing-runs", f"CROSSINGS_BUILD={build}",
+                             "CROSSING_RUNS=case/tt_hot_rbcw case/ibench_0/tt_hot_rbcw"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    commands = [line[len("echo '"):-1] for line in result.stdout.splitlines()
+                if line.startswith("echo 'signoff") and line.endswith("'")]
+    assert commands == [
+        f"signoff sim {build}/case/crossings.toml reference --corner tt_hot_rbcw -j 1 "
+        f"--out {build}/case/tt_hot_rbcw",
+        f"signoff sim {build}/case/crossings.toml ac --at ibench=0 --corner tt_hot_rbcw -j 1 "
+        f"--out {build}/case/ibench_0/tt_hot_rbcw"]
+
+
+@pytest.mark.parametrize("command, found", [
+    ("signoff sim c.toml ac hd3 --corner x -j 1 --out o", (("ac", "hd3"), "")),
+    ("signoff sim c.toml ac --at ibench=0 --corner x -j 1 --out o", (("ac",), "ibench=0")),
+    ("/opt/signoff/bin/signoff sim c.toml reference --corner x --out o", (("reference",), ""))])
+def test_command_benches(command, found):
+    assert command_benches(command, "x.cmd") == found
+
+
+@pytest.mark.parametrize("command", ["signoff run c.toml ac --corner x",
+                                     "signoff sim c.toml --corner x",
+                                     "signoff sim c.toml ac --at a=1 --at b=2 --corner x",
+                                     "signoff sim c.toml ac --at ibench=0,1 --corner x"])
+def test_unread_command_fails(command):
+    with pytest.raises(MeasureError):
+        command_benches(command, "x.cmd")
+
+
+# ------------------------------------------------------------------------------
+# Earlier runs
+# ------------------------------------------------------------------------------
+
+def earlier_build(tmp_path):
+    """The fixture's runs as an earlier make left them, before .made files."""
+    build = tmp_path / "crossings"
+    shutil.copytree(CASES / "runs", build)
+    for made in build.glob("*/*.made"):
+        made.unlink()
+    (build / "case" / "crossings.toml").write_text(
+        "# Generated by measure/crossings.py through 'make crossings CROSSING_BENCHES=\"ac hd3 "
+        "reference\"' from tests/cases/crossings/crossings.toml.\n")
+    return build
+
+
+def test_earlier_runs_are_kept_and_dated(tmp_path):
+    build = earlier_build(tmp_path)
+    configure(plan(names=["tt_hot_rbcw"], benches=["reference"]), build, LIST, "make crossings", "1a2b3c4")
+    assert (build / "case" / "ss_cold_rbcb.made").read_text() == \
+        'make crossings CROSSING_BENCHES="ac hd3 reference"\nnot recorded\n'
+    assert (build / "case" / "ss_cold_rbcb" / "spec" / "values.csv").exists()
+
+    # The crossing that this make runs again loses its earlier record
+    assert not (build / "case" / "tt_hot_rbcw").exists()
+    assert not (build / "case" / "tt_hot_rbcw.log").exists()
+    assert (build / "case" / "tt_hot_rbcw.made").read_text() == "make crossings\n1a2b3c4\n"
+    assert (build / "runs").read_text().split() == ["case/tt_hot_rbcw"]
+
+
+def test_earlier_runs_without_a_make_line_fail(tmp_path):
+    build = earlier_build(tmp_path)
+    (build / "case" / "crossings.toml").write_text("# written by hand\n")
+    with pytest.raises(MeasureError, match="no make line"):
+        configure(plan(names=["tt_hot_rbcw"]), build, LIST, "make crossings", "1a2b3c4")
 
 
 # ------------------------------------------------------------------------------
@@ -146,10 +287,17 @@ def build(tmp_path):
     return folder
 
 
-def generate(build, output, names="", benches="ac hd3 reference", configs=(CONFIG,)):
+def forget(build, run):
+    shutil.rmtree(build / run)
+    for suffix in (".cmd", ".log", ".status", ".made"):
+        (build / f"{run}{suffix}").unlink()
+
+
+def generate(build, output, names="", benches="ac hd3 reference", configs=(CONFIG,), modes=""):
     return subprocess.run([sys.executable, "-m", "measure.crossings", "page", "--list", LIST,
                            "--build", str(build), "--benches", benches, "--names", names,
-                           "--made-by", "make crossings", "-o", str(output), *configs],
+                           "--modes", modes, "--made-by", "make crossings", "-o", str(output),
+                           *configs],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -192,36 +340,99 @@ def test_known_page(build, tmp_path):
     assert "case/ss_cold_rbcb" in result.stderr and "written" in result.stderr
     text = output.read_text()
     assert text.splitlines()[0] == ".. Generated by measure/crossings.py through 'make crossings'."
-    assert [" ".join(cells) for cells in table_rows(text, 3)] == EXPECTED
+    assert [" ".join(cells) for cells in table_rows(text, 4)] == EXPECTED
+    assert [" ".join(cells) for cells in table_rows(text, 2)] == \
+        ['1 make crossings CROSSING_NAMES="ss_cold_rbcb tt_hot_rbcw" 1a2b3c4']
 
-    runs = [" ".join(cells) for cells in table_rows(text, 2)]
-    assert runs[1] == "case ff_hot_rwcw ac hd3 reference covered by the CI run of corner ff_hot_low"
+    runs = [" ".join(cells) for cells in table_rows(text, 3)]
+    assert runs[1] == "case ff_hot_rwcw ac hd3 reference - covered by the CI run of corner ff_hot_low"
+    assert runs[2].startswith("case tt_hot_rbcw ac hd3 reference 1 signoff sim")
     assert runs[2].endswith("--corner tt_hot_rbcw -j 1 --out build/crossings/case/tt_hot_rbcw")
 
 
 def test_clean_run_exits_zero(build, tmp_path):
+    forget(build, "case/ss_cold_rbcb")
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 0, result.stderr
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
     assert rows == EXPECTED[8:]
-    assert " ".join(table_rows(output.read_text(), 2)[0]) == \
-        "case ss_cold_rbcb ac hd3 reference not run, left out by CROSSING_NAMES"
+    assert " ".join(table_rows(output.read_text(), 3)[0]) == \
+        "case ss_cold_rbcb ac hd3 reference - not run, left out by CROSSING_NAMES"
+
+
+def test_earlier_run_is_on_the_page(build, tmp_path):
+    (build / "case/tt_hot_rbcw.cmd").write_text(
+        "signoff sim build/crossings/case/crossings.toml reference --corner tt_hot_rbcw -j 1 "
+        "--out build/crossings/case/tt_hot_rbcw\n")
+
+    # ss_cold_rbcb is left out of this make, so its failed hd3 run stops nothing
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="reference")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert [" ".join(cells) for cells in table_rows(text, 4)] == EXPECTED[:8] + EXPECTED[-2:]
+    runs = [" ".join(cells) for cells in table_rows(text, 3)]
+    assert runs[0].startswith("case ss_cold_rbcb ac hd3 reference 1 signoff sim")
+    assert runs[2].startswith("case tt_hot_rbcw reference 1 signoff sim")
+
+
+def test_run_of_another_plan_fails(build, tmp_path):
+    result = generate(build, tmp_path / "crossings.rst", names="tt_hot_rbcw", benches="reference")
+    assert result.returncode == 1
+    assert "is not the call that this make plans" in result.stderr
+
+
+def add_mode_run(build):
+    """tt_hot_rbcw as a make with CROSSING_MODES="ac:ibench=0" leaves it."""
+    shutil.copytree(CASES / "modes" / "case", build / "case", dirs_exist_ok=True)
+    shutil.copy(build / "case/ibench_0/tt_hot_rbcw.made", build / "case/tt_hot_rbcw.made")
+    (build / "case/tt_hot_rbcw.cmd").write_text(
+        "signoff sim build/crossings/case/crossings.toml hd3 reference --corner tt_hot_rbcw "
+        "-j 1 --out build/crossings/case/tt_hot_rbcw\n")
+
+
+def test_record_of_a_mode(build, tmp_path):
+    add_mode_run(build)
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", modes="ac:ibench=0")
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    rows = [" ".join(cells) for cells in table_rows(text, 4)]
+    assert rows == EXPECTED[:8] + EXPECTED[12:] + [
+        "case tt_hot_rbcw ac ibench=0 gain_top_db 29.612 dB at least 28.5 and at most 30.5 met"]
+    runs = [" ".join(cells) for cells in table_rows(text, 3)]
+    assert runs[-2].startswith("case tt_hot_rbcw hd3 reference 2 signoff sim")
+    assert runs[-1].startswith("case tt_hot_rbcw ac 2 signoff sim build/crossings/case/crossings.toml "
+                               "ac --at ibench=0")
+    assert [" ".join(cells) for cells in table_rows(text, 2)][1] == \
+        '2 make crossings CROSSING_BENCHES="hd3 reference ac" CROSSING_MODES="ac:ibench=0" 9a8b7c6'
+
+
+def test_mode_record_without_its_printed_mode_fails(build, tmp_path):
+    add_mode_run(build)
+    log = build / "case" / "ibench_0" / "tt_hot_rbcw.log"
+    log.write_text(log.read_text().replace("ibench=0.0", "ibench=0"))
+    result = generate(build, tmp_path / "crossings.rst", names="tt_hot_rbcw", modes="ac:ibench=0")
+    assert result.returncode == 1
+    assert "0 lines for bench ac at tt_hot_rbcw ibench=0.0" in result.stderr
 
 
 def test_margin_pick_follows_the_values(build, tmp_path):
+    forget(build, "case/ss_cold_rbcb")
     log = build / "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log"
     text = log.read_text()
     log.write_text(text.replace("-9.000000e-03", " 9.000000e-03"))
     output = tmp_path / "crossings.rst"
     assert generate(build, output, names="tt_hot_rbcw").returncode == 0
-    assert " ".join(table_rows(output.read_text(), 3)[5]) == \
+    assert " ".join(table_rows(output.read_text(), 4)[5]) == \
         "case tt_hot_rbcw hd3 default smallest margin -4.000 mV none at out_tailp, code 15"
 
 
 @pytest.mark.parametrize("missing", ["case/tt_hot_rbcw.status",
                                      "case/tt_hot_rbcw.log",
                                      "case/tt_hot_rbcw.cmd",
+                                     "case/tt_hot_rbcw.made",
                                      "case/tt_hot_rbcw/spec/values.csv",
                                      "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log",
                                      "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw_ibench_0/run.log",
@@ -276,12 +487,13 @@ def test_row_without_verdict_fails(build, tmp_path):
 
 
 def test_signoff_error_is_a_failed_run(build, tmp_path):
+    forget(build, "case/ss_cold_rbcb")
     (build / "case/tt_hot_rbcw.status").write_text("2\n")
     (build / "case/tt_hot_rbcw.log").write_text("SIGNOFF ERROR: no corner tt_hot_rbcw\n")
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 1
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
     assert rows == [f"case tt_hot_rbcw {bench} all every row - - - failed: signoff exited "
                     f"with 2: SIGNOFF ERROR: no corner tt_hot_rbcw"
                     for bench in ("ac", "hd3", "reference")]
@@ -355,11 +567,12 @@ def test_default_value_is_not_taken_for_the_reference_mode(build, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_copy_row_replaces_the_own_line(build, tmp_path):
+    forget(build, "case/ss_cold_rbcb")
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw", benches="ac hd3 reference bias",
                       configs=(CONFIG, OTHER))
     assert result.returncode == 0, result.stderr
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
     assert rows[:-2] == EXPECTED[8:]
     assert rows[-2:] == ["other tt_hot_rbcw bias default copy_err_pct 1.2350 % at most 3 met",
                          "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none "
@@ -376,7 +589,7 @@ def test_own_copy_line_without_a_row(build, tmp_path):
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw", benches="bias", configs=(config,))
     assert result.returncode == 0, result.stderr
-    assert [" ".join(cells) for cells in table_rows(output.read_text(), 3)] == \
+    assert [" ".join(cells) for cells in table_rows(output.read_text(), 4)] == \
         ["other tt_hot_rbcw bias default largest copy error 1.24 % at most 3 met",
          "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none listed open"]
 
