@@ -24,8 +24,8 @@ include benches/logic/logic.mk
 # ------------------------------------------------------------------------------
 
 typical: decoder layout model
-	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch reference startup --corner tt
-	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch+reference+startup/spec/table.md
+	$(SIGNOFF) sim $(CONFIG) ac noise hd3 powerup mismatch reference startup dcoc --corner tt
+	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch+reference+startup+dcoc/spec/table.md
 
 # ------------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off of the channel and each drawn block

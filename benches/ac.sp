@@ -11,7 +11,7 @@
 * hd3 run at ss_cold, and out of .noise, which it breaks.
 .option klu
 
-.param vdd=1.2 ibench=100u code=0 att=0
+.param vdd=1.2 ibench=100u code=0 att=0 dcoc=0 offset=25m
 .csparam att_high = {att}
 .csparam supply_v = {vdd}
 
@@ -26,7 +26,11 @@ xbiasq ibias_q vbn_q vcm_q vbno_q vcmo_q vddq 0 pga_bias
 vddq   vddq 0    {vdd}
 .endif
 
-* mixer model: 50 ohm and 0.5 pF a side, behind the mixer's own dc block
+* mixer model: 50 ohm and 0.5 pF a side
+* With dcoc low the mixer sits behind its own dc block. With dcoc high it is
+* dc-coupled and floats, with its offset in series, so its common mode is
+* stage 1's gate bias.
+.if (dcoc == 0)
 vsp    srcp 0    dc 0 ac 0.5
 vsn    srcn 0    dc 0 ac 0.5 180
 rsp    srcp mixp 50
@@ -35,6 +39,14 @@ csp    mixp 0    0.5p
 csn    mixn 0    0.5p
 cbp    mixp inp  50p
 cbn    mixn inn  50p
+.else
+vsp    srcp mixc dc {offset/2} ac 0.5
+vsn    srcn mixc dc {-offset/2} ac 0.5 180
+rsp    srcp inp  50
+rsn    srcn inn  50
+csp    inp  0    0.5p
+csn    inn  0    0.5p
+.endif
 
 * code pins, static levels through 1 kohm
 vc0    c0   0    {vdd*(code-2*floor(code/2))}
@@ -47,8 +59,10 @@ rc2    c2   code2 1k
 rc3    c3   code3 1k
 vatt   a    0    {vdd*att}
 ratt   a    att  1k
+vdcoc  l    0    {vdd*dcoc}
+rdcoc  l    dcoc 1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
+xdut   inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd 0 pga_channel
 
 * 50 ohm loads behind dc blocks; 100 nF adds 16 kHz to the lower corner
 cop    outp loadp 100n

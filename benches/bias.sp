@@ -26,10 +26,11 @@ rc1    c    code1 1k
 rc2    c    code2 1k
 rc3    c    code3 1k
 
-* attenuator out
+* attenuator out, offset loop off
 ratt   att  0    1k
+rdcoc  dcoc 0    1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
+xdut   inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd 0 pga_channel
 
 cop    outp loadp 100n
 con    outn loadn 100n

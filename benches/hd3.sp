@@ -6,8 +6,9 @@
 .include ../design/pga_reference.spice
 .include fingers.inc
 
-.param vdd=1.2 ibench=100u code=0 att=0 amp=0.1
+.param vdd=1.2 ibench=100u code=0 att=0 dcoc=0 offset=25m amp=0.1
 .csparam att_high = {att}
+.csparam loop_on = {dcoc}
 .param tone=20meg tramp=100n
 
 * supply, and the bench current or, with ibench = 0, pga_reference
@@ -22,16 +23,27 @@ vddq   vddq 0    {vdd}
 .endif
 
 * mixer model, tone ramped in over two cycles from the operating point
-vsp    srcp 0    dc 0 ac 0.5
-vsn    srcn 0    dc 0 ac 0.5 180
+* With dcoc low the mixer sits behind its own dc block. With dcoc high it is
+* dc-coupled and floats, with its offset in series.
 bsp    tonep srcp v = {amp/2} * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
 bsn    tonen srcn v = {-amp/2} * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
+.if (dcoc == 0)
+vsp    srcp 0    dc 0 ac 0.5
+vsn    srcn 0    dc 0 ac 0.5 180
 rsp    tonep mixp 50
 rsn    tonen mixn 50
 csp    mixp 0    0.5p
 csn    mixn 0    0.5p
 cbp    mixp inp  50p
 cbn    mixn inn  50p
+.else
+vsp    srcp mixc dc {offset/2} ac 0.5
+vsn    srcn mixc dc {-offset/2} ac 0.5 180
+rsp    tonep inp  50
+rsn    tonen inn  50
+csp    inp  0    0.5p
+csn    inn  0    0.5p
+.endif
 
 * code pins, static levels through 1 kohm
 vc0    c0   0    {vdd*(code-2*floor(code/2))}
@@ -44,8 +56,10 @@ rc2    c2   code2 1k
 rc3    c3   code3 1k
 vatt   a    0    {vdd*att}
 ratt   a    att  1k
+vdcoc  l    0    {vdd*dcoc}
+rdcoc  l    dcoc 1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
+xdut   inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd 0 pga_channel
 
 cop    outp loadp 100n
 con    outn loadn 100n
@@ -77,7 +91,9 @@ foreach code $codes
   reset
 
   * ramp, two cycles to settle, then four whole cycles
-  * A 200 ps step reads HD3 within 0.005 dB of a 50 ps one.
+  * A 200 ps step read HD3 within 0.005 dB of a 50 ps one. Solver steps of up
+  * to 500 ps, recorded on the 200 ps grid, read it within 0.02 dB of 200 ps
+  * steps at ff_hot_low in both bias modes, in two thirds of the time.
   save loadp loadn
   foreach stage s1 s2 s3 out
     foreach part pair tail
@@ -86,9 +102,14 @@ foreach code $codes
       end
     end
   end
-  tran 200p 400n 0 200p
-  let vload = v(loadp) - v(loadn)
-  wrdata tran_code$code$ext vload
+  if loop_on > 0.5
+    save @n.xdut.xloop.xpa.nsg13_lv_pmos[vds] @n.xdut.xloop.xpa.nsg13_lv_pmos[vdss]
+    save @n.xdut.xloop.xpb.nsg13_lv_pmos[vds] @n.xdut.xloop.xpb.nsg13_lv_pmos[vdss]
+    save @n.xdut.xloop.xm1.nsg13_lv_nmos[vds] @n.xdut.xloop.xm1.nsg13_lv_nmos[vdss]
+    save @n.xdut.xloop.xm2.nsg13_lv_nmos[vds] @n.xdut.xloop.xm2.nsg13_lv_nmos[vdss]
+    save @n.xdut.xloop.xm5.nsg13_lv_nmos[vds] @n.xdut.xloop.xm5.nsg13_lv_nmos[vdss]
+  end
+  tran 200p 400n 0 500p
 
   * smallest Vds - Vdsat of each pair and tail over the window, from the
   * shadow fingers
@@ -100,6 +121,22 @@ foreach code $codes
       end
     end
   end
+
+  * the loop's pairs and its integrator's tail, a schematic block
+  if loop_on > 0.5
+    foreach device xpa xpb
+      let margin = @n.xdut.xloop.{$device}.nsg13_lv_pmos[vds] - @n.xdut.xloop.{$device}.nsg13_lv_pmos[vdss]
+      meas tran margin_loop_{$device}_code{$code} min margin from=200n to=400n
+    end
+    foreach device xm1 xm2 xm5
+      let margin = @n.xdut.xloop.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xloop.{$device}.nsg13_lv_nmos[vdss]
+      meas tran margin_loop_{$device}_code{$code} min margin from=200n to=400n
+    end
+  end
+  * record on the 200 ps grid
+  let vload = v(loadp) - v(loadn)
+  linearize vload
+  wrdata tran_code$code$ext vload
   destroy all
 end
 .endc

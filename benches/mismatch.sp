@@ -43,12 +43,14 @@ rc21   c    code21 1k
 rc22   c    code22 1k
 rc23   c    code23 1k
 
-* attenuators out
+* attenuators out, offset loops off
 ratt1  att1 0    1k
 ratt2  att2 0    1k
+rdcoc1 dcoc1 0   1k
+rdcoc2 dcoc2 0   1k
 
-xch1   inp1 inn1 outp1 outn1 code10 code11 code12 code13 att1 ibias1 vdd 0 pga_channel
-xch2   inp2 inn2 outp2 outn2 code20 code21 code22 code23 att2 ibias2 vdd 0 pga_channel
+xch1   inp1 inn1 outp1 outn1 code10 code11 code12 code13 att1 dcoc1 ibias1 vdd 0 pga_channel
+xch2   inp2 inn2 outp2 outn2 code20 code21 code22 code23 att2 dcoc2 ibias2 vdd 0 pga_channel
 
 cop1   outp1 loadp1 100n
 con1   outn1 loadn1 100n

@@ -3,14 +3,24 @@
 *-------------------------------------------------------------------------------
 
 .include ../design/pga_channel.spice
+.include ../design/pga_reference.spice
 
-.param vdd=1.2
+.param vdd=1.2 ibench=100u dcoc=0 offset=25m
 
-* supply and bench current
+* supply, and the bench current or, with ibench = 0, pga_reference
+* The reference's Q output feeds a second pga_bias, the Q channel's pin, on
+* its own supply.
 vdd    vdd  0    {vdd}
-bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
+bibias ibias 0    i = {ibench} * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
+.if (ibench == 0)
+xref   ibias ibias_q vdd 0 pga_reference
+xbiasq ibias_q vbn_q vcm_q vbno_q vcmo_q vddq 0 pga_bias
+vddq   vddq 0    {vdd}
+.endif
 
 * mixer model; its resistors are left noiseless, as the limit excludes the source
+* With dcoc high it is dc-coupled and floats, with its offset in series.
+.if (dcoc == 0)
 vsp    srcp 0    dc 0 ac 0.5
 vsn    srcn 0    dc 0 ac 0.5 180
 rsp    srcp mixp 50 noisy=0
@@ -19,6 +29,14 @@ csp    mixp 0    0.5p
 csn    mixn 0    0.5p
 cbp    mixp inp  50p
 cbn    mixn inn  50p
+.else
+vsp    srcp mixc dc {offset/2} ac 0.5
+vsn    srcn mixc dc {-offset/2} ac 0.5 180
+rsp    srcp inp  50 noisy=0
+rsn    srcn inn  50 noisy=0
+csp    inp  0    0.5p
+csn    inn  0    0.5p
+.endif
 
 * code 15
 vc     c    0    {vdd}
@@ -30,7 +48,11 @@ rc3    c    code3 1k
 * attenuator out
 ratt   att  0    1k
 
-xdut   inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel
+* offset loop enable
+vdcoc  l    0    {vdd*dcoc}
+rdcoc  l    dcoc 1k
+
+xdut   inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd 0 pga_channel
 
 cop    outp loadp 100n
 con    outn loadn 100n

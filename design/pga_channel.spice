@@ -8,13 +8,14 @@
 .include pga_coupling.spice
 .include pga_output.spice
 .include pga_bias.spice
+.include pga_dcoc.spice
 .include ../build/pga_decoder.spice
 
-.subckt pga_channel inp inn outp outn code0 code1 code2 code3 att ibias vdd vss
+.subckt pga_channel inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd vss
 
-* gain code and attenuator lines
-xdec   code0 code1 code2 code3 att t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+      att_shunt_n att_bypass_n vdd vss pga_decoder
+* gain code, attenuator and loop lines
+xdec   code0 code1 code2 code3 att dcoc t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++      att_shunt_n att_bypass_n dcoc_on dcoc_off vdd vss pga_decoder
 
 * bias
 xbias  ibias vbn_gain vcm_gain vbn_out vcm_out vdd vss pga_bias
@@ -28,5 +29,8 @@ xc2    o2p  o2n  i3p  i3n  vss pga_coupling
 xs3    i3p  i3n  o3p  o3n  t11 t12 t13 t14 t15 vcm_gain vbn_gain vdd vss pga_stage
 xc3    o3p  o3n  i4p  i4n  vss pga_coupling
 xout   i4p  i4n  outp outn vcm_out vbn_out vdd vss pga_output
+
+* offset loop around stage 1
+xloop  o1p  o1n  o1p  o1n  dcoc_on dcoc_off vbn_gain vdd vss pga_dcoc
 
 .ends pga_channel

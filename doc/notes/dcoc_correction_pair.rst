@@ -1,0 +1,144 @@
+==========================================
+Correction pair of the offset loop
+==========================================
+
+The offset loop sources its correction into stage 1's 290 ohm loads, as the
+plan and review finding D4 ask. Holding 25 mV at the input at setting 5 takes
+about 0.45 mA of differential current with the bench current, because stage 1
+turns the offset into about 100 mV at its outputs. That current has to come
+from a pmos pair whose drains sit on stage 1's outputs, 0.62 to 0.89 V at
+1.08 V, and it is the pair's headroom, its reach and its capacitance on the
+fastest node of the chain that set the block. Each figure below is from a
+scratch operating point or ac run of the schematic short bench (stage 1, C1
+and S2, pga_bias and pga_dcoc, floating mixer), unless the run is named.
+
+Attempt 1: transistor tail
+==========================
+
+Failure
+-------
+
+A pmos tail of 1 mA (16 copies of a diode fed by two sink fingers) under a
+pair of 80 um devices, with the second gate on a replica under a 0.18 V drop,
+left the driven device 48 mV into triode at tt and 54 mV at ff_hot_low with
+-25 mV at setting 5. The integrator's first stage, on 4 um by 1 um pmos
+loads, sat 0.39 V under its input and ran its pair into triode, and the
+residual offset was -3.2 mV at tt and -3.75 mV at ff_hot_low.
+
+Cause
+-----
+
+The tail and the pair share vdd minus the output level, about 0.36 V, and a
+1 mA tail needs about 0.17 V of it. The correction also lifts the outputs
+by half the tail current times the load, so a larger tail takes headroom
+twice.
+
+Fix
+---
+
+The tail became an rppd resistor in ratio to the replica's drop: it carries
+the replica's current times the ratio with no Vdsat of its own. The
+integrator's loads were widened to 32 um at 0.5 um.
+
+Attempt 2: resistor tail at 0.9 and 1 mA
+========================================
+
+Failure
+-------
+
+With 160 um and then 192 um devices the driven device still ran 23 mV
+(160 um, ff_hot_bcs) and 3 mV (192 um, ff_hot_bcs) into triode, and
+7 mV at ss_cold with pga_reference, each with -25 mV.
+
+Cause
+-----
+
+A resistor tail is soft: as the integrator pulls the driven gate down, the
+common source falls and the tail's current rises, so the driven device took
+0.94 mA of a 1.45 mA total rather than steering a fixed current.
+
+Fix
+---
+
+The standing current was cut to 0.75 mA (0.6 mA was tried too), so the
+driven device carries about 0.8 mA at the worst corner and the outputs rise
+less.
+
+Attempt 3: reach against headroom with pga_reference
+=====================================================
+
+Failure
+-------
+
+At ss_cold with pga_reference every tail in the loop runs at 53% of its
+bench-current value, while stage 1's gain, and so the current needed, stays
+the same. With 0.75 mA the loop holds -25 mV at setting 5 to 0.36 mV with
+the driven device 12 mV into triode, but leaves 16.6 mV of the 115 mV that
++25 mV makes at stage 1's outputs (0.6 mA left 23 mV, and 1 mA kept the
+reach but put the driven device into triode at ff_hot_bcs with the bench
+current).
+
+Cause
+-----
+
+Stage 1's outputs sit at 0.89 V there, because its own current is low, so
+only 0.19 V is left above them. With the driven device off, the reference
+side can take no more than the tail's drop over its resistance, about
+0.25 mA.
+
+Fix
+---
+
+None inside this topology. The limit is listed open as dcoc_reference_range
+with these figures. Every row of the loop runs with the bench current, which
+the loop holds at every corner with every pair and tail in saturation.
+
+Capacitance on stage 1's outputs
+================================
+
+Failure
+-------
+
+In the schematic channel at tt with 192 um devices, the smallest upper
+-3 dB frequency fell from the channel's own to 549 MHz with dcoc low and to
+435 MHz with dcoc high (run 'signoff sim ac', corner tt), and code 15 lost
+0.86 dB with dcoc high.
+
+Cause
+-----
+
+Each device's drain junction and gate overlap sit on stage 1's outputs,
+whose pole is at 2.3 GHz on 290 ohm. Stage 1 alone fell from 2.31 GHz to
+1.81 GHz with the pair off and to 1.44 GHz with it on. With the pair on, the
+reference gate was a diode of about 1.5 kohm, so the reference device's Cgd
+fed its own drain back to its gate and the device loaded the output like a
+conductance. Its output resistance at L = 0.13 um costs the rest of the gain.
+
+Fix
+---
+
+The devices were halved to 96 um (12 fingers), which keeps the driven device
+10 mV out of triode at ff_hot_bcs. Each gate got a 2 pF cmim to vdd behind
+25 kohm, so both gates are quiet above 3 MHz. Stage 1 alone then reads
+2.02 GHz off and 2.09 GHz on, and the schematic channel at ff_hot_low reads
+506.4 MHz with dcoc low (516.6 MHz before the loop) and 482.4 MHz with dcoc
+high.
+
+Noise through the gates
+=======================
+
+Failure
+-------
+
+With the first 100 kohm and 0.5 pF filter on the driven gate alone, the noise
+at code 15 with dcoc high was 5.94 nV/rtHz at tt against 5 (run 'signoff sim
+noise', corner tt). The largest terms were the bias pass switch, the replica's
+sink and the replica itself, all on the unfiltered reference gate, and the
+filter resistor.
+
+Fix
+---
+
+Both gates are filtered alike, with a 2 pF capacitor so that the resistor's
+own noise on the gate is a quarter of what 0.5 pF left. The same run then read
+3.34 nV/rtHz.

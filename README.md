@@ -237,6 +237,11 @@ table:
 
     make typical
 
+It runs every row at tt, including the rows named for another corner
+(gain_top_crossed, hd3_top_fast_hot and the like), so its table marks those
+as met or missed at tt. Only the whole sign-off (`make test`) judges them at
+their own corners.
+
 The tests run the unit tests of the measurement code and the decoder netlist,
 draw the five blocks of the signal path, then run the whole sign-off of the
 channel (signoff/pga.toml) and of each drawn block on its own
@@ -268,14 +273,30 @@ together made the ac bench about four times faster than in the run of
 7ad784b. The transients keep the default solver: KLU stalled the att-high
 hd3 run at ss_cold.
 
+The benches ac, noise and hd3 take the deck parameter dcoc (0 by default).
+With dcoc = 1 the offset loop around stage 1 runs, and the mixer model is
+dc-coupled: it floats, with 25 mV of differential offset in series and no
+50 pF blocks, so its common mode is stage 1's gate bias. The rows named
+dcoc_* and hd3_*_dcoc* judge the channel in that mode. The bench dcoc judges
+the loop on stage 1 alone, with C1 and S2 as its load, pga_bias and
+pga_dcoc: the settled offset and settling time from a supply ramp with
++25 mV and -25 mV at settings 0 and 5, the settling time from dcoc rising,
+and the phase margin and the amplifier's gain from the loop broken at the
+integrator's inputs. The noise bench also takes ibench, and the row
+noise_reference judges the noise with pga_reference on the pin.
+
 CI runs every row at every corner of the configuration, except the HD3 rows
 with pga_reference, which it draws at ss_cold alone, where the reference
 gives its least current and the output stage is least linear. The sign-off
 run of fff7f17, before the wider fingers and the drawn path, drew every
 corner and gave -44.3 dBc at ss_cold, -48.7 dBc at ff_cold and -50.5 dBc or
 better elsewhere; the crossed corners record it at every crossing of today's
-design. The hd3 bench reads four whole cycles after two of settling, at a
-200 ps step. Eight cycles, as in the run of fff7f17, gave the same HD3
+design. The hd3 bench reads four whole cycles after two of settling,
+recorded on a 200 ps grid from solver steps of up to 500 ps, which read HD3
+within 0.02 dB of 200 ps steps at ff_hot_low with dcoc high in both bias
+modes (scratch runs of this revision's design). The powerup bench records at
+1 ns from solver steps of up to 5 ns, within 0.001 dB of the gain and
+0.001 mW of the power that 1 ns steps gave at tt in both bias modes. Eight cycles, as in the run of fff7f17, gave the same HD3
 within 0.002 dB at tt and ss_cold in both modes.
 
 `.ci/run` installs what the project uses and runs `make test`. The device table
