@@ -26,10 +26,12 @@ SWING_V     = 0.2           # peak-to-peak across the load for the HD3 figures
 
 # Each block is placed as xs between the deck's pins and loaded by what
 # follows it in the channel: the next coupling and stage, or the 50 ohm loads.
-# The attenuator drives stage 1 at the top setting through the probes vgp and
-# vgn.
+# Stage 1 also carries the offset loop, which the decks hold off except in
+# loop.sp. The attenuator drives stage 1 at the top setting through the probes
+# vgp and vgn.
 NEXT_STAGE = ("xc   outp outn nextp nextn 0 pga_coupling\n"
               "xn   nextp nextn lop lon vdd vdd vdd vdd vdd vcm_gain vbn_gain vdd 0 pga_stage\n")
+LOOP = "xloop outp outn outp outn dcoc_on dcoc_off vbn_gain vdd 0 pga_dcoc\n"
 OUTPUT_LOAD = ("cop  {out}p {load}p 100n\n"
                "con  {out}n {load}n 100n\n"
                "rlp  {load}p 0 {{rload}}\n"
@@ -40,7 +42,7 @@ ATTENUATOR = ("xa   inp inn ap an shunt_n bypass_n vcm_gain 0 pga_attenuator\n"
               "xs   gp gn outp outn vdd vdd vdd vdd vdd vcm_gain vbn_gain vdd 0 pga_stage1\n"
               + NEXT_STAGE)
 BLOCKS = {
-    "stage1": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage1\n" + NEXT_STAGE,
+    "stage1": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage1\n" + NEXT_STAGE + LOOP,
     "stage2": "xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage\n" + NEXT_STAGE,
     "stage3": ("xs   inp inn outp outn g1 g2 g3 g4 g5 vcm_gain vbn_gain vdds 0 pga_stage\n"
                "xc   outp outn nextp nextn 0 pga_coupling\n"
@@ -49,7 +51,6 @@ BLOCKS = {
     "output": ("xs   inp inn outp outn vcm_out vbn_out vdds 0 pga_output\n"
                + OUTPUT_LOAD.format(out="out", load="next")),
 }
-
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -99,12 +100,12 @@ def channel_lines():
     """The channel's top level, with its own includes left to the netlist."""
     text = CHANNEL.read_text()
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
-    return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 att ibias vdd 0 pga_channel\n"
+    return "\n".join(lines) + "\nxdut inp inn outp outn code0 code1 code2 code3 att dcoc ibias vdd 0 pga_channel\n"
 
 
 def model_lines(card, osdi=OSDI):
     return (f".control\npre_osdi {osdi}\n.endc\n" + card +
-            f"npga inp inn outp outn code0 code1 code2 code3 att vdd 0 {MODEL_NAME}\n")
+            f"npga inp inn outp outn code0 code1 code2 code3 att dcoc vdd 0 {MODEL_NAME}\n")
 
 
 # ------------------------------------------------------------------------------
@@ -119,13 +120,20 @@ ATT_CODES   = (0, 15)
 def fit_block(folder, name, temp_c, vdd):
     settings = [model_fit.read_complex(folder / f"block_setting{index}.txt", POINT)
                 for index in range(model_fit.SETTINGS)]
-    impedance = model_fit.read_complex(folder / "block_zout.txt", ["z"])["z"]
-    sweep = read_ac(folder / "block_sweep.txt", "a")
     density = model_fit.read_noise(folder / "block_noise.txt")
     idle = model_fit.read_real(folder / "block_idle.txt", ["idd", "vout", "v(inp)"])
     if name == "output":
+        impedance = model_fit.read_complex(folder / "block_zout.txt", ["z"])["z"]
         return model_fit.output_stage(settings[-1], impedance, LOAD_OHM, density, idle), settings, idle
+    sweep = read_ac(folder / "block_sweep.txt", "a")
     return model_fit.gain_stage(settings, idle, vdd, sweep, density, temp_c), settings, idle
+
+
+def fit_loop(folder, settings):
+    """Lower corner and 10 MHz transfer of stage 1 with the loop running, against the loop held off."""
+    responses = {setting: read_ac(folder / f"loop_setting{setting}.txt", "a")
+                 for setting in model_fit.LOOP_SETTINGS}
+    return model_fit.offset_loop(responses, settings)
 
 
 def fit_attenuator(folder, pins):
@@ -195,7 +203,7 @@ def fitted_card(folder, header, netlist, temp_c, vdd, limits):
     """
     fits = {}
     for name, lines in BLOCKS.items():
-        spice(folder / name, "block.sp", header, netlist, lines)
+        spice(folder / name, "block.sp", header, netlist, lines, {"output_stage": int(name == "output")})
         try:
             fits[name] = fit_block(folder / name, name, temp_c, vdd)
         except MeasureError as error:
@@ -209,6 +217,13 @@ def fitted_card(folder, header, netlist, temp_c, vdd, limits):
     stages = [fits[name][0] for name in ("stage1", "stage2", "stage3")]
     pins = model_fit.input_pins(fits["stage1"][1][-1], fits["stage1"][2])
 
+    # stage 1 with its offset loop running
+    spice(folder / "loop", "loop.sp", header, netlist, BLOCKS["stage1"])
+    try:
+        loop = fit_loop(folder / "loop", fits["stage1"][1])
+    except MeasureError as error:
+        raise MeasureError(f"loop: {error}") from None
+
     # attenuator alone, into stage 1
     spice(folder / "attenuator", "attenuator.sp", header, netlist, ATTENUATOR)
     try:
@@ -216,13 +231,13 @@ def fitted_card(folder, header, netlist, temp_c, vdd, limits):
     except MeasureError as error:
         raise MeasureError(f"attenuator: {error}") from None
 
-    card = model_fit.card(MODEL_NAME, divider, pins, stages, fits["output"][0])
+    card = model_fit.card(MODEL_NAME, divider, pins, stages, fits["output"][0], loop)
     (folder / "model_card.spice").write_text(card)
-    return card, divider
+    return card, divider, loop
 
 
 def gain_figures(folder, header, netlist, temp_c, vdd):
-    card, divider = fitted_card(folder, header, netlist, temp_c, vdd, limits=False)
+    card, divider, loop = fitted_card(folder, header, netlist, temp_c, vdd, limits=False)
 
     # channel on transistors and on the model, att low then high
     spice(folder / "transistors", "chain.sp", header, netlist, channel_lines())
@@ -243,6 +258,11 @@ def gain_figures(folder, header, netlist, temp_c, vdd):
         ("att_high_loss_db", divider["loss_high_db"]),
         ("att_low_loss_db", divider["loss_low_db"]),
     ]
+    for setting in model_fit.LOOP_SETTINGS:
+        figures += [
+            (f"dcoc_corner{setting}_khz", loop["corner_hz"][setting] / 1e3),
+            (f"dcoc_loss{setting}_db", model_fit.loss_db(loop["transfer"][setting])),
+        ]
     for code, model_gain, transistor_gain in zip(ATT_CODES, *attenuated):
         figures += [
             (f"gain_att{code:02d}_error_db", abs(model_gain - transistor_gain)),
@@ -253,7 +273,7 @@ def gain_figures(folder, header, netlist, temp_c, vdd):
 
 
 def hd3_figures(folder, header, netlist, temp_c, vdd):
-    card, _ = fitted_card(folder, header, netlist, temp_c, vdd, limits=True)
+    card, _, _ = fitted_card(folder, header, netlist, temp_c, vdd, limits=True)
 
     # channel and model at 20 MHz and 200 mVppd across the load
     level = {"swing": SWING_V}

@@ -7,15 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.core import MeasureError, read_wrdata, upper_corner_hz
+from measure.core import MeasureError, gain_db, lower_corner_hz, read_wrdata, upper_corner_hz
 
-BOLTZMANN    = 1.380649e-23
-KELVIN       = 273.15
-SETTINGS     = 6
-REFERENCE_HZ = 10e6
-DC_BLOCK_F   = 50e-12       # cbp and cbn of block.sp, which carry the input current
-CYCLE_POINTS = 256          # one tone cycle of the static pair
-BISECTIONS   = 60
+BOLTZMANN     = 1.380649e-23
+KELVIN        = 273.15
+SETTINGS      = 6
+LOOP_SETTINGS = (0, 5)      # stage-1 settings of loop.sp
+REFERENCE_HZ  = 10e6
+DC_BLOCK_F    = 50e-12      # cbp and cbn of block.sp, which carry the input current
+CYCLE_POINTS  = 256         # one tone cycle of the static pair
+BISECTIONS    = 60
 
 
 # ------------------------------------------------------------------------------
@@ -278,6 +279,24 @@ def input_pins(point, idle):
     }
 
 
+def offset_loop(responses, settings):
+    """Lower corner and 10 MHz transfer of stage 1 with the offset loop running.
+
+    responses: (freq, h) of stage 1's output over its input at each of
+    LOOP_SETTINGS with dcoc high. settings: the block's points with dcoc low,
+    one a setting. The transfer is the gain at 10 MHz with the loop running
+    over that with it held off.
+    """
+    corners, transfers = {}, {}
+    for setting in LOOP_SETTINGS:
+        freq, response = responses[setting]
+        point = settings[setting]
+        corners[setting] = lower_corner_hz(freq, response, REFERENCE_HZ)
+        held = 20.0 * math.log10(abs(point["vout"] / point["vin"]))
+        transfers[setting] = 10.0 ** ((gain_db(freq, response, REFERENCE_HZ) - held) / 20.0)
+    return {"corner_hz": corners, "transfer": transfers}
+
+
 # ------------------------------------------------------------------------------
 # Attenuator
 # ------------------------------------------------------------------------------
@@ -321,7 +340,7 @@ def attenuator(low, high, pins):
 # Model card
 # ------------------------------------------------------------------------------
 
-def card(name, divider, pins, stages, output):
+def card(name, divider, pins, stages, output, loop):
     """.model line for the Verilog-A module, one parameter a line."""
     values = {key: divider[key] for key in ("rs", "rsh", "rby")}
     values.update(pins)
@@ -336,6 +355,9 @@ def card(name, divider, pins, stages, output):
             values[f"g{number}_{segment}"] = conductance
     for key in ("gmo", "go", "ro", "co", "ilimo", "vout_dc", "svo"):
         values[key] = output[key]
+    for setting in LOOP_SETTINGS:
+        values[f"fdcoc_{setting}"] = loop["corner_hz"][setting]
+        values[f"kdcoc_{setting}"] = loop["transfer"][setting]
     for key, value in values.items():
         if not math.isfinite(value):
             raise MeasureError(f"model parameter {key} is not finite")

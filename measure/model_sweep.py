@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from measure.core import CODES, MeasureError, gain_db, read_ac, upper_corner_hz
+from measure.core import CODES, MeasureError, gain_db, lower_corner_hz, read_ac, upper_corner_hz
 from measure.image import difference_sigma, pair_rejection_db, worst
 from measure.records import (heading, page_start, read_command, read_figures, sample_folders,
                              significant, table, write_page)
@@ -18,13 +18,15 @@ GENERATOR    = "measure/model_sweep.py"
 REFERENCE_HZ = 10e6
 BAND_EDGE_HZ = 450e6
 SPREADS      = (1, 3)
-STATES       = ("low", "high")
+LEVELS       = ("low", "high")
+STATES       = [(att, dcoc) for dcoc in LEVELS for att in LEVELS]
 FIGURES      = ("gain_top_error_db", "gain_top_model_db", "gain_top_transistors_db",
                 "bw_top_model_mhz", "bw_top_transistors_mhz",
                 "noise_top_model_nv", "noise_top_transistors_nv")
 ATT_FIGURES  = ("att_high_loss_db", "att_low_loss_db",
                 "gain_att00_error_db", "gain_att00_model_db", "gain_att00_transistors_db",
                 "gain_att15_error_db", "gain_att15_model_db", "gain_att15_transistors_db")
+LOOP_FIGURES = ("dcoc_corner0_khz", "dcoc_corner5_khz", "dcoc_loss0_db", "dcoc_loss5_db")
 
 
 # ------------------------------------------------------------------------------
@@ -50,13 +52,14 @@ def parse_pairs(text, kind):
     return pairs
 
 
-def model_responses(folder, state):
-    """Model response at each code with att low (state 0) or high (1), as a list of (freq, h)."""
-    return [read_ac(folder / "sweep" / f"model_att{state}_code{code:02d}.txt", "h") for code in range(CODES)]
+def model_responses(folder, att, dcoc):
+    """Model response at each code with att and dcoc each "low" or "high", as a list of (freq, h)."""
+    names = [f"model_att{LEVELS.index(att)}_dcoc{LEVELS.index(dcoc)}_code{code:02d}.txt" for code in range(CODES)]
+    return [read_ac(folder / "sweep" / name, "h") for name in names]
 
 
 def bench_figures(folder):
-    wanted = FIGURES + ATT_FIGURES
+    wanted = FIGURES + ATT_FIGURES + LOOP_FIGURES
     figures = read_figures(folder / "command.log", lambda name: name in wanted)
     missing = [name for name in wanted if name not in figures]
     if missing:
@@ -115,24 +118,34 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
     lines += [
         "The model bench fits the Verilog-A model to block simulations of the input attenuator, "
         "the three gain stages and the output stage at each corner, then runs the model at every "
-        "code with att low and with att high. "
+        "code with att and dcoc each low and high. "
         f"The runs were made on revision {revision} by ``{sweep_command}``. "
-        "Gain is read at 10 MHz and bandwidth is the upper -3 dB frequency against it.",
+        "Gain is read at 10 MHz, and bandwidth is the upper -3 dB frequency against it.",
+        "",
+        "The offset loop is fitted from stage 1 with its next stage, the bias and pga_dcoc, run "
+        "with dcoc high at settings 0 and 5 and driven by a dc-coupled floating mixer. The model "
+        "takes the lower -3 dB frequency of that run as the corner of a first-order high-pass on "
+        "stage 1's output, and scales the 10 MHz gain by its ratio to the same stage with dcoc "
+        "low. Between the two settings both figures follow stage 1's degenerated "
+        "transconductance. With dcoc high the model's mixer is dc-coupled, as in the ac bench. "
+        "The model holds no high-pass of the interstage couplings, so its lower corner is the "
+        "loop's alone and lies below the channel's.",
         "",
         "Image rejection is estimated for two channels in quadrature whose gains differ by the gain "
         "sigma of the 200-sample mismatch record and whose bandwidths differ by the sigma of the "
         "bandwidth difference. The second channel's response is the model's own, scaled in gain and "
         "in frequency, so every pole moves together. The gain sigma is the one recorded at code 15 "
         "and is applied at every code, while the bandwidth sigma is taken at each code. The table "
-        "gives the lowest rejection over the 16 codes with att low, for one and three sigma of both "
-        "mismatches at once. Neither record holds samples with att high, so no rejection is given "
-        "for it.",
+        "gives the lowest rejection over the 16 codes with att and dcoc low, for one and three "
+        "sigma of both mismatches at once. Neither record holds samples with att or dcoc high, so "
+        "no rejection is given for them.",
         "",
     ]
 
     lines += heading("2 Gain against code", "=")
-    lines += ["Tables 1 and 2 give the model's gain at 10 MHz at every code and corner, with att low "
-              "and with att high. The last row is the lowest bandwidth over the codes.", ""]
+    lines += ["Tables 1 to 4 give the model's gain at 10 MHz at every code and corner in each state "
+              "of att and dcoc. The Bandwidth row is the lowest upper -3 dB frequency over the codes, "
+              "and with dcoc high the Lower corner row is the highest lower -3 dB frequency.", ""]
     header = ["Code"] + [f"{corner} (dB)" for corner in corners]
     for number, state in enumerate(STATES, start=1):
         body = []
@@ -141,11 +154,14 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
                                        for corner in corners])
         body.append(["Bandwidth"] + [f"{significant(min(corners[corner]['bandwidths'][state]) / 1e6, 4)} MHz"
                                      for corner in corners])
-        lines += table(f"Table {number}. Model gain at 10 MHz, att {state}", header, body)
+        if state[1] == "high":
+            body.append(["Lower corner"] + [f"{significant(max(corners[corner]['lower'][state]) / 1e3, 4)} kHz"
+                                            for corner in corners])
+        lines += table(f"Table {number}. Model gain at 10 MHz, att {state[0]}, dcoc {state[1]}", header, body)
 
     lines += heading("3 Model against transistors", "=")
-    lines += ["Table 3 compares the model with the transistor channel at code 15 with att low, "
-              "stage 1 extracted, as printed by the model bench.", ""]
+    lines += ["Table 5 compares the model with the transistor channel at code 15 with att and dcoc "
+              "low, stage 1 extracted, as printed by the model bench.", ""]
     header = ["Corner", "Gain error (dB)", "Gain model (dB)", "Gain transistors (dB)",
               "BW model (MHz)", "BW transistors (MHz)", "Noise model (nV/rtHz)",
               "Noise transistors (nV/rtHz)"]
@@ -153,9 +169,9 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
     for corner, data in corners.items():
         figures = data["figures"]
         body.append([corner] + [significant(figures[name], 4) for name in FIGURES])
-    lines += table("Table 3. Model and transistors at code 15, att low", header, body)
+    lines += table("Table 5. Model and transistors at code 15, att and dcoc low", header, body)
 
-    lines += ["Table 4 gives the attenuator's loss at 10 MHz in each state, simulated on the block "
+    lines += ["Table 6 gives the attenuator's loss at 10 MHz in each state, simulated on the block "
               "alone into stage 1, and the model against the transistor channel at 10 MHz with att "
               "high at codes 0 and 15.", ""]
     header = ["Corner", "Loss att high (dB)", "Loss att low (dB)",
@@ -165,11 +181,12 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
     for corner, data in corners.items():
         figures = data["figures"]
         body.append([corner] + [significant(figures[name], 4) for name in ATT_FIGURES])
-    lines += table("Table 4. Attenuator, and model and transistors with att high", header, body)
+    lines += table("Table 6. Attenuator, and model and transistors with att high", header, body)
 
     lines += heading("4 Image rejection", "=")
-    lines += ["Table 5 gives the mismatch that each corner uses and the lowest image rejection "
-              f"over the codes with att low at 10 MHz and at the band edge of {BAND_EDGE_HZ / 1e6:g} MHz.", ""]
+    lines += ["Table 7 gives the mismatch that each corner uses and the lowest image rejection "
+              f"over the codes with att and dcoc low at 10 MHz and at the band edge of "
+              f"{BAND_EDGE_HZ / 1e6:g} MHz.", ""]
     header = ["Corner", "Gain sigma (dB)", "Gain sigma from", "BW sigma (%)", "BW sigma from"]
     for spread in SPREADS:
         header += [f"{spread} sigma, 10 MHz (dB)", f"{spread} sigma, {BAND_EDGE_HZ / 1e6:g} MHz (dB)"]
@@ -182,9 +199,20 @@ def page(corners, made_by, revision, sweep_command, mismatch_commands, gain_sigm
                 code, value = data["rejection"][(spread, at_hz)]
                 cells.append(f"{value:.1f} (code {code})")
         body.append(cells)
-    lines += table("Table 5. Image rejection with att low, lowest over codes", header, body)
+    lines += table("Table 7. Image rejection with att and dcoc low, lowest over codes", header, body)
 
-    lines += heading("5 Inputs", "=")
+    lines += heading("5 Offset loop", "=")
+    lines += ["Table 8 gives the fitted loop at stage 1's settings 0 and 5. The loss is the drop of "
+              "stage 1's 10 MHz gain with dcoc high against dcoc low.", ""]
+    header = ["Corner", "Corner, setting 0 (kHz)", "Corner, setting 5 (kHz)",
+              "Loss, setting 0 (dB)", "Loss, setting 5 (dB)"]
+    body = []
+    for corner, data in corners.items():
+        figures = data["figures"]
+        body.append([corner] + [significant(figures[name], 4) for name in LOOP_FIGURES])
+    lines += table("Table 8. Offset loop of stage 1 with dcoc high", header, body)
+
+    lines += heading("6 Inputs", "=")
     lines += [f"The bandwidth sigma is the sigma of one channel's upper corner over {samples} "
               "mismatch samples of the ac bench, times the square root of 2 for the difference "
               "of two channels, at each code. The samples were made by:", ""]
@@ -229,19 +257,21 @@ def main(argv=None):
         corners = {}
         for corner in names:
             folder = args.sweep / "spec" / "model" / corner
-            responses = {state: model_responses(folder, index) for index, state in enumerate(STATES)}
+            responses = {state: model_responses(folder, *state) for state in STATES}
             data = {
                 "gains": {state: [gain_db(freq, h, REFERENCE_HZ) for freq, h in responses[state]]
                           for state in STATES},
                 "bandwidths": {state: [upper_corner_hz(freq, h, REFERENCE_HZ) for freq, h in responses[state]]
                                for state in STATES},
+                "lower": {state: [lower_corner_hz(freq, h, REFERENCE_HZ) for freq, h in responses[state]]
+                          for state in STATES if state[1] == "high"},
                 "figures": bench_figures(folder),
                 "rejection": {},
             }
             for spread in SPREADS:
                 for at_hz in (REFERENCE_HZ, BAND_EDGE_HZ):
                     data["rejection"][(spread, at_hz)] = rejection(
-                        responses["low"], gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
+                        responses[("low", "low")], gain_sigma[corner], bandwidth_sigma[corner], spread, at_hz)
             corners[corner] = data
 
         if not re.fullmatch(r"[0-9a-f]{7,40}(-modified)?", args.revision):

@@ -11,11 +11,11 @@
 // density of each stage. Each pair is a square-law pair inside its
 // degeneration, and its gate-source difference is solved on its own internal
 // node (p1, p2, p3, po).
-module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, vdd, vss);
+module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, dcoc, vdd, vss);
   inout inp, inn, outp, outn;
-  input code0, code1, code2, code3, att, vdd, vss;
-  electrical inp, inn, outp, outn, code0, code1, code2, code3, att, vdd, vss;
-  electrical gp, gn, x1, x2, x3, n1, n2, n3, no, p1, p2, p3, po;
+  input code0, code1, code2, code3, att, dcoc, vdd, vss;
+  electrical inp, inn, outp, outn, code0, code1, code2, code3, att, dcoc, vdd, vss;
+  electrical gp, gn, x1, x2, x3, n1, n2, n3, no, p1, p2, p3, po, loop1;
 
   // attenuator: series resistor a side, the shunt across stage 1's gates (both
   // halves and the switch between them) and the bypass switch a side
@@ -73,6 +73,13 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
   parameter real k2 = 1        from (0:inf);
   parameter real k3 = 1        from (0:inf);
 
+  // offset loop: lower corner of stage 1's output and its 10 MHz transfer
+  // with dcoc high, at settings 0 and 5
+  parameter real fdcoc_0 = 200e3  from (0:inf);
+  parameter real fdcoc_5 = 200e3  from (0:inf);
+  parameter real kdcoc_0 = 1      from (0:inf);
+  parameter real kdcoc_5 = 1      from (0:inf);
+
   // output stage: pair gm, degeneration, back-termination, limit, noise
   parameter real gmo    = 100e-3 from (0:inf);
   parameter real go     = 0.1    from (0:inf);
@@ -82,11 +89,12 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
   parameter real vout_dc = 0.8;
   parameter real svo    = 1e-18  from [0:inf);
 
-  real half, b0, b1, b2, b3, code, high;
+  real half, b0, b1, b2, b3, code, high, loop;
   real gseries, gshunt;
   real s1, s2, s3;
   real ga1, ga2, ga3, gdeg1, gdeg2, gdeg3;
   real sv1, sv2, sv3, kt4, i1, i2, i3, isig;
+  real gdeg_low, gdeg_high, share, fdcoc, kdcoc;
 
   // Array conductance at a setting: segments 0 to s in parallel
   analog function real array_g;
@@ -127,6 +135,7 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
     b3 = V(code3, vss) > half ? 1 : 0;
     code = b0 + 2 * b1 + 4 * b2 + 8 * b3;
     high = V(att, vss) > half ? 1 : 0;
+    loop = V(dcoc, vss) > half ? 1 : 0;
 
     // thermometer split over the stages
     s1 = min(code, 5);
@@ -140,6 +149,14 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
     gdeg1 = degenerated(gm1, ga1);
     gdeg2 = degenerated(gm2, ga2);
     gdeg3 = degenerated(gm3, ga3);
+
+    // The loop's corner and transfer follow stage 1's degenerated gm between
+    // the two fitted settings, as the transistors do within 0.3% and 0.005 dB.
+    gdeg_low = degenerated(gm1, g1_0);
+    gdeg_high = degenerated(gm1, array_g(5, g1_0, g1_1, g1_2, g1_3, g1_4, g1_5));
+    share = (gdeg1 - gdeg_low) / (gdeg_high - gdeg_low);
+    fdcoc = fdcoc_0 + share * (fdcoc_5 - fdcoc_0);
+    kdcoc = loop ? kdcoc_0 + share * (kdcoc_5 - kdcoc_0) : 1;
 
     // input-referred densities: pair, array, loads
     kt4 = 4 * `P_K * $temperature;
@@ -175,7 +192,7 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
     i3 = pair(V(p3), gm3, ilim3);
     isig = pair(V(po), gmo, ilimo);
     I(p1) <+ V(p1) + i1 / ga1 - (V(gp, gn) + V(n1));
-    I(p2) <+ V(p2) + i2 / ga2 - (k1 * V(x1) + V(n2));
+    I(p2) <+ V(p2) + i2 / ga2 - (k1 * kdcoc * (V(x1) - V(loop1)) + V(n2));
     I(p3) <+ V(p3) + i3 / ga3 - (k2 * V(x2) + V(n3));
     I(po) <+ V(po) + isig / go - (k3 * V(x3) + V(no));
 
@@ -183,6 +200,10 @@ module pga_channel_model(inp, inn, outp, outn, code0, code1, code2, code3, att, 
     I(x1) <+ 2 * i1 + V(x1) / rl1 + cl1 * ddt(V(x1));
     I(x2) <+ 2 * i2 + V(x2) / rl2 + cl2 * ddt(V(x2));
     I(x3) <+ 2 * i3 + V(x3) / rl3 + cl3 * ddt(V(x3));
+
+    // offset loop: stage 2 sees stage 1's output less its part below the
+    // corner, and loop1 stays at zero with dcoc low
+    I(loop1) <+ V(loop1) - loop * V(x1) + ddt(V(loop1)) / (2 * `M_PI * fdcoc);
 
     // output stage
     I(outp, vss) <+ (V(outp, vss) - vout_dc) / ro + co * ddt(V(outp, vss)) + isig;

@@ -114,13 +114,49 @@ def test_card_lists_every_parameter_once():
     output = {"gmo": 74e-3, "go": 0.095, "ro": 42.5, "co": 0.8e-12, "ilimo": 8e-3,
               "vout_dc": 0.79, "svo": 1.7e-18}
     divider = {"rs": 199.0, "rsh": 131.0, "rby": 9.9, "loss_high_db": 12.1, "loss_low_db": 0.001}
-    text = model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output)
+    loop = {"corner_hz": {0: 370e3, 5: 320e3}, "transfer": {0: 0.89, 5: 0.93}}
+    text = model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output, loop)
     names = [line.split()[1] for line in text.splitlines()[1:]]
-    assert len(names) == len(set(names)) == 3 + 3 + 3 * 12 + 7
+    assert len(names) == len(set(names)) == 3 + 3 + 3 * 12 + 7 + 4
     assert "loss_high_db" not in names
+    assert {"fdcoc_0", "fdcoc_5", "kdcoc_0", "kdcoc_5"} <= set(names)
     stage["gm"] = math.nan
     with pytest.raises(MeasureError):
-        model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output)
+        model_fit.card("pga_model", divider, PINS, [stage, stage, stage], output, loop)
+
+
+# ------------------------------------------------------------------------------
+# Offset loop
+# ------------------------------------------------------------------------------
+
+def loop_responses(corners, transfers, points):
+    """Stage 1 with a first-order high-pass at each loop setting, gain scaled by the transfer."""
+    freq = np.logspace(3, 8, 201)
+    responses = {}
+    for setting in model_fit.LOOP_SETTINGS:
+        held = points[setting]["vout"] / points[setting]["vin"]
+        ratio = 1j * freq / corners[setting]
+        responses[setting] = (freq, transfers[setting] * held * ratio / (1 + ratio))
+    return responses
+
+
+def test_loop_fit_recovers_corner_and_transfer():
+    points = stage_points()
+    corners, transfers = {0: 370e3, 5: 320e3}, {0: 0.89, 5: 0.93}
+    loop = model_fit.offset_loop(loop_responses(corners, transfers, points), points)
+    for setting in model_fit.LOOP_SETTINGS:
+        # the 10 MHz reference sits 0.004 dB under the band, which moves the
+        # corner by about 0.1%
+        assert loop["corner_hz"][setting] == pytest.approx(corners[setting], rel=2e-3)
+        assert loop["transfer"][setting] == pytest.approx(transfers[setting], rel=1e-3)
+
+
+def test_a_loop_that_never_falls_3_db_fails():
+    points = stage_points()
+    responses = loop_responses({0: 370e3, 5: 320e3}, {0: 0.89, 5: 0.93}, points)
+    responses[5] = (responses[5][0], np.full(responses[5][0].size, 3.0 + 0j))
+    with pytest.raises(MeasureError):
+        model_fit.offset_loop(responses, points)
 
 
 # ------------------------------------------------------------------------------
@@ -273,6 +309,7 @@ def test_model_pins_follow_the_channel_order():
     assert ports == [name for name in channel if name != "ibias"]
     assert placed == ["0" if name == "vss" else name for name in ports]
     assert ports.index("att") == ports.index("code3") + 1
+    assert ports.index("dcoc") == ports.index("att") + 1
 
 
 # ------------------------------------------------------------------------------

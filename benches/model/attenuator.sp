@@ -5,7 +5,11 @@
 .include header.spice
 .include dut.spice
 
+* gmin stepping from the start, as in block.sp
+.option klu noopiter
+
 .param att=1
+.csparam supply_v = {vdd}
 
 * supply, bench current and bias
 vdd    vdd  0    {vdd}
@@ -26,7 +30,7 @@ cbn    mixn pinn 50p
 vpinp  pinp inp  0
 vpinn  pinn inn  0
 
-* switch lines as the decoder drives them
+* switch lines as the decoder drives them, stepped from the control section
 vshunt shunt_n  0 {vdd*(1-att)}
 vbypas bypass_n 0 {vdd*att}
 
@@ -35,11 +39,14 @@ set wr_singlescale
 set wr_vecnames
 set num_threads=1
 set ext = .txt
+set supply = $&supply_v
 
 * pins, gates and currents at 10 MHz, att low then high
 foreach state 0 1
-  alterparam att = $state
-  reset
+  let bypass = $supply * $state
+  let shunt = $supply - bypass
+  alter vbypas dc = bypass
+  alter vshunt dc = shunt
   ac lin 1 10meg 10meg
   let vin = v(inp) - v(inn)
   let vgate = v(gp) - v(gn)

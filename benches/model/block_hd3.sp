@@ -14,17 +14,21 @@
 * output stage stopped at 19 ps with its timestep too small.
 .option abstol=1e-10
 
+* gmin stepping from the start, as in block.sp
+.option noopiter
+
 * supply, bench current and bias
 vdd    vdd  0    {vdd}
 vsense vdd  vdds 0
 bibias ibias 0    i = 100u * tanh(v(ibias) / 0.05)    $ sink with a smooth knee near 0.1 V
 xbias  ibias vbn_gain vcm_gain vbn_out vcm_out vdd 0 pga_bias
 
-* mixer model with the tone, ramped in over one cycle
+* mixer model with the tone, ramped in over one cycle, at the level of vlevel
 vsp    srcp 0    dc 0 ac 0.5
 vsn    srcn 0    dc 0 ac 0.5 180
-bsp    tonep srcp v = {amp/2} * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
-bsn    tonen srcn v = {-amp/2} * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
+vlevel tone_level 0 {amp}
+bsp    tonep srcp v = v(tone_level) / 2 * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
+bsn    tonen srcn v = -v(tone_level) / 2 * sin(2*pi*{tone}*time) * min(time/{tramp}, 1)
 rsp    tonep mixp 50
 rsn    tonen mixn 50
 csp    mixp 0    0.5p
@@ -48,8 +52,7 @@ set num_threads=1
 ac lin 1 20meg 20meg
 let through = mag((v(outp) - v(outn)) / (v(srcp) - v(srcn)))
 let level = swing / 2 / through
-alterparam amp = $&level
-reset
+alter vlevel dc = level
 
 * ramp, then eight whole cycles
 * A step of 0.8 ns keeps the 20 points a third-harmonic cycle that the reader

@@ -28,6 +28,7 @@ vc1    code1 0   {vdd*(floor(code/2)-2*floor(code/4))}
 vc2    code2 0   {vdd*(floor(code/4)-2*floor(code/8))}
 vc3    code3 0   {vdd*floor(code/8)}
 vatt   att   0   0                                    $ att low
+vdcoc  dcoc  0   0                                    $ dcoc low
 
 * 50 ohm loads behind dc blocks
 cop    outp loadp 100n

@@ -142,3 +142,58 @@ Fix
 Both gates are filtered alike, with a 2 pF capacitor so that the resistor's
 own noise on the gate is a quarter of what 0.5 pF left. The same run then read
 3.34 nV/rtHz.
+
+Operating point at ss_cold with dcoc low
+========================================
+
+Failure
+-------
+
+With the loop in the channel and dcoc low, the operating point at ss_cold
+was false: a 50 ohm load node sat at 0.11 V with only its dc block to feed
+it, stage 1's gates at 0.71 V instead of 0.85 V, and the gain at code 15 read
+38.69 dB against 38.82 dB without the loop (model bench and ac bench,
+scratch runs).
+
+Cause
+-----
+
+With the amplifier's bias switched off, its first-stage drains and its tail
+were joined only to devices that were all off, so they floated, and the
+channel's operating point at ss_cold did not converge on its own and was
+taken from ngspice's fallback.
+
+Fix
+---
+
+Three 1 um pmos switches hold those nodes at vdd with dcoc low, where every
+device of the amplifier is off with no current. The ac bench at ss_cold then
+reads 38.81 dB at code 15.
+
+Step at the top of stage 1 with dcoc high
+=========================================
+
+Failure
+-------
+
+With 96 um devices at L = 0.13 um, the channel's step from code 4 to code 5
+with dcoc high was 2.527 dB at ss_cold against 2.5 (schematic channel, scratch
+run), 2.239 dB with dcoc low. Stage 1 alone lost 1.0 dB at setting 0 and
+0.35 dB at setting 5.
+
+Cause
+-----
+
+The pair runs within about 0.1 V of its Vdsat at most corners, where the
+devices' output resistance at L = 0.13 um is about 2 kohm and loads the
+290 ohm outputs. The loss depends on how far the pair is steered, so it is
+not the same at each setting, and the steps move with it. Less standing
+current (0.6 mA) made it worse, 2.592 dB on stage 1 alone against 2.528.
+
+Fix
+---
+
+The pair went to L = 0.18 um at 132 um (replica 22 um), which keeps its Vdsat
+and raises its output resistance. Stage 1's step from setting 4 to 5 at
+ss_cold fell to 2.463 dB on stage 1 alone, and the channel's to 2.462 dB.
+L = 0.26 um gained only 0.016 dB more for another 5% of stage 1's bandwidth.
