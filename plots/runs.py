@@ -19,9 +19,11 @@ TYPICAL           = "tt"
 BENCH_CURRENT     = ()
 REFERENCE         = (("ibench", 0.0),)
 ATTENUATED        = (("att", 1.0),)
-MODES             = (BENCH_CURRENT, REFERENCE, ATTENUATED)
+LOOP              = (("dcoc", 1.0),)
+MODES             = (BENCH_CURRENT, REFERENCE, ATTENUATED, LOOP)
 ATTENUATION_BENCH = "attenuation"
 REFERENCE_BENCHES = ("reference", "startup")
+LOOP_BENCHES      = ("dcoc",)
 REFERENCE_OUTPUT  = ("reference", "i_out_ua")
 TAIL_REFERENCE    = ("startup", "tail_ref_ma")
 REFERENCE_HZ      = 10e6
@@ -34,7 +36,7 @@ MISMATCH_BENCH    = "mismatch"
 MISMATCH_FIGURE   = "gain_diff_db"
 HD3_HEADER        = ["code", "out_mvppd", "hd3_dbc"]
 SAMPLE            = re.compile(r"^(\w+?)_sample_(\d+)$")
-EXTRACTED         = re.compile(r"^\*\s+(\w+), extracted by (.+?)\s*$")
+LISTED            = re.compile(r"^\*\s+(\w+)(?:, extracted by (.+?))?\s*$")
 KINDS             = {"model": "model", "model_hd3": "model", "logic": "gate level",
                      "flow": "flow"}
 
@@ -131,6 +133,8 @@ def mode_words(settings):
         return f"with pga_reference ({settings_where(settings)})"
     if settings == ATTENUATED:
         return f"with att high ({settings_where(settings)})"
+    if settings == LOOP:
+        return f"with dcoc high ({settings_where(settings)})"
     return f"at {settings_where(settings)}"
 
 
@@ -148,10 +152,18 @@ def row_settings(row):
 
 
 def table_mode(row):
-    """The mode whose tables show a row. The reference's own benches go with pga_reference."""
+    """The mode whose tables show a row.
+
+    The reference's own benches go with pga_reference, and the loop's own bench
+    and every row with dcoc high, pga_reference or not, go with dcoc high.
+    """
     settings = row_settings(row)
     if row.bench in REFERENCE_BENCHES and settings == BENCH_CURRENT:
         return REFERENCE
+    if row.bench in LOOP_BENCHES and settings == BENCH_CURRENT:
+        return LOOP
+    if settings and LOOP[0] in settings:
+        return LOOP
     return settings
 
 
@@ -524,8 +536,11 @@ def spread(values, corners, typical=TYPICAL, narrower=(), declared=()):
     typical value where the typical corner is among them. One at the typical
     corner alone gives the typical value only, and one declared at a single
     other corner gives that value as its range. Anything else is an error.
+    A row that declares its corners is judged on all its values, including
+    those outside these corners.
     """
-    present = {corner: value for corner, value in values.items() if corner in corners}
+    present = dict(values) if declared else {corner: value for corner, value in values.items()
+                                             if corner in corners}
     for whole in (corners, narrower, declared):
         if whole and set(present) == set(whole) and len(whole) > 1:
             return min(present.values()), present.get(typical), max(present.values())
@@ -567,19 +582,21 @@ def by_row(values, corners, rows):
     return found
 
 
-def extracted_cells(folder):
-    """The cells named as extracted in the header comments of a run's cells.spice."""
+def listed_cells(folder):
+    """The cells named in the header comments of a run's cells.spice, as cell -> extracting
+    tool, or None for a schematic."""
     path = Path(folder) / "cells.spice"
     found = {}
     for line in read_text(path).splitlines():
-        match = EXTRACTED.match(line)
+        match = LISTED.match(line)
         if match:
             found[match[1]] = match[2]
     return found
 
 
 def bench_netlist(run, bench, corners, settings=BENCH_CURRENT):
-    """Extracted cells of every run of a bench at these corners and settings, samples included."""
+    """Cells of every run of a bench at these corners and settings, samples included, as
+    cell -> extracting tool or None."""
     base = Path(run) / "spec" / bench
     if not base.is_dir():
         raise MeasureError(f"{base}: no runs of bench {bench}")
@@ -591,9 +608,9 @@ def bench_netlist(run, bench, corners, settings=BENCH_CURRENT):
             folders.append(entry)
     if not folders:
         raise MeasureError(f"{base}: no runs {mode_words(settings)} at {', '.join(corners)}")
-    kinds = {tuple(sorted(extracted_cells(folder).items())) for folder in folders}
+    kinds = {tuple(sorted(listed_cells(folder).items())) for folder in folders}
     if len(kinds) != 1:
-        raise MeasureError(f"{base}: runs differ in their extracted cells")
+        raise MeasureError(f"{base}: runs differ in their cells or in how they are simulated")
     return dict(kinds.pop())
 
 
@@ -610,19 +627,28 @@ def rows_of_mode(values, config, corners, mode, root="."):
     return found
 
 
-def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", narrower=()):
+def simulated_as(tool):
+    return f"extracted by {tool}" if tool else "a schematic"
+
+
+def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", narrower=(),
+                    among=None):
     """One line for each figure of a mode with values at these corners, and the extracted cells.
 
-    Rows that share a figure (stretch rows, a row at tt alone) are shown once,
-    by the row with the most corners. A row may also span the narrower set alone.
+    Values are read at the corners in among, or at these corners where among
+    is not given. Rows that share a figure and deck settings (stretch rows, a
+    row at tt alone) are shown once, by the row with the most corners. A row
+    may also span the narrower set alone. Benches may instantiate different
+    cells, but every cell that two of them list must be simulated alike in both.
     """
     chosen = {}
-    for name, (row, corner_values, unit) in rows_of_mode(values, config, corners, mode, root).items():
-        figure = (row.bench, row.figure)
-        if figure not in chosen or len(corner_values) > len(chosen[figure][1]):
-            chosen[figure] = (row, corner_values, unit)
+    for name, (row, corner_values, unit) in rows_of_mode(values, config, among or corners, mode,
+                                                         root).items():
+        key = (row.bench, row.figure, row_settings(row))
+        if key not in chosen or len(corner_values) > len(chosen[key][1]):
+            chosen[key] = (row, corner_values, unit)
 
-    lines, extracted = [], None
+    lines, netlists = [], {}
     for row, corner_values, unit in chosen.values():
         try:
             minimum, typical, maximum = spread(corner_values, corners, narrower=narrower,
@@ -631,32 +657,41 @@ def characteristics(run, values, config, corners, mode=BENCH_CURRENT, root=".", 
             raise MeasureError(f"row {row.name}: {error}") from None
         kind = KINDS.get(row.bench)
         if kind is None:
-            cells = bench_netlist(run, row.bench, corners, row_settings(row))
-            if cells and extracted is not None and cells != extracted:
-                raise MeasureError(f"bench {row.bench} extracts {sorted(cells)}, "
-                                   f"others {sorted(extracted)}")
-            extracted = cells or extracted
-            kind = "extracted" if cells else "schematic"
+            drawn = tuple(corners) + tuple(corner for corner in corner_values
+                                           if corner not in corners)
+            cells = bench_netlist(run, row.bench, drawn, row_settings(row))
+            for cell, tool in cells.items():
+                bench, other = netlists.setdefault(cell, (row.bench, tool))
+                if other != tool:
+                    raise MeasureError(f"bench {row.bench} simulates {cell} as "
+                                       f"{simulated_as(tool)}, bench {bench} as "
+                                       f"{simulated_as(other)}")
+            kind = "extracted" if any(cells.values()) else "schematic"
         lines.append(Characteristic(row.name, row.about or row.name, minimum, typical, maximum,
                                     unit, kind, tuple(ordered(corner_values, corners))))
     if not lines:
         raise MeasureError(f"no row {mode_words(mode)} has values at {', '.join(corners)}")
-    return lines, extracted or {}
+    return lines, {cell: tool for cell, (_, tool) in netlists.items() if tool}
 
 
 def spanned_characteristics(run, values, config, corners, locked, mode, root="."):
     """Lines of the rows of a mode over the corners where they have values.
 
     Every locked corner must be among them. Rows drawn at the locked corners
-    alone, such as the sampled ones, keep their range over those.
+    alone, such as the sampled ones, keep their range over those. A row that
+    declares its corners (an hd3 row at its worst corner) is taken where it is
+    drawn and widens the span only when every row of the mode declares its own.
     """
     rows = rows_of_mode(values, config, corners, mode, root)
-    spanned = {corner for _, corner_values, _ in rows.values() for corner in corner_values}
+    free = [corner_values for row, corner_values, _ in rows.values() if not row.corners]
+    free = free or [corner_values for _, corner_values, _ in rows.values()]
+    spanned = {corner for corner_values in free for corner in corner_values}
     missing = [corner for corner in locked if corner not in spanned]
     if missing:
         raise MeasureError(f"no row {mode_words(mode)} has a value at {', '.join(missing)}")
     span = tuple(ordered(spanned, corners))
-    lines, extracted = characteristics(run, values, config, span, mode, root, narrower=locked)
+    lines, extracted = characteristics(run, values, config, span, mode, root, narrower=locked,
+                                       among=corners)
     return lines, extracted, span
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from measure.core import MeasureError
 from measure.records import plain, significant, table, write_page
-from plots.runs import (ATTENUATED, ATTENUATION_BENCH, BENCH_CURRENT, REFERENCE, STEP_DB,
+from plots.runs import (ATTENUATED, ATTENUATION_BENCH, BENCH_CURRENT, LOOP, REFERENCE, STEP_DB,
                         TYPICAL, attenuator_table, characteristics, combined_range, gain_table,
                         locked_corners, read_attenuation, read_reference_currents,
                         read_responses, read_run_values, run_corners, run_label, same_corners,
@@ -23,6 +23,8 @@ REFERENCE_GAIN_MARK  = ".. reference gain table"
 CURRENTS_MARK        = ".. reference currents table"
 ATTENUATOR_MARK      = ".. attenuator characteristics table"
 ATTENUATOR_GAIN_MARK = ".. attenuator gain table"
+LOOP_MARK            = ".. offset loop characteristics table"
+LOOP_GAIN_MARK       = ".. offset loop gain table"
 WITH_REFERENCE       = "with pga_reference on ibias"
 
 
@@ -111,11 +113,14 @@ def page(run, label, made_by, config):
                                                                          corners, locked, REFERENCE)
     attenuated_lines, attenuated_extracted, attenuated_span = spanned_characteristics(
         run, values, config, corners, locked, ATTENUATED)
+    loop_lines, loop_extracted, loop_span = spanned_characteristics(run, values, config,
+                                                                    corners, locked, LOOP)
     responses = read_responses(run, corners)
     reference_responses = read_responses(run, corners, REFERENCE)
     attenuated, losses = read_attenuation(run, corners)
+    loop_responses = read_responses(run, corners, LOOP)
     same_corners(run, ("ac", BENCH_CURRENT, responses), ("ac", REFERENCE, reference_responses),
-                 (ATTENUATION_BENCH, ATTENUATED, attenuated))
+                 (ATTENUATION_BENCH, ATTENUATED, attenuated), ("ac", LOOP, loop_responses))
     currents = read_reference_currents(run, corners)
     low, high = gains_of(responses), gains_of(attenuated)
 
@@ -150,6 +155,14 @@ def page(run, label, made_by, config):
                                   f"modes, least and most over {', '.join(attenuated)}",
                                   attenuator_table(low, high, losses))
     text += [range_sentence(low[TYPICAL], high[TYPICAL]), ""]
+    text += [LOOP_MARK, ""]
+    text += characteristics_table(f"Table 15. Electrical characteristics with dcoc high, over "
+                                  f"{', '.join(loop_span)}", loop_lines, loop_extracted,
+                                  loop_span)
+    text += [LOOP_GAIN_MARK, ""]
+    text += gain_code_table(f"Table 16. Gain at 10 MHz against code with dcoc high, least and "
+                            f"most over {', '.join(loop_responses)}",
+                            gain_table(gains_of(loop_responses)))
     return "\n".join(text).rstrip() + "\n"
 
 

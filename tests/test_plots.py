@@ -14,14 +14,14 @@ from postrun import ROOT
 
 from measure.core import CODES, MeasureError
 from measure.records import read_configuration
-from plots.runs import (ATTENUATED, BENCH_CURRENT, REFERENCE, attenuator_table, by_row,
+from plots.runs import (ATTENUATED, BENCH_CURRENT, LOOP, REFERENCE, attenuator_table, by_row,
                         characteristics, combined_range, figure_data, gain_table, in_settings,
                         place, read_attenuation, read_hd3_sweep, read_reference_currents,
                         read_response, read_responses, read_run_values, read_samples,
                         read_spectra, read_spectrum, run_corners, run_label,
                         spanned_characteristics, spread, table_mode, worst_corner)
 from plots.tables import (ATTENUATOR_GAIN_MARK, ATTENUATOR_MARK, CURRENTS_MARK, GAIN_CODE_MARK,
-                          REFERENCE_GAIN_MARK, REFERENCE_MARK, page)
+                          LOOP_GAIN_MARK, LOOP_MARK, REFERENCE_GAIN_MARK, REFERENCE_MARK, page)
 
 CASES   = ROOT / "tests" / "cases" / "plots"
 CONFIG  = "signoff/pga.toml"
@@ -38,6 +38,12 @@ CURRENT_CORNERS   = [("tt", 3, 600e6), ("ss_hot", 2, 520e6), ("ss_cold", 5, 480e
 REFERENCE_CORNERS = [("tt", 0.9, 580e6), ("ss_hot", 0.7, 500e6), ("ss_cold", 1.3, 470e6),
                      ("ff_cold", 1.0, 620e6), ("ff_hot_bcs", 0.5, 540e6)]
 REFERENCE_STEP_DB = 1.9
+
+# With dcoc high the loop moves the lower corner up to about 1 MHz
+LOOP_CORNERS = [("tt", 3.2, 590e6), ("ss_hot", 2.1, 515e6), ("ss_cold", 5.4, 475e6),
+                ("ff_cold", 4.1, 630e6), ("ff_hot_bcs", 3.6, 555e6)]
+LOOP_LOW_HZ  = 1e6
+LOOP_STEP_DB = 2.05
 
 # Loss (dB) and upper pole (Hz) with att high; att low keeps the bench current's corner
 ATTENUATED_CORNERS = [("tt", 12.14, 660e6), ("ss_hot", 12.15, 600e6), ("ss_cold", 12.16, 590e6),
@@ -60,14 +66,14 @@ def band_pass(freq, gain_db, high_hz, low_hz=100e3):
     return 10 ** (gain_db / 20) / (1 + s / high_hz) * (s / low_hz) / (1 + s / low_hz)
 
 
-def exact_gain_db(gain_db, high_hz, at_hz=10e6):
-    return 20 * math.log10(abs(band_pass(np.array([at_hz]), gain_db, high_hz)[0]))
+def exact_gain_db(gain_db, high_hz, at_hz=10e6, low_hz=100e3):
+    return 20 * math.log10(abs(band_pass(np.array([at_hz]), gain_db, high_hz, low_hz)[0]))
 
 
-def write_corner(run, corner, base_db, high_hz, step_db=2.0):
+def write_corner(run, corner, base_db, high_hz, step_db=2.0, low_hz=100e3):
     for code in range(CODES):
         write_ac(run / "spec" / "ac" / corner / f"ac_code{code:02d}.txt",
-                 GRID, band_pass(GRID, base_db + step_db * code, high_hz))
+                 GRID, band_pass(GRID, base_db + step_db * code, high_hz, low_hz))
 
 
 def write_attenuation(run, corner, base_db, high_hz, loss_db, attenuated_hz):
@@ -93,6 +99,8 @@ def run(tmp_path):
         write_corner(folder, corner, base, high)
     for corner, base, high in REFERENCE_CORNERS:
         write_corner(folder, f"{corner}_ibench_0", base, high, REFERENCE_STEP_DB)
+    for corner, base, high in LOOP_CORNERS:
+        write_corner(folder, f"{corner}_dcoc_1", base, high, LOOP_STEP_DB, LOOP_LOW_HZ)
     for (corner, base, high), (_, loss, attenuated) in zip(CURRENT_CORNERS, ATTENUATED_CORNERS):
         write_attenuation(folder, corner, base, high, loss, attenuated)
     return folder
@@ -228,6 +236,13 @@ def test_spread_at_one_declared_corner():
         spread({"ss_cold": -43.7, "tt": -50.1}, CORNERS, declared=("ss_cold",))
     with pytest.raises(MeasureError, match="neither"):
         spread({"ff_cold": -48.7}, CORNERS, declared=("ss_cold",))
+
+
+def test_declared_row_is_judged_on_every_value():
+    value = {"ff_hot_low": -50.7}
+    assert spread(value, LOCKED, declared=("ff_hot_low",)) == (-50.7, None, -50.7)
+    with pytest.raises(MeasureError, match="neither"):
+        spread({"ff_hot_low": -50.7, "ss_cold": -43.2}, LOCKED, declared=("ff_hot_low",))
 
 
 def test_spread_rejects_partial_corners():
@@ -442,6 +457,8 @@ def test_place_of_a_value():
     assert place("ff_cold, sigma of 30 samples") == ("ff_cold", BENCH_CURRENT)
     assert place("tt vdd=1.08 ibench=1e-4") == ("tt", (("ibench", 1e-4), ("vdd", 1.08)))
     assert place("tt cload=1p") == ("tt", (("cload", "1p"),))
+    assert place("ff_hot_low dcoc=1") == ("ff_hot_low", LOOP)
+    assert place("ss_cold dcoc=1.0 ibench=0.0") == ("ss_cold", LOOP + REFERENCE)
 
 
 @pytest.mark.parametrize("where", ["", "tt ibench", "tt ibench=", "tt =0", "tt ibench=nan"])
@@ -454,16 +471,20 @@ CLOAD = (("cload", "1p"),)
 
 
 @pytest.mark.parametrize("name, corner, settings, expected", [
-    ("tt",                      "tt",             BENCH_CURRENT, True),
-    ("tt_ibench_0",             "tt",             BENCH_CURRENT, False),
-    ("tt_ibench_0",             "tt",             REFERENCE,     True),
-    ("tt_ibench_0.0",           "tt",             REFERENCE,     True),
-    ("tt_ibench_1e-4",          "tt",             REFERENCE,     False),
-    ("tt",                      "tt",             REFERENCE,     False),
-    ("ss_hot_res_bcs_ibench_0", "ss_hot",         REFERENCE,     False),
-    ("ss_hot_res_bcs_ibench_0", "ss_hot_res_bcs", REFERENCE,     True),
-    ("tt_cload_1p",             "tt",             CLOAD,         True),
-    ("tt_cload_4p",             "tt",             CLOAD,         False)])
+    ("tt",                      "tt",             BENCH_CURRENT,    True),
+    ("tt_ibench_0",             "tt",             BENCH_CURRENT,    False),
+    ("tt_ibench_0",             "tt",             REFERENCE,        True),
+    ("tt_ibench_0.0",           "tt",             REFERENCE,        True),
+    ("tt_ibench_1e-4",          "tt",             REFERENCE,        False),
+    ("tt",                      "tt",             REFERENCE,        False),
+    ("ss_hot_res_bcs_ibench_0", "ss_hot",         REFERENCE,        False),
+    ("ss_hot_res_bcs_ibench_0", "ss_hot_res_bcs", REFERENCE,        True),
+    ("tt_dcoc_1",               "tt",             LOOP,             True),
+    ("tt_dcoc_1.0",             "tt",             LOOP,             True),
+    ("tt_dcoc_1_ibench_0",      "tt",             LOOP,             False),
+    ("tt_dcoc_1_ibench_0",      "tt",             LOOP + REFERENCE, True),
+    ("tt_cload_1p",             "tt",             CLOAD,            True),
+    ("tt_cload_4p",             "tt",             CLOAD,            False)])
 def test_run_folder_settings(name, corner, settings, expected):
     assert in_settings(name, corner, settings) is expected
 
@@ -478,6 +499,12 @@ def test_modes_of_the_rows():
     assert table_mode(rows["startup"]) == REFERENCE
     assert table_mode(rows["hd3_attenuated"]) == ATTENUATED
     assert table_mode(rows["attenuation_loss_low"]) == ATTENUATED
+    assert table_mode(rows["noise_reference"]) == REFERENCE
+    assert table_mode(rows["dcoc_gain_top"]) == LOOP
+    assert table_mode(rows["dcoc_noise"]) == LOOP
+    assert table_mode(rows["hd3_top_dcoc"]) == LOOP
+    assert table_mode(rows["hd3_top_dcoc_reference"]) == LOOP
+    assert table_mode(rows["dcoc_offset"]) == LOOP
 
 
 def test_both_modes_from_one_run(run):
@@ -513,7 +540,8 @@ def test_reference_characteristics_of_the_case_run(run):
     found = {line.row: line for line in lines}
     assert span == RUN
     assert list(found) == ["gain_top_reference", "gain_bottom_reference", "hd3_top_reference",
-                           "power_reference", "reference_pin", "startup", "reference_iq_mismatch"]
+                           "power_reference", "noise_reference", "reference_pin", "startup",
+                           "reference_iq_mismatch"]
     top = found["gain_top_reference"]
     assert (top.minimum, top.typical, top.maximum) == (29.0412, 30.2593, 30.4184)
     assert found["hd3_top_reference"].minimum == -55.226
@@ -521,6 +549,8 @@ def test_reference_characteristics_of_the_case_run(run):
     power = found["power_reference"]
     assert (power.minimum, power.typical, power.maximum) == (None, 33.912, None)
     assert found["startup"].typical == 2.799676 and found["startup"].unit == "mA"
+    noise = found["noise_reference"]
+    assert (noise.minimum, noise.typical, noise.maximum) == (1.8466, 2.1187, 2.3051)
 
     # Sampled at the locked corners alone, so its range is over those
     mismatch = found["reference_iq_mismatch"]
@@ -530,7 +560,8 @@ def test_reference_characteristics_of_the_case_run(run):
     assert {name: line.kind for name, line in found.items()} == {
         "gain_top_reference": "extracted", "gain_bottom_reference": "extracted",
         "hd3_top_reference": "extracted", "power_reference": "extracted",
-        "reference_pin": "schematic", "reference_iq_mismatch": "schematic",
+        "noise_reference": "extracted", "reference_pin": "schematic",
+        "reference_iq_mismatch": "schematic",
         "startup": "schematic"}
     assert extracted == {"pga_stage1": "Magic"}
 
@@ -541,6 +572,7 @@ def test_bench_current_rows_keep_their_own_values(run):
     assert found["gain_top"].typical == 33.1632
     assert found["power"].typical == 37.5377
     assert "reference_pin" not in found and "startup" not in found
+    assert not [name for name in found if "dcoc" in name]
 
 
 def test_reference_row_missing_a_corner_fails(run):
@@ -762,11 +794,109 @@ def test_missing_attenuator_data_fails_the_figures(run, where, message):
 
 
 # ------------------------------------------------------------------------------
+# Rows with dcoc high
+# ------------------------------------------------------------------------------
+
+LOOP_ROWS = ["hd3_bottom_dcoc", "hd3_top_dcoc", "hd3_bottom_dcoc_reference",
+             "hd3_top_dcoc_reference", "dcoc_lower_corner", "dcoc_bandwidth", "dcoc_step_min",
+             "dcoc_step_max", "dcoc_gain_top", "dcoc_noise", "dcoc_offset", "dcoc_settling_ramp",
+             "dcoc_settling_enable", "dcoc_phase_margin", "dcoc_amplifier_gain"]
+
+
+def loop_characteristics(run, values=None):
+    values = read_run_values(run) if values is None else values
+    return spanned_characteristics(run, values, CONFIG, CORNERS, LOCKED, LOOP)
+
+
+def write_cells(run, pattern, text):
+    for folder in (run / "spec").glob(pattern):
+        (folder / "cells.spice").write_text(text)
+
+
+def test_loop_characteristics_of_the_case_run(run):
+    lines, extracted, span = loop_characteristics(run)
+    found = {line.row: line for line in lines}
+    assert span == RUN
+    assert list(found) == LOOP_ROWS
+    assert {line.kind for line in lines} == {"extracted"}
+    assert extracted == {"pga_stage1": "Magic"}
+
+    corner = found["dcoc_lower_corner"]
+    assert (corner.minimum, corner.typical, corner.maximum) == (0.479627, 0.733558, 1.18122)
+    offset = found["dcoc_offset"]
+    assert (offset.minimum, offset.typical, offset.maximum) == (0.438656, 0.688655, 1.01566)
+    assert offset.unit == "mV" and offset.corners == RUN
+
+    # Each hd3 row stands at its one declared corner, outside the span or in it
+    hd3 = found["hd3_top_dcoc"]
+    assert (hd3.minimum, hd3.typical, hd3.maximum) == (-50.3791, None, -50.3791)
+    assert hd3.corners == ("ff_hot_low",)
+    assert found["hd3_bottom_dcoc_reference"].corners == ("ss_cold",)
+    assert found["hd3_bottom_dcoc_reference"].maximum == -43.2405
+
+
+def test_loop_row_missing_a_corner_fails(run):
+    values = read_run_values(run)
+    del values[("dcoc_settling_enable", "ss_hot")]
+    with pytest.raises(MeasureError, match="row dcoc_settling_enable: .*neither every corner"):
+        loop_characteristics(run, values)
+
+
+def test_loop_row_at_an_undeclared_corner_fails(run):
+    values = read_run_values(run)
+    values[("hd3_top_dcoc", "ss_cold dcoc=1")] = (-44.0, "dBc")
+    with pytest.raises(MeasureError, match="row hd3_top_dcoc: values at ff_hot_low, ss_cold"):
+        loop_characteristics(run, values)
+
+
+def test_loop_rows_missing_everywhere_fail(run):
+    values = {key: value for key, value in read_run_values(run).items()
+              if "dcoc" not in key[0] and "dcoc" not in key[1]}
+    with pytest.raises(MeasureError, match=r"no row with dcoc high \(dcoc=1.0\) has a value"):
+        loop_characteristics(run, values)
+
+
+def test_bench_may_list_fewer_cells(run):
+    write_cells(run, "ac/*_dcoc_1", "* The cells of bench ac\n"
+                "* pga_stage1, extracted by Magic\n* pga_output, extracted by Magic\n"
+                "* pga_bias\n* pga_dcoc\n")
+    _, extracted, _ = loop_characteristics(run)
+    assert extracted == {"pga_stage1": "Magic", "pga_output": "Magic"}
+
+
+def test_cell_simulated_two_ways_fails(run):
+    write_cells(run, "dcoc/*",
+                "* The cells of bench dcoc\n* pga_stage1\n* pga_bias\n* pga_dcoc\n")
+    with pytest.raises(MeasureError, match="bench dcoc simulates pga_stage1 as a schematic, "
+                                           "bench hd3 as extracted by Magic"):
+        loop_characteristics(run)
+
+
+@pytest.mark.parametrize("where, message", [
+    ("dcoc",                               r"spec/dcoc: no runs of bench dcoc"),
+    ("hd3/ff_hot_low_dcoc_1",              r"spec/hd3: no runs with dcoc high .* ff_hot_low"),
+    ("ac/ss_cold_dcoc_1",                  r"spec/ac: no run with dcoc high .* at ss_cold"),
+    ("ac/tt_dcoc_1/ac_code09.txt",         r"tt_dcoc_1/ac_code09.txt: cannot read"),
+    ("noise/ff_cold_ibench_0/cells.spice", r"ff_cold_ibench_0/cells.spice: cannot read")])
+def test_missing_loop_data_fails_the_tables(run, where, message):
+    remove(run, where)
+    with pytest.raises(MeasureError, match=message):
+        page(run, "label", "make plots", CONFIG)
+
+
+def test_no_loop_ac_runs_fail(run):
+    for folder in (run / "spec" / "ac").glob("*_dcoc_1"):
+        shutil.rmtree(folder)
+    with pytest.raises(MeasureError, match=r"spec/ac: no runs with dcoc high"):
+        page(run, "label", "make plots", CONFIG)
+
+
+# ------------------------------------------------------------------------------
 # Generated tables
 # ------------------------------------------------------------------------------
 
 MARKS = (GAIN_CODE_MARK, REFERENCE_MARK, REFERENCE_GAIN_MARK, CURRENTS_MARK, ATTENUATOR_MARK,
-         ATTENUATOR_GAIN_MARK)
+         ATTENUATOR_GAIN_MARK, LOOP_MARK, LOOP_GAIN_MARK)
 
 
 def sections(text):
@@ -798,6 +928,7 @@ def test_page(run):
     assert "pga_stage1 (by Magic) is simulated as extracted" in first
     assert "schematic" not in first.replace("as schematics", "")
     assert "pga_reference" not in first and "reference_pin" not in first
+    assert "dcoc" not in first
 
     # Code 15 at tt: 3 + 30 dB, 600 MHz pole, 100 kHz coupling
     row = code_row(parts[GAIN_CODE_MARK], 15)
@@ -873,6 +1004,40 @@ def test_page_with_att_high(run):
     assert least == pytest.approx(attenuated_gain_db("tt", 0), abs=0.01)
     assert most == pytest.approx(exact_gain_db(33, 600e6), abs=0.01)
     assert span == pytest.approx(most - least, abs=0.01)
+
+
+def test_page_with_dcoc_high(run):
+    parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
+    table = "\n".join(parts[LOOP_MARK])
+    assert (".. table:: Table 15. Electrical characteristics with dcoc high, "
+            "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
+    shown = [line.split()[0] for line in parts[LOOP_MARK]
+             if line.strip().startswith(("hd3", "dcoc"))]
+    assert shown == LOOP_ROWS
+    offset = next(line.split() for line in parts[LOOP_MARK]
+                  if line.strip().startswith("dcoc_offset "))
+    assert offset[-5:] == ["0.4387", "0.6887", "1.016", "mV", "extracted"]
+    hd3 = next(line.split() for line in parts[LOOP_MARK]
+               if line.strip().startswith("hd3_bottom_dcoc "))
+    assert hd3[-5:] == ["-50.67", "\\-", "-50.67", "dBc", "extracted"]
+    assert ("The ranges of hd3_bottom_dcoc and hd3_top_dcoc are taken over ff_hot_low, "
+            "where they are drawn.") in table
+    assert ("The ranges of hd3_bottom_dcoc_reference and hd3_top_dcoc_reference are taken over "
+            "ss_cold, where they are drawn.") in table
+    assert "noise_reference" not in table and "attenuation" not in table
+
+    # Code 15 at tt with dcoc high: 3.2 + 15 * 2.05 dB, 590 MHz pole, 1 MHz lower corner
+    gains = parts[LOOP_GAIN_MARK]
+    assert any("Table 16. Gain at 10 MHz against code with dcoc high, least and most over "
+               "tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs" in line for line in gains)
+    row = code_row(gains, 15)
+    expected = [exact_gain_db(gain, pole, low_hz=LOOP_LOW_HZ)
+                for gain, pole in [(33.95, 590e6), (32.85, 515e6), (36.15, 475e6)]]
+    assert [float(cell) for cell in row[1:4]] == pytest.approx(expected, abs=0.01)
+    assert float(code_row(gains, 0)[4]) == pytest.approx(LOOP_STEP_DB, abs=0.002)
+
+    # The attenuator's sentence stays with its own table
+    assert not [line for line in gains if line.startswith("At tt")]
 
 
 def test_tables_command(run, tmp_path):
