@@ -35,7 +35,8 @@ xcc    cz   out  cap_cmim w=25.8u l=25.8u                  $ 1 pF
 * Above the loop's corner the amplifier, the replica and the bias each
 * reach a gate at full level, so a pole near 3 MHz keeps them out of the
 * 10 MHz band. A large capacitor keeps the filter resistor's own noise low.
-xsg    out    dcoc_on gf vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsg    out    dcoc_on  gf vss sg13_lv_nmos w=2u l=0.13u ng=1  $ both polarities, because the output reaches 0.9 V
+xsgp   out    dcoc_off gf vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xrf    gf     ga  vss rhigh w=1u l=18.5u                   $ 25 kohm
 xca    ga     vdd cap_cmim w=36.5u l=36.5u                 $ 2 pF to vdd, so the gate follows the sources
 xsga   ga     dcoc_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

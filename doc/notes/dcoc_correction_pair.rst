@@ -197,3 +197,31 @@ The pair went to L = 0.18 um at 132 um (replica 22 um), which keeps its Vdsat
 and raises its output resistance. Stage 1's step from setting 4 to 5 at
 ss_cold fell to 2.463 dB on stage 1 alone, and the channel's to 2.462 dB.
 L = 0.26 um gained only 0.016 dB more for another 5% of stage 1's bandwidth.
+
+Phase margin at sf, cold and 1.32 V
+===================================
+
+Failure
+-------
+
+At the crossing sf_cold_high_rbcb the phase margin at setting 5 was 58.5
+degrees against 60, where the sign-off corners gave 76.6 or more (make
+crossings with CROSSING_BENCHES=dcoc on a6d3d65), and at tt_cold_high_rbcb and
+fs_cold_high_rbcb the transient from dcoc rising stopped with a time step too
+small.
+
+Cause
+-----
+
+The integrator's output passed to the gate filter through a lone nmos switch.
+With slow nmos at -40 C its gate drive over an output near 0.9 V was small,
+its Ron rose to about 100 kohm, and the gate filter's pole fell from about
+3 MHz to about 0.47 MHz, close to the loop's crossover.
+
+Fix
+---
+
+A pmos device on dcoc_off joins the nmos switch, so the switch passes every
+level. The margin at sf_cold_high_rbcb is then 78.6 degrees, and both
+transients finish (scratch runs of the dcoc bench at the six crossings
+concerned).
