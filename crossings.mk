@@ -17,10 +17,14 @@ CROSSING_MODES   ?=
 CROSSING_JOBS    ?= 2
 CROSSING_FLAGS   ?=
 
-# The revision is marked when the circuit's sources differ from it
-CROSSING_SOURCES  := design layout rtl synth signoff benches/*.sp
+# The revision names every file that the runs read and that differs from it,
+# untracked ones included, so a run on an edited tree never looks clean.
+CROSSING_SOURCES  := Makefile crossings.mk design layout rtl synth signoff benches/*.sp \
+                     benches/crossings.toml measure
+crossing_changes   = $(sort $(shell git status --porcelain --no-renames -- $(CROSSING_SOURCES) \
+                     2>/dev/null | cut -c4-))
 CROSSING_REVISION ?= $(shell git rev-parse --short HEAD 2>/dev/null || echo unknown)$(if \
-  $(shell git status --porcelain --untracked-files=no -- $(CROSSING_SOURCES) 2>/dev/null), with uncommitted changes)
+  $(crossing_changes), with uncommitted changes in $(crossing_changes))
 
 SIGNOFF ?= signoff
 PYTHON3 ?= python3
@@ -44,7 +48,9 @@ crossings_plan = $(PYTHON3) -m $(CROSSINGS_MODULE) $(1) --list $(CROSSINGS_LIST)
   $(CROSSING_CONFIGS)
 
 # A run is CONFIG_STEM/CROSSING, or CONFIG_STEM/MODE/CROSSING for the benches
-# held to one mode, under $(CROSSINGS_BUILD)
+# held to one mode, under $(CROSSINGS_BUILD). Where an earlier run of other
+# benches is kept in that place, the run goes to CONFIG_STEM/BENCHES/CROSSING,
+# with the mode after the bench names where there is one.
 crossing_command = $(strip $(SIGNOFF) sim \
   $(CROSSINGS_BUILD)/$(firstword $(subst /, ,$(1)))/crossings.toml \
   $(file < $(CROSSINGS_BUILD)/$(dir $(1))benches) $(file < $(CROSSINGS_BUILD)/$(dir $(1))at) \

@@ -12,14 +12,15 @@ from postrun import ROOT
 
 from measure.core import MeasureError
 from measure.crossings import (Group, bench_modes, command_benches, configure, make_plan,
-                               printed_mode, read_crossings, read_modes, row_mode, run_copy_errors,
-                               shown, smallest_margin)
+                               printed_mode, read_crossings, read_modes, recorded_configurations,
+                               row_mode, run_copy_errors, shown, smallest_margin)
 from measure.records import read_configuration
 
 CASES   = ROOT / "tests" / "cases" / "crossings"
 LIST    = "tests/cases/crossings/crossings.toml"
 CONFIG  = "tests/cases/crossings/case.toml"
 OTHER   = "tests/cases/crossings/other.toml"
+LATER   = "tests/cases/crossings/later/case.toml"
 PROJECT = ROOT / "benches" / "crossings.toml"
 
 
@@ -184,6 +185,35 @@ def test_configuration_of_a_mode(tmp_path):
     assert (build / "case" / "ibench_0" / "tt_hot_rbcw.made").exists()
 
 
+@pytest.mark.skipif(shutil.which("git") is None, reason="needs git")
+def test_revision_names_the_changed_sources(tmp_path):
+    def run(*command):
+        return subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, check=True,
+                              timeout=60).stdout.strip()
+
+    def revision():
+        return run("make", "-s", "-f", "crossings.mk", "DECODER_MK=none", "--eval",
+                   'revision: ; @echo "$(CROSSING_REVISION)"', "revision")
+
+    shutil.copy(ROOT / "crossings.mk", tmp_path)
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "block.spice").write_text("* block\n")
+    (tmp_path / "notes.txt").write_text("notes\n")
+    run("git", "init", "-q")
+    run("git", "add", ".")
+    run("git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", "commit", "-q",
+        "-m", "start")
+    head = run("git", "rev-parse", "--short", "HEAD")
+    assert revision() == head
+
+    # Files outside the sources do not count, and untracked ones inside do
+    (tmp_path / "notes.txt").write_text("more notes\n")
+    assert revision() == head
+    (tmp_path / "design" / "block.spice").write_text("* block, edited\n")
+    (tmp_path / "design" / "new.spice").write_text("* new\n")
+    assert revision() == f"{head} with uncommitted changes in design/block.spice design/new.spice"
+
+
 def test_run_commands_of_make(tmp_path):
     build = tmp_path / "crossings"
     configure(plan(benches=["ac", "reference"], modes={"ac": "ibench=0"}), build, LIST,
@@ -242,11 +272,51 @@ def test_earlier_runs_are_kept_and_dated(tmp_path):
         'make crossings CROSSING_BENCHES="ac hd3 reference"\nnot recorded\n'
     assert (build / "case" / "ss_cold_rbcb" / "spec" / "values.csv").exists()
 
-    # The crossing that this make runs again loses its earlier record
+    # The earlier run of tt_hot_rbcw holds ac and hd3 as well, so it stays and
+    # the new run goes to a folder of its own
+    assert (build / "case" / "tt_hot_rbcw" / "spec" / "values.csv").exists()
+    assert (build / "case" / "tt_hot_rbcw.made").read_text().startswith("make crossings CROSSING_")
+    assert (build / "runs").read_text().split() == ["case/reference/tt_hot_rbcw"]
+    assert (build / "case" / "reference" / "benches").read_text().split() == ["reference"]
+    assert (build / "case" / "reference" / "tt_hot_rbcw.made").read_text() == \
+        "make crossings\n1a2b3c4\n"
+
+
+def test_run_of_every_bench_again_replaces_the_earlier_one(tmp_path):
+    build = earlier_build(tmp_path)
+    configure(plan(names=["tt_hot_rbcw"], benches=["ac", "hd3", "reference"]), build, LIST,
+              "make crossings", "1a2b3c4")
     assert not (build / "case" / "tt_hot_rbcw").exists()
     assert not (build / "case" / "tt_hot_rbcw.log").exists()
     assert (build / "case" / "tt_hot_rbcw.made").read_text() == "make crossings\n1a2b3c4\n"
     assert (build / "runs").read_text().split() == ["case/tt_hot_rbcw"]
+    assert (build / "case" / "ss_cold_rbcb.status").exists()
+
+
+def test_run_in_another_mode_keeps_the_earlier_one(tmp_path):
+    build = earlier_build(tmp_path)
+    shutil.copytree(CASES / "modes" / "case", build / "case", dirs_exist_ok=True)
+    mode_run = build / "case" / "ibench_0" / "tt_hot_rbcw"
+
+    # ac held to ibench=0 repeats the mode's run and leaves the default one
+    configure(plan(names=["tt_hot_rbcw"], benches=["ac"], modes={"ac": "ibench=0"}), build, LIST,
+              "make crossings", "1a2b3c4")
+    assert (build / "runs").read_text().split() == ["case/ibench_0/tt_hot_rbcw"]
+    assert not mode_run.exists() and (build / "case" / "tt_hot_rbcw").exists()
+
+    # ac in every mode repeats neither, because the default run holds hd3 and reference
+    shutil.copytree(CASES / "modes" / "case", build / "case", dirs_exist_ok=True)
+    configure(plan(names=["tt_hot_rbcw"], benches=["ac"]), build, LIST, "make crossings", "1a2b3c4")
+    assert (build / "runs").read_text().split() == ["case/ac/tt_hot_rbcw"]
+    assert (build / "case" / "tt_hot_rbcw").exists()
+    assert (build / "case" / "ac" / "at").read_text() == "\n"
+
+
+def test_spare_folder_named_as_a_crossing_fails(tmp_path):
+    path = tmp_path / "crossings.toml"
+    path.write_text((ROOT / LIST).read_text().replace('"tt_hot_rbcw"', '"reference"'))
+    with pytest.raises(MeasureError, match="both named reference"):
+        make_plan(path, [CONFIG], ["reference"], [], ROOT)
 
 
 def test_earlier_runs_without_a_make_line_fail(tmp_path):
@@ -276,6 +346,12 @@ def test_no_margin_figures():
     assert smallest_margin({"hd3_top_dbc": -50.0}) is None
 
 
+def test_margin_printed_in_millivolts():
+    assert smallest_margin({"margin_mv": 45.086}) == ("", "", pytest.approx(0.045086))
+    assert smallest_margin({"margin_mv": 45.086, "margin_sink": 0.03}) == ("sink", "", 0.03)
+    assert smallest_margin({"margin_mv": -2.5, "margin_sink": 0.03}) == ("", "", -0.0025)
+
+
 # ------------------------------------------------------------------------------
 # Page
 # ------------------------------------------------------------------------------
@@ -293,8 +369,9 @@ def forget(build, run):
         (build / f"{run}{suffix}").unlink()
 
 
-def generate(build, output, names="", benches="ac hd3 reference", configs=(CONFIG,), modes=""):
-    return subprocess.run([sys.executable, "-m", "measure.crossings", "page", "--list", LIST,
+def generate(build, output, names="", benches="ac hd3 reference", configs=(CONFIG,), modes="",
+             crossings=LIST):
+    return subprocess.run([sys.executable, "-m", "measure.crossings", "page", "--list", crossings,
                            "--build", str(build), "--benches", benches, "--names", names,
                            "--modes", modes, "--made-by", "make crossings", "-o", str(output),
                            *configs],
@@ -305,6 +382,15 @@ def table_rows(text, number):
     lines = text.split(f".. table:: Table {number}.")[1].splitlines()
     rules = [index for index, line in enumerate(lines) if line.strip().startswith("===")]
     return [line.split() for line in lines[rules[1] + 1:rules[2]]]
+
+
+def results(text):
+    """Table 4 without its Make column, one string a line."""
+    return [" ".join(cells[:2] + cells[3:]) for cells in table_rows(text, 4)]
+
+
+def result_makes(text):
+    return [cells[2] for cells in table_rows(text, 4)]
 
 
 EXPECTED = [
@@ -340,7 +426,7 @@ def test_known_page(build, tmp_path):
     assert "case/ss_cold_rbcb" in result.stderr and "written" in result.stderr
     text = output.read_text()
     assert text.splitlines()[0] == ".. Generated by measure/crossings.py through 'make crossings'."
-    assert [" ".join(cells) for cells in table_rows(text, 4)] == EXPECTED
+    assert results(text) == EXPECTED
     assert [" ".join(cells) for cells in table_rows(text, 2)] == \
         ['1 make crossings CROSSING_NAMES="ss_cold_rbcb tt_hot_rbcw" 1a2b3c4']
 
@@ -355,7 +441,7 @@ def test_clean_run_exits_zero(build, tmp_path):
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 0, result.stderr
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
+    rows = results(output.read_text())
     assert rows == EXPECTED[8:]
     assert " ".join(table_rows(output.read_text(), 3)[0]) == \
         "case ss_cold_rbcb ac hd3 reference - not run, left out by CROSSING_NAMES"
@@ -371,7 +457,7 @@ def test_earlier_run_is_on_the_page(build, tmp_path):
     result = generate(build, output, names="tt_hot_rbcw", benches="reference")
     assert result.returncode == 0, result.stderr
     text = output.read_text()
-    assert [" ".join(cells) for cells in table_rows(text, 4)] == EXPECTED[:8] + EXPECTED[-2:]
+    assert results(text) == EXPECTED[:8] + EXPECTED[-2:]
     runs = [" ".join(cells) for cells in table_rows(text, 3)]
     assert runs[0].startswith("case ss_cold_rbcb ac hd3 reference 1 signoff sim")
     assert runs[2].startswith("case tt_hot_rbcw reference 1 signoff sim")
@@ -398,7 +484,7 @@ def test_record_of_a_mode(build, tmp_path):
     result = generate(build, output, names="tt_hot_rbcw", modes="ac:ibench=0")
     assert result.returncode == 0, result.stderr
     text = output.read_text()
-    rows = [" ".join(cells) for cells in table_rows(text, 4)]
+    rows = results(text)
     assert rows == EXPECTED[:8] + EXPECTED[12:] + [
         "case tt_hot_rbcw ac ibench=0 gain_top_db 29.612 dB at least 28.5 and at most 30.5 met"]
     runs = [" ".join(cells) for cells in table_rows(text, 3)]
@@ -418,6 +504,138 @@ def test_mode_record_without_its_printed_mode_fails(build, tmp_path):
     assert "0 lines for bench ac at tt_hot_rbcw ibench=0.0" in result.stderr
 
 
+# ------------------------------------------------------------------------------
+# Modes and benches that the configuration gained after a run
+# ------------------------------------------------------------------------------
+
+def add_later_run(build):
+    """The dcoc bench at tt_hot_rbcw, as a later make put it beside the earlier run."""
+    shutil.copytree(CASES / "later" / "runs", build, dirs_exist_ok=True)
+
+
+def test_mode_and_bench_added_later(build, tmp_path):
+    add_later_run(build)
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="dcoc", configs=(LATER,))
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+
+    # The earlier runs never made ac at dcoc=1, and the dcoc call is make 2's own
+    rows = results(text)
+    added = "ac dcoc=1 gain_top_db - dB at least 28 not run in this call"
+    assert rows == EXPECTED[:4] + [f"case ss_cold_rbcb {added}"] + EXPECTED[4:12] + \
+        [f"case tt_hot_rbcw {added}"] + EXPECTED[12:] + [
+            "case tt_hot_rbcw dcoc default offset_mv 0.61402 mV at most 5 met",
+            "case tt_hot_rbcw dcoc default smallest margin 45.09 mV none printed as margin_mv"]
+    assert result_makes(text) == ["1"] * (len(rows) - 2) + ["2", "2"]
+    assert [" ".join(cells) for cells in table_rows(text, 2)][1] == \
+        '2 make crossings CROSSING_BENCHES="dcoc" CROSSING_NAMES="tt_hot_rbcw" 5d6e7f8 with ' \
+        'uncommitted changes in crossings.mk'
+    assert " ".join(table_rows(text, 3)[-1]).endswith("--out build/crossings/case/dcoc/tt_hot_rbcw")
+
+    # Every row that some crossing lacks is listed with those crossings
+    assert [" ".join(cells) for cells in table_rows(text, 5)] == [
+        "case ac dcoc=1 gain_top_dcoc every crossing",
+        "case noise default noise every crossing",
+        "case dcoc default dcoc_offset ss_cold_rbcb"]
+
+
+def test_this_make_is_numbered_last(build, tmp_path):
+    add_later_run(build)
+    forget(build, "case/tt_hot_rbcw")
+    blocks = (ROOT / LIST).read_text().split("[[crossing]]")
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text("[[crossing]]".join([blocks[0]] + blocks[1:][::-1]))
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="dcoc", configs=(LATER,),
+                      crossings=crossings)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert [cells[0] + " " + cells[-1] for cells in table_rows(text, 2)] == \
+        ["1 1a2b3c4", "2 crossings.mk"]
+    assert result_makes(text)[:2] == ["2", "2"] and result_makes(text)[-1] == "1"
+
+
+def test_page_without_rows_left_to_run(build, tmp_path):
+    blocks = (ROOT / LIST).read_text().split("[[crossing]]")
+    crossings = tmp_path / "crossings.toml"
+    crossings.write_text("[[crossing]]".join([blocks[0]] + [block for block in blocks[1:]
+                                                           if '"tt_hot_rbcw"' in block]))
+    config = tmp_path / "case.toml"
+    config.write_text('[[spec]]\nname = "reference_pin"\nfigure = "reference.pin_dev_pct"\n'
+                      'max = 1\nunit = "%"\n\n[[bench]]\nname = "reference"\n'
+                      'deck = "benches/reference.sp"\n')
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="bias",
+                      configs=(config, OTHER), crossings=crossings)
+    assert result.returncode == 0, result.stderr
+    text = output.read_text()
+    assert ".. table:: Table 5." not in text
+    assert "Every such row was run at every crossing." in text
+
+
+def test_mode_missing_from_this_make_fails(build, tmp_path):
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", configs=(LATER,))
+    assert result.returncode == 1
+    assert "0 lines for bench ac at tt_hot_rbcw dcoc=1, 1 expected" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("trace", ["folder", "verdict", "value"])
+def test_trace_of_a_mode_without_its_line_fails(build, tmp_path, trace):
+    add_later_run(build)
+    run = build / "case" / "tt_hot_rbcw"
+    if trace == "folder":
+        (run / "spec" / "ac" / "tt_hot_rbcw_dcoc_1").mkdir()
+    elif trace == "verdict":
+        log = run.with_name("tt_hot_rbcw.log")
+        log.write_text(log.read_text() + "row gain_top_dcoc, met on the schematic: 29.1 dB "
+                                          "(at least 28) at tt_hot_rbcw dcoc=1\n")
+    else:
+        values = run / "spec" / "values.csv"
+        values.write_text(values.read_text() +
+                          "gain_top_dcoc,tt_hot_rbcw dcoc=1,29.1,dB,schematic\n")
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw", benches="dcoc", configs=(LATER,))
+    assert result.returncode == 1
+    assert "bench ac at tt_hot_rbcw dcoc=1 has records but no line in the log" in result.stderr
+    assert not output.exists()
+
+
+def test_earlier_run_without_a_verdict_still_fails(build, tmp_path):
+    add_later_run(build)
+    log = build / "case/tt_hot_rbcw.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True)
+                           if not line.startswith("row hd3_top,")))
+    result = generate(build, tmp_path / "crossings.rst", names="tt_hot_rbcw", benches="dcoc",
+                      configs=(LATER,))
+    assert result.returncode == 1
+    assert "no verdict on row hd3_top" in result.stderr
+
+
+def test_configuration_with_runs_is_on_the_page(build, tmp_path):
+    (build / "other" / "crossings.toml").write_text(f'include = "{OTHER}"\n')
+    output = tmp_path / "crossings.rst"
+    result = generate(build, output, names="tt_hot_rbcw")
+    assert result.returncode == 0, result.stderr
+    rows = results(output.read_text())
+    assert rows[-2:] == ["other tt_hot_rbcw bias default copy_err_pct 1.2350 % at most 3 met",
+                         "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none "
+                         "listed open"]
+    runs = [" ".join(cells) for cells in table_rows(output.read_text(), 3)]
+    assert "other ff_hot_rwcw none - not run, no bench of CROSSING_BENCHES in this " \
+        "configuration" in runs
+
+
+def test_configuration_folder_of_another_name_fails(tmp_path):
+    (tmp_path / "other").mkdir()
+    (tmp_path / "other" / "crossings.toml").write_text(f'include = "{CONFIG}"\n')
+    assert recorded_configurations(tmp_path, [OTHER]) == []
+    with pytest.raises(MeasureError, match="does not name the configuration other"):
+        recorded_configurations(tmp_path, [CONFIG])
+
+
 def test_margin_pick_follows_the_values(build, tmp_path):
     forget(build, "case/ss_cold_rbcb")
     log = build / "case/tt_hot_rbcw/spec/hd3/tt_hot_rbcw/run.log"
@@ -425,7 +643,7 @@ def test_margin_pick_follows_the_values(build, tmp_path):
     log.write_text(text.replace("-9.000000e-03", " 9.000000e-03"))
     output = tmp_path / "crossings.rst"
     assert generate(build, output, names="tt_hot_rbcw").returncode == 0
-    assert " ".join(table_rows(output.read_text(), 4)[5]) == \
+    assert results(output.read_text())[5] == \
         "case tt_hot_rbcw hd3 default smallest margin -4.000 mV none at out_tailp, code 15"
 
 
@@ -493,7 +711,7 @@ def test_signoff_error_is_a_failed_run(build, tmp_path):
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw")
     assert result.returncode == 1
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
+    rows = results(output.read_text())
     assert rows == [f"case tt_hot_rbcw {bench} all every row - - - failed: signoff exited "
                     f"with 2: SIGNOFF ERROR: no corner tt_hot_rbcw"
                     for bench in ("ac", "hd3", "reference")]
@@ -572,7 +790,7 @@ def test_copy_row_replaces_the_own_line(build, tmp_path):
     result = generate(build, output, names="tt_hot_rbcw", benches="ac hd3 reference bias",
                       configs=(CONFIG, OTHER))
     assert result.returncode == 0, result.stderr
-    rows = [" ".join(cells) for cells in table_rows(output.read_text(), 4)]
+    rows = results(output.read_text())
     assert rows[:-2] == EXPECTED[8:]
     assert rows[-2:] == ["other tt_hot_rbcw bias default copy_err_pct 1.2350 % at most 3 met",
                          "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none "
@@ -589,7 +807,7 @@ def test_own_copy_line_without_a_row(build, tmp_path):
     output = tmp_path / "crossings.rst"
     result = generate(build, output, names="tt_hot_rbcw", benches="bias", configs=(config,))
     assert result.returncode == 0, result.stderr
-    assert [" ".join(cells) for cells in table_rows(output.read_text(), 4)] == \
+    assert results(output.read_text()) == \
         ["other tt_hot_rbcw bias default largest copy error 1.24 % at most 3 met",
          "other tt_hot_rbcw bias default largest replica-feed error 4.85 % none listed open"]
 
