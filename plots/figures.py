@@ -140,6 +140,23 @@ def frequency_response(responses, caption, path):
     return finish(figure, caption, path)
 
 
+def lower_corner(low, high, caption, path):
+    # The lower band at tt, where the loop's high-pass adds to the couplings'
+    figure, (axes,) = new_figure()
+    for code, color in ((0, "tab:blue"), (CODES - 1, "tab:red")):
+        for responses, style, mode in ((low, "-", "dcoc low"), (high, "--", "dcoc high")):
+            result = responses[TYPICAL][code]
+            band = result.freq <= REFERENCE_HZ
+            axes.semilogx(result.freq[band], magnitude_db(result.h[band]), color=color,
+                          linestyle=style, linewidth=1.2, label=f"code {code}, {mode}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain (dB)")
+    axes.set_title(f"Lower band at {TYPICAL}, codes 0 and 15, with dcoc low and high")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    return finish(figure, caption, path)
+
+
 def input_noise(spectra, caption, path):
     figure, (axes,) = new_figure()
     for corner, (freq, density) in spectra.items():
@@ -224,6 +241,8 @@ def main():
         gain_in_both_modes(data["responses"], data["attenuated"], scale[0], run,
                            folder / "gain_vs_code_attenuator.png"),
         frequency_response(data["responses"], run, folder / "frequency_response.png"),
+        lower_corner(data["responses"], data["loop_responses"], run,
+                     folder / "lower_corner_dcoc.png"),
         input_noise(data["spectra"], f"Run: {data['noise_label']}", folder / "input_noise.png"),
         gain_mismatch(data["samples"], run, folder / "gain_mismatch.png"),
         model_hd3(data["hd3"], data["hd3_limit"],

@@ -714,6 +714,7 @@ def figure_data(config, run, run_name, noise_run, model_hd3):
              ("responses",           lambda: read_responses(run, corners)),
              ("reference_responses", lambda: read_responses(run, corners, REFERENCE)),
              ("attenuated",          lambda: read_attenuation(run, corners)[0]),
+             ("loop_responses",      lambda: read_responses(run, corners, LOOP)),
              ("spectra",             lambda: read_spectra(noise_run, corners)),
              ("samples",             lambda: read_samples(run, locked)),
              ("hd3",                 lambda: read_hd3_sweep(model_hd3)),
@@ -725,7 +726,7 @@ def figure_data(config, run, run_name, noise_run, model_hd3):
         except MeasureError as error:
             problems.append(str(error))
     kinds = [("ac", BENCH_CURRENT, "responses"), ("ac", REFERENCE, "reference_responses"),
-             (ATTENUATION_BENCH, ATTENUATED, "attenuated")]
+             (ATTENUATION_BENCH, ATTENUATED, "attenuated"), ("ac", LOOP, "loop_responses")]
     if all(name in data for _, _, name in kinds):
         try:
             same_corners(run, *[(bench, settings, data[name]) for bench, settings, name in kinds])

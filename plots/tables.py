@@ -147,20 +147,20 @@ def page(run, label, made_by, config):
     text += currents_table("Table 12. Output current of pga_reference into 0.45 V and settled "
                            "tail reference current of pga_bias, by corner", currents)
     text += [ATTENUATOR_MARK, ""]
-    text += characteristics_table(f"Table 13. Electrical characteristics with att high, over "
+    text += characteristics_table(f"Table 14. Electrical characteristics with att high, over "
                                   f"{', '.join(attenuated_span)}", attenuated_lines,
                                   attenuated_extracted, attenuated_span)
     text += [ATTENUATOR_GAIN_MARK, ""]
-    text += attenuator_gain_table(f"Table 14. Gain at 10 MHz against code in both attenuator "
+    text += attenuator_gain_table(f"Table 15. Gain at 10 MHz against code in both attenuator "
                                   f"modes, least and most over {', '.join(attenuated)}",
                                   attenuator_table(low, high, losses))
     text += [range_sentence(low[TYPICAL], high[TYPICAL]), ""]
     text += [LOOP_MARK, ""]
-    text += characteristics_table(f"Table 15. Electrical characteristics with dcoc high, over "
+    text += characteristics_table(f"Table 16. Electrical characteristics with dcoc high, over "
                                   f"{', '.join(loop_span)}", loop_lines, loop_extracted,
                                   loop_span)
     text += [LOOP_GAIN_MARK, ""]
-    text += gain_code_table(f"Table 16. Gain at 10 MHz against code with dcoc high, least and "
+    text += gain_code_table(f"Table 17. Gain at 10 MHz against code with dcoc high, least and "
                             f"most over {', '.join(loop_responses)}",
                             gain_table(gains_of(loop_responses)))
     return "\n".join(text).rstrip() + "\n"

@@ -973,7 +973,7 @@ def test_page_with_pga_reference(run):
 def test_page_with_att_high(run):
     parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
     table = "\n".join(parts[ATTENUATOR_MARK])
-    assert (".. table:: Table 13. Electrical characteristics with att high, "
+    assert (".. table:: Table 14. Electrical characteristics with att high, "
             "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
     loss = next(line.split() for line in parts[ATTENUATOR_MARK]
                 if line.strip().startswith("attenuation_loss_low "))
@@ -985,7 +985,7 @@ def test_page_with_att_high(run):
 
     # Code 15: att low from the ac bench, att high and the loss from the attenuation bench
     gains = parts[ATTENUATOR_GAIN_MARK]
-    assert any("Table 14. Gain at 10 MHz against code in both attenuator modes, least and most "
+    assert any("Table 15. Gain at 10 MHz against code in both attenuator modes, least and most "
                "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs" in line for line in gains)
     row = [float(cell) for cell in code_row(gains, 15)]
     high = [attenuated_gain_db(corner, 15) for corner in RUN]
@@ -1009,7 +1009,7 @@ def test_page_with_att_high(run):
 def test_page_with_dcoc_high(run):
     parts = sections(page(run, "CI run of abc1234", "make plots RUN=x", CONFIG))
     table = "\n".join(parts[LOOP_MARK])
-    assert (".. table:: Table 15. Electrical characteristics with dcoc high, "
+    assert (".. table:: Table 16. Electrical characteristics with dcoc high, "
             "over tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs") in table
     shown = [line.split()[0] for line in parts[LOOP_MARK]
              if line.strip().startswith(("hd3", "dcoc"))]
@@ -1028,7 +1028,7 @@ def test_page_with_dcoc_high(run):
 
     # Code 15 at tt with dcoc high: 3.2 + 15 * 2.05 dB, 590 MHz pole, 1 MHz lower corner
     gains = parts[LOOP_GAIN_MARK]
-    assert any("Table 16. Gain at 10 MHz against code with dcoc high, least and most over "
+    assert any("Table 17. Gain at 10 MHz against code with dcoc high, least and most over "
                "tt, ss_hot, ss_cold, ff_cold, ff_hot_bcs" in line for line in gains)
     row = code_row(gains, 15)
     expected = [exact_gain_db(gain, pole, low_hz=LOOP_LOW_HZ)

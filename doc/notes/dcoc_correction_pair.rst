@@ -225,3 +225,29 @@ A pmos device on dcoc_off joins the nmos switch, so the switch passes every
 level. The margin at sf_cold_high_rbcb is then 78.6 degrees, and both
 transients finish (scratch runs of the dcoc bench at the six crossings
 concerned).
+
+Enable transient at cold corners
+================================
+
+Failure
+-------
+
+In the clean-clone CI run of 44e9cf5 the dcoc bench stopped at ff_cold with
+a time step too small at the bias pin, 12 ns before dcoc rose in the enable
+run, so none of its rows was measured there.
+
+Cause
+-----
+
+The pass switch joined the sinks' gates, held at ground with dcoc low, to
+the tails' line vbn_gain at once. Their charge came out of vbn_gain's
+filter capacitor in one step, which the bias pin's sink followed, and the
+solver could not take that step at the cold corners.
+
+Fix
+---
+
+The sinks' gates now join vbn_gain through 100 kohm of rhigh, so the charge
+flows over about 10 ns. The dcoc bench then runs at the seven sign-off corners
+and at the six cold crossings where it had stopped or come close (scratch
+runs).
