@@ -143,9 +143,9 @@ alterparam offset = 0.025
 alterparam enable = 2u
 reset
 save o1p o1n
-tran 10n 14u 0 20n
+tran 10n 18u 0 20n
 let error = abs(v(o1p) - v(o1n))
-meas tran offset_enabled avg error from=13u to=14u
+meas tran offset_enabled avg error from=17u to=18u
 if offset_enabled < 5m
   meas tran settle_enabled when error=5m fall=last
   let settle_enable_us = 1e6 * (settle_enabled - 2u)

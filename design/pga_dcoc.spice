@@ -5,12 +5,14 @@
 .subckt pga_dcoc sensep sensen drivep driven dcoc_on dcoc_off vbn_gain vdd vss
 
 * bias switches: every sink copies vbn_gain only with dcoc high
-* The sinks' gates join vbn_gain through 100 kohm, so dcoc rising shares
-* their charge with the tails' line over about 10 ns and not at once. With
-* dcoc low the amplifier's inner nodes are held at vdd, because left
-* floating they stalled the channel's operating point at ss_cold.
+* The sinks' gates join vbn_gain through 100 kohm and sit on 2 pF, so dcoc
+* rising draws only a few uA from the tails' line, and the resistor's noise
+* is filtered below 1 MHz. With dcoc low the amplifier's inner nodes are held
+* at vdd, because left floating they stalled the channel's operating point
+* at ss_cold.
 xrsb   vbn_gain vbs vss rhigh w=0.5u l=37u                 $ 100 kohm
 xsbp   vbs  dcoc_on vbn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcsb   vbn  vss  cap_cmim w=36.5u l=36.5u                  $ 2 pF
 xsbn   vbn  dcoc_off vss  vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsd1   d1   dcoc_on vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xsd2   d2   dcoc_on vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -251,3 +251,12 @@ The sinks' gates now join vbn_gain through 100 kohm of rhigh, so the charge
 flows over about 10 ns. The dcoc bench then runs at the seven sign-off corners
 and at the six cold crossings where it had stopped or come close (scratch
 runs).
+
+That resistor's own noise then reached every sink of the loop unfiltered, and
+the next clean-clone CI run (5ade465) read 7.76 nV/rtHz at code 15 with dcoc
+high at ff_hot_bcs against 5, over the limit at six corners. A 2 pF cmim on
+the sinks' gates puts its noise below 1 MHz: the noise reads 4.12 nV/rtHz at
+ff_hot_bcs (scratch run at every corner). A 0.5 pF capacitor read
+4.75 nV/rtHz there. The larger capacitor slows the start of the loop, so
+settling after dcoc rises takes up to 9.6 us at ss_cold, and the bench's
+enable run is 16 us long after the edge.
