@@ -64,7 +64,7 @@ meas tran tail_s3_a avg tail_s3 from=200n to=300n
 meas tran tail_out_a avg tail_out from=200n to=300n
 
 * error against the design value of each copy
-let reference_err_pct = 100 * (reference_a / 3500e-6 - 1)
+let reference_err_pct = 100 * (reference_a / 4500e-6 - 1)
 let replica_gain_err_pct = 100 * (replica_gain_a / 175e-6 - 1)
 let replica_out_err_pct = 100 * (replica_out_a / 250e-6 - 1)
 let tail_s1_err_pct = 100 * (tail_s1_a / 1750e-6 - 1)

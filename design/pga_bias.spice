@@ -10,14 +10,14 @@
 xmp0   pp0  pbg   vdd vdd sg13_lv_pmos w=64u l=2u ng=32     $ 100 uA, 128 um2 at gm/Id near 7
 xcp0   pbg  ibias pp0 vdd sg13_lv_pmos w=64u l=0.3u ng=32
 xrp    pbg  ibias vss rppd w=2u l=11.5u                     $ 1.5 kohm
-xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=2240u l=2u ng=1120 $ x35: 3.5 mA into the tail reference
-xcpr   nref ibias ppr vdd sg13_lv_pmos w=2240u l=0.3u ng=1120
+xmpr   ppr  pbg   vdd vdd sg13_lv_pmos w=2880u l=2u ng=1440 $ x45: 4.5 mA into the tail reference
+xcpr   nref ibias ppr vdd sg13_lv_pmos w=2880u l=0.3u ng=1440
 
 * tail reference: low-voltage cascode mirror input
-* Every tail copies these 56 fingers, so their offset moves the whole
+* Every tail copies these 72 fingers, so their offset moves the whole
 * chain's gain. xmc is a gain-pair replica on vcm_gain, so the fingers sit at
 * the tails' drain voltage, which their 1 V/Id output resistance needs.
-xmc    nref vcm_gain ref vss sg13_lv_nmos w=450u l=0.13u ng=90  $ 3.5 mA, a little under the pairs' density
+xmc    nref vcm_gain ref vss sg13_lv_nmos w=580u l=0.13u ng=116 $ 4.5 mA, a little under the pairs' density
 xmr00  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4  $ the tails' 10 um, 0.26 um finger, 62.5 uA each
 xmr01  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 xmr02  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
@@ -32,6 +32,10 @@ xmr10  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 xmr11  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 xmr12  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 xmr13  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr14  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr15  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr16  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
+xmr17  ref  nref vss vss sg13_lv_nmos w=40u l=0.26u ng=4
 
 * tail gate lines, filtered
 xrfg   nref vbn_gain vss rppd w=1u l=19.1u            $ 5 kohm

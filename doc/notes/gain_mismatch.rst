@@ -64,3 +64,22 @@ tt and ff_cold on the schematics of the bias revision it names.
 
 Try 8 is the design. Its 200-sample record at tt and ff_cold is in the
 mismatch record page, made by `make mismatch-200`.
+
+Margin at ff_cold after the offset loop
+=======================================
+
+The 200-sample record of try 8 gives 0.136 dB at ff_cold, so 30 seeded
+samples read anywhere from about 0.12 to 0.16 dB from one draw to the next.
+The offset loop adds devices to each channel, which reshuffles the seeded
+draws without changing the circuit that dcoc low leaves, and the three
+clean-clone CI runs made with the loop read 0.124, 0.130 and 0.159 dB at
+ff_cold against 0.15. With pga_bias's mismatch turned off (mm_ok = 0) the
+same 30 samples read 0.059 dB, with the pair replicas alone off 0.147 dB,
+and with the pmos mirrors four times larger 0.159 dB, so the tail reference
+fingers set it (scratch runs of `signoff sim signoff/pga.toml mismatch
+--corner ff_cold` on fa6d388).
+
+The reference now has 72 fingers at 4.5 mA in place of 56 at 3.5 mA, with
+the pmos copy and the gain replica scaled to match. The same samples then
+read 0.116 dB at ff_cold, for 1.2 mW more: 39.26 mW a channel at tt against
+40 (scratch runs on fa6d388 with the change).
