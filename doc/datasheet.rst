@@ -11,7 +11,9 @@ IHP SG13G2. It amplifies the differential output of a passive mixer by 0 to
 50 ohm load on each side. The I and Q paths are two identical instances.
 
 A static pin, att, puts a 12 dB input attenuator ahead of the chain, so the
-two modes together cover -12 to 30 dB in 2 dB steps (section 10). The chain
+two modes together cover -12 to 30 dB in 2 dB steps (section 10). Another,
+dcoc, runs an offset loop around stage 1, so the input can be DC coupled to
+the mixer without the two 50 pF blocks (section 11). The chain
 holds the attenuator, three gain stages, three AC couplings, an output stage,
 a bias network fed from a bench current and a combinational gain decoder.
 Each gain stage is an NMOS differential pair with split tails, fixed rppd loads and an
@@ -38,10 +40,13 @@ specification is judged with it. pga_reference, a constant-gm reference
 shared by the I and Q channels, can draw the pin instead and holds the gain
 over the corners (section 9).
 
-Every figure in this datasheet comes from the clean-clone CI run of
-revision 50c5a05 (`.ci/run`, which ran `signoff run` on every configuration
-on this machine, whose verdicts were SIGNOFF PASS) unless its text names
-another run. That revision's design is the one described here. The five
+The generated tables and figures of this datasheet, section 11, the power
+and the open items come from the clean-clone CI run of revision 56baf74
+(`.ci/run`, which ran `signoff run` on every configuration on this machine,
+whose verdicts were SIGNOFF PASS). That revision's design is the one described
+here. The other figures of sections 3 to 10 quote the clean-clone CI run of
+50c5a05 unless their text names another run. That design had no offset loop
+and a tail reference of 56 fingers at 3.5 mA. The five
 blocks of the signal path are simulated as extracted from their drawn
 layouts (capacitance only) and pga_bias, pga_reference and the decoder as
 schematics. Figures marked model come from the Verilog-A model of section 7.
@@ -56,13 +61,15 @@ Table 1 lists the pins of the channel.
    ==========  =========  =============================================================
    Pin         Direction  Function
    ==========  =========  =============================================================
-   inp, inn    input      differential input, biased on chip, to be AC coupled
+   inp, inn    input      differential input, biased on chip, AC coupled with dcoc low and
+                          DC coupled with dcoc high
    outp, outn  output     differential output, 50 ohm back-terminated, to be AC coupled
    code0       input      gain code, least significant bit, static CMOS level
    code1       input      gain code
    code2       input      gain code
    code3       input      gain code, most significant bit
    att         input      input attenuator, high for 12 dB of loss, static CMOS level
+   dcoc        input      offset loop around stage 1, high to run it, static CMOS level
    ibias       input      bias current drawn out of the pin, 100 uA or pga_reference
    vdd         supply     1.08 to 1.32 V
    vss         supply     ground
@@ -70,7 +77,9 @@ Table 1 lists the pins of the channel.
 
 The gain is measured from the voltage across inp and inn to the voltage across
 the external loads. The source of every bench is a passive mixer modelled as
-50 ohm and 0.5 pF on each side behind a DC block.
+50 ohm and 0.5 pF on each side behind a DC block. With dcoc high the mixer is
+DC coupled and floats, with 25 mV of differential offset in series, so its
+common mode is stage 1's gate bias (section 11).
 
 3 Electrical Characteristics
 ============================
@@ -87,10 +96,10 @@ decoder's gate-level netlist or the OpenROAD flow.
 Three crossings of the ranges are corners of the sign-off run too. They hold
 the extremes of the channel, at 1.08 V and 85 C:
 
-- ss_hot_res_bcs (slow MOS, res bcs): top-code gain 31.05 dB.
+- ss_hot_res_bcs (slow MOS, res bcs): top-code gain 31.02 dB.
 - ff_hot_low (fast MOS, passives wcs): HD3 -49.7 dBc at code 0 and
-  -50.4 dBc at code 15, and the smallest bandwidth, 517 MHz.
-- ff_hot_bcs (fast MOS, passives bcs): top-code gain 29.63 dB, the
+  -50.4 dBc at code 15, and the smallest bandwidth, 503.2 MHz.
+- ff_hot_bcs (fast MOS, passives bcs): top-code gain 29.60 dB, the
   lowest of every corner.
 
 Figure 2 shows the gain at 10 MHz against code at every corner of the run, and
@@ -130,8 +139,8 @@ Network of Rev B, section 3).
 5 Power
 =======
 
-One channel draws 38.1 mW from vdd at tt, the bench current included
-(row power of Table 2), which is 31.7 mA. Table 4 gives the design currents
+One channel draws 39.3 mW from vdd at tt with dcoc low, the bench current
+included (row power of Table 2), which is 32.7 mA. Table 4 gives the design currents
 that make it up, at 1.2 V and typical resistance.
 
 .. table:: Table 4. Supply current by block, design values
@@ -141,12 +150,12 @@ that make it up, at 1.2 V and typical resistance.
    ==============================  ========
    S1, S2, S3, each two tails      3.5 mA
    Output stage, two tails         16 mA
-   Tail reference                  3.5 mA
+   Tail reference                  4.5 mA
    Source-level divider            0.88 mA
    Replica feeds                   0.43 mA
    Bench current                   0.1 mA
    Decoder                         leakage
-   Total                           31.4 mA
+   Total                           32.4 mA
    ==============================  ========
 
 6 Matching and Image Rejection
@@ -163,7 +172,10 @@ schematic gives 0.093 dB and the extracted channel 0.118 dB (README, Table 2),
 so the rise comes with the extracted blocks, in which every finger is a
 device of its own, and not with the attenuator, which with att low takes only
 0.0014 dB of the 10 MHz gain at tt (model bench). No run took apart which part
-of the extraction raises it.
+of the extraction raises it. That record was made on revision 23020a2, before
+the tail reference was widened from 56 to 72 fingers, which on the same 30
+draws took the sigma at ff_cold from 0.159 to 0.116 dB (Gain mismatch at the
+top code: tries), and it was not redrawn since.
 
 .. figure:: figures/gain_mismatch.png
 
@@ -367,8 +379,8 @@ caught by the row startup.
    :start-after: .. reference currents table
    :end-before: .. attenuator characteristics table
 
-With the reference, one channel draws 28.2 mW from vdd at tt (row
-power_reference), the whole reference included, against 38.1 mW with the
+With the reference, one channel draws 29.0 mW from vdd at tt (row
+power_reference), the whole reference included, against 39.3 mW with the
 bench current, because the reference gives 71 uA in place of 100 uA.
 
 One reference feeds both channels, so its own error moves both gains
@@ -387,6 +399,65 @@ are judged by: code 0 at the cold crossings ss_cold_rbcb (-0.63 dB),
 tt_cold_rwcb (-0.59 dB), ss_cold_rwcb (-0.41 dB), tt_cold_rbcw (-0.40 dB) and
 ss_cold_rbcw (-0.255 dB), and code 15 at tt_hot_rbcb (28.465 dB). They are
 listed open.
+
+The 28 crossings at the supply's high end and of the skewed process corners
+(make 2 of the Crossed Corners page, revision 554de90) widen both windows
+further. At 1.32 V with wcs passives code 15 reaches 30.89 to 32.06 dB
+(ff_hot_high_rwcw the most), above 30.5 dB, because the channel's gds falls at
+the higher supply while a T/R current does not follow it. With fs or sf
+transistors at -40 C and bcs passives code 0 falls to -0.753 dB
+(fs_cold_rbcb) and code 15 to 28.26 dB (fs_cold_rbcb), below 28.5 dB, where
+the reference's pmos mirrors run against slow nmos pairs. The locked 28 dB
+row holds at every crossing, as do the steps, the bandwidth, the pin current
+and the start-up. Each of the sixteen misses is listed open.
+
+With the pin at 0.30 V the sink's input device (xmi) runs into triode at
+85 C with tt, ff and fs transistors and with sf at res wcs, by up to 24.2 mV
+at the sign-off corner ff_hot_low and 23.8 mV at the crossing
+ff_hot_high_rwcw. The output devices and their cascodes stay saturated
+everywhere (at least 1.1 mV and 2.4 mV of Vds - Vdsat), so the output current
+departs by at most 0.68% over 0.25 to 0.70 V on the pin. The I and Q outputs
+share their gate, their cascodes' gate and, at equal pin voltages, their
+drain voltage, so they match whatever region the input device is in, with a
+nominal difference of 0 and a sigma that is lower at 85 C than at -40 C. The
+outputs do not share the input device's Vds, which sits up to 25 mV below
+theirs, so where the input device is in triode the outputs carry 1.1 to 3.3%
+more than the input branch (0.3 to 1.0% elsewhere). This excess is common to
+both channels and is part of the current that the gain windows are judged
+with.
+
+Table 13 gives, for each process and temperature, the least Vds - Vdsat of
+the input device (margin_sink_input) and of the I output device
+(margin_sink), the largest departure of the output current over the pin's
+range (row reference_pin), the sigma of the I/Q difference over 30 samples
+(row reference_iq_mismatch) and the largest ratio of output to input current
+at 0.45 V on the pin. The sign-off corners are those of the clean-clone CI
+run of 50c5a05, which draws no samples at ss_hot_res_bcs, ff_hot_bcs or
+ff_hot_low. The 1.08 V crossings of tt, ss and ff were run by make 1 of the
+Crossed Corners page on revision 23020a2, and the other crossings by make 2
+on revision 554de90 (`make crossings` with CROSSING_BENCHES="ac reference
+startup" and CROSSING_MODES="ac:ibench=0"), every drawn block extracted. The
+reference bench does not print the ratio of output to input current, so it
+was read by rerunning the generated reference deck of each of these runs with
+the drain currents of xmi and xmoi saved.
+
+.. table:: Table 13. Sink of pga_reference with the pin at 0.30 V, by process and temperature
+
+   =======  ========  =====================  =========  =================  ==================  =================  =============  =====================
+   Process  Temp (C)  Sign-off corners       Crossings  Input margin (mV)  Output margin (mV)  Pin departure (%)  I/Q sigma (%)  Output over input (%)
+   =======  ========  =====================  =========  =================  ==================  =================  =============  =====================
+   tt       -40       none                   5          11.1               12.3                0.51               0.36 to 0.38   0.4
+   tt       27        tt                     0          6.2                9.0                 0.53               0.28           0.6
+   tt       85        none                   6          -9.0               4.9                 0.66               0.22 to 0.23   1.6
+   ss       -40       ss_cold                5          15.0               15.4                0.52               0.36 to 0.39   0.3
+   ss       85        ss_hot ss_hot_res_bcs  2          1.7                8.3                 0.68               0.22 to 0.23   0.9
+   ff       -40       ff_cold                1          7.4                9.3                 0.50               0.36 to 0.38   0.5
+   ff       85        ff_hot_bcs ff_hot_low  4          -24.2              1.1                 0.66               0.22 to 0.23   3.3
+   sf       -40       none                   4          13.1               13.9                0.51               0.36 to 0.38   0.4
+   sf       85        none                   4          -3.0               6.7                 0.67               0.22 to 0.23   1.2
+   fs       -40       none                   4          9.1                10.7                0.50               0.36 to 0.38   0.4
+   fs       85        none                   4          -16.1              3.1                 0.66               0.22 to 0.23   2.3
+   =======  ========  =====================  =========  =================  ==================  =================  =============  =====================
 
 10 Input Attenuator
 ===================
@@ -410,7 +481,7 @@ level as drive and no body effect. The shunt switch (360 um) is about 11% of
 the shunt, and its Ron against the rppd units sets what spread the loss keeps
 over the corners (Attenuator loss over the corners).
 
-Table 13 gives the rows with att high over the corners of the sign-off run.
+Table 14 gives the rows with att high over the corners of the sign-off run.
 With att low every row of Table 2 holds with the attenuator in place, and the
 bypass switches add about 0.9 nV/rtHz in quadrature to the noise at code 15
 (2.50 nV/rtHz at ff_hot_bcs, against 2.33 in the run of 7ad784b). The
@@ -422,11 +493,12 @@ ss_hot_res_bcs), the same as with att low.
    :start-after: .. attenuator characteristics table
    :end-before: .. attenuator gain table
 
-Table 14 gives the gain of both modes at every code, and Figure 8 the gain
+Table 15 gives the gain of both modes at every code, and Figure 8 the gain
 against code at every corner in both modes.
 
 .. include:: datasheet_tables.rst
    :start-after: .. attenuator gain table
+   :end-before: .. offset loop characteristics table
 
 .. figure:: figures/gain_vs_code_attenuator.png
 
@@ -444,17 +516,125 @@ fault that wires the shunt switch to the bypass line, so that it takes the
 bypass switches' polarity, takes the loss with att high to -1.24 to -1.93 dB
 over the corners and is caught by the row attenuation_loss_low.
 
-11 Layout
+11 Offset Cancellation Loop
+===========================
+
+pga_dcoc closes a loop around stage 1 when dcoc is high. The passive mixer's
+output carries up to 25 mV of differential DC from LO self-mixing, which
+stage 1 alone would turn into about 110 mV at its outputs. The loop senses
+stage 1's differential output, integrates it and sources a correction current
+into stage 1's 290 ohm loads, so the input can be DC coupled to the mixer.
+The couplings C1 to C3 block DC after stage 1, so the loop closes around
+stage 1 alone, and the mixer, which then has no DC path of its own, takes its
+common mode from stage 1's 70 kohm gate bias. With dcoc low the correction
+pair carries no current, the integrator is reset, and every row of Table 2
+holds with the block in place.
+
+The integrator is a two-stage amplifier (an nmos pair of 16 um by 1 um on
+32 um pmos loads, a pmos common-source output and 1 pF of Miller
+compensation) with 100 kohm of rhigh at each input, 4 pF of cmim in feedback
+and the same 4 pF from its other input to ground, so that input carries no
+signal. Its output drives one gate of a pmos pair (132 um at L 0.18 um)
+through a transmission gate and a 25 kohm, 2 pF filter. The other gate sits
+on a replica of the pair under a 70 mV drop, filtered alike. The pair's tail
+is an rppd resistor in ratio to the replica's drop, 0.75 mA at balance,
+because a transistor tail takes headroom that 1.08 V does not leave
+(Correction pair of the offset loop). Every current of the loop is a copy of
+the tails' finger from pga_bias, so it runs from the bench current and from
+pga_reference alike. The decoder drives dcoc_on and dcoc_off from dcoc.
+
+The loop's gain at 10 Hz is 42.2 dB or more over the corners and both
+ends of stage 1 (52.7 dB at setting 0 and 47.5 dB at setting 5 at tt),
+and the integrator's amplifier alone gives 47.9 dB or more. The loop
+crosses 0 dB at 141 to 607 kHz over the corners and settings, which is
+the high-pass corner it puts on stage 1's output, with a phase margin of
+77.8 degrees or more (ss_cold). The model fits stage 1's own lower corner
+with the loop at 227 to 557 kHz over the corners and both settings (bench
+model). Over the corners stage 1's settled
+offset with 25 mV of either sign at the input is 0.44 to 1.01 mV,
+and it settles within 5 mV 5.9 us or less after the start of a 1 us
+supply ramp and 9.6 us or less after dcoc rises. The channel's lower corner
+with dcoc high is 0.47 to 1.22 MHz over the codes and corners, a little
+below the 0.51 to 1.31 MHz with dcoc low and its 50 pF blocks, because
+the couplings set most of it and the loop's corner lies below theirs.
+
+The loop costs the channel a little with dcoc high. The pair's output
+resistance loads stage 1's outputs, so code 15 reads up to 0.50 dB less
+than with dcoc low (ff_cold) and code 0 up to 0.83 dB less (ff_cold). The
+loss is larger at stage 1's low settings, so its steps grow, to at most
+2.46 dB (ss_cold). The pair, its
+replica and the filters add noise, 4.12 nV/rtHz at code 15 at the
+worst corner (ff_hot_bcs) against 2.51 nV/rtHz with dcoc low. With
+dcoc low the off pair's drains still sit on stage 1's outputs, which takes
+the smallest bandwidth from 516.6 MHz (clean-clone CI run of 50c5a05) to
+503.2 MHz at ff_hot_low, and 498.9 MHz with dcoc high.
+
+Two 50 pF cmim blocks, one a side, take about 33,300 um2 each at 1.5 fF/um2,
+so 66,700 um2 a channel. The loop's capacitors total 13 pF, about 8,700 um2
+of cmim, and with its 22 MOS devices and eight rhigh and rppd resistors the block
+is estimated at about 10,000 um2. It is not drawn yet, so that figure is an
+estimate from its capacitor areas. The loop therefore saves about 56,000 um2
+a channel, 85% of the blocks' area.
+
+Table 16 gives the rows with dcoc high over the corners of the sign-off run.
+The offset, settling, phase-margin and amplifier rows come from a short bench
+of stage 1 with C1 and S2 as its load, pga_bias and pga_dcoc (bench dcoc),
+from a 1 us supply ramp with +25 mV and -25 mV at stage 1's lowest and
+highest settings (codes 0 and 15) and from dcoc rising while the channel
+runs. The phase margin is read with the loop broken at the integrator's
+inputs, the amplifier included. The channel's rows use the floating mixer
+with +25 mV.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. offset loop characteristics table
+   :end-before: .. offset loop gain table
+
+Table 17 gives the gain against code with dcoc high.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. offset loop gain table
+
+With pga_reference at ss_cold every current of the loop is 53% of its
+bench-current value while stage 1's gain, and so the correction needed,
+stays the same. There the loop takes out -25 mV at stage 1's top setting to
+0.31 mV, but runs to its reach with +25 mV and leaves 7.6 mV at stage 1's
+output (codes 5 to 15), with its amplifier's pair 38 mV into triode. HD3
+stays at -42.9 dBc there (row hd3_top_dcoc_reference), and the item is listed
+open as dcoc_reference_range. With the bench current the loop holds both
+signs at every corner with every pair and tail of the loop in saturation
+(smallest margin 6.0 mV, ff_hot_bcs).
+
+The dcoc bench ran once at each of the 39 crossings that are not sign-off
+corners (make 3 of the Crossed Corners page, revision fa6d388, before the
+tail reference was widened, which leaves the loop's currents as they were).
+Every row of the loop holds there: the offset is at most 1.06 mV
+(sf_hot_rwcw), settling takes at most 5.2 us from the supply ramp and
+10.1 us from dcoc rising (ss_cold_rbcw), the phase margin is 76.5 degrees or
+more (sf_cold_rwcw) and the amplifier gives 47.5 dB or more (fs_hot_rbcb). At
+three crossings of 85 C, 1.32 V and bcs passives the driven device runs into
+triode with -25 mV at stage 1's top setting, by 7.9 mV at sf_hot_high_rbcb,
+6.2 mV at ff_hot_high_rbcb and 2.3 mV at tt_hot_high_rbcb, and this is listed
+open.
+
+The integrator's own input offset appears at stage 1's output, so the
+residual offset over mismatch is wider than the corners show. No mismatch run
+of the loop was made. Its input pair is 16 um by 1 um a side for that reason.
+
+A planted fault that crosses the correction pair's drains turns the loop
+positive: the integrator runs to a rail and stage 1's offset grows to about
+0.3 V, which the row dcoc_offset catches at every corner.
+
+12 Layout
 =========
 
 The five blocks of the signal path are drawn by klayout.db scripts on the
 kit's PCells and extracted with capacitance only into every run of the
-channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 15 gives
+channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 18 gives
 each block's area inside its substrate ring, its extracted wiring capacitance
 and its MOS fingers after extraction, from the block configurations of
 the clean-clone CI run of 50c5a05.
 
-.. table:: Table 15. Drawn blocks
+.. table:: Table 18. Drawn blocks
 
    ==============  ==========  ===========  ===========  ============================================
    Block           Area (um2)  Wiring (fF)  MOS fingers  Row on the block alone, worst
@@ -525,17 +705,17 @@ both caught by LVS.
 
    Figure 12. Input attenuator layout.
 
-12 Open Items
+13 Open Items
 =============
 
-Table 16 lists what stays open in the sign-off run.
+Table 19 lists what stays open in the sign-off run.
 
-.. table:: Table 16. Open items
+.. table:: Table 19. Open items
 
    =============================  ======================================================================
    Item                           State
    =============================  ======================================================================
-   bandwidth_stretch              stretch row, 517 MHz at ff_hot_low against 700 MHz, gating nothing
+   bandwidth_stretch              stretch row, 503.2 MHz at ff_hot_low against 700 MHz, gating nothing
    top_setting_degeneration       out of reach in this architecture after three recorded attempts: the
                                   degeneration factor at setting 5 stays near 0.2, so the top code
                                   moves 0.13 dB for 1% of bench current
@@ -543,18 +723,27 @@ Table 16 lists what stays open in the sign-off run.
                                   pair replicas run up to 15% low with slow MOS at 1.08 V, which moves
                                   the pairs' source level by about 5 mV
    reference_windows_crossings    the gain windows with pga_reference miss at six of the twelve
-                                  crossed corners by up to 0.38 dB, after three other core densities
-                                  were tried (section 9)
-   ci_time                        clean-clone CI runs took 45.3 and 55.6 minutes on 8 cores against
-                                  45, and about 240 core-minutes against 200, after three recorded
-                                  attempts
+                                  crossed corners at 1.08 V by up to 0.38 dB, after three other core
+                                  densities were tried (section 9)
+   gain_*_reference_* (16 items)  the same windows at the crossings of 1.32 V and of sf and fs
+                                  transistors miss by up to 1.56 dB at code 15 and 0.50 dB at
+                                  code 0, while the locked 28 dB row holds (section 9)
+   dcoc_reference_range           with pga_reference at ss_cold the loop cannot take out all of
+                                  +25 mV at codes 5 to 15 and leaves 7.6 mV at stage 1's output
+                                  (section 11)
+   dcoc_pair_margin_crossings     the loop's driven device runs up to 7.9 mV into triode at three
+                                  crossings of 85 C, 1.32 V and bcs passives (section 11)
+   ci_time                        the clean-clone CI run took 32.8 minutes on 8 cores, within 45
+                                  but above the 30 aimed at, and about 185 core-minutes of
+                                  sign-off runs, under 200
    =============================  ======================================================================
 
-Every row of Tables 2, 10 and 13 is met at every corner of the run. The
-seven planted faults are each caught: a degeneration switch on the wrong
+Every row of Tables 2, 10, 14 and 16 is met at every corner of the run. The
+eight planted faults are each caught: a degeneration switch on the wrong
 thermometer line (row step_min), a coupling wired to the wrong stage (row
 model_agreement), a strict comparison in the decoder (row logic_bench), the
 reference's start-up pull-down on the wrong gate line (row startup), the
-attenuator's shunt switch on the bypass line (row attenuation_loss_low), a
+attenuator's shunt switch on the bypass line (row attenuation_loss_low), the
+offset loop's correction pair with its drains crossed (row dcoc_offset), a
 pair unit drawn on the wrong side of stage 1 (LVS) and a tail unit of the
 output stage drawn on the wrong side's source track (LVS).

@@ -457,3 +457,144 @@ that bears on the input attenuator (D2) and what building it turned up
      - KLU is kept to the ac and mismatch decks. The transients and the
        noise decks use the default solver.
      - hd3_attenuated at every corner in CI
+
+6 The Offset Loop and the Repairs after the Reference
+=====================================================
+
+Table 7 holds the findings of the review of the plan past the specification
+that bear on the offset loop (D3 and D4), those of the review of the
+reference landing (E1 to E5), and what building the loop turned up (H1 to
+H7). The runs named are the clean-clone `.ci/run` of revision 56baf74 on this
+machine, the crossings of the Crossed Corners page and the bench runs that
+each note names.
+
+.. list-table:: Table 7. The offset loop and the reference repairs: findings, fixes and the runs that cover them
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D3
+     - Every bench drove the inputs from a mixer at 0 V through 50 ohm, so
+       without the 50 pF blocks stage 1's gates would fall from about
+       0.84 V to near 0 V against the 70 kohm gate bias.
+     - serious
+     - With dcoc high the benches model the mixer as a floating
+       differential source, 50 ohm and 0.5 pF a side with +25 mV or -25 mV
+       of offset in series and no DC path of its own, so its common mode is
+       stage 1's gate bias. With dcoc low the 50 pF blocks stay.
+     - dcoc_* and hd3_*_dcoc* rows in CI, the ac, noise and hd3 decks with
+       dcoc = 1, and the dcoc deck
+   * - D4
+     - Fed into stage 1's loads, the loop gain is gm_c times about 210 ohm,
+       so a loop without an integrator would need 88 mS of correction
+       transconductance, and the sensed level fits no input pair with its
+       tail.
+     - serious
+     - An integrator (100 kohm rhigh, 4 pF cmim, a two-stage amplifier of
+       47.9 dB or more) steers a pmos pair with a resistor tail that sources
+       the correction into the loads. Its inputs take the sensed level on an
+       nmos pair of 16 um by 1 um, with 32 um pmos loads wide enough to keep
+       the pair's Vds at every corner.
+     - dcoc_phase_margin (77.8 degrees or more, ss_cold), dcoc_amplifier_gain, dcoc_offset (at most 1.01 mV, ss_hot)
+       and dcoc_settling_ramp (at most 5.9 us, ss_cold) at every corner in CI
+   * - E1
+     - The reference's gain windows had never been crossed with the supply's
+       high end or with skewed process.
+     - serious, design intent
+     - 28 crossings were added (1.32 V with tt, ss, ff, sf and fs at both
+       ends of temperature and both passive extremes, and sf and fs at
+       1.08 V) and the reference's rows were run there outside CI. Sixteen
+       window results miss, by up to 1.56 dB at code 15 (32.06 dB at
+       ff_hot_high_rwcw against 30.5) and 0.50 dB at code 0 (-0.753 dB at
+       fs_cold_rbcb). The locked 28 dB row holds at every one of them
+       (28.26 dB at fs_cold_rbcb the least). Each miss is listed open.
+     - Crossed Corners, make 2 (revision 554de90); signoff/pending
+   * - E2
+     - No noise row ran with the reference.
+     - moderate
+     - The noise deck takes ibench, and noise_reference runs at every
+       corner.
+     - noise_reference in CI (2.59 nV/rtHz at most, ss_hot)
+   * - E3
+     - The start-up fault patch applied only with fuzz.
+     - moderate
+     - It was regenerated against the reference's netlist in an earlier
+       revision, and every fault patch is checked with `git apply --check`
+       after each edit of a file it patches; the coupling fault was
+       regenerated after the loop joined the channel netlist.
+     - faults in CI; `git apply --check` on every patch
+   * - E4
+     - The reference's sink input device leaves saturation at 85 C.
+     - minor
+     - The datasheet states why the sink holds its current and the I and Q
+       match there, with the figures at every corner and crossing
+       (section 9). The input device's Vds sits up to 25 mV below the
+       outputs', so where it is in triode the outputs carry up to 3.3% more
+       than the input branch, the same for I and Q.
+     - reference bench at every corner in CI and at every crossing
+   * - E5
+     - The review numbered two sections 2, and the README did not say that
+       `make typical` judges the rows named for a corner at tt.
+     - minor
+     - The sections are numbered 1 to 6, and the README says it beside the
+       main job.
+     - this page and the README, section 2
+   * - H1
+     - A 1 mA transistor tail left the driven device 48 mV into triode at
+       tt and 54 mV at ff_hot_low.
+     - serious
+     - A resistor tail in ratio to the replica's drop, 0.75 mA at balance.
+     - Correction pair of the offset loop; margin_mv of the dcoc deck at
+       every corner (smallest 6.0 mV, ff_hot_bcs)
+   * - H2
+     - With 192 um devices the smallest bandwidth at tt fell to 435 MHz
+       with dcoc high, and with the reference gate on a bare diode its
+       device loaded the output.
+     - serious
+     - 132 um devices at L = 0.18 um and a 25 kohm, 2 pF filter on each
+       gate.
+     - dcoc_bandwidth and bandwidth at every corner in CI
+   * - H3
+     - The pair's output resistance at L = 0.13 um moved stage 1's steps,
+       2.527 dB from code 4 to 5 at ss_cold with dcoc high.
+     - moderate
+     - L = 0.18 um.
+     - dcoc_step_max at every corner in CI (at most 2.46 dB)
+   * - H4
+     - With dcoc low the amplifier's inner nodes floated, and the channel's
+       operating point at ss_cold was false (38.69 dB at code 15 against
+       38.82 dB without the loop).
+     - serious
+     - Three pmos switches hold them at vdd with dcoc low.
+     - gain_top at ss_cold in CI (38.81 dB)
+   * - H5
+     - At sf, -40 C and 1.32 V with bcs passives the phase margin at
+       setting 5 was 58.5 degrees, and at two cold crossings the enable
+       transient stopped: the integrator's output reached the gate filter
+       through a lone nmos switch whose Ron rose to about 100 kohm.
+     - serious
+     - A pmos device on dcoc_off joins the nmos switch.
+     - dcoc_phase_margin at every corner in CI; the dcoc bench at every
+       crossing (76.5 degrees or more)
+   * - H6
+     - Joining the sinks' gates to vbn_gain at once stopped the enable
+       transient at ff_cold in CI; a 100 kohm resistor alone then let its
+       own noise into every sink (7.76 nV/rtHz at ff_hot_bcs).
+     - serious
+     - 100 kohm of rhigh and 2 pF of cmim on the sinks' gates: a few uA
+       from the tails' line at dcoc rising, and the resistor's noise below
+       1 MHz.
+     - dcoc_settling_enable and dcoc_noise at every corner in CI
+   * - H7
+     - The loop's devices reshuffle the seeded mismatch draws, and 30
+       samples at ff_cold read 0.124 to 0.159 dB over three CI runs against
+       0.15, because the tail reference set 0.148 dB of it.
+     - serious
+     - The tail reference has 72 fingers at 4.5 mA in place of 56 at
+       3.5 mA, for 1.2 mW more (Gain mismatch at the top code: tries).
+     - gain_mismatch at the four locked corners in CI (0.095 dB at tt, 0.083 dB at ss_hot, 0.089 dB at ss_cold, 0.116 dB at ff_cold); power at tt
+       (39.3 mW)

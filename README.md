@@ -7,7 +7,10 @@ load on each side. Gain is stepped only by switching rppd segments between the
 sources of each gain stage, whose loads and output nodes stay fixed, so the
 bandwidth follows the load poles and not the code. A static pin, att, puts a
 12 dB rppd attenuator between the input pins and the first stage, so the two
-modes together cover -12 to 30 dB in 2 dB steps.
+modes together cover -12 to 30 dB in 2 dB steps. Another, dcoc, runs an
+offset loop around the first stage, so the input can be DC coupled to the
+mixer, whose output carries up to 25 mV of offset, without the two 50 pF
+blocks.
 
 The bias pin ibias takes a current drawn out of it. The benches draw an ideal
 100 uA, and every locked row is judged with it. pga_reference, a constant-gm
@@ -35,7 +38,7 @@ behavioural model, the decoder, the bias reference, the drawn blocks and the
 open items, with its figures in doc/figures/.
 
 Table 1 is signoff's results table (spec/table.md) of the channel from the
-clean-clone `.ci/run` of revision 50c5a05 on this machine. The five blocks of
+clean-clone `.ci/run` of revision 56baf74 on this machine. The five blocks of
 the signal path (pga_attenuator, stage 1, pga_stage as S2 and S3, pga_output
 and the three pga_coupling instances) are simulated as extracted from their
 drawn layouts, capacitance only, in every row at every corner. pga_bias, pga_reference and
@@ -49,55 +52,72 @@ ss_hot_res_bcs (slow MOS, res bcs), ff_hot_low (fast MOS, passives wcs) and
 ff_hot_bcs (fast MOS, passives bcs). The model rows compare the Verilog-A
 model with the transistor channel at code 15, and the logic rows come from the
 decoder's Icarus testbench and its OpenROAD flow. The HD3 rows with
-pga_reference are drawn at ss_cold alone (section 2), and att=1 marks the
-rows with the input attenuator's 12 dB in.
+pga_reference are drawn at ss_cold alone (section 2), att=1 marks the
+rows with the input attenuator's 12 dB in, and dcoc=1 the rows with the offset
+loop running and the mixer DC coupled with 25 mV of offset.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.626 | dB | ff_hot_bcs | 29.626 | 38.824 | met on the schematic |
-| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7077 | dB | ff_hot_bcs | 1.7077 | 2.0392 | met on the schematic |
-| largest of the 15 steps at 10 MHz | at most 2.5 | 2.3072 | dB | ss_cold | 1.9483 | 2.3072 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 516.59 | MHz | ff_hot_low | 516.59 | 640.04 | met on the schematic |
-| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.4229 |  | ff_cold | 1.2894 | 1.4229 | met on the schematic |
-| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3079 | MHz | ff_hot_bcs | 0.50576 | 1.3079 | met on the schematic |
-| bandwidth_stretch | at least 700 | 516.59 | MHz | ff_hot_low | 516.59 | 640.04 | missed on the schematic (stretch) |
-| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.505 | nV/rtHz | ff_hot_bcs | 1.8092 | 2.505 | met on the schematic |
-| noise_stretch | at most 3.5 | 2.505 | nV/rtHz | ff_hot_bcs | 1.8092 | 2.505 | met on the schematic (stretch) |
-| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.687 | dBc | ff_hot_low | -56.027 | -49.687 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.365 | dBc | ff_hot_low | -54.17 | -50.365 | met on the schematic |
-| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.14524 | dB | ff_cold, sigma of 30 samples | 0.082714 | 0.14524 | met on the schematic |
-| one channel from vdd, the bench current included | at most 40 | 38.064 | mW | tt | 38.064 | 38.064 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.352 | dB | tt | 34.352 | 34.352 | met on the schematic |
-| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.613 | dB | ff_hot_bcs | 29.613 | 38.837 | met on the schematic |
-| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057373 | dB | ff_hot_bcs | 0.0074216 | 0.057373 | met on the schematic |
+| gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.603 | dB | ff_hot_bcs | 29.603 | 38.811 | met on the schematic |
+| smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs | 1.7076 | 2.0396 | met on the schematic |
+| largest of the 15 steps at 10 MHz | at most 2.5 | 2.3082 | dB | ss_cold | 1.9484 | 2.3082 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 503.18 | MHz | ff_hot_low | 503.18 | 619.5 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.3651 |  | ss_cold | 1.2283 | 1.3651 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3059 | MHz | ff_hot_bcs | 0.50533 | 1.3059 | met on the schematic |
+| bandwidth_stretch | at least 700 | 503.18 | MHz | ff_hot_low | 503.18 | 619.5 | missed on the schematic (stretch) |
+| input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic |
+| noise_stretch | at most 3.5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic (stretch) |
+| code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.72 | dBc | ff_hot_low | -56.048 | -49.72 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.39 | dBc | ff_hot_low | -54.187 | -50.39 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11559 | dB | ff_cold, sigma of 30 samples | 0.082809 | 0.11559 | met on the schematic |
+| one channel from vdd, the bench current included | at most 40 | 39.259 | mW | tt | 39.259 | 39.259 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.336 | dB | tt | 34.336 | 34.336 | met on the schematic |
+| transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.591 | dB | ff_hot_bcs | 29.591 | 38.826 | met on the schematic |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057155 | dB | ff_hot_bcs | 0.0074163 | 0.057155 | met on the schematic |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| logic_slack_slow | at least 0 | 1.5837 | ns | tt | 1.5837 | 1.5837 | met |
-| logic_slack_fast | at least 0 | 2.4278 | ns | tt | 2.4278 | 2.4278 | met |
+| logic_slack_slow | at least 0 | 1.5982 | ns | tt | 1.5982 | 1.5982 | met |
+| logic_slack_fast | at least 0 | 2.433 | ns | tt | 2.433 | 2.433 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.698 | dBc | ss_cold ibench=0 | -43.698 | -43.698 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.902 | dBc | ss_cold ibench=0 | -42.902 | -42.902 | met on the schematic |
-| code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.687 | dBc | ff_hot_low att=1 | -56.04 | -49.687 | met on the schematic |
-| one channel from vdd with the whole of pga_reference | at most 35 | 28.168 | mW | tt ibench=0 | 28.168 | 28.168 | met on the schematic |
-| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.279 | dB | tt ibench=0 | 29.023 | 30.279 | met on the schematic |
-| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.039331 | dB | ff_cold ibench=0 | -0.039331 | 1.5091 | met on the schematic |
-| smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6845 | dB | ff_hot_bcs ibench=0 | 1.6845 | 1.7597 | met on the schematic |
-| largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9714 | 2.2323 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 523.68 | MHz | ff_hot_low ibench=0 | 523.68 | 644.6 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.713 | dBc | ss_cold ibench=0 | -43.713 | -43.713 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.919 | dBc | ss_cold ibench=0 | -42.919 | -42.919 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.637 | dBc | ff_hot_low dcoc=1 | -50.637 | -50.637 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.402 | dBc | ff_hot_low dcoc=1 | -50.402 | -50.402 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.81 | dBc | ss_cold dcoc=1 ibench=0 | -42.81 | -42.81 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.924 | dBc | ss_cold dcoc=1 ibench=0 | -42.924 | -42.924 | met on the schematic |
+| code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.719 | dBc | ff_hot_low att=1 | -56.062 | -49.719 | met on the schematic |
+| one channel from vdd with the whole of pga_reference | at most 35 | 29.021 | mW | tt ibench=0 | 29.021 | 29.021 | met on the schematic |
+| gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.261 | dB | tt ibench=0 | 28.999 | 30.261 | met on the schematic |
+| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.061127 | dB | ff_cold ibench=0 | -0.061127 | 1.4869 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6844 | dB | ff_hot_bcs ibench=0 | 1.6844 | 1.7596 | met on the schematic |
+| largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9716 | 2.2323 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 507.03 | MHz | ff_hot_low ibench=0 | 507.03 | 622.21 | met on the schematic |
+| input-referred noise at code 15 and 10 MHz with pga_reference making noise, source excluded | at most 5 | 2.5919 | nV/rtHz | ss_hot ibench=0 | 1.9887 | 2.5919 | met on the schematic |
 | largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.6764 | % | ss_hot | 0.46879 | 0.6764 | met on the schematic |
 | standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.38643 | % | ss_cold, sigma of 30 samples | 0.23297 | 0.38643 | met on the schematic |
-| pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 1.7294 | mA | ss_cold | 1.7294 | 3.3098 | met on the schematic |
+| pga_bias's tail reference current settled after a 20 us supply ramp on pga_reference and pga_bias alone | at least 1.5, at most 4.5 | 4.2551 | mA | ff_hot_bcs | 2.2235 | 4.2551 | met on the schematic |
 | smallest loss of att high against att low over the 16 codes at 10 MHz | at least 11.5 | 11.878 | dB | ss_hot_res_bcs att=1 | 11.878 | 12.238 | met on the schematic |
 | largest loss of att high against att low over the 16 codes at 10 MHz | at most 12.5 | 12.238 | dB | ff_cold att=1 | 11.879 | 12.238 | met on the schematic |
-| smallest of the 15 steps at 10 MHz with att high; positive, so the gain is monotonic | at least 1.5 | 1.7077 | dB | ff_hot_bcs att=1 | 1.7077 | 2.0392 | met on the schematic |
-| largest of the 15 steps at 10 MHz with att high | at most 2.5 | 2.3072 | dB | ss_cold att=1 | 1.9483 | 2.3072 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 496.23 | MHz | ff_hot_low att=1 | 496.23 | 618.39 | met on the schematic |
-| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.046 | dB | ss_hot_res_bcs | 31.046 | 31.046 | met on the schematic |
-| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.626 | dB | ff_hot_bcs | 29.626 | 29.626 | met on the schematic |
-| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.4034 | % | ff_hot_bcs | 0.08745 | 2.4034 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.687 | dBc | ff_hot_low | -49.687 | -49.687 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.365 | dBc | ff_hot_low | -50.365 | -50.365 | met on the schematic |
-| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15849 | dB | ff_cold | 0.023985 | 0.15849 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with att high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs att=1 | 1.7076 | 2.0396 | met on the schematic |
+| largest of the 15 steps at 10 MHz with att high | at most 2.5 | 2.3081 | dB | ss_cold att=1 | 1.9484 | 2.3081 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 481.88 | MHz | ss_cold att=1 | 481.88 | 598.69 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes with dcoc high, set by the loop and the couplings | at most 2 | 1.2216 | MHz | ff_hot_bcs dcoc=1 | 0.47429 | 1.2216 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with dcoc high | at least 450 | 498.87 | MHz | ff_hot_low dcoc=1 | 498.87 | 613.73 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with dcoc high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs dcoc=1 | 1.7076 | 2.0881 | met on the schematic |
+| largest of the 15 steps at 10 MHz with dcoc high | at most 2.5 | 2.4627 | dB | ss_cold dcoc=1 | 1.9749 | 2.4627 | met on the schematic |
+| gain at code 15 and 10 MHz with dcoc high | at least 28 | 29.42 | dB | ff_hot_bcs dcoc=1 | 29.42 | 38.509 | met on the schematic |
+| input-referred noise at code 15 and 10 MHz with dcoc high, the loop's devices making noise, source excluded | at most 5 | 4.1217 | nV/rtHz | ff_hot_bcs dcoc=1 | 2.3757 | 4.1217 | met on the schematic |
+| largest settled differential offset at stage 1's output with dcoc high and +25 or -25 mV at the input, settings 0 and 5 (codes 0 and 15), from a transient | at most 5 | 1.0115 | mV | ss_hot | 0.43862 | 1.0115 | met on the schematic |
+| time from the start of a 1 us supply ramp until stage 1's offset stays within 5 mV, the slowest of the four offset cases | at most 20 | 5.904 | us | ss_cold | 2.1018 | 5.904 | met on the schematic |
+| time from dcoc rising until stage 1's offset stays within 5 mV, setting 5 and +25 mV | at most 20 | 9.5692 | us | ss_cold | 1.9211 | 9.5692 | met on the schematic |
+| smaller phase margin of the loop, broken at the integrator's inputs, at stage 1's settings 0 and 5 | at least 60 | 77.75 | deg | ss_cold | 77.75 | 80.787 | met on the schematic |
+| dc gain of the integrator's amplifier, from the broken-loop ac run at 10 Hz | at least 40 | 47.898 | dB | ss_hot_res_bcs | 47.898 | 52.268 | met on the schematic |
+| gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.023 | dB | ss_hot_res_bcs | 31.023 | 31.023 | met on the schematic |
+| gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.603 | dB | ff_hot_bcs | 29.603 | 29.603 | met on the schematic |
+| largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3776 | % | ff_hot_bcs | 0.10416 | 2.3776 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.72 | dBc | ff_hot_low | -49.72 | -49.72 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.39 | dBc | ff_hot_low | -50.39 | -50.39 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.1582 | dB | ff_cold | 0.018174 | 0.1582 | met on the schematic |
 | violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Table 2 sets every row at tt on the schematic, with the estimated wire loads
@@ -105,7 +125,9 @@ gone, against the same row with the signal path extracted, so that the
 layout's cost can be read. The schematic column is `signoff sim
 signoff/pga.toml ac attenuation noise hd3 hd3_att powerup bias reference
 startup mismatch model model_hd3 --corner tt --schematic` on revision
-23020a2; the extracted column is Table 1's run at tt.
+23020a2; the extracted column is the clean-clone CI run of 50c5a05 at tt,
+before the offset loop and the wider tail reference, and neither column was
+redrawn since.
 
 | Row at tt | Schematic | Extracted | Extracted less schematic | Unit |
 |---|---|---|---|---|
@@ -159,17 +181,17 @@ planted layout faults of stage 1 and pga_output are each caught by LVS.
 | Block and row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | pga_stage1  smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1819.4 | MHz | ss_cold | 1819.4 | 2017.5 | met |
-| pga_stage  smallest upper -3 dB frequency of the stage as S3 over its six settings, from its gates to its output loaded by the coupling and pga_output | at least 500 | 582.18 | MHz | ss_cold | 582.18 | 735.92 | met |
-| pga_output  gain at 10 MHz from an ideal source through a coupling to 50 ohm a side | at least 0.2, at most 2 | 1.9782 | dB | ss_cold | 1.1154 | 1.9782 | met |
+| pga_stage  smallest upper -3 dB frequency of the stage as S3 over its six settings, from its gates to its output loaded by the coupling and pga_output | at least 500 | 582.18 | MHz | ss_cold | 582.18 | 735.93 | met |
+| pga_output  gain at 10 MHz from an ideal source through a coupling to 50 ohm a side | at least 0.2, at most 2 | 1.9778 | dB | ss_cold | 1.1149 | 1.9778 | met |
 | pga_output  upper -3 dB frequency against the 10 MHz gain, 50 ohm a side | at least 4500 | 24239 | MHz | ss_cold | 24239 | 27922 | met |
-| pga_coupling  lower -3 dB frequency of one coupling into the output stage's input | at most 1 | 0.48616 | MHz | ff_cold | 0.24497 | 0.48616 | met |
+| pga_coupling  lower -3 dB frequency of one coupling into the output stage's input | at most 1 | 0.48617 | MHz | ff_cold | 0.24497 | 0.48617 | met |
 | pga_attenuator  loss at 10 MHz with att high, ideal drive at vcm, into stage 1 at its top setting | at least 11.5, at most 12.5 | 12.239 | dB | ff_cold | 12.045 | 12.239 | met |
 
 The verdicts were SIGNOFF PASS for the channel and for each of the five
 drawn blocks. Every row is met, and the only missed row is the stretch row
-bandwidth_stretch. The five planted faults of the channel (step_min,
-model_agreement, logic_bench, startup and attenuation_loss_low) and the
-layout faults of stage 1 and pga_output (lvs) were each caught. The blocks
+bandwidth_stretch. The six planted faults of the channel (step_min,
+model_agreement, logic_bench, startup, attenuation_loss_low and dcoc_offset)
+and the layout faults of stage 1 and pga_output (lvs) were each caught. The blocks
 cover 2182 um2 (pga_attenuator), 5210 um2 (stage 1), 5239 um2 (pga_stage),
 13440 um2 (pga_output) and 8241 um2 (pga_coupling) inside their substrate
 rings, with 323, 536, 559, 1330 and 85 fF of extracted wiring, and the signal
@@ -179,43 +201,45 @@ at 2 um fingers.
 
 Table 4 gives the wall time of each bench run of the channel in that run, by
 corner, each run taking one core, from the run folders' file times. The
-`.ci/run` took 45.3 minutes on 8 cores: 23.8 minutes for the channel's benches
-over seven corners and the mismatch samples, 17.2 minutes for its planted
-faults, which signoff runs side by side on a share of the cores each, and 4.3
-minutes to install, build, run the 568 unit tests, extract the cells and sign
-off the five block configurations. The benches took 178.4 core-minutes and
-the faults 59.7 (model bench 31.8, attenuation bench 17.4, ac bench 10.1,
-startup and logic 0.5), about 240 in all with the blocks and the build. That
-is over the 45 minutes asked for on 8 cores and over the 200 core-minutes
-that a 2-core machine fits in CI's 120 minutes. A second clean-clone run, of
-revision 0a3668c with the same design and benches, took 55.6 minutes (30.0
-for the benches and 20.1 for the faults); signoff/pending lists it as
-ci_time, and the three attempts on it are recorded in 'CI time with the
-attenuator'. The faults' share is set by the coupling fault, whose model
-bench runs its seven corners one after another. Run by run the times read
-longer than in the run of 42e1fca (147.1 core-minutes of benches), whose
-runs were the same but for the model bench's split, so the file times carry
-the load of the machine as much as the runs themselves.
+`.ci/run` took 32.8 minutes on 8 cores: 18.0 minutes for the channel's benches
+over seven corners and the mismatch samples, 9.4 minutes for its planted
+faults, which signoff runs side by side on a share of the cores each, and 5.4
+minutes to install, build, run the 759 unit tests, extract the cells and sign
+off the five block configurations. The benches took 139.7 core-minutes and
+the faults 45.7 (attenuation bench 17.1, model bench 9.6, dcoc bench 9.5, ac
+bench 8.8, startup and logic 0.5), so the sign-off stays under the 200
+core-minutes that a 2-core machine fits in CI's 120 minutes, and inside the 45
+minutes asked for on 8 cores, though above the 30 aimed at. Against the run of
+50c5a05 (45.3 minutes, about 240 core-minutes) the hd3 runs take solver steps
+of up to 500 ps and the powerup runs up to 5 ns, recorded on their own grids,
+and the model's block fits run on KLU except around .noise, which together
+more than paid for the offset loop's rows and fault.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_res_bcs | ff_hot_low | ff_hot_bcs | Sum (min) |
 |---|---|---|---|---|---|---|---|---|
-| ac | 0.6 | 0.8 | 1.1 | 0.8 | 0.9 | 0.5 | 0.5 | 5.2 |
-| ac ref | 1.5 | 1.3 | 1.3 | 2.1 | 1.1 | 1.3 | 0.8 | 9.4 |
-| attenuation | 1.2 | 1.6 | 2.2 | 1.8 | 1.5 | 1.2 | 1.0 | 10.5 |
-| bias | 0.4 | 0.3 | 0.5 | 0.3 | 0.3 | 0.3 | 0.3 | 2.3 |
-| flow | 1.3 |  |  |  |  |  |  | 1.3 |
-| hd3 | 4.1 | 3.7 | 4.2 | 4.4 | 4.1 | 4.3 | 5.7 | 30.5 |
-| hd3 ref |  |  | 4.4 |  |  |  |  | 4.4 |
-| hd3_att | 2.1 | 1.9 | 1.8 | 1.8 | 1.9 | 1.8 | 1.9 | 13.2 |
+| ac | 1.0 | 0.6 | 1.1 | 0.8 | 0.6 | 0.4 | 0.4 | 5.0 |
+| ac dcoc | 2.4 | 0.9 | 1.5 | 1.4 | 0.8 | 0.6 | 0.6 | 8.2 |
+| ac ref | 1.4 | 1.3 | 1.8 | 1.8 | 1.1 | 1.4 | 1.1 | 9.9 |
+| attenuation | 2.0 | 1.3 | 2.1 | 1.5 | 1.2 | 0.8 | 0.8 | 9.8 |
+| bias | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 2.2 |
+| dcoc | 0.9 | 1.0 | 1.0 | 1.0 | 0.9 | 1.0 | 0.8 | 6.6 |
+| flow | 1.2 |  |  |  |  |  |  | 1.2 |
+| hd3 | 2.2 | 2.1 | 2.0 | 2.2 | 1.9 | 2.1 | 2.1 | 14.4 |
+| hd3 dcoc |  |  |  |  |  | 2.1 |  | 2.1 |
+| hd3 dcoc ref |  |  | 2.2 |  |  |  |  | 2.2 |
+| hd3 ref |  |  | 2.2 |  |  |  |  | 2.2 |
+| hd3_att | 0.8 | 3.7 | 0.8 | 0.9 | 0.8 | 2.7 | 2.5 | 12.3 |
 | logic | 0.0 |  |  |  |  |  |  | 0.0 |
-| mismatch | 7.3 | 5.5 | 6.4 | 6.9 |  |  |  | 26.1 |
-| model | 2.3 | 2.0 | 2.6 | 2.1 | 1.8 | 3.2 | 3.0 | 16.9 |
-| model_hd3 | 2.5 | 2.1 | 2.6 | 2.4 | 2.2 | 3.3 | 2.6 | 17.7 |
-| noise | 0.3 | 0.4 | 0.6 | 0.5 | 0.3 | 0.4 | 0.4 | 2.9 |
-| powerup | 4.4 | 4.7 | 4.5 | 4.4 | 4.4 | 4.3 | 4.4 | 31.2 |
-| powerup ref | 4.6 |  |  |  |  |  |  | 4.6 |
-| reference | 0.4 | 0.5 | 0.4 | 0.4 | 0.0 | 0.0 | 0.0 | 1.8 |
-| startup | 0.1 | 0.0 | 0.0 | 0.1 | 0.0 | 0.0 | 0.0 | 0.3 |
+| mismatch | 7.7 | 5.6 | 7.1 | 6.2 |  |  |  | 26.5 |
+| model | 0.9 | 0.7 | 1.1 | 0.9 | 0.7 | 0.7 | 0.6 | 5.6 |
+| model_hd3 | 1.5 | 1.5 | 1.7 | 1.6 | 1.4 | 1.4 | 1.4 | 10.4 |
+| noise | 0.5 | 0.3 | 0.5 | 0.4 | 0.3 | 0.4 | 0.3 | 2.6 |
+| noise dcoc | 1.0 | 0.4 | 0.9 | 0.7 | 0.4 | 0.8 | 0.5 | 4.5 |
+| noise ref | 0.5 | 0.4 | 0.7 | 0.6 | 0.3 | 0.4 | 0.4 | 3.3 |
+| powerup | 1.2 | 1.0 | 1.1 | 1.1 | 1.0 | 1.1 | 1.0 | 7.6 |
+| powerup ref | 1.3 |  |  |  |  |  |  | 1.3 |
+| reference | 0.3 | 0.4 | 0.4 | 0.4 | 0.0 | 0.0 | 0.0 | 1.5 |
+| startup | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.0 | 0.0 | 0.3 |
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
@@ -227,8 +251,17 @@ so does every att-high row (loss 11.98 to 12.23 dB, smallest bandwidth
 (tt_hot_rbcb, with pga_reference), and 15.2 mV there with the bench current
 in either att state. With pga_reference the gain leaves its windows at six of the
 twelve crossings, by up to 0.38 dB at code 0 (ss_cold_rbcb) and 0.035 dB at
-code 15 (tt_hot_rbcb), and signoff/pending lists it. The 200-sample record
-gives a gain mismatch sigma of 0.109 dB at tt and 0.136 dB at ff_cold.
+code 15 (tt_hot_rbcb), and signoff/pending lists it. A second make on
+revision 554de90 ran the reference's rows at 28 crossings of 1.32 V and of
+sf and fs transistors: the windows miss at sixteen of them, by up to 1.56 dB
+at code 15 (ff_hot_high_rwcw) and 0.50 dB at code 0 (fs_cold_rbcb), while the
+locked 28 dB row holds at each, and each miss is listed. A third, on fa6d388,
+ran the offset loop's bench at all 39 crossings that are not sign-off
+corners: every row of the loop holds, and the driven device of the
+correction pair runs up to 7.9 mV into triode at three crossings of 85 C,
+1.32 V and bcs passives, which is listed too. The 200-sample record, made on
+23020a2 before the tail reference was widened, gives a gain mismatch sigma of
+0.109 dB at tt and 0.136 dB at ff_cold.
 
 ## 2 Use
 
@@ -323,33 +356,50 @@ the benches of CROSSING_BENCHES (ac and hd3 by default) once at each crossed
 corner of benches/crossings.toml. It writes to doc/crossings.rst the locked
 rows, the project rows that apply at every corner without samples, and the
 smallest Vds - Vdsat margin of every run. A row with an at table (ibench = 0
-puts pga_reference on the bias pin) is given in a mode of its own. A crossing
-whose settings are already a corner of the configuration is not run again. The
-make variables of both targets are the ?= settings at the top of mismatch.mk
-and crossings.mk.
+puts pga_reference on the bias pin) is given in a mode of its own, and
+CROSSING_MODES (for example ac:ibench=0) holds a bench to that mode alone. A
+crossing whose settings are already a corner of the configuration is not run
+again. Earlier runs stay in build/crossings and on the page with the make
+command and revision that made each, and a make replaces one only when it runs
+every bench of that run again in the same mode. A row whose bench or mode no
+recorded run has made at a crossing is given as not run there, and the
+revision is followed by any file that the runs read and that had uncommitted
+changes. The make variables of both targets are the ?= settings at the top of
+mismatch.mk and crossings.mk.
 Both pages were made with every drawn block extracted, the attenuator
 included, because the extracted couplings move the 10 MHz gain by about
 0.4 dB, which the windows with pga_reference feel.
 
 The Verilog-A model is compiled by `make model`, which `make test` calls. It
 takes att, and writes the attenuator as its divider of Rs, the shunt and the
-bypass. Two command benches of the sign-off fit it at each corner to block
+bypass. It takes dcoc too, and with dcoc high passes stage 1's output to
+stage 2 through a first-order high-pass at the loop's corner, with the loss
+at 10 MHz that the loop's pair adds, both fitted at settings 0 and 5 from a
+deck of stage 1, C1 and S2, pga_bias and pga_dcoc with the floating mixer
+(benches/model/loop.sp). Two command benches of the sign-off fit it at each corner to block
 simulations of the attenuator, the three gain stages and the output stage.
 The bench model runs it and the transistor channel at code 15 in ac and noise
 (row model_agreement), and with att high at codes 0 and 15. The bench
 model_hd3 fits the limits of S3 and the output stage from their blocks' HD3
 at 20 MHz as well and runs both in a 20 MHz transient (row
 model_hd3_agreement). They are apart so that the planted coupling fault,
-aimed at model_agreement, reruns no transient. `make model-sweep` runs the
+aimed at model_agreement, reruns no transient. The block fits solve on KLU
+except around .noise, step their sources by altering them, run each analysis
+only for the blocks whose fit uses it and read the idle currents from a dc
+sweep, which halved both benches' time at tt (147 to 72 s and 204 to 98 s of
+one core) with every fitted figure within 1e-6 of its earlier value. `make model-sweep` runs the
 model bench at the four locked corners, runs the model at every code in both
-att states, draws 30 mismatch samples of the ac bench at tt and ff_cold, and
-writes the gain tables and the image-rejection estimate to
-doc/model_sweep.rst. `make model-hd3` writes the HD3 of the model fitted at
+att and dcoc states, draws 30 mismatch samples of the ac bench at tt and
+ff_cold, and writes the gain tables, the loop's fit and the image-rejection
+estimate to doc/model_sweep.rst. The mismatch samples are kept until `make
+model-clean`, and those behind the page of 56baf74 were drawn on the
+schematic of an earlier revision, before the offset loop and the wider tail
+reference. `make model-hd3` writes the HD3 of the model fitted at
 tt against output level (build/model/hd3_sweep.csv) from the model card of
 the model_hd3 bench in RUN.
 
-The decoder's testbench runs by `make -s logic` over all 32 states of code
-and att, and every change between two of them, and prints failures and
+The decoder's testbench runs by `make -s logic` over all 64 states of code,
+att and dcoc, and every change between two of them, and prints failures and
 unknown_outputs. `flow/run` takes the decoder through the stock OpenROAD
 flow in build/flow, with each code pin and att driven by sg13g2_buf_1, each
 tap loaded by its switch gate and the two attenuator lines by theirs (0.58 pF
