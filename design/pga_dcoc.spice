@@ -39,14 +39,18 @@ xcc    cz   out  cap_cmim w=25.8u l=25.8u                  $ 1 pF
 * gate filters, the same on both gates
 * Above the loop's corner the amplifier, the replica and the bias each
 * reach a gate at full level, so a pole near 3 MHz keeps them out of the
-* 10 MHz band. A large capacitor keeps the filter resistor's own noise low.
+* 10 MHz band. Above the pole the filter resistor's noise on the gate is its
+* noise current into the capacitor, so at a fixed pole it falls as the
+* capacitor grows: 4 pF behind 12.5 kohm. The driven gate needs it most,
+* because a negative offset steers the resistor tail's extra current into
+* xpa and raises its gm.
 xsg    out    dcoc_on  gf vss sg13_lv_nmos w=2u l=0.13u ng=1  $ both polarities, because the output reaches 0.9 V
 xsgp   out    dcoc_off gf vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrf    gf     ga  vss rhigh w=1u l=18.5u                   $ 25 kohm
-xca    ga     vdd cap_cmim w=36.5u l=36.5u                 $ 2 pF to vdd, so the gate follows the sources
+xrf    gf     ga  vss rhigh w=1u l=9.25u                   $ 12.5 kohm
+xca    ga     vdd cap_cmim w=51.6u l=51.6u                 $ 4 pF to vdd, so the gate follows the sources
 xsga   ga     dcoc_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xrfr   grr    gr  vss rhigh w=1u l=18.5u
-xcr    gr     vdd cap_cmim w=36.5u l=36.5u
+xrfr   grr    gr  vss rhigh w=1u l=9.25u
+xcr    gr     vdd cap_cmim w=51.6u l=51.6u
 xsgr   gr     dcoc_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * reference gate: a pair replica at the pair's density under a fixed drop

@@ -260,3 +260,87 @@ ff_hot_bcs (scratch run at every corner). A 0.5 pF capacitor read
 4.75 nV/rtHz there. The larger capacitor slows the start of the loop, so
 settling after dcoc rises takes up to 9.6 us at ss_cold, and the bench's
 enable run is 16 us long after the edge.
+
+Noise with a negative offset
+============================
+
+Failure
+-------
+
+The noise bench with dcoc high, code 15 and the floating mixer at -25 mV
+(inp 25 mV below inn) read 5.10 nV/rtHz at ff_hot_bcs against 5, and 4.86
+at 0 mV and 4.12 at +25 mV (signoff sim noise at ff_hot_bcs on 8d6e7cc,
+every drawn block extracted). At the crossing of ff, 1.32 V, 85 C and bcs
+passives (ff_hot_high_rbcb) the same bench read 5.19, 5.00 and 4.30. The
+rows with dcoc high ran at +25 mV alone, where the noise is least, so no row
+saw it; the row dcoc_noise_negative now runs -25 mV at every corner.
+
+Cause
+-----
+
+To take out a negative offset the integrator pulls the driven gate down,
+and the resistor tail lets the pair's current grow: at ff_hot_bcs xpa goes
+from 0.17 mA at +25 mV to 0.79 mA at -25 mV and its gm from 2.6 to 7.1 mS,
+so what reaches its gate passes to stage 1's outputs with nearly three times
+the gain. At -25 mV the largest terms were the driven gate's filter resistor
+(2.51 nV/rtHz input-referred), the reference gate's (2.11) and the
+integrator's pmos loads (1.16 and 1.08).
+
+Attempt 1: a servo that holds the tail's current
+------------------------------------------------
+
+A common-gate pmos pair (2 um by 4 um, about 1.3 to 2.2 uA from long sinks)
+compared the tail's common source with the replica's 70 mV node and drove
+the reference gate, through 4 pF, so that the tail carried 12 times the
+sink whatever the integrator asked; the gate filters went to 12.5 kohm and
+4 pF. The noise at ff_hot_bcs fell to 3.98, 3.95 and 3.70 nV/rtHz at -25,
+0 and +25 mV, the driven device's Vds - Vdsat there rose from 5.9 to 38 mV,
+and code 15 read the same at either sign (34.69 dB at ff_cold, an earlier
+sizing). But the loop's phase margin fell to 58.8 degrees at ss_cold
+against 60 (dcoc bench at the seven corners). Below the servo's bandwidth
+the pair is driven on both gates, which doubles the loop's gain there, and
+the servo's bandwidth lay near the loop's crossover, so the doublet took
+about 19 degrees.
+
+Attempt 2: the servo slower than the loop
+-----------------------------------------
+
+The servo read a quarter of both drops, which put its bandwidth well below
+the loop's crossover: the phase margin was 69.6 degrees or more. But the
+doublet then settles at the servo's pace, and the supply-ramp cases left up
+to 82 mV at stage 1's output 9 us after the ramp (ss_cold, setting 5,
++25 mV), where the bench reads the settled offset. A device that pulled the
+reference gate to the replica's gate while the integrator's output stood
+high left 74 mV in the same case, and at ss_cold the broken-loop operating
+point did not converge with it. Half of the drop gave 63.4 degrees at the
+crossing sf_cold_rwcw and 12 us of settling at ss_cold (scratch runs of the
+dcoc bench's circuit).
+
+Attempt 3: a fully differential integrator
+------------------------------------------
+
+An integrator with two outputs drives the two gates in antiphase, so its
+action leaves the pair's sum alone and no doublet forms; the servo then sets
+the outputs' common mode through a mirror into the output stage's sinks. In
+scratch operating points at ff_hot_bcs and ss_cold the tail ran anywhere
+from 0.42 to 1.38 mA: the common-mode loop's gain was about 1, because the
+output stage's sinks and sources mismatch by more over the corners than a
+mirror from a 2 uA servo moves. A common-mode loop with enough gain crosses
+above 1 MHz with both gate filters inside it. It was not taken further in
+this revision.
+
+Fix
+---
+
+Both gate filters keep their pole near 3 MHz with 12.5 kohm and 4 pF instead
+of 25 kohm and 2 pF. Above the pole a filter resistor's noise on its gate is
+its noise current into the capacitor, so it falls by the square root of two.
+The noise at code 15 with dcoc high then reads 4.47, 4.27 and 3.70 nV/rtHz
+at -25, 0 and +25 mV at ff_hot_bcs, and 4.58, 4.41 and 3.84 at
+ff_hot_high_rbcb (signoff sim noise, every drawn block extracted). The loop's
+rows barely move, since the pole stays where it was: the phase margin is
+77.2 degrees or more and settling takes at most 6.4 us from the supply ramp
+and 10.4 us from dcoc rising (ss_cold). The pair's current still grows with
+a negative offset, so the gain with dcoc high still depends on the sign of
+the mixer's offset; a pair that steers a fixed current needs the fully
+differential integrator of attempt 3.
