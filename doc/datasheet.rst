@@ -41,7 +41,7 @@ shared by the I and Q channels, can draw the pin instead and holds the gain
 over the corners (section 9).
 
 The generated tables and figures of this datasheet, section 11, the power
-and the open items come from the clean-clone CI run of revision 56baf74
+and the open items come from the clean-clone CI run of revision 64fd1fd
 (`.ci/run`, which ran `signoff run` on every configuration on this machine,
 whose verdicts were SIGNOFF PASS). That revision's design is the one described
 here. The other figures of sections 3 to 10 quote the clean-clone CI run of
@@ -535,7 +535,7 @@ The integrator is a two-stage amplifier (an nmos pair of 16 um by 1 um on
 compensation) with 100 kohm of rhigh at each input, 4 pF of cmim in feedback
 and the same 4 pF from its other input to ground, so that input carries no
 signal. Its output drives one gate of a pmos pair (132 um at L 0.18 um)
-through a transmission gate and a 25 kohm, 2 pF filter. The other gate sits
+through a transmission gate and a 12.5 kohm, 4 pF filter. The other gate sits
 on a replica of the pair under a 70 mV drop, filtered alike. The pair's tail
 is an rppd resistor in ratio to the replica's drop, 0.75 mA at balance,
 because a transistor tail takes headroom that 1.08 V does not leave
@@ -544,37 +544,44 @@ the tails' finger from pga_bias, so it runs from the bench current and from
 pga_reference alike. The decoder drives dcoc_on and dcoc_off from dcoc.
 
 The loop's gain at 10 Hz is 42.2 dB or more over the corners and both
-ends of stage 1 (52.7 dB at setting 0 and 47.5 dB at setting 5 at tt),
+ends of stage 1 (52.8 dB at setting 0 and 47.5 dB at setting 5 at tt),
 and the integrator's amplifier alone gives 47.9 dB or more. The loop
-crosses 0 dB at 141 to 607 kHz over the corners and settings, which is
+crosses 0 dB at 140 to 607 kHz over the corners and settings, which is
 the high-pass corner it puts on stage 1's output, with a phase margin of
-77.8 degrees or more (ss_cold). The model fits stage 1's own lower corner
-with the loop at 227 to 557 kHz over the corners and both settings (bench
+77.2 degrees or more (ss_cold). The model fits stage 1's own lower corner
+with the loop at 231 to 566 kHz over the corners and both settings (bench
 model). Over the corners stage 1's settled
 offset with 25 mV of either sign at the input is 0.44 to 1.01 mV,
-and it settles within 5 mV 5.9 us or less after the start of a 1 us
-supply ramp and 9.6 us or less after dcoc rises. The channel's lower corner
-with dcoc high is 0.47 to 1.22 MHz over the codes and corners, a little
+and it settles within 5 mV 6.4 us or less after the start of a 1 us
+supply ramp and 10.4 us or less after dcoc rises. The channel's lower corner
+with dcoc high is 0.48 to 1.23 MHz over the codes and corners, a little
 below the 0.51 to 1.31 MHz with dcoc low and its 50 pF blocks, because
 the couplings set most of it and the loop's corner lies below theirs.
 
 The loop costs the channel a little with dcoc high. The pair's output
-resistance loads stage 1's outputs, so code 15 reads up to 0.50 dB less
-than with dcoc low (ff_cold) and code 0 up to 0.83 dB less (ff_cold). The
+resistance loads stage 1's outputs, so code 15 reads up to 0.39 dB less
+than with dcoc low (ff_cold) and code 0 up to 0.68 dB less (ff_cold). The
 loss is larger at stage 1's low settings, so its steps grow, to at most
-2.46 dB (ss_cold). The pair, its
-replica and the filters add noise, 4.12 nV/rtHz at code 15 at the
-worst corner (ff_hot_bcs) against 2.51 nV/rtHz with dcoc low. With
+2.44 dB (ss_cold). The pair, its replica and the filters add noise, and
+how much depends on the sign of the mixer's offset: to take out a negative
+offset the integrator pulls the driven gate down, the resistor tail lets the
+pair's current grow, and the driven device's larger gm carries its gate
+filter's noise and the amplifier's to stage 1's outputs. At code 15 the
+noise is at most 4.47 nV/rtHz with -25 mV and 3.70 nV/rtHz with +25 mV,
+both at ff_hot_bcs, against 2.51 nV/rtHz with dcoc low; with no offset it
+reads 4.27 nV/rtHz there (signoff sim noise at ff_hot_bcs, revision
+64fd1fd). Each gate's filter is 12.5 kohm and 4 pF because above the pole
+the resistor's noise on the gate falls as the capacitor grows. With
 dcoc low the off pair's drains still sit on stage 1's outputs, which takes
 the smallest bandwidth from 516.6 MHz (clean-clone CI run of 50c5a05) to
-503.2 MHz at ff_hot_low, and 498.9 MHz with dcoc high.
+503.2 MHz at ff_hot_low, and 498.3 MHz with dcoc high.
 
 Two 50 pF cmim blocks, one a side, take about 33,300 um2 each at 1.5 fF/um2,
-so 66,700 um2 a channel. The loop's capacitors total 13 pF, about 8,700 um2
+so 66,700 um2 a channel. The loop's capacitors total 19 pF, about 12,700 um2
 of cmim, and with its 22 MOS devices and eight rhigh and rppd resistors the block
-is estimated at about 10,000 um2. It is not drawn yet, so that figure is an
-estimate from its capacitor areas. The loop therefore saves about 56,000 um2
-a channel, 85% of the blocks' area.
+is estimated at about 14,000 um2. It is not drawn yet, so that figure is an
+estimate from its capacitor areas. The loop therefore saves about 52,700 um2
+a channel, 79% of the blocks' area.
 
 Table 16 gives the rows with dcoc high over the corners of the sign-off run.
 The offset, settling, phase-margin and amplifier rows come from a short bench
@@ -583,7 +590,7 @@ from a 1 us supply ramp with +25 mV and -25 mV at stage 1's lowest and
 highest settings (codes 0 and 15) and from dcoc rising while the channel
 runs. The phase margin is read with the loop broken at the integrator's
 inputs, the amplifier included. The channel's rows use the floating mixer
-with +25 mV.
+with +25 mV, and dcoc_noise_negative with -25 mV.
 
 .. include:: datasheet_tables.rst
    :start-after: .. offset loop characteristics table
@@ -602,19 +609,22 @@ output (codes 5 to 15), with its amplifier's pair 38 mV into triode. HD3
 stays at -42.9 dBc there (row hd3_top_dcoc_reference), and the item is listed
 open as dcoc_reference_range. With the bench current the loop holds both
 signs at every corner with every pair and tail of the loop in saturation
-(smallest margin 6.0 mV, ff_hot_bcs).
+(smallest margin 5.9 mV, ff_hot_bcs).
 
-The dcoc bench ran once at each of the 39 crossings that are not sign-off
-corners (make 3 of the Crossed Corners page, revision fa6d388, before the
-tail reference was widened, which leaves the loop's currents as they were).
-Every row of the loop holds there: the offset is at most 1.06 mV
-(sf_hot_rwcw), settling takes at most 5.2 us from the supply ramp and
-10.1 us from dcoc rising (ss_cold_rbcw), the phase margin is 76.5 degrees or
-more (sf_cold_rwcw) and the amplifier gives 47.5 dB or more (fs_hot_rbcb). At
-three crossings of 85 C, 1.32 V and bcs passives the driven device runs into
-triode with -25 mV at stage 1's top setting, by 7.9 mV at sf_hot_high_rbcb,
-6.2 mV at ff_hot_high_rbcb and 2.3 mV at tt_hot_high_rbcb, and this is listed
-open.
+The dcoc bench ran once at each of the 40 crossings that are not sign-off
+corners (signoff sim dcoc on the configuration that measure.crossings
+writes, revision 64fd1fd, outside make crossings, so the Crossed Corners
+page still records the run of fa6d388). Every row of the loop holds there:
+the offset is at most 1.06 mV (sf_hot_rwcw), settling takes at most 6.2 us
+from the supply ramp and 11.2 us from dcoc rising (ss_cold_rbcw), the phase
+margin is 75.2 degrees or more (sf_cold_rbcb) and the amplifier gives
+47.5 dB or more (fs_hot_rbcb). At three crossings of 85 C, 1.32 V and bcs
+passives the driven device runs into triode with -25 mV at stage 1's top
+setting, by 8.0 mV at sf_hot_high_rbcb, 6.3 mV at ff_hot_high_rbcb and
+2.3 mV at tt_hot_high_rbcb, and this is listed open. The noise bench at
+ff_hot_high_rbcb (ff, 1.32 V, 85 C, bcs passives), also outside CI on
+64fd1fd, reads 4.58, 4.41 and 3.84 nV/rtHz at code 15 with -25, 0 and
++25 mV.
 
 The integrator's own input offset appears at stage 1's output, so the
 residual offset over mismatch is wider than the corners show. No mismatch run
@@ -731,11 +741,8 @@ Table 19 lists what stays open in the sign-off run.
    dcoc_reference_range           with pga_reference at ss_cold the loop cannot take out all of
                                   +25 mV at codes 5 to 15 and leaves 7.6 mV at stage 1's output
                                   (section 11)
-   dcoc_pair_margin_crossings     the loop's driven device runs up to 7.9 mV into triode at three
+   dcoc_pair_margin_crossings     the loop's driven device runs up to 8.0 mV into triode at three
                                   crossings of 85 C, 1.32 V and bcs passives (section 11)
-   ci_time                        the clean-clone CI run took 32.8 minutes on 8 cores, within 45
-                                  but above the 30 aimed at, and about 185 core-minutes of
-                                  sign-off runs, under 200
    =============================  ======================================================================
 
 Every row of Tables 2, 10, 14 and 16 is met at every corner of the run. The

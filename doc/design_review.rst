@@ -464,9 +464,10 @@ that bears on the input attenuator (D2) and what building it turned up
 Table 7 holds the findings of the review of the plan past the specification
 that bear on the offset loop (D3 and D4), those of the review of the
 reference landing (E1 to E5), and what building the loop turned up (H1 to
-H7). The runs named are the clean-clone `.ci/run` of revision 56baf74 on this
+H8). The runs named are the clean-clone `.ci/run` of revision 56baf74 on this
 machine, the crossings of the Crossed Corners page and the bench runs that
-each note names.
+each note names; H8's figure is the noise bench at ff_hot_bcs on revision
+8d6e7cc, named in 'Correction pair of the offset loop'.
 
 .. list-table:: Table 7. The offset loop and the reference repairs: findings, fixes and the runs that cover them
    :header-rows: 1
@@ -555,7 +556,7 @@ each note names.
        with dcoc high, and with the reference gate on a bare diode its
        device loaded the output.
      - serious
-     - 132 um devices at L = 0.18 um and a 25 kohm, 2 pF filter on each
+     - 132 um devices at L = 0.18 um and a filter near 3 MHz on each
        gate.
      - dcoc_bandwidth and bandwidth at every corner in CI
    * - H3
@@ -598,3 +599,9 @@ each note names.
        3.5 mA, for 1.2 mW more (Gain mismatch at the top code: tries).
      - gain_mismatch at the four locked corners in CI (0.095 dB at tt, 0.083 dB at ss_hot, 0.089 dB at ss_cold, 0.116 dB at ff_cold); power at tt
        (39.3 mW)
+   * - H8
+     - A negative offset raised the driven device's gm 2.7-fold, and the
+       noise with dcoc high read 5.10 nV/rtHz at ff_hot_bcs.
+     - moderate
+     - Gate filters of 12.5 kohm and 4 pF.
+     - dcoc_noise_negative at every corner in CI

@@ -38,7 +38,7 @@ behavioural model, the decoder, the bias reference, the drawn blocks and the
 open items, with its figures in doc/figures/.
 
 Table 1 is signoff's results table (spec/table.md) of the channel from the
-clean-clone `.ci/run` of revision 56baf74 on this machine. The five blocks of
+clean-clone `.ci/run` of revision 64fd1fd on this machine. The five blocks of
 the signal path (pga_attenuator, stage 1, pga_stage as S2 and S3, pga_output
 and the three pga_coupling instances) are simulated as extracted from their
 drawn layouts, capacitance only, in every row at every corner. pga_bias, pga_reference and
@@ -54,26 +54,27 @@ model with the transistor channel at code 15, and the logic rows come from the
 decoder's Icarus testbench and its OpenROAD flow. The HD3 rows with
 pga_reference are drawn at ss_cold alone (section 2), att=1 marks the
 rows with the input attenuator's 12 dB in, and dcoc=1 the rows with the offset
-loop running and the mixer DC coupled with 25 mV of offset.
+loop running and the mixer DC coupled with 25 mV of offset (offset=-25m where
+the mixer's offset is negative).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gain at code 15 and 10 MHz, stage-1 input to the voltage across the load | at least 28 | 29.603 | dB | ff_hot_bcs | 29.603 | 38.811 | met on the schematic |
 | smallest of the 15 steps at 10 MHz; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs | 1.7076 | 2.0396 | met on the schematic |
 | largest of the 15 steps at 10 MHz | at most 2.5 | 2.3082 | dB | ss_cold | 1.9484 | 2.3082 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 503.18 | MHz | ff_hot_low | 503.18 | 619.5 | met on the schematic |
-| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.3651 |  | ss_cold | 1.2283 | 1.3651 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes, against the 10 MHz gain | at least 450 | 503.15 | MHz | ff_hot_low | 503.15 | 619.42 | met on the schematic |
+| largest over smallest upper -3 dB frequency across the 16 codes | at most 1.5 | 1.365 |  | ss_cold | 1.2279 | 1.365 | met on the schematic |
 | largest lower -3 dB frequency over the 16 codes, set by the interstage couplings | at most 2 | 1.3059 | MHz | ff_hot_bcs | 0.50533 | 1.3059 | met on the schematic |
-| bandwidth_stretch | at least 700 | 503.18 | MHz | ff_hot_low | 503.18 | 619.5 | missed on the schematic (stretch) |
+| bandwidth_stretch | at least 700 | 503.15 | MHz | ff_hot_low | 503.15 | 619.42 | missed on the schematic (stretch) |
 | input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic |
 | noise_stretch | at most 3.5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic (stretch) |
 | code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.72 | dBc | ff_hot_low | -56.048 | -49.72 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.39 | dBc | ff_hot_low | -54.187 | -50.39 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.391 | dBc | ff_hot_low | -54.187 | -50.391 | met on the schematic |
 | standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11559 | dB | ff_cold, sigma of 30 samples | 0.082809 | 0.11559 | met on the schematic |
 | one channel from vdd, the bench current included | at most 40 | 39.259 | mW | tt | 39.259 | 39.259 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.336 | dB | tt | 34.336 | 34.336 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.591 | dB | ff_hot_bcs | 29.591 | 38.826 | met on the schematic |
-| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057155 | dB | ff_hot_bcs | 0.0074163 | 0.057155 | met on the schematic |
+| Verilog-A model against the transistors at code 15, parameters from the same corner | at most 0.5 | 0.057155 | dB | ff_hot_bcs | 0.0074166 | 0.057155 | met on the schematic |
 | mismatches of the self-checking bench against its reference model, every code and code change | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs left unknown after power-up with any code, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_slack_slow | at least 0 | 1.5982 | ns | tt | 1.5982 | 1.5982 | met |
@@ -81,17 +82,17 @@ loop running and the mixer DC coupled with 25 mV of offset.
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
 | code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.713 | dBc | ss_cold ibench=0 | -43.713 | -43.713 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.919 | dBc | ss_cold ibench=0 | -42.919 | -42.919 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.637 | dBc | ff_hot_low dcoc=1 | -50.637 | -50.637 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.402 | dBc | ff_hot_low dcoc=1 | -50.402 | -50.402 | met on the schematic |
-| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.81 | dBc | ss_cold dcoc=1 ibench=0 | -42.81 | -42.81 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.611 | dBc | ff_hot_low dcoc=1 | -50.611 | -50.611 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.403 | dBc | ff_hot_low dcoc=1 | -50.403 | -50.403 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.78 | dBc | ss_cold dcoc=1 ibench=0 | -42.78 | -42.78 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.924 | dBc | ss_cold dcoc=1 ibench=0 | -42.924 | -42.924 | met on the schematic |
 | code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.719 | dBc | ff_hot_low att=1 | -56.062 | -49.719 | met on the schematic |
 | one channel from vdd with the whole of pga_reference | at most 35 | 29.021 | mW | tt ibench=0 | 29.021 | 29.021 | met on the schematic |
 | gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.261 | dB | tt ibench=0 | 28.999 | 30.261 | met on the schematic |
-| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.061127 | dB | ff_cold ibench=0 | -0.061127 | 1.4869 | met on the schematic |
+| gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.061126 | dB | ff_cold ibench=0 | -0.061126 | 1.4869 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6844 | dB | ff_hot_bcs ibench=0 | 1.6844 | 1.7596 | met on the schematic |
 | largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9716 | 2.2323 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 507.03 | MHz | ff_hot_low ibench=0 | 507.03 | 622.21 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 506.99 | MHz | ff_hot_low ibench=0 | 506.99 | 622.12 | met on the schematic |
 | input-referred noise at code 15 and 10 MHz with pga_reference making noise, source excluded | at most 5 | 2.5919 | nV/rtHz | ss_hot ibench=0 | 1.9887 | 2.5919 | met on the schematic |
 | largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.6764 | % | ss_hot | 0.46879 | 0.6764 | met on the schematic |
 | standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.38643 | % | ss_cold, sigma of 30 samples | 0.23297 | 0.38643 | met on the schematic |
@@ -100,24 +101,25 @@ loop running and the mixer DC coupled with 25 mV of offset.
 | largest loss of att high against att low over the 16 codes at 10 MHz | at most 12.5 | 12.238 | dB | ff_cold att=1 | 11.879 | 12.238 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with att high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs att=1 | 1.7076 | 2.0396 | met on the schematic |
 | largest of the 15 steps at 10 MHz with att high | at most 2.5 | 2.3081 | dB | ss_cold att=1 | 1.9484 | 2.3081 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 481.88 | MHz | ss_cold att=1 | 481.88 | 598.69 | met on the schematic |
-| largest lower -3 dB frequency over the 16 codes with dcoc high, set by the loop and the couplings | at most 2 | 1.2216 | MHz | ff_hot_bcs dcoc=1 | 0.47429 | 1.2216 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with dcoc high | at least 450 | 498.87 | MHz | ff_hot_low dcoc=1 | 498.87 | 613.73 | met on the schematic |
-| smallest of the 15 steps at 10 MHz with dcoc high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs dcoc=1 | 1.7076 | 2.0881 | met on the schematic |
-| largest of the 15 steps at 10 MHz with dcoc high | at most 2.5 | 2.4627 | dB | ss_cold dcoc=1 | 1.9749 | 2.4627 | met on the schematic |
-| gain at code 15 and 10 MHz with dcoc high | at least 28 | 29.42 | dB | ff_hot_bcs dcoc=1 | 29.42 | 38.509 | met on the schematic |
-| input-referred noise at code 15 and 10 MHz with dcoc high, the loop's devices making noise, source excluded | at most 5 | 4.1217 | nV/rtHz | ff_hot_bcs dcoc=1 | 2.3757 | 4.1217 | met on the schematic |
-| largest settled differential offset at stage 1's output with dcoc high and +25 or -25 mV at the input, settings 0 and 5 (codes 0 and 15), from a transient | at most 5 | 1.0115 | mV | ss_hot | 0.43862 | 1.0115 | met on the schematic |
-| time from the start of a 1 us supply ramp until stage 1's offset stays within 5 mV, the slowest of the four offset cases | at most 20 | 5.904 | us | ss_cold | 2.1018 | 5.904 | met on the schematic |
-| time from dcoc rising until stage 1's offset stays within 5 mV, setting 5 and +25 mV | at most 20 | 9.5692 | us | ss_cold | 1.9211 | 9.5692 | met on the schematic |
-| smaller phase margin of the loop, broken at the integrator's inputs, at stage 1's settings 0 and 5 | at least 60 | 77.75 | deg | ss_cold | 77.75 | 80.787 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 481.83 | MHz | ss_cold att=1 | 481.83 | 598.61 | met on the schematic |
+| largest lower -3 dB frequency over the 16 codes with dcoc high, set by the loop and the couplings | at most 2 | 1.2327 | MHz | ff_hot_bcs dcoc=1 | 0.4765 | 1.2327 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with dcoc high | at least 450 | 498.28 | MHz | ff_hot_low dcoc=1 | 498.28 | 614.44 | met on the schematic |
+| smallest of the 15 steps at 10 MHz with dcoc high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs dcoc=1 | 1.7076 | 2.0859 | met on the schematic |
+| largest of the 15 steps at 10 MHz with dcoc high | at most 2.5 | 2.44 | dB | ss_cold dcoc=1 | 1.9674 | 2.44 | met on the schematic |
+| gain at code 15 and 10 MHz with dcoc high | at least 28 | 29.49 | dB | ff_hot_bcs dcoc=1 | 29.49 | 38.588 | met on the schematic |
+| input-referred noise at code 15 and 10 MHz with dcoc high, the loop's devices making noise, source excluded | at most 5 | 3.6984 | nV/rtHz | ff_hot_bcs dcoc=1 | 2.2267 | 3.6984 | met on the schematic |
+| input-referred noise at code 15 and 10 MHz with dcoc high and -25 mV at the input, the loop's devices making noise, source excluded | at most 5 | 4.4714 | nV/rtHz | ff_hot_bcs dcoc=1 offset=-25m | 2.6226 | 4.4714 | met on the schematic |
+| largest settled differential offset at stage 1's output with dcoc high and +25 or -25 mV at the input, settings 0 and 5 (codes 0 and 15), from a transient | at most 5 | 1.0113 | mV | ss_hot | 0.43861 | 1.0113 | met on the schematic |
+| time from the start of a 1 us supply ramp until stage 1's offset stays within 5 mV, the slowest of the four offset cases | at most 20 | 6.4022 | us | ss_cold | 2.128 | 6.4022 | met on the schematic |
+| time from dcoc rising until stage 1's offset stays within 5 mV, setting 5 and +25 mV | at most 20 | 10.393 | us | ss_cold | 2.0503 | 10.393 | met on the schematic |
+| smaller phase margin of the loop, broken at the integrator's inputs, at stage 1's settings 0 and 5 | at least 60 | 77.233 | deg | ss_cold | 77.233 | 80.643 | met on the schematic |
 | dc gain of the integrator's amplifier, from the broken-loop ac run at 10 Hz | at least 40 | 47.898 | dB | ss_hot_res_bcs | 47.898 | 52.268 | met on the schematic |
 | gain at code 15 and 10 MHz with slow MOS, 85 C and res bcs | at least 28 | 31.023 | dB | ss_hot_res_bcs | 31.023 | 31.023 | met on the schematic |
 | gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.603 | dB | ff_hot_bcs | 29.603 | 29.603 | met on the schematic |
 | largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3776 | % | ff_hot_bcs | 0.10416 | 2.3776 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.72 | dBc | ff_hot_low | -49.72 | -49.72 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.39 | dBc | ff_hot_low | -50.39 | -50.39 | met on the schematic |
-| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.1582 | dB | ff_cold | 0.018174 | 0.1582 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.391 | dBc | ff_hot_low | -50.391 | -50.391 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15818 | dB | ff_cold | 0.018182 | 0.15818 | met on the schematic |
 | violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Table 2 sets every row at tt on the schematic, with the estimated wire loads
@@ -201,45 +203,46 @@ at 2 um fingers.
 
 Table 4 gives the wall time of each bench run of the channel in that run, by
 corner, each run taking one core, from the run folders' file times. The
-`.ci/run` took 32.8 minutes on 8 cores: 18.0 minutes for the channel's benches
-over seven corners and the mismatch samples, 9.4 minutes for its planted
-faults, which signoff runs side by side on a share of the cores each, and 5.4
+`.ci/run` took 19.0 minutes on 8 cores: 10.6 minutes for the channel's benches
+over seven corners and the mismatch samples, 5.8 minutes for its planted
+faults, which signoff runs side by side on a share of the cores each, and 2.6
 minutes to install, build, run the 759 unit tests, extract the cells and sign
-off the five block configurations. The benches took 139.7 core-minutes and
-the faults 45.7 (attenuation bench 17.1, model bench 9.6, dcoc bench 9.5, ac
-bench 8.8, startup and logic 0.5), so the sign-off stays under the 200
-core-minutes that a 2-core machine fits in CI's 120 minutes, and inside the 45
-minutes asked for on 8 cores, though above the 30 aimed at. Against the run of
-50c5a05 (45.3 minutes, about 240 core-minutes) the hd3 runs take solver steps
-of up to 500 ps and the powerup runs up to 5 ns, recorded on their own grids,
-and the model's block fits run on KLU except around .noise, which together
-more than paid for the offset loop's rows and fault.
+off the five block configurations. The benches took 81.3 core-minutes and
+the faults 30.0 (attenuation bench 10.7, model bench 7.1, dcoc bench 6.2, ac
+bench 5.5, startup and logic 0.4), about 111 core-minutes in all, under the
+200 that a 2-core machine fits in CI's 120 minutes, and inside the 30 minutes
+aimed at on 8 cores. The same benches took 32.8 minutes and about 185
+core-minutes in the clean-clone run of 56baf74 on this machine with nearly
+the same benches, so the difference lies most likely in the machine's load
+or speed on the day; no run separated it. The row dcoc_noise_negative added
+3.1 core-minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_res_bcs | ff_hot_low | ff_hot_bcs | Sum (min) |
 |---|---|---|---|---|---|---|---|---|
-| ac | 1.0 | 0.6 | 1.1 | 0.8 | 0.6 | 0.4 | 0.4 | 5.0 |
-| ac dcoc | 2.4 | 0.9 | 1.5 | 1.4 | 0.8 | 0.6 | 0.6 | 8.2 |
-| ac ref | 1.4 | 1.3 | 1.8 | 1.8 | 1.1 | 1.4 | 1.1 | 9.9 |
-| attenuation | 2.0 | 1.3 | 2.1 | 1.5 | 1.2 | 0.8 | 0.8 | 9.8 |
-| bias | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 0.3 | 2.2 |
-| dcoc | 0.9 | 1.0 | 1.0 | 1.0 | 0.9 | 1.0 | 0.8 | 6.6 |
-| flow | 1.2 |  |  |  |  |  |  | 1.2 |
-| hd3 | 2.2 | 2.1 | 2.0 | 2.2 | 1.9 | 2.1 | 2.1 | 14.4 |
-| hd3 dcoc |  |  |  |  |  | 2.1 |  | 2.1 |
-| hd3 dcoc ref |  |  | 2.2 |  |  |  |  | 2.2 |
-| hd3 ref |  |  | 2.2 |  |  |  |  | 2.2 |
-| hd3_att | 0.8 | 3.7 | 0.8 | 0.9 | 0.8 | 2.7 | 2.5 | 12.3 |
+| ac | 0.6 | 0.4 | 0.6 | 0.5 | 0.4 | 0.3 | 0.2 | 2.9 |
+| ac dcoc | 1.1 | 0.4 | 0.9 | 0.8 | 0.6 | 0.3 | 0.3 | 4.5 |
+| ac ref | 0.7 | 0.7 | 1.0 | 1.0 | 0.5 | 0.7 | 0.5 | 5.2 |
+| attenuation | 1.1 | 0.7 | 1.0 | 0.8 | 0.7 | 0.5 | 0.4 | 5.1 |
+| bias | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 1.1 |
+| dcoc | 0.6 | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 | 3.8 |
+| flow | 0.7 |  |  |  |  |  |  | 0.7 |
+| hd3 | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 | 1.3 | 1.1 | 7.7 |
+| hd3 dcoc |  |  |  |  |  | 1.2 |  | 1.2 |
+| hd3 dcoc ref |  |  | 1.2 |  |  |  |  | 1.2 |
+| hd3 ref |  |  | 1.2 |  |  |  |  | 1.2 |
+| hd3_att | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.9 | 1.0 | 4.5 |
 | logic | 0.0 |  |  |  |  |  |  | 0.0 |
-| mismatch | 7.7 | 5.6 | 7.1 | 6.2 |  |  |  | 26.5 |
-| model | 0.9 | 0.7 | 1.1 | 0.9 | 0.7 | 0.7 | 0.6 | 5.6 |
-| model_hd3 | 1.5 | 1.5 | 1.7 | 1.6 | 1.4 | 1.4 | 1.4 | 10.4 |
-| noise | 0.5 | 0.3 | 0.5 | 0.4 | 0.3 | 0.4 | 0.3 | 2.6 |
-| noise dcoc | 1.0 | 0.4 | 0.9 | 0.7 | 0.4 | 0.8 | 0.5 | 4.5 |
-| noise ref | 0.5 | 0.4 | 0.7 | 0.6 | 0.3 | 0.4 | 0.4 | 3.3 |
-| powerup | 1.2 | 1.0 | 1.1 | 1.1 | 1.0 | 1.1 | 1.0 | 7.6 |
-| powerup ref | 1.3 |  |  |  |  |  |  | 1.3 |
-| reference | 0.3 | 0.4 | 0.4 | 0.4 | 0.0 | 0.0 | 0.0 | 1.5 |
-| startup | 0.0 | 0.0 | 0.0 | 0.1 | 0.1 | 0.0 | 0.0 | 0.3 |
+| mismatch | 4.7 | 3.3 | 4.3 | 4.2 |  |  |  | 16.5 |
+| model | 0.5 | 0.4 | 0.6 | 0.5 | 0.4 | 0.4 | 0.4 | 3.2 |
+| model_hd3 | 1.0 | 1.0 | 1.2 | 1.1 | 0.9 | 1.0 | 1.0 | 7.2 |
+| noise | 0.3 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 | 0.2 | 1.5 |
+| noise dcoc | 0.7 | 0.2 | 0.6 | 0.5 | 0.2 | 0.5 | 0.4 | 3.0 |
+| noise dcoc -25 mV | 0.6 | 0.3 | 0.6 | 0.5 | 0.3 | 0.5 | 0.4 | 3.1 |
+| noise ref | 0.3 | 0.2 | 0.4 | 0.3 | 0.2 | 0.3 | 0.2 | 1.9 |
+| powerup | 0.6 | 0.5 | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 3.9 |
+| powerup ref | 0.6 |  |  |  |  |  |  | 0.6 |
+| reference | 0.2 | 0.2 | 0.2 | 0.2 | 0.0 | 0.0 | 0.0 | 0.9 |
+| startup | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.2 |
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
@@ -257,9 +260,11 @@ sf and fs transistors: the windows miss at sixteen of them, by up to 1.56 dB
 at code 15 (ff_hot_high_rwcw) and 0.50 dB at code 0 (fs_cold_rbcb), while the
 locked 28 dB row holds at each, and each miss is listed. A third, on fa6d388,
 ran the offset loop's bench at all 39 crossings that are not sign-off
-corners: every row of the loop holds, and the driven device of the
-correction pair runs up to 7.9 mV into triode at three crossings of 85 C,
-1.32 V and bcs passives, which is listed too. The 200-sample record, made on
+corners, and on 64fd1fd the same bench ran again at those 40 crossings with
+signoff sim outside the make, so the page does not hold that run: every row
+of the loop holds, and the driven device of the correction pair runs up to
+8.0 mV into triode at three crossings of 85 C, 1.32 V and bcs passives,
+which is listed too (datasheet, section 11). The 200-sample record, made on
 23020a2 before the tail reference was widened, gives a gain mismatch sigma of
 0.109 dB at tt and 0.136 dB at ff_cold.
 
