@@ -192,8 +192,8 @@ ff_cold.
    =======  ===============  ============  ===============  ================  ===============  ================
    Corner   Gain sigma (dB)  BW sigma (%)  1 sigma, 10 MHz  1 sigma, 450 MHz  3 sigma, 10 MHz  3 sigma, 450 MHz
    =======  ===============  ============  ===============  ================  ===============  ================
-   tt       0.109            0.36          44.1 dB          42.9 dB           34.5 dB          33.3 dB
-   ff_cold  0.136            0.37          42.1 dB          41.2 dB           32.6 dB          31.7 dB
+   tt       0.109            0.34          44.1 dB          42.9 dB           34.5 dB          33.3 dB
+   ff_cold  0.136            0.39          42.1 dB          41.1 dB           32.6 dB          31.6 dB
    =======  ===============  ============  ===============  ================  ===============  ================
 
 The lowest rejection falls at code 0, where the bandwidth spreads most between

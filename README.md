@@ -397,9 +397,8 @@ model bench at the four locked corners, runs the model at every code in both
 att and dcoc states, draws 30 mismatch samples of the ac bench at tt and
 ff_cold, and writes the gain tables, the loop's fit and the image-rejection
 estimate to doc/model_sweep.rst. The mismatch samples are kept until `make
-model-clean`, and those behind the page of 56baf74 were drawn on the
-schematic of an earlier revision, before the offset loop and the wider tail
-reference. `make model-hd3` writes the HD3 of the model fitted at
+model-clean`, and those behind the page of 40b5676 were drawn on the
+schematic of that revision. `make model-hd3` writes the HD3 of the model fitted at
 tt against output level (build/model/hd3_sweep.csv) from the model card of
 the model_hd3 bench in RUN.
 
