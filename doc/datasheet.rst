@@ -38,7 +38,7 @@ Figure 1. Block diagram.
 The bias pin draws a bench current of 100 uA, and every row of the
 specification is judged with it. pga_reference, a constant-gm reference
 shared by the I and Q channels, can draw the pin instead and holds the gain
-over the corners (section 9).
+over the corners, but not the bandwidth ratio (section 9).
 
 The generated tables and figures of this datasheet, section 11, the power
 and the open items come from the clean-clone CI run of revision 64fd1fd
@@ -199,7 +199,11 @@ ff_cold.
 The lowest rejection falls at code 0, where the bandwidth spreads most between
 samples. The slow corners take the ff_cold mismatch, the largest recorded, and
 give the same figures within 0.2 dB. Every figure of the table is with att
-low, because neither mismatch record holds samples with att high.
+and dcoc low, because neither mismatch record holds samples with att or dcoc
+high. With dcoc high each channel's gain also moves with its own mixer's
+offset (section 11), so two channels whose mixers carry offsets of opposite
+sign differ by more than the gain sigma that the estimate uses, and the
+estimate does not cover dcoc high.
 
 7 Behavioural Model
 ===================
@@ -344,7 +348,14 @@ the supply rises. Table 9 lists its pins.
    ==========  =========  ==================================================================
 
 Table 10 gives the rows of the channel with pga_reference on its pin and the
-rows of the reference alone, from the same sign-off run as Table 2. The gain
+rows of the reference alone, from the same sign-off run as Table 2. It holds
+no bandwidth-ratio row, and with pga_reference the specification's row "the
+largest bandwidth across codes is at most 1.5 times the smallest" fails at
+the cold corners, where the reference gives its least current: the ac bench
+with ibench=0 gives 911.8 MHz at code 0 against 576.6 MHz at code 12 at
+ff_cold, a ratio of 1.58, and 1.52 at ss_cold (769.8 against 507.7 MHz), in
+the clean-clone CI run of 64fd1fd. So the specification's rows are met with
+the bench current alone, whose ratio is at most 1.37 (Table 2). The gain
 at code 15 stays inside one 2 dB window (28.5 to 30.5 dB) and the gain at
 code 0 inside another (-0.25 to 1.75 dB) at every corner of the run, where
 the bench current lets code 15 spread over 8.7 dB. HD3 with the reference is
@@ -558,11 +569,19 @@ with dcoc high is 0.48 to 1.23 MHz over the codes and corners, a little
 below the 0.51 to 1.31 MHz with dcoc low and its 50 pF blocks, because
 the couplings set most of it and the loop's corner lies below theirs.
 
-The loop costs the channel a little with dcoc high. The pair's output
-resistance loads stage 1's outputs, so code 15 reads up to 0.39 dB less
-than with dcoc low (ff_cold) and code 0 up to 0.68 dB less (ff_cold). The
-loss is larger at stage 1's low settings, so its steps grow, to at most
-2.44 dB (ss_cold). The pair, its replica and the filters add noise, and
+The loop costs the channel a little with dcoc high, and how much follows
+the sign of the mixer's offset. The pair's output resistance loads stage 1's
+outputs, and a negative offset steers the resistor tail's extra current into
+the driven device. With +25 mV code 15 reads up to 0.39 dB less than with
+dcoc low and code 0 up to 0.68 dB less (both ff_cold, clean-clone CI run of
+64fd1fd); with -25 mV code 15 reads up to 0.91 dB less and code 0 up to
+0.81 dB less (both ff_cold, the ac bench with dcoc high and -25 mV at the
+seven corners by signoff sim on revision 2106a85, against the dcoc-low runs
+of that CI run). The loss is larger at stage 1's low settings, so its steps
+grow, to at most 2.44 dB (ss_cold, +25 mV; 2.36 dB with -25 mV). With
+-25 mV every channel row with dcoc high holds at every corner in that run:
+code 15 reads 29.11 dB or more, the steps 1.71 to 2.36 dB, the smallest
+bandwidth 497.6 MHz and the lower corner at most 1.25 MHz. The pair, its replica and the filters add noise, and
 how much depends on the sign of the mixer's offset: to take out a negative
 offset the integrator pulls the driven gate down, the resistor tail lets the
 pair's current grow, and the driven device's larger gm carries its gate

@@ -16,10 +16,15 @@ The bias pin ibias takes a current drawn out of it. The benches draw an ideal
 100 uA, and every locked row is judged with it. pga_reference, a constant-gm
 reference on rppd, can draw the pins of the I and Q channels instead, one
 output each. It makes the current follow what holds the gain over the
-corners, so in that mode the gain at code 15 spans 28.7 to 30.2 dB and at
-code 0 spans 0.1 to 1.4 dB over the seven corners of the sign-off, where the
-bench current lets code 15 spread from 28.6 to 37.3 dB (sign-off run of
-fff7f17, Table 1).
+corners, so in that mode the gain at code 15 spans 29.0 to 30.3 dB and at
+code 0 spans -0.06 to 1.49 dB over the seven corners of the sign-off, where
+the bench current lets code 15 spread from 29.6 to 38.8 dB (clean-clone CI
+run of 64fd1fd, Table 1). It does not hold the bandwidth ratio: with
+pga_reference the specification's row "the largest bandwidth across codes is
+at most 1.5 times the smallest" fails at the cold corners, 1.58 at ff_cold
+(911.8 MHz at code 0 against 576.6 MHz at code 12) and 1.52 at ss_cold, in
+the ac bench's ibench=0 runs of that CI run, which no row reads. So the
+specification's rows are met with the bench current alone.
 
 ```
  inp ─┬─►[ ATT ]──►[ S1 ]──►[ C1 ]──►[ S2 ]──►[ C2 ]──►[ S3 ]──►[ C3 ]──►[ OUT ]──► outp
