@@ -28,7 +28,8 @@ typical: decoder layout model
 	cat build/signoff/pga.sim.ac+noise+hd3+powerup+mismatch+reference+startup+dcoc/spec/table.md
 
 # ------------------------------------------------------------------------------
-# Tests: unit tests, then the whole sign-off of the channel and each drawn block
+# Tests: unit tests, the latch-up check of the drawn blocks, then the whole
+# sign-off of the channel and each drawn block
 # ------------------------------------------------------------------------------
 
 unit: decoder
@@ -36,6 +37,7 @@ unit: decoder
 
 test: unit layout model
 	status=0; \
+	$(PYTHON3) layout/latchup.py $(LAYOUT_GDS) || status=1; \
 	for config in $(CONFIG) $(LAYOUT_BLOCKS:%=signoff/%.toml); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -697,7 +697,8 @@ across to the opposite gates.
 
 The output stage's pair is drawn in common centroid, ABBA over BAAB, with the
 outputs in a band between the two rows and a dummy at each row end. Its tails
-are eight units a side, ABBAABBA above the pair and BAABBAAB below. The two
+are eight units a side, ABBAABBA above the pair and BAABBAAB below, each row
+with a substrate tie along its outer side, under its vss track. The two
 50 ohm back-termination resistors sit side by side under one vdd plate, and
 the degeneration halves side by side below the tails. Every path that
 carries a side's 8 mA keeps the kit's current densities (Metal1 1 mA/um,
@@ -713,7 +714,11 @@ and right of the shunt switch, whose mp and mn fingers alternate along it.
 The inputs reach the bypass switches' outer diffusion strips, so the stage-1
 gates take the inner ones with less junction area.
 
-DRC is clean and LVS matches for every block. Each block's configuration
+DRC is clean and LVS matches for every block. The kit's KLayout deck takes
+each N+Activ shape of the latch-up rule LU.b as a whole, so layout/latchup.py
+checks every part of it too: no part of N+Activ outside NWell lies more than
+20 um from a substrate tie, and the farthest lies 16.5 um from one (stage 1;
+14.4 um in pga_output). Each block's configuration
 plants no fault of its own except stage 1 (a pair unit wired to the wrong
 side) and pga_output (a tail unit's drain on the wrong side's source track),
 both caught by LVS.

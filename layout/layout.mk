@@ -18,7 +18,7 @@ KLAYOUT_KIT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Keep the includer's default goal: this fragment must not take it over.
 layout_saved_goal := $(.DEFAULT_GOAL)
 
-.PHONY: layout layout-clean
+.PHONY: layout layout-clean layout-latchup
 
 layout: $(LAYOUT_GDS) $(LAYOUT_PNG)
 
@@ -34,6 +34,11 @@ $(LAYOUT_STAGES:%=build/layout/%.gds): build/layout/%.gds: layout/gain_stage.py 
 
 doc/%_layout.png: build/layout/%.gds $(LAYOUT_VIEW)
 	$(KLAYOUT_KIT) LAYOUT_GDS=$< LAYOUT_PNG=$@ $(KLAYOUT) -zz -r $(LAYOUT_VIEW)
+
+# LU.b for every part of N+Activ in every block; the kit's deck, which the
+# sign-off runs, takes each N+Activ shape as a whole.
+layout-latchup: $(LAYOUT_GDS)
+	$(PYTHON3) layout/latchup.py $(LAYOUT_GDS)
 
 # The pictures themselves are committed and stay.
 layout-clean:

@@ -43,6 +43,8 @@ PAIR_RISER = 2.0    # Metal3, 8 Via2 on a bar and 20 or more Via3, for 2 mA
 TAIL_RISER = 1.2    # Metal3, 4 Via2 on a bar and 10 or more Via3, for 1 mA
 GATE_RISER = 0.8
 BAR        = 1.2    # Metal2, 2.4 mA
+TIE        = 1.0    # substrate tie width
+TIE_SPACE  = 0.4    # unit's outer edge to its row's tie, M1.b with margin
 WIDE       = 4.4    # tracks that gather 8 mA
 MEDIUM     = 2.4    # tracks that gather 4 mA
 THIN       = 0.8
@@ -208,6 +210,7 @@ for placed in dummies:
 tail_columns = [tail_left + k * (TAIL.width + GAP) for k in range(8)]
 source_bands = {}
 vss_bands = {}
+tie_rows = []
 for sign, sides in ((1, "ABBAABBA"), (-1, "BAABBAAB")):
     edge = max(abs(b.top if sign > 0 else b.bottom) for b in pair_bands[sign].values())
     tracks = band(sign * (edge + SPACE), sign, [("sn", MEDIUM), ("sp", MEDIUM)],
@@ -216,7 +219,15 @@ for sign, sides in ((1, "ABBAABBA"), (-1, "BAABBAAB")):
 
     far = max(abs(b.top if sign > 0 else b.bottom) for b in tracks.values())
     tail_y = sign * (far + 0.6 + UNIT_TOP)
-    supply = band(tail_y + sign * (0.6 - UNIT_BOTTOM), sign, [("vss", WIDE), ("vbn", THIN)], SPANS)
+
+    # A substrate tie along the row's outer side, on the vss side of the
+    # units. Without it, parts of the row would lie up to 28.5 um from a tie,
+    # past the 20 um that LU.b allows for any part of N+Activ; with it, none
+    # in the block lies more than 14.4 um from one.
+    tie_near = tail_y + sign * (TIE_SPACE - UNIT_BOTTOM)
+    tie_rows.append(tuple(sorted((snap(tie_near), snap(tie_near + sign * TIE)))))
+    supply = band(tail_y + sign * (TIE_SPACE + TIE + 0.6 - UNIT_BOTTOM), sign,
+                  [("vss", WIDE), ("vbn", THIN)], SPANS)
     vss_bands[sign] = supply
 
     for x, side in zip(tail_columns, sides):
@@ -310,6 +321,13 @@ trunks["vbn"] = trunk("vbn", vss_bands[-1]["vbn"].bottom, vss_bands[1]["vbn"].to
 extent = top.dbbox()
 inner = db.DBox(snap(extent.left - 1.0), snap(extent.bottom - 1.0), snap(extent.right + 1.0), snap(extent.top + 1.0))
 ring = primitives.ring(top, inner)
+
+# The tail rows' ties run 0.4 um short of the ring's sides, whose Metal1
+# they join, as the ring's own pieces do at its corners.
+left_side, right_side = ring[2], ring[3]
+for y1, y2 in tie_rows:
+    primitives.tap(top, left_side.right + 0.4, y1, right_side.left - 0.4, y2)
+    rect(top, METAL[1], left_side.left + 0.05, y1 + 0.05, right_side.right - 0.05, y2 - 0.05)
 
 # Two trunks of 4.4 um beside the pair join the vss tracks with 81 Via4
 # each, and together hold both sides' 16 mA.

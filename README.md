@@ -286,10 +286,13 @@ as met or missed at tt. Only the whole sign-off (`make test`) judges them at
 their own corners.
 
 The tests run the unit tests of the measurement code and the decoder netlist,
-draw the five blocks of the signal path, then run the whole sign-off of the
-channel (signoff/pga.toml) and of each drawn block on its own
-(signoff/pga_stage1.toml, pga_stage.toml, pga_output.toml, pga_coupling.toml
-and pga_attenuator.toml) over every corner, mismatch and planted fault:
+draw the five blocks of the signal path, check the kit's latch-up rule LU.b
+for every part of their N+Activ (layout/latchup.py: the kit's KLayout deck,
+which the sign-off runs, judges each N+Activ shape as a whole), then run the
+whole sign-off of the channel (signoff/pga.toml) and of each drawn block on
+its own (signoff/pga_stage1.toml, pga_stage.toml, pga_output.toml,
+pga_coupling.toml and pga_attenuator.toml) over every corner, mismatch and
+planted fault:
 
     make test
 
@@ -459,7 +462,7 @@ Table 5 lists the other tools that the build and the benches call.
 | Yosys with read_slang | decoder synthesis to sg13g2_stdcell |
 | Icarus Verilog 13 | the decoder's testbench on the RTL and the gate-level netlist |
 | OpenROAD-flow-scripts under FLOW_HOME, platform ihp-sg13g2 | the decoder's place and route, slack and routing check |
-| Python 3.11 with numpy and pytest | measurement code and unit tests |
+| Python 3.11 with numpy, pytest and the klayout module | measurement code, unit tests and the latch-up check |
 | matplotlib, installed by `make plots` | datasheet figures |
 | KLayout 0.30 with the kit's PCells (library SG13_dev) | the drawn blocks and their pictures, the decoder's DRC |
 | IHP SG13G2 kit under PDK_ROOT | device models, standard cells and PCells |
@@ -474,7 +477,7 @@ Table 6 gives the folders of the project.
 | rtl/, synth/ | the gain decoder in SystemVerilog and its synthesis to a SPICE and a Verilog netlist |
 | flow/ | the decoder through the stock OpenROAD flow: script, configuration and SDC |
 | model/ | the Verilog-A model of the channel and its make fragment |
-| layout/ | the five drawn blocks, one klayout.db script each, with their shared drawing steps, the gain stages' floorplan and the make fragment |
+| layout/ | the five drawn blocks, one klayout.db script each, with their shared drawing steps, the gain stages' floorplan, the latch-up check and the make fragment |
 | benches/ | ngspice decks: ac (also run with att high as the bench attenuation), noise, hd3, bias, mismatch, powerup, reference, startup, the drawn blocks' attenuator, stage1, stage, output and coupling, the shadow fingers (fingers.inc), the operating-point guesses (nodeset.inc), the device sweep and the list of crossed corners; benches/model/ holds the model bench's decks and benches/logic/ the decoder's testbench |
 | measure/ | measurement code run by the benches' post scripts, the model fit and the image-rejection estimate |
 | plots/ | datasheet figures and tables from a sign-off run |
