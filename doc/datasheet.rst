@@ -40,11 +40,14 @@ specification is judged with it. pga_reference, a constant-gm reference
 shared by the I and Q channels, can draw the pin instead and holds the gain
 over the corners, but not the bandwidth ratio (section 9).
 
-The generated tables and figures of this datasheet, section 11, the power
-and the open items come from the clean-clone CI run of revision 64fd1fd
-(`.ci/run`, which ran `signoff run` on every configuration on this machine,
-whose verdicts were SIGNOFF PASS). That revision's design is the one described
-here. The other figures of sections 3 to 10 quote the clean-clone CI run of
+The generated tables and figures of this datasheet come from the
+clean-clone CI run of revision f935fc8 (`.ci/run`, which ran `signoff run` on
+every configuration on this machine, whose verdicts were SIGNOFF PASS). That
+revision's design is the one described here. Section 11, the power and the
+open items quote the clean-clone CI run of 64fd1fd, whose design differs only
+in the output stage's substrate ties (section 12); between the two runs no
+row of the channel's results table moved by more than 0.01 MHz or 0.001 dB,
+and the power not at all. The other figures of sections 3 to 10 quote the clean-clone CI run of
 50c5a05 unless their text names another run. That design had no offset loop
 and a tail reference of 56 fingers at 3.5 mA. The five
 blocks of the signal path are simulated as extracted from their drawn
@@ -354,7 +357,7 @@ largest bandwidth across codes is at most 1.5 times the smallest" fails at
 the cold corners, where the reference gives its least current: the ac bench
 with ibench=0 gives 911.8 MHz at code 0 against 576.6 MHz at code 12 at
 ff_cold, a ratio of 1.58, and 1.52 at ss_cold (769.8 against 507.7 MHz), in
-the clean-clone CI run of 64fd1fd. So the specification's rows are met with
+the clean-clone CI run of f935fc8. So the specification's rows are met with
 the bench current alone, whose ratio is at most 1.37 (Table 2). The gain
 at code 15 stays inside one 2 dB window (28.5 to 30.5 dB) and the gain at
 code 0 inside another (-0.25 to 1.75 dB) at every corner of the run, where
@@ -659,9 +662,9 @@ positive: the integrator runs to a rail and stage 1's offset grows to about
 The five blocks of the signal path are drawn by klayout.db scripts on the
 kit's PCells and extracted with capacitance only into every run of the
 channel. Stage 1 and pga_stage (S2 and S3) share one floorplan. Table 18 gives
-each block's area inside its substrate ring, its extracted wiring capacitance
-and its MOS fingers after extraction, from the block configurations of
-the clean-clone CI run of 50c5a05.
+each block's area, its substrate ring included, its extracted wiring
+capacitance and its MOS fingers after extraction, from the block
+configurations of the clean-clone CI run of f935fc8.
 
 .. table:: Table 18. Drawn blocks
 
@@ -670,9 +673,9 @@ the clean-clone CI run of 50c5a05.
    ==============  ==========  ===========  ===========  ============================================
    pga_stage1      5210        536          189          bandwidth over six settings, 1819 MHz
    pga_stage       5239        559          194          bandwidth as S3 into pga_output, 582 MHz
-   pga_output      13440       1330         328          gain 1.12 to 1.98 dB, bandwidth 24.2 GHz
+   pga_output      13723       1333         328          gain 1.11 to 1.98 dB, bandwidth 24.2 GHz
    pga_coupling    8241        85           0            lower corner into pga_output, 0.49 MHz
-   pga_attenuator  2182        323          100          loss with att high into stage 1, 12.04 to 12.24 dB
+   pga_attenuator  2182        323          100          loss with att high into stage 1, 12.05 to 12.24 dB
    ==============  ==========  ===========  ===========  ============================================
 
 The stage rows are worst at ss_cold, the coupling's and the attenuator's at
@@ -767,6 +770,9 @@ Table 19 lists what stays open in the sign-off run.
                                   (section 11)
    dcoc_pair_margin_crossings     the loop's driven device runs up to 8.0 mV into triode at three
                                   crossings of 85 C, 1.32 V and bcs passives (section 11)
+   ci_time                        the clean-clone CI run of f935fc8 took 37.9 minutes and about 232
+                                  core-minutes against 30 minutes and 200, on a day when every bench
+                                  ran about twice as long as in the run of 64fd1fd (19.0 minutes)
    =============================  ======================================================================
 
 Every row of Tables 2, 10, 14 and 16 is met at every corner of the run. The
@@ -777,4 +783,6 @@ reference's start-up pull-down on the wrong gate line (row startup), the
 attenuator's shunt switch on the bypass line (row attenuation_loss_low), the
 offset loop's correction pair with its drains crossed (row dcoc_offset), a
 pair unit drawn on the wrong side of stage 1 (LVS) and a tail unit of the
-output stage drawn on the wrong side's source track (LVS).
+output stage drawn on the wrong side's source track (LVS). A copy of the
+output stage with one tail row's substrate tie left out fails the latch-up
+check of section 12.

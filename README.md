@@ -19,7 +19,7 @@ output each. It makes the current follow what holds the gain over the
 corners, so in that mode the gain at code 15 spans 29.0 to 30.3 dB and at
 code 0 spans -0.06 to 1.49 dB over the seven corners of the sign-off, where
 the bench current lets code 15 spread from 29.6 to 38.8 dB (clean-clone CI
-run of 64fd1fd, Table 1). It does not hold the bandwidth ratio: with
+run of f935fc8, Table 1). It does not hold the bandwidth ratio: with
 pga_reference the specification's row "the largest bandwidth across codes is
 at most 1.5 times the smallest" fails at the cold corners, 1.58 at ff_cold
 (911.8 MHz at code 0 against 576.6 MHz at code 12) and 1.52 at ss_cold, in
@@ -43,7 +43,7 @@ behavioural model, the decoder, the bias reference, the drawn blocks and the
 open items, with its figures in doc/figures/.
 
 Table 1 is signoff's results table (spec/table.md) of the channel from the
-clean-clone `.ci/run` of revision 64fd1fd on this machine. The five blocks of
+clean-clone `.ci/run` of revision f935fc8 on this machine. The five blocks of
 the signal path (pga_attenuator, stage 1, pga_stage as S2 and S3, pga_output
 and the three pga_coupling instances) are simulated as extracted from their
 drawn layouts, capacitance only, in every row at every corner. pga_bias, pga_reference and
@@ -74,8 +74,8 @@ the mixer's offset is negative).
 | input-referred at 10 MHz and code 15, source noise excluded (.noise) | at most 5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic |
 | noise_stretch | at most 3.5 | 2.5071 | nV/rtHz | ff_hot_bcs | 1.81 | 2.5071 | met on the schematic (stretch) |
 | code 0, 20 MHz tone, 200 mVppd across the load | at most -40 | -49.72 | dBc | ff_hot_low | -56.048 | -49.72 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.391 | dBc | ff_hot_low | -54.187 | -50.391 | met on the schematic |
-| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11559 | dB | ff_cold, sigma of 30 samples | 0.082809 | 0.11559 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load | at most -40 | -50.39 | dBc | ff_hot_low | -54.186 | -50.39 | met on the schematic |
+| standard deviation of the untrimmed gain difference between two channels at code 15 | at most 0.15 | 0.11559 | dB | ff_cold, sigma of 30 samples | 0.082912 | 0.11559 | met on the schematic |
 | one channel from vdd, the bench current included | at most 40 | 39.259 | mW | tt | 39.259 | 39.259 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 34.336 | dB | tt | 34.336 | 34.336 | met on the schematic |
 | transient from supply ramp, decoder and bias included, code 15, 10 MHz tone | at least 28 | 29.591 | dB | ff_hot_bcs | 29.591 | 38.826 | met on the schematic |
@@ -85,19 +85,19 @@ the mixer's offset is negative).
 | logic_slack_slow | at least 0 | 1.5982 | ns | tt | 1.5982 | 1.5982 | met |
 | logic_slack_fast | at least 0 | 2.433 | ns | tt | 2.433 | 2.433 | met |
 | logic_route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.713 | dBc | ss_cold ibench=0 | -43.713 | -43.713 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.919 | dBc | ss_cold ibench=0 | -42.919 | -42.919 | met on the schematic |
+| code 0, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -43.712 | dBc | ss_cold ibench=0 | -43.712 | -43.712 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, with pga_reference | at most -40 | -42.918 | dBc | ss_cold ibench=0 | -42.918 | -42.918 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.611 | dBc | ff_hot_low dcoc=1 | -50.611 | -50.611 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.403 | dBc | ff_hot_low dcoc=1 | -50.403 | -50.403 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset | at most -40 | -50.402 | dBc | ff_hot_low dcoc=1 | -50.402 | -50.402 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.78 | dBc | ss_cold dcoc=1 ibench=0 | -42.78 | -42.78 | met on the schematic |
 | code 15, 20 MHz tone, 200 mVppd across the load, dcoc high with 25 mV of input offset, with pga_reference | at most -40 | -42.924 | dBc | ss_cold dcoc=1 ibench=0 | -42.924 | -42.924 | met on the schematic |
-| code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.719 | dBc | ff_hot_low att=1 | -56.062 | -49.719 | met on the schematic |
+| code 0 with att high, 20 MHz tone, 200 mVppd across the load (about 800 mVppd at the pins) | at most -40 | -49.719 | dBc | ff_hot_low att=1 | -56.061 | -49.719 | met on the schematic |
 | one channel from vdd with the whole of pga_reference | at most 35 | 29.021 | mW | tt ibench=0 | 29.021 | 29.021 | met on the schematic |
 | gain at code 15 and 10 MHz with pga_reference, one 2 dB window over every corner | at least 28.5, at most 30.5 | 30.261 | dB | tt ibench=0 | 28.999 | 30.261 | met on the schematic |
 | gain at code 0 and 10 MHz with pga_reference, one 2 dB window over every corner | at least -0.25, at most 1.75 | -0.061126 | dB | ff_cold ibench=0 | -0.061126 | 1.4869 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with pga_reference | at least 1.5 | 1.6844 | dB | ff_hot_bcs ibench=0 | 1.6844 | 1.7596 | met on the schematic |
 | largest of the 15 steps at 10 MHz with pga_reference | at most 2.5 | 2.2323 | dB | ff_cold ibench=0 | 1.9716 | 2.2323 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 506.99 | MHz | ff_hot_low ibench=0 | 506.99 | 622.12 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with pga_reference | at least 450 | 506.98 | MHz | ff_hot_low ibench=0 | 506.98 | 622.11 | met on the schematic |
 | input-referred noise at code 15 and 10 MHz with pga_reference making noise, source excluded | at most 5 | 2.5919 | nV/rtHz | ss_hot ibench=0 | 1.9887 | 2.5919 | met on the schematic |
 | largest departure of the reference's output current over 0.25 to 0.70 V on the pin, against 0.45 V | at most 1 | 0.6764 | % | ss_hot | 0.46879 | 0.6764 | met on the schematic |
 | standard deviation of the difference between the reference's I and Q output currents | at most 0.5 | 0.38643 | % | ss_cold, sigma of 30 samples | 0.23297 | 0.38643 | met on the schematic |
@@ -106,9 +106,9 @@ the mixer's offset is negative).
 | largest loss of att high against att low over the 16 codes at 10 MHz | at most 12.5 | 12.238 | dB | ff_cold att=1 | 11.879 | 12.238 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with att high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs att=1 | 1.7076 | 2.0396 | met on the schematic |
 | largest of the 15 steps at 10 MHz with att high | at most 2.5 | 2.3081 | dB | ss_cold att=1 | 1.9484 | 2.3081 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 481.83 | MHz | ss_cold att=1 | 481.83 | 598.61 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with att high, against the 10 MHz gain | at least 450 | 481.83 | MHz | ss_cold att=1 | 481.83 | 598.6 | met on the schematic |
 | largest lower -3 dB frequency over the 16 codes with dcoc high, set by the loop and the couplings | at most 2 | 1.2327 | MHz | ff_hot_bcs dcoc=1 | 0.4765 | 1.2327 | met on the schematic |
-| smallest upper -3 dB frequency over the 16 codes with dcoc high | at least 450 | 498.28 | MHz | ff_hot_low dcoc=1 | 498.28 | 614.44 | met on the schematic |
+| smallest upper -3 dB frequency over the 16 codes with dcoc high | at least 450 | 498.27 | MHz | ff_hot_low dcoc=1 | 498.27 | 614.44 | met on the schematic |
 | smallest of the 15 steps at 10 MHz with dcoc high; positive, so the gain is monotonic | at least 1.5 | 1.7076 | dB | ff_hot_bcs dcoc=1 | 1.7076 | 2.0859 | met on the schematic |
 | largest of the 15 steps at 10 MHz with dcoc high | at most 2.5 | 2.44 | dB | ss_cold dcoc=1 | 1.9674 | 2.44 | met on the schematic |
 | gain at code 15 and 10 MHz with dcoc high | at least 28 | 29.49 | dB | ff_hot_bcs dcoc=1 | 29.49 | 38.588 | met on the schematic |
@@ -123,8 +123,8 @@ the mixer's offset is negative).
 | gain at code 15 and 10 MHz with fast MOS, 85 C, 1.08 V and passives bcs | at least 28 | 29.603 | dB | ff_hot_bcs | 29.603 | 29.603 | met on the schematic |
 | largest error of the tail reference and the tails against their design values, from an idle transient | at most 3 | 2.3776 | % | ff_hot_bcs | 0.10416 | 2.3776 | met on the schematic |
 | code 0, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -49.72 | dBc | ff_hot_low | -49.72 | -49.72 | met on the schematic |
-| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.391 | dBc | ff_hot_low | -50.391 | -50.391 | met on the schematic |
-| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15818 | dB | ff_cold | 0.018182 | 0.15818 | met on the schematic |
+| code 15, 20 MHz tone, 200 mVppd across the load, ff at 85 C and 1.08 V | at most -40 | -50.39 | dBc | ff_hot_low | -50.39 | -50.39 | met on the schematic |
+| Verilog-A model against the transistors, HD3 at code 15, 20 MHz and 200 mVppd across the load, compression fitted at the same corner | at most 2 | 0.15821 | dB | ff_cold | 0.018199 | 0.15821 | met on the schematic |
 | violations of the platform's KLayout DRC deck in the decoder's final GDS, density rules left to the chip | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 Table 2 sets every row at tt on the schematic, with the estimated wire loads
@@ -182,15 +182,17 @@ seeds, the gain mismatch at tt is 0.093 dB on the schematic and 0.118 dB
 extracted.
 
 Table 3 gives the rows of each drawn block on its own (signoff/BLOCK.toml),
-from the same CI run. DRC is clean and LVS matches for every block, and the
-planted layout faults of stage 1 and pga_output are each caught by LVS.
+from the same CI run. DRC is clean and LVS matches for every block, no part
+of N+Activ outside NWell lies more than 20 um from a substrate tie (LU.b,
+checked part by part by layout/latchup.py; 16.5 um at most, in stage 1), and
+the planted layout faults of stage 1 and pga_output are each caught by LVS.
 
 | Block and row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | pga_stage1  smallest upper -3 dB frequency of stage 1 over its six settings, from the mixer model to its output loaded by the coupling and the next stage | at least 450 | 1819.4 | MHz | ss_cold | 1819.4 | 2017.5 | met |
 | pga_stage  smallest upper -3 dB frequency of the stage as S3 over its six settings, from its gates to its output loaded by the coupling and pga_output | at least 500 | 582.18 | MHz | ss_cold | 582.18 | 735.93 | met |
 | pga_output  gain at 10 MHz from an ideal source through a coupling to 50 ohm a side | at least 0.2, at most 2 | 1.9778 | dB | ss_cold | 1.1149 | 1.9778 | met |
-| pga_output  upper -3 dB frequency against the 10 MHz gain, 50 ohm a side | at least 4500 | 24239 | MHz | ss_cold | 24239 | 27922 | met |
+| pga_output  upper -3 dB frequency against the 10 MHz gain, 50 ohm a side | at least 4500 | 24218 | MHz | ss_cold | 24218 | 27896 | met |
 | pga_coupling  lower -3 dB frequency of one coupling into the output stage's input | at most 1 | 0.48617 | MHz | ff_cold | 0.24497 | 0.48617 | met |
 | pga_attenuator  loss at 10 MHz with att high, ideal drive at vcm, into stage 1 at its top setting | at least 11.5, at most 12.5 | 12.239 | dB | ff_cold | 12.045 | 12.239 | met |
 
@@ -200,54 +202,57 @@ bandwidth_stretch. The six planted faults of the channel (step_min,
 model_agreement, logic_bench, startup, attenuation_loss_low and dcoc_offset)
 and the layout faults of stage 1 and pga_output (lvs) were each caught. The blocks
 cover 2182 um2 (pga_attenuator), 5210 um2 (stage 1), 5239 um2 (pga_stage),
-13440 um2 (pga_output) and 8241 um2 (pga_coupling) inside their substrate
-rings, with 323, 536, 559, 1330 and 85 fF of extracted wiring, and the signal
+13723 um2 (pga_output) and 8241 um2 (pga_coupling), their substrate rings
+included, with 323, 536, 559, 1333 and 85 fF of extracted wiring, and the signal
 path extracts to 1005 MOS fingers (100 in the attenuator, 189 in stage 1, 194
 in each of S2 and S3 and 328 in the output stage) where stage 1 alone had 726
 at 2 um fingers.
 
 Table 4 gives the wall time of each bench run of the channel in that run, by
 corner, each run taking one core, from the run folders' file times. The
-`.ci/run` took 19.0 minutes on 8 cores: 10.6 minutes for the channel's benches
-over seven corners and the mismatch samples, 5.8 minutes for its planted
-faults, which signoff runs side by side on a share of the cores each, and 2.6
-minutes to install, build, run the 759 unit tests, extract the cells and sign
-off the five block configurations. The benches took 81.3 core-minutes and
-the faults 30.0 (attenuation bench 10.7, model bench 7.1, dcoc bench 6.2, ac
-bench 5.5, startup and logic 0.4), about 111 core-minutes in all, under the
-200 that a 2-core machine fits in CI's 120 minutes, and inside the 30 minutes
-aimed at on 8 cores. The same benches took 32.8 minutes and about 185
-core-minutes in the clean-clone run of 56baf74 on this machine with nearly
-the same benches, so the difference lies most likely in the machine's load
-or speed on the day; no run separated it. The row dcoc_noise_negative added
-3.1 core-minutes.
+`.ci/run` took 37.9 minutes on 8 cores: 22.4 minutes for the channel's
+benches over seven corners and the mismatch samples, 10.6 minutes for its
+planted faults, which signoff runs side by side on a share of the cores
+each, and 4.9 minutes to install, build, run the 769 unit tests, check
+latch-up, extract the cells and sign off the five block configurations. The
+benches took 174.3 core-minutes and the faults 57.5 (attenuation bench 19.9,
+dcoc bench 13.5, model bench 12.9, ac bench 10.6, startup and logic 0.6),
+about 232 core-minutes in all. That is over the 200 that a 2-core machine
+fits in CI's 120 minutes and over the 30 minutes aimed at on 8 cores, and
+signoff/pending lists it. The clean-clone run of 64fd1fd, whose benches were
+the same, took 19.0 minutes and about 111 core-minutes on this machine. In
+this run every bench took about twice as long, the decoder's OpenROAD flow
+too (1.6 minutes against 0.7), which no change since touched, and the bias
+bench at tt alone on the idle machine after the run took 0.3 minutes against
+0.2 in the run of 64fd1fd: the machine ran slower on the day, and no run has
+yet shown which of the two timings a 2-core machine would see.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | ss_hot_res_bcs | ff_hot_low | ff_hot_bcs | Sum (min) |
 |---|---|---|---|---|---|---|---|---|
-| ac | 0.6 | 0.4 | 0.6 | 0.5 | 0.4 | 0.3 | 0.2 | 2.9 |
-| ac dcoc | 1.1 | 0.4 | 0.9 | 0.8 | 0.6 | 0.3 | 0.3 | 4.5 |
-| ac ref | 0.7 | 0.7 | 1.0 | 1.0 | 0.5 | 0.7 | 0.5 | 5.2 |
-| attenuation | 1.1 | 0.7 | 1.0 | 0.8 | 0.7 | 0.5 | 0.4 | 5.1 |
-| bias | 0.2 | 0.1 | 0.2 | 0.2 | 0.2 | 0.1 | 0.1 | 1.1 |
-| dcoc | 0.6 | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 0.5 | 3.8 |
-| flow | 0.7 |  |  |  |  |  |  | 0.7 |
-| hd3 | 1.1 | 1.1 | 1.1 | 1.1 | 1.0 | 1.3 | 1.1 | 7.7 |
-| hd3 dcoc |  |  |  |  |  | 1.2 |  | 1.2 |
-| hd3 dcoc ref |  |  | 1.2 |  |  |  |  | 1.2 |
-| hd3 ref |  |  | 1.2 |  |  |  |  | 1.2 |
-| hd3_att | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.9 | 1.0 | 4.5 |
+| ac | 1.4 | 0.8 | 1.4 | 1.0 | 0.8 | 0.5 | 0.5 | 6.5 |
+| ac dcoc | 2.9 | 1.2 | 2.2 | 1.9 | 1.4 | 0.8 | 0.7 | 11.2 |
+| ac ref | 1.7 | 1.6 | 2.3 | 2.1 | 1.3 | 1.7 | 1.4 | 12.1 |
+| attenuation | 2.7 | 1.7 | 2.6 | 2.0 | 1.7 | 1.2 | 1.1 | 12.9 |
+| bias | 0.4 | 0.3 | 0.4 | 0.4 | 0.3 | 0.3 | 0.4 | 2.4 |
+| dcoc | 1.1 | 1.3 | 1.3 | 1.1 | 1.0 | 1.1 | 1.0 | 7.9 |
+| flow | 1.6 |  |  |  |  |  |  | 1.6 |
+| hd3 | 2.4 | 2.4 | 2.4 | 2.3 | 2.2 | 2.3 | 2.5 | 16.6 |
+| hd3 dcoc |  |  |  |  |  | 2.6 |  | 2.6 |
+| hd3 dcoc ref |  |  | 2.8 |  |  |  |  | 2.8 |
+| hd3 ref |  |  | 3.9 |  |  |  |  | 3.9 |
+| hd3_att | 1.3 | 1.2 | 1.1 | 1.1 | 1.2 | 1.1 | 1.6 | 8.6 |
 | logic | 0.0 |  |  |  |  |  |  | 0.0 |
-| mismatch | 4.7 | 3.3 | 4.3 | 4.2 |  |  |  | 16.5 |
-| model | 0.5 | 0.4 | 0.6 | 0.5 | 0.4 | 0.4 | 0.4 | 3.2 |
-| model_hd3 | 1.0 | 1.0 | 1.2 | 1.1 | 0.9 | 1.0 | 1.0 | 7.2 |
-| noise | 0.3 | 0.2 | 0.3 | 0.2 | 0.2 | 0.2 | 0.2 | 1.5 |
-| noise dcoc | 0.7 | 0.2 | 0.6 | 0.5 | 0.2 | 0.5 | 0.4 | 3.0 |
-| noise dcoc -25 mV | 0.6 | 0.3 | 0.6 | 0.5 | 0.3 | 0.5 | 0.4 | 3.1 |
-| noise ref | 0.3 | 0.2 | 0.4 | 0.3 | 0.2 | 0.3 | 0.2 | 1.9 |
-| powerup | 0.6 | 0.5 | 0.6 | 0.6 | 0.5 | 0.5 | 0.5 | 3.9 |
-| powerup ref | 0.6 |  |  |  |  |  |  | 0.6 |
-| reference | 0.2 | 0.2 | 0.2 | 0.2 | 0.0 | 0.0 | 0.0 | 0.9 |
-| startup | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.2 |
+| mismatch | 10.1 | 7.6 | 8.7 | 7.7 |  |  |  | 34.1 |
+| model | 1.1 | 1.1 | 1.5 | 1.3 | 1.0 | 1.1 | 1.0 | 8.1 |
+| model_hd3 | 1.7 | 1.7 | 1.9 | 1.8 | 1.6 | 1.7 | 1.5 | 11.9 |
+| noise | 0.6 | 0.4 | 0.6 | 0.5 | 0.4 | 0.5 | 0.5 | 3.4 |
+| noise dcoc | 1.1 | 0.4 | 1.1 | 0.9 | 0.4 | 0.8 | 0.7 | 5.4 |
+| noise dcoc -25 mV | 1.0 | 0.7 | 0.8 | 1.0 | 0.6 | 0.8 | 0.7 | 5.5 |
+| noise ref | 0.6 | 0.6 | 0.9 | 0.6 | 0.4 | 0.5 | 0.5 | 4.1 |
+| powerup | 1.3 | 1.2 | 1.3 | 1.3 | 1.2 | 1.2 | 1.2 | 8.7 |
+| powerup ref | 1.5 |  |  |  |  |  |  | 1.5 |
+| reference | 0.4 | 0.4 | 0.4 | 0.4 | 0.0 | 0.0 | 0.0 | 1.8 |
+| startup | 0.0 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.4 |
 
 The crossed corners, the 200-sample mismatch record and the model's sweep over
 codes and corners are pages in doc/ (crossings.rst, mismatch_200.rst and
