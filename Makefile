@@ -37,7 +37,7 @@ unit: decoder
 
 test: unit layout model
 	status=0; \
-	$(PYTHON3) layout/latchup.py $(LAYOUT_GDS) || status=1; \
+	$(MAKE) --no-print-directory layout-latchup || status=1; \
 	for config in $(CONFIG) $(LAYOUT_BLOCKS:%=signoff/%.toml); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

@@ -51,27 +51,25 @@ def shapes(layout, cell):
     return nactiv, ties
 
 
-def beyond(layout, cell, reach):
-    """Parts of N+Activ outside NWell farther than reach um from every tie"""
-    nactiv, ties = shapes(layout, cell)
+def beyond(nactiv, ties, reach, dbu):
+    """Parts of nactiv farther than reach um from every tie, dbu um a unit"""
     if ties.is_empty():
         return nactiv
-    return (nactiv - ties.minkowski_sum(circle(reach / layout.dbu))).merged()
+    return (nactiv - ties.minkowski_sum(circle(reach / dbu))).merged()
 
 
-def farthest(layout, cell, step=0.01):
-    """Greatest distance from a part of N+Activ to its nearest tie, in um"""
-    nactiv, ties = shapes(layout, cell)
+def farthest(nactiv, ties, dbu, step=0.01):
+    """Greatest distance from a part of nactiv to its nearest tie, in um"""
     if nactiv.is_empty():
         return 0.0
     if ties.is_empty():
         return math.inf
     low, high = 0.0, 2 * LU_B
-    while not beyond(layout, cell, high).is_empty():
+    while not beyond(nactiv, ties, high, dbu).is_empty():
         low, high = high, 2 * high
     while high - low > step:
         middle = (low + high) / 2
-        if beyond(layout, cell, middle).is_empty():
+        if beyond(nactiv, ties, middle, dbu).is_empty():
             high = middle
         else:
             low = middle
@@ -85,12 +83,13 @@ def check(path):
     if len(tops) != 1:
         raise ValueError(f"{path}: {len(tops)} top cells, one expected")
     cell = tops[0]
-    parts = list(beyond(layout, cell, LU_B).each())
-    if shapes(layout, cell)[0].is_empty():
+    nactiv, ties = shapes(layout, cell)
+    parts = list(beyond(nactiv, ties, LU_B, layout.dbu).each())
+    if nactiv.is_empty():
         print(f"{cell.name}: no N+Activ outside NWell")
     else:
-        print(f"{cell.name}: every part of N+Activ within {farthest(layout, cell):.2f} um of a tie; "
-              f"{len(parts)} part(s) beyond LU.b's {LU_B} um")
+        print(f"{cell.name}: every part of N+Activ within {farthest(nactiv, ties, layout.dbu):.2f} um "
+              f"of a tie; {len(parts)} part(s) beyond LU.b's {LU_B} um")
     for part in parts:
         box = part.bbox().to_dtype(layout.dbu)
         print(f"  LU.b: {cell.name} at ({box.center().x:.2f}, {box.center().y:.2f}), {box}")

@@ -41,8 +41,9 @@ def draw(case, path):
 def test_case(case, tmp_path):
     path = tmp_path / "case.gds"
     layout, cell = draw(case, path)
-    assert len(list(latchup.beyond(layout, cell, latchup.LU_B).each())) == case["parts"]
-    worst = latchup.farthest(layout, cell)
+    nactiv, ties = latchup.shapes(layout, cell)
+    assert len(list(latchup.beyond(nactiv, ties, latchup.LU_B, layout.dbu).each())) == case["parts"]
+    worst = latchup.farthest(nactiv, ties, layout.dbu)
     if math.isinf(case["farthest"]):
         assert math.isinf(worst)
     else:
@@ -74,7 +75,8 @@ def test_planted_tie_dropped(tmp_path):
                    env=environment, check=True, timeout=300)
     layout = db.Layout()
     layout.read(str(gds))
-    parts = list(latchup.beyond(layout, layout.top_cell(), latchup.LU_B).each())
+    nactiv, ties = latchup.shapes(layout, layout.top_cell())
+    parts = list(latchup.beyond(nactiv, ties, latchup.LU_B, layout.dbu).each())
     assert parts
     assert all(part.bbox().to_dtype(layout.dbu).top < 0 for part in parts)
     assert latchup.main([str(gds)]) == 1
