@@ -770,6 +770,8 @@ Table 19 lists what stays open in the sign-off run.
                                   (section 11)
    dcoc_pair_margin_crossings     the loop's driven device runs up to 8.0 mV into triode at three
                                   crossings of 85 C, 1.32 V and bcs passives (section 11)
+   output_gain_crossings          the output stage's own gain window (0.2 to 2 dB) is exceeded at five
+                                  crossings of 1.32 V, -40 C and wcs passives, by up to 0.15 dB
    ci_time                        the clean-clone CI run of f935fc8 took 37.9 minutes and about 232
                                   core-minutes against 30 minutes and 200, on a day when every bench
                                   ran about twice as long as in the run of 64fd1fd (19.0 minutes)
